@@ -1,0 +1,44 @@
+# SISAL build and verification
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/sisal.toml
+CORNER ?= tt
+BLOCK_BENCHES := ring divider bias refbuf buffer integrator
+
+.PHONY: all loop test pytest signoff blocks behavioural $(BLOCK_BENCHES) clean
+
+all: loop
+
+# closed loop on transistors at one corner
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff:
+	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+		signoff run $$config; \
+	done
+
+$(BLOCK_BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# every block bench at every corner
+blocks:
+	@set -e; for corner in tt ss ff; do for bench in $(BLOCK_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner $$corner; \
+	done; done
+
+# the loop on behavioural blocks, in plain ngspice
+behavioural:
+	mkdir -p build/behavioural
+	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log
+	SIGNOFF_DIR=build/behavioural $(PYTHON) -m sisal.loop_report
+
+clean:
+	rm -rf build

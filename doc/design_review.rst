@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases through the plan by hand and with small numeric scripts and ran no circuit. A second reading
+of the plan added cases S1 to S4. The table keeps each finding with the fix taken and the test or
+run that covers it. Where that test belongs to a part that is not built yet, the entry says so, and
+the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Loop gains sized in continuous time (Gp 0.3, Gi 0.015, K 0.75) give 12.6 MHz in the
+       z-domain, and 14.6 MHz once the control update lands half a period late, so the
+       bandwidth's upper limit fails at every corner.
+     - serious
+     - Gains sized in the z-domain with both update delays: K·Gp = 0.185, K·Gi = 0.0072, with
+       PH2 decoded at half the count so that its delay does not follow N. Centre 10.0 MHz.
+     - Model bench rows for bandwidth and peaking over N = 12 to 24 (model bench not built
+       yet). The behavioural loop deck ``benches/loop_behavioural.sp`` checks the gains in
+       time domain.
+   * - R2
+     - A model that applies the new control at the sampling instant reads the bandwidth 6 to
+       13% low and differs from the circuit by 12% of the step in the first cycle.
+     - serious
+     - The model splits each period at the measured update instants of both paths.
+     - Loop bench ``model_error_pct`` (model not built yet).
+   * - R3
+     - Stopping the loop run when the model predicts 2% of a 20° step leaves 7.7 ps
+       peak-to-peak over the last 16 cycles, and a run long enough to pass takes 25 to 32
+       minutes a corner.
+     - serious
+     - 10° step, run about 290 ns after it, netlist held near 300 devices, two-run form at any
+       corner over 30 minutes.
+     - Loop bench at tt, timed; rows ``lock_tt`` and ``lock``. CPU time and device count are in
+       the design notes.
+   * - R4
+     - A loop run that starts with the filter memory undefined gives two readings of the same
+       deck 76% of the step apart.
+     - serious
+     - The loop bench starts near lock from a searched band and an interpolated control
+       voltage, aligns the reference to the first samples, settles eight cycles, and then
+       steps the REF source's phase behind its 50 Ω.
+     - Loop bench. The run with the step after a different number of settled cycles is not
+       built yet.
+   * - R5
+     - Each 512-cycle trim count is off by up to one and the presets follow VDD, so the trim
+       is off by ±11.5% before curvature.
+     - serious with R1
+     - Windows open on a DIVCLK edge, presets widened to 0.22 and 0.43 V (D about 43), ±5% of
+       VDD carried in the bandwidth budget.
+     - cocotb DIVCLK phase sweep and model bandwidth rows at ss and ff (logic and model not
+       built yet).
+   * - R6
+     - With 10% band overlap a 64-cycle count cannot resolve the target in the overlap, and a
+       tie at ff leaves the target 15 MHz past the clamp.
+     - serious
+     - Band steps of at most 5% of f, the nearer of two counted bands kept (the lower on a
+       tie), a band hop when acquisition fails.
+     - Ring bench prints the worst band step (``band_step_pct``). The cocotb sweep across an
+       overlap is not built yet.
+   * - R7
+     - A frequency-count lock detector cannot see a loop clamped 0.25% off frequency.
+     - serious
+     - Lock judged by phase from the running edge difference.
+     - cocotb cases (logic not built yet).
+   * - R8
+     - With every register on REFCLK, a lost reference freezes the logic with LOCK high.
+     - serious
+     - A watchdog in the DIVCLK domain clears LOCK and sets LOL.
+     - cocotb case stopping REFCLK (logic not built yet).
+   * - R9
+     - A dead band leg, a misread count or a rejected lock reruns the same search for ever.
+     - serious
+     - Acquisition time-out, at most two band hops, then CAL_FAIL with LOCK low.
+     - cocotb cases (logic not built yet).
+   * - R10
+     - A single-OTA PI filter puts the integral input capacitor below 1 fF, and its switch
+       charge alone gives about 20 ps of static phase error at the slow corner.
+     - serious
+     - Integral and proportional paths split: SC integrator with an input capacitor of at
+       least 10 fF drives VCTRL, a transconductor drives the ring's proportional input, and
+       neither sees REF while the sampler tracks.
+     - ``spice/integrator.sp`` and ``spice/prop.sp``. The offset bench over 16 seeds is not
+       built yet.
+   * - R11
+     - The in-band jitter budget left out kT/C of the filter capacitors (5.3 ps with the old
+       filter).
+     - serious with the old filter
+     - Sizes of R10, and the estimate includes kT/C of the hold and the integral input and
+       the OTA noise doubled by CDS.
+     - Jitter bench at 125 °C (not built yet).

@@ -1,0 +1,1 @@
+"""SISAL core-clock PLL: measurements and reports."""

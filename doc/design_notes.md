@@ -1,0 +1,113 @@
+# Design notes
+
+Failures met while designing SISAL, each with its cause and the fix, and the run-time facts of the
+long runs. Figures name the run that gave them.
+
+## Run time of the closed loop
+
+(filled from the first timed run of the loop bench at tt)
+
+## Failures and fixes
+
+### Bias reference current low and supply-dependent
+The first beta multiplier (l=40n, 2 fins, 7.5 kΩ) gave 8.7 µA at tt and moved ±10% over the
+supply range, because the short mirror device sat near triode under the PMOS diode and DIBL was
+strong. Longer devices (l=80n) with 8 and 32 fins and a 5.5 kΩ resistor give 10.1 µA, ±3.4% over
+0.665 to 0.735 V (bias bench, schematic, tt).
+
+### Preset ladder taps 1.4% low
+The 4-fin PMOS header that switches the ladder off had about 2 kΩ on-resistance, so VPL read
+0.214 V. An 8-fin header with the top resistor shortened by 1 kΩ gives 0.220, 0.325 and 0.430 V
+(bias bench, tt).
+
+### Time step failure at a sharp enable edge
+The bias bench aborted with "timestep too small" at the EN edge. The kit's BSIM-CMG devices fail
+on large steps across a 100 ps edge, so the block benches hold the maximum step to 5 ps.
+
+### Reference buffer edges too slow
+A single output inverter gave 58 to 108 ps edges into 5 fF. Three inverters after the
+self-biased stage, ending in 8/6 fins, give 18 to 33 ps and keep REFCLK in phase with REF.
+The coupling network was changed from 50 fF and 100 kΩ to 20 fF and 250 kΩ, which keeps the
+5 ns time constant and halves the load on REF to 2 µA rms.
+
+### Output buffer duty cycle
+Equal P and N sizing gave 48.4% at tt and 46.6% at ss because the PMOS is weaker. PMOS widths of
+8, 22 and 66 fins give 49.7 to 50.6% at every corner (buffer bench, 6 GHz).
+
+### Five-transistor OTA out of headroom at ss
+A PMOS-input five-transistor OTA kept a gain of only 2.5 at a 0.45 V output at ss, against 14 at
+its peak, because the tail and the input pair leave too little room at 0.665 V. A current-mirror
+OTA with an NMOS pair and 1:2 output mirrors needs two saturation voltages at its output and keeps
+half its peak gain across 0.20 to 0.45 V at ss (integrator bench, schematic).
+
+### VCMR pushed by the integrator's charge
+The preset dumped the integrating capacitor's charge into VCMR and pulled it to 0.19 V, and the
+reset charge of every cycle moved VCMR, which the OTA output follows, adding a hidden proportional
+term of about 0.005. The mean filter is now 1 kΩ and 12 pF twice, stiff enough to absorb both.
+
+### OTA railing between phases
+Between PH1 and PH2 the OTA ran open loop and its output went to about 0.65 V. A PMOS driven by
+PH2 now links the integrating capacitor to the OTA input whenever PH2 is low.
+
+### Slow reset of the summing node
+A 1-fin reset switch left 26% of the coupled XI step when XI began to float, and the trim range
+shrank to 2.1:1. An 8-fin PMOS reset with a half-size dummy fixes both.
+
+### Switch charge offset
+The integrator's switch charge gave about 6.6 mV referred to XI, about 27 ps of phase. Dummies on
+the inverted PH2 and smaller switches bring it under 0.2 mV at tt in a short test deck.
+
+### Leakage of the held sample
+Off-state leakage of slvt switches drained XI between PH1 and PH2. The XI reset and the PH1
+transfer gates are lvt.
+
+### Incomplete charge transfer in PH2
+With a 30 µA OTA tail the transfer was incomplete within the 333 ps of PH2 and the trim range
+compressed. A 60 µA tail with 1:2 output mirrors settles VCTRL to 0.1% in 320 ps at tt.
+
+### Ring range from ground-side starving alone
+Starving only the NMOS side through a virtual ground moved f by 1.4 to 1.6 times for eight times
+the leg conductance, because the pull-up half of each cycle did not change. Both rails are now
+starved, with supply legs switched through the ring's own band inverters.
+
+### Bare ring far too fast
+Three stages at l=40n ran at 15 to 24 GHz and hardly followed their legs. Fixed MOS loads and
+band varactors on each stage bring the top band to 8.4 GHz at tt (ring bench).
+
+### Band coverage over the corners
+The spread of one code between ss and ff is about 1.73, so tt needs about 3.5:1 of range, which a
+linear current DAC with steps under 5% cannot give. The band bits now also switch binary PMOS
+varactors off. Current steps shrink with the code while varactor steps grow, so together they stay
+between 3.1 and 4.7% over a 3.3:1 range at 0.325 V (ring bench, tt).
+
+### Varactors on the band lines
+NMOS varactors tied to the BAND inputs would push ring charge into the logic's drivers. PMOS
+varactors are driven from the ring's internal band inverters instead.
+
+### Operating point of the ring and the TSPC divider
+The DC operating point failed at ff inside BSIM-CMG (singular thermal and drain nodes), and the
+TSPC nodes of the divider stalled it at every corner. The ring, divider and loop benches start
+with `uic` from a power-up state with `rshunt=1e12`, and start the ring from an EN edge, because a
+ring left at its balanced DC state took about 2 ns to start.
+
+### Proportional gain of the first transconductor
+The first proportional path gave 0.20 GHz/V with a 2.4:1 trim range, because its gm followed the
+tail current to the 0.75 power. A weak-inversion 24-fin pair, a 16-fin fixed tail leg and an
+output mirror of 3 give 0.67 GHz/V and a 3.9:1 range at tt (ring bench).
+
+### False cycles of the twisted-ring counter
+A plain twisted ring, and one with a simple guard on its head flop, locks into wrong cycles (for
+example a period-6 loop from state 100100 with the six-flop tap). The head flop's function,
+next j0 = j0·(fb + j2b) + fb·j1b·j2b, was chosen by enumerating all 64 states for every P from 6 to
+12, and every state reaches the right cycle within one count.
+
+### TSPC convergence at the first clock edges
+Clock feedthrough pushes TSPC nodes about 70 mV above VDD, and at ff Newton failed at every step
+size with a 5 to 11 ps maximum step. The divider bench runs with gear and a 2 ps maximum step.
+
+### Late TRACK rise at P = 6
+At 8.4 GHz, N = 12 and 13 counted three errors each, because the tap path for P = 6 has one extra
+inverter and TRACK rose only 1.47 ring cycles before its fall. The tap multiplexers, the feedback
+gate and the TRACK gate are lvt now, which moves the rise about 15 ps earlier. The divider bench's
+check was set at that point to a TRACK rise within the last prescaler cycle and at least one ring
+cycle before its fall, since only the falling edge is a sampling instant.
