@@ -5,7 +5,7 @@ CONFIG := signoff/sisal.toml
 CORNER ?= tt
 BLOCK_BENCHES := ring divider bias refbuf buffer integrator
 
-.PHONY: all loop test pytest signoff blocks behavioural $(BLOCK_BENCHES) clean
+.PHONY: all loop test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -39,6 +39,10 @@ behavioural:
 	printf 'set num_threads=1\n' > build/behavioural/.spiceinit
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > run.log
 	SIGNOFF_DIR=build/behavioural $(PYTHON) -m sisal.loop_report
+
+# plots for doc/, from the last whole sign-off run at tt
+plots:
+	$(PYTHON) -m sisal.plots build/signoff/sisal/spec/loop/tt build/signoff/sisal/spec/ring/tt doc
 
 clean:
 	rm -rf build

@@ -231,5 +231,6 @@ echo "t_step $&step_at" >> loop.params
 echo "band $&code" >> loop.params
 echo "vctrl_start $&start" >> loop.params
 wrdata loop.dat v(ref) v(xdut.track) v(clkout) i(vdd)
+rusage totcputime
 .endc
 .end

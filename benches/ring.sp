@@ -174,6 +174,9 @@ let tsethigh[1] = 1
 let tsetlow[1] = 1
 let tsethigh[2] = 0
 let tsetlow[2] = 0
+let tsethold[0] = 0
+let tsethold[1] = 0
+let tsethold[2] = 0
 let tsethigh[3] = 1
 let tsetlow[3] = 0
 let tsethold[3] = 1

@@ -49,7 +49,7 @@ the part stands in ``signoff/pending``.
        voltage, aligns the reference to the first samples, settles eight cycles, and then
        steps the REF source's phase behind its 50 Ω.
      - Loop bench. The run with the step after a different number of settled cycles is not
-       built yet.
+       built yet. At ss the interpolated start still leaves VCTRL about 8 mV from lock.
    * - R5
      - Each 512-cycle trim count is off by up to one and the presets follow VDD, so the trim
        is off by ±11.5% before curvature.
@@ -97,3 +97,42 @@ the part stands in ``signoff/pending``.
      - Sizes of R10, and the estimate includes kT/C of the hold and the integral input and
        the OTA noise doubled by CDS.
      - Jitter bench at 125 °C (not built yet).
+   * - S1
+     - The proportional path stays closed while PRESET holds VCTRL, so during the band search
+       and the trim it pulls the ring by up to 2.9% of f and corrupts the counts; in a centred
+       band the trim then reads D about 31 instead of 43.
+     - serious
+     - PRESET closes a switch from XP to VCMR inside ``prop``, so the proportional path rests
+       at its zero while VCTRL is preset. The model must keep the path active whenever PRESET
+       is low.
+     - Row ``preset_holds_prop`` of the sign-off configuration: the ring bench's frequency
+       change per volt of XP with PRESET high, within ±0.05 GHz/V at every corner. The model's
+       part is not built yet.
+   * - S2
+     - A band locked at one supply and temperature cannot follow the allowed changes: the ring
+       runs from VDD through its legs, so its frequency moves about as fast as the supply, and
+       VCTRL reaches the window's edge while LOCK stays high.
+     - serious
+     - None yet. A one-off run of the ring alone at tt, outside the benches (schematic, band
+       23 at 0.325 V), showed the case: -8.0% and +8.2% for VDD of 0.665 and 0.735 V, and +9.6%
+       and -6.7% at -40 and 125 °C, against a window of about ±5%. A compensated or regulated
+       ring, or wider bands, is needed.
+     - Open, in ``signoff/pending``. A bench that sweeps supply and temperature with BAND fixed
+       is not built yet.
+   * - S3
+     - The trim's count difference D measures only the integral path's ring gain, while the
+       proportional path's gain follows the bias resistor and the ring's sensitivity to IPROP,
+       neither of which D sees. The ±20% resistor spread moves K·Gp by -17% to +25% with D
+       unchanged.
+     - serious
+     - None yet. Driving the proportional path through a scaled replica of the ring's VCTRL
+       device would let D measure both gains.
+     - Open, in ``signoff/pending``.
+   * - S4
+     - A single cycle slip moves the running edge difference by one, not two, so a loss-of-lock
+       threshold of two misses it while the core clock gains or loses N cycles.
+     - serious
+     - The divided count is sampled half a reference period from its in-lock edge, the
+       difference is stored when LOCK is asserted, and LOL is set on any change of one. The
+       rule stands in the control logic's description.
+     - cocotb case of a single slip (logic not built yet).

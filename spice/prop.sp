@@ -1,8 +1,15 @@
 * Proportional-path transconductor
 .subckt prop VDD VSS XP VCMR PRESET TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBPROP IPROP
 
-* preset
-Npre XP PRESET VCMR VSS nmos_slvt l=20n nfin=2 $ shorts the pair's inputs
+* preset: the pair sees VCMR in place of XP
+* A switch from XP to VCMR cannot hold the pair at rest while the sampler still drives XP at
+* every PH1, so the pair's input is taken from a multiplexer.
+Npib presetb PRESET VDD VDD pmos_rvt l=20n nfin=1 $ static select
+Nnib presetb PRESET VSS VSS nmos_rvt l=20n nfin=1 $ static select
+Nxn XP presetb xin VSS nmos_lvt l=20n nfin=2 $ passes the held sample, lvt against leakage
+Nxp XP PRESET xin VDD pmos_lvt l=20n nfin=2 $ pairs the NMOS near 0.35 V
+Nrn VCMR PRESET xin VSS nmos_lvt l=20n nfin=2 $ holds the pair at rest
+Nrp VCMR presetb xin VDD pmos_lvt l=20n nfin=2 $ pairs the NMOS near 0.35 V
 
 * bias
 Nbias IBPROP IBPROP VSS VSS nmos_rvt l=40n nfin=32 $ 0.31 uA a fin at 10 uA
@@ -23,7 +30,7 @@ Nt5 tail IBPROP st5 VSS nmos_rvt l=40n nfin=32 $ binary trim weight
 Ns5 st5 TRIM5 VSS VSS nmos_sram l=40n nfin=32 $ switch, low leakage when open at 125 C
 
 * input pair, weak inversion so gm follows the tail
-Nin1 VDD XP tail VSS nmos_slvt l=40n nfin=24 $ weak inversion, headroom at 0.35 V common mode
+Nin1 VDD xin tail VSS nmos_slvt l=40n nfin=24 $ weak inversion, headroom at 0.35 V common mode
 Nin2 load VCMR tail VSS nmos_slvt l=40n nfin=24 $ weak inversion, headroom at 0.35 V common mode
 
 * output mirror
@@ -33,6 +40,8 @@ Npo IPROP load VDD VDD pmos_rvt l=40n nfin=24 $ gain knob: K·Gp near 0.185 with
 
 * wire load
 Cwtail tail VSS {cwire}
+Cwxin xin VSS {cwire}
+Cwpresetb presetb VSS {cwire}
 Cwload load VSS {cwire}
 Cwst0 st0 VSS {cwire}
 Cwst1 st1 VSS {cwire}

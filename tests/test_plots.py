@@ -1,0 +1,86 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sisal import plots
+
+ROOT = Path(__file__).resolve().parents[1]
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+
+def loop_folder(base, params=True):
+    folder = base / "loop" / "tt"
+    folder.mkdir(parents=True)
+    if params:
+        (folder / "loop.params").write_text(
+            "vdd 0.7\nf_ref 250e6\nn 24\nref_cm 0.35\nt_step 2.0e-8\n")
+    rows = ["cycle,time_s,phase_error_ps"]
+    for cycle in range(20):
+        error = 0.0 if cycle < 5 else 80.0 * 0.8 ** (cycle - 5)
+        rows.append(f"{cycle},{(cycle + 1) * 4e-9:.6e},{error:.4f}")
+    (folder / "phase_error.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def ring_folder(base, bands=32):
+    folder = base / "ring" / "ss"
+    folder.mkdir(parents=True)
+    lines = ["Circuit: ring bench", "band_step_pct = 4.7"]
+    for code in range(bands):
+        low = 2.5 * 1.045 ** code
+        lines.append(f"band {code} {low:.5g} {1.08 * low:.5g} {1.15 * low:.5g}")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def run(loop, ring, out):
+    return subprocess.run(
+        [sys.executable, "-m", "sisal.plots", str(loop), str(ring), str(out)],
+        cwd=ROOT, capture_output=True, text=True)
+
+
+def test_both_plots_written(tmp_path):
+    out = tmp_path / "out"
+    result = run(loop_folder(tmp_path), ring_folder(tmp_path), out)
+    assert result.returncode == 0, result.stderr
+
+    for name in ("lock_transient.png", "tuning_curves.png"):
+        data = (out / name).read_bytes()
+        assert data.startswith(PNG_SIGNATURE)
+        assert b"sisal/plots.py" in data
+        assert len(data) < 100_000
+    assert sorted(path.name for path in out.iterdir()) == ["lock_transient.png", "tuning_curves.png"]
+
+
+def test_ring_with_31_bands_fails(tmp_path):
+    out = tmp_path / "out"
+    result = run(loop_folder(tmp_path), ring_folder(tmp_path, bands=31), out)
+    assert result.returncode != 0
+    assert "31 of 32 bands" in result.stderr
+    assert not out.exists()
+
+
+def test_loop_without_params_fails(tmp_path):
+    out = tmp_path / "out"
+    result = run(loop_folder(tmp_path, params=False), ring_folder(tmp_path), out)
+    assert result.returncode != 0
+    assert "loop.params is missing" in result.stderr
+    assert not out.exists()
+
+
+def test_garbled_band_line_fails(tmp_path):
+    ring = ring_folder(tmp_path)
+    log = ring / "run.log"
+    log.write_text(re.sub(r"^band 7 \S+", "band 7 2.9x", log.read_text(), flags=re.MULTILINE))
+    with pytest.raises(plots.PlotError, match="garbled"):
+        plots.read_bands(log)
+
+
+def test_missing_column_fails(tmp_path):
+    table = loop_folder(tmp_path) / "phase_error.csv"
+    table.write_text(table.read_text().replace("phase_error_ps", "error_ps", 1))
+    with pytest.raises(plots.PlotError, match="phase_error_ps"):
+        plots.read_phase_errors(table)

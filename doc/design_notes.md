@@ -5,7 +5,13 @@ long runs. Figures name the run that gave them.
 
 ## Run time of the closed loop
 
-(filled from the first timed run of the loop bench at tt)
+The loop bench at tt holds 322 transistors in the PLL and 24 in the bench's code drivers. Its
+first timed run (`signoff sim signoff/sisal.toml loop --corner tt`, one ngspice thread, 2 ps
+maximum step) took 23 min 47 s of CPU time for the whole deck: eight 3 ns runs for the band
+search and the presets, a 10 ns run that aligns the reference, and the 325 ns closed-loop run.
+That is about 4 s of CPU a simulated nanosecond, near the plan's estimate of 11 ms a step for 300
+devices, and under the 30 minutes at which the two-run form would take over. The ss and ff
+corners take about as long.
 
 ## Failures and fixes
 
@@ -111,3 +117,45 @@ inverter and TRACK rose only 1.47 ring cycles before its fall. The tap multiplex
 gate and the TRACK gate are lvt now, which moves the rise about 15 ps earlier. The divider bench's
 check was set at that point to a TRACK rise within the last prescaler cycle and at least one ring
 cycle before its fall, since only the falling edge is a sampling instant.
+
+### Operating point of the whole loop
+With every block in place the DC operating point failed: dummy switches with drain and source
+tied in the integrator, and later the ring's varactors, left singular internal nodes in BSIM-CMG.
+The loop bench starts with `uic` instead, from the preset voltages on the loop filter, the samples
+and VCMR, and the ladder taps at their share of VDD. Without the ladder's initial values the
+preset dragged VCTRL towards 0 V while the ladder's decoupling charged, and the band search read
+the ring at 0.25 V instead of the middle preset.
+
+### Values lost between control runs
+The first loop deck lost the frequencies measured in one `tran` before the next, because ngspice
+keeps vectors made after a run in that run's plot and drops them with it. Every value that the
+band search and the interpolation carry from run to run is now made before the first run.
+
+### Proportional gain half of the design value
+The sampler passes only 0.44 of the sample to XP, through charge sharing with the integral input,
+so the first loop had K·Gp near 0.09 against 0.185 and settled slowly (2.5 ps peak-to-peak still
+drifting at the end of the tt run). The output mirror of prop went from 12 to 24 fins, which gives
+1.40 GHz/V per volt of XP at tt (ring bench) and K·Gp near 0.18.
+
+### Kick of the sampler on REF at the zero crossing
+In lock the sampler turns off right at the reference's zero crossing and kicks the REF pin by
+about 2 mV, which is 4 ps of REF's slope. The measured crossing then jumped by about 4 ps from
+one cycle to the next although the sampling instants moved smoothly, and lock_ps read these jumps.
+The phase error now takes REF's crossing from a straight line fitted over ±150 ps around it.
+
+### PRESET switch on XP could not hold the proportional path
+The first prop shorted XP to VCMR while PRESET was high. In the ring bench, XP driven from a
+source moved the ring exactly as much with PRESET high as without, and in the loop the sampler
+still drives XP at every PH1. The pair's input is now taken from a multiplexer that puts VCMR on
+it while PRESET is high.
+
+## Open observations
+
+### Frequency error left by the start at ss
+The loop bench starts VCTRL at a value interpolated between the ring's frequencies at the three
+presets, each measured over eight ring cycles within 3 ns of power-up. At ss that estimate was
+about 8 mV off, so the loop held a frequency error of about 18 MHz on its proportional path with
+-54 ps of phase error before the step, and the integral path removed it over some 60 cycles
+afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
+0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
+settling longer before the step, should close ss; the row stays open until a run shows it.
