@@ -16,7 +16,7 @@ corners take about as long.
 ## Failures and fixes
 
 ### Bias reference current low and supply-dependent
-The first beta multiplier (l=40n, 2 fins, 7.5 kΩ) gave 8.7 µA at tt and moved ±10% over the
+The first beta multiplier (l=40n, 2 fins, 7.5 kΩ) gave 8.7 µA at tt (bias bench, schematic) and moved ±10% over the
 supply range, because the short mirror device sat near triode under the PMOS diode and DIBL was
 strong. Longer devices (l=80n) with 8 and 32 fins and a 5.5 kΩ resistor give 10.1 µA, ±3.4% over
 0.665 to 0.735 V (bias bench, schematic, tt).
@@ -31,7 +31,7 @@ The bias bench aborted with "timestep too small" at the EN edge. The kit's BSIM-
 on large steps across a 100 ps edge, so the block benches hold the maximum step to 5 ps.
 
 ### Reference buffer edges too slow
-A single output inverter gave 58 to 108 ps edges into 5 fF. Three inverters after the
+A single output inverter gave 58 to 108 ps edges into 5 fF (refbuf bench, schematic, all corners). Three inverters after the
 self-biased stage, ending in 8/6 fins, give 18 to 33 ps and keep REFCLK in phase with REF.
 The coupling network was changed from 50 fF and 100 kΩ to 20 fF and 250 kΩ, which keeps the
 5 ns time constant and halves the load on REF to 2 µA rms.
@@ -41,7 +41,8 @@ Equal P and N sizing gave 48.4% at tt and 46.6% at ss because the PMOS is weaker
 8, 22 and 66 fins give 49.7 to 50.6% at every corner (buffer bench, 6 GHz).
 
 ### Five-transistor OTA out of headroom at ss
-A PMOS-input five-transistor OTA kept a gain of only 2.5 at a 0.45 V output at ss, against 14 at
+A PMOS-input five-transistor OTA kept a gain of only 2.5 at a 0.45 V output at ss (integrator
+bench, schematic), against 14 at
 its peak, because the tail and the input pair leave too little room at 0.665 V. A current-mirror
 OTA with an NMOS pair and 1:2 output mirrors needs two saturation voltages at its output and keeps
 half its peak gain across 0.20 to 0.45 V at ss (integrator bench, schematic).
@@ -57,10 +58,11 @@ PH2 now links the integrating capacitor to the OTA input whenever PH2 is low.
 
 ### Slow reset of the summing node
 A 1-fin reset switch left 26% of the coupled XI step when XI began to float, and the trim range
-shrank to 2.1:1. An 8-fin PMOS reset with a half-size dummy fixes both.
+shrank to 2.1:1 (integrator bench, tt). An 8-fin PMOS reset with a half-size dummy fixes both.
 
 ### Switch charge offset
-The integrator's switch charge gave about 6.6 mV referred to XI, about 27 ps of phase. Dummies on
+The integrator's switch charge gave about 6.6 mV referred to XI, about 27 ps of phase, in a short
+test deck of the integrator (schematic, tt). Dummies on
 the inverted PH2 and smaller switches bring it under 0.2 mV at tt in a short test deck.
 
 ### Leakage of the held sample
@@ -73,11 +75,12 @@ compressed. A 60 µA tail with 1:2 output mirrors settles VCTRL to 0.1% in 320 p
 
 ### Ring range from ground-side starving alone
 Starving only the NMOS side through a virtual ground moved f by 1.4 to 1.6 times for eight times
-the leg conductance, because the pull-up half of each cycle did not change. Both rails are now
+the leg conductance (scratch runs of the ring alone, schematic, tt), because the pull-up half of each cycle did not change. Both rails are now
 starved, with supply legs switched through the ring's own band inverters.
 
 ### Bare ring far too fast
-Three stages at l=40n ran at 15 to 24 GHz and hardly followed their legs. Fixed MOS loads and
+Three stages at l=40n ran at 15 to 24 GHz in scratch runs of the bare ring (schematic) and
+hardly followed their legs. Fixed MOS loads and
 band varactors on each stage bring the top band to 8.4 GHz at tt (ring bench).
 
 ### Band coverage over the corners
@@ -97,7 +100,7 @@ with `uic` from a power-up state with `rshunt=1e12`, and start the ring from an 
 ring left at its balanced DC state took about 2 ns to start.
 
 ### Proportional gain of the first transconductor
-The first proportional path gave 0.20 GHz/V with a 2.4:1 trim range, because its gm followed the
+The first proportional path gave 0.20 GHz/V with a 2.4:1 trim range (ring bench, tt), because its gm followed the
 tail current to the 0.75 power. A weak-inversion 24-fin pair, a 16-fin fixed tail leg and an
 output mirror of 3 give 0.67 GHz/V and a 3.9:1 range at tt (ring bench).
 
