@@ -102,9 +102,10 @@ the part stands in ``signoff/pending``.
        and the trim it pulls the ring by up to 2.9% of f and corrupts the counts; in a centred
        band the trim then reads D about 31 instead of 43.
      - serious
-     - PRESET closes a switch from XP to VCMR inside ``prop``, so the proportional path rests
-       at its zero while VCTRL is preset. The model must keep the path active whenever PRESET
-       is low.
+     - While PRESET is high, ``prop`` takes its pair's input from VCMR through a multiplexer in
+       place of XP, so the proportional path rests at its zero while VCTRL is preset. A plain
+       switch from XP to VCMR was tried first and did not hold, since the sampler still drives
+       XP at every PH1. The model must keep the path active whenever PRESET is low.
      - Row ``preset_holds_prop`` of the sign-off configuration: the ring bench's frequency
        change per volt of XP with PRESET high, within ±0.05 GHz/V at every corner. The model's
        part is not built yet.

@@ -7,11 +7,13 @@ long runs. Figures name the run that gave them.
 
 The loop bench at tt holds 322 transistors in the PLL and 24 in the bench's code drivers. Its
 first timed run (`signoff sim signoff/sisal.toml loop --corner tt`, one ngspice thread, 2 ps
-maximum step) took 23 min 47 s of CPU time for the whole deck: eight 3 ns runs for the band
+maximum step), with 317 transistors in the PLL before the proportional path's input multiplexer,
+took 23 min 47 s of CPU time for the whole deck: eight 3 ns runs for the band
 search and the presets, a 10 ns run that aligns the reference, and the 325 ns closed-loop run.
 That is about 4 s of CPU a simulated nanosecond, near the plan's estimate of 11 ms a step for 300
-devices, and under the 30 minutes at which the two-run form would take over. The ss and ff
-corners take about as long.
+devices, and under the 30 minutes at which the two-run form would take over. In the whole
+`signoff run` the three corners ran side by side and the run took 34 minutes on 8 cores, with ff
+the longest at about 28 minutes.
 
 ## Failures and fixes
 
