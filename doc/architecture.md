@@ -1,0 +1,100 @@
+# Changes to the loop's architecture
+
+The first loop on transistors locked at every corner, but its readings showed three faults of the
+plan itself. The static phase error is two to three times its row before any mismatch, the trim's
+count difference D sees only the integral path's gain, and the integral gain moves with the corner
+by more than the bandwidth budget allows. This page gives the changes that answer them. Everything
+not named here stays as the plan of the first loop has it (blocks, ports, phases, the control
+logic and the model).
+
+## Replica sampler as the reference of both paths
+
+The held sample is compared with VCMR, the mean of REF through a two-pole RC. Every charge that
+the sampler leaves on its hold when TRACK falls (the turn-off charge of both switch devices, the
+clock feedthrough, and the PMOS opening about an inverter delay after the NMOS) therefore reads as
+phase error, and so does any part of the integrator's switch charge that its dummies do not null.
+REF's slope is about 0.47 mV/ps, so each millivolt at the hold is about 2 ps.
+
+The sampler gains a replica: a second transmission gate and hold of the same devices and
+capacitors, clocked by the same TRACK, TRACKB and PH1, tracking VCMR in place of REF. Its held
+value, VREFH, replaces VCMR as the reference of the integrator (the OTA's positive input, the
+reset and dump levels of the input capacitors) and of the proportional path. Injection and
+feedthrough then reach both sides of each comparison and cancel to the matching of the two gates.
+VCMR remains the mean of REF and is what the replica tracks, so the loop's lock point stays at
+REF's zero crossing.
+
+| Block | Ports | Change |
+|---|---|---|
+| sampler | VDD VSS REF TRACK PH1 VCMR XI XP VREFH | replica gate, hold and transfer switches tracking VCMR; VREFH is the replica's transferred value |
+| integrator | unchanged | its VCMR port is wired to VREFH at the top level |
+| prop | see below | its reference is VREFH |
+
+The static phase error budget at the slow corner is rewritten as shares measured by short benches
+of one block each at ss (the sampler's turn-off charge and the PMOS's late opening, the
+integrator's switch charge over the trim codes, VCMR against REF's mean at the pin, the true
+opening of the switch against the vdd/2 mark of the definition), before and after the replica.
+The offset bench then adds mismatch on every device of the sampler, OTA, integrator and prop over
+16 fixed seeds. The row is at most 10 ps and the plan's budget stays at 8 ps.
+
+## Proportional path through a replica of the ring's control leg
+
+The ring's frequency follows VCTRL through one NMOS leg (64 fins, lvt, l = 40 nm) on its virtual
+ground. The first proportional path was a weak-inversion transconductor whose current was
+injected into that virtual ground. Its gain followed the bias resistor, the temperature through
+the thermal voltage, and the ring's sensitivity to injected current, none of which the trim's
+count difference D sees, so a trim that corrects Kvco can leave the proportional gain 25% high at
+ss.
+
+The control leg is split in two devices of the same flavour and length. One, of Wc fins, keeps
+its gate on VCTRL. The other, of Wp fins, has its gate on VPROP, which rests at VCTRL. With the
+proportional path at rest the ring is unchanged, since Wc + Wp = 64, so Kvco and the bands stay
+as they are. The proportional path moves VPROP away from VCTRL by a capacitor ratio of the held
+sample's excess over VREFH, and the ring's frequency then moves by Kvco·(Wp/64)·ΔVPROP. The
+proportional gain over Kvco is a ratio of fins and capacitors, so D measures both paths and one
+trim code holds both.
+
+The proportional network is switched-capacitor. A capacitor Cp, built from the same 0.2 fF units
+and trim code as the integrator's input capacitor (a fixed part and 63 trimmed units), sits
+between XP and VPROP, with a hold on VPROP. While TRACK is high (the last prescaler cycle before
+the sampling instant), VPROP is reset to VCTRL and XP to VREFH. At PH1 the sample moves onto XP
+and VPROP steps by Cp/(Cp + Chold + Cgate) of it, and holds until the next TRACK. While PRESET is
+high the reset stays closed, so the proportional path rests during the band search and the trim.
+
+Two limits bound the sizes. The trim must scale the proportional gain in proportion, as it does
+the integral gain (a fixed part and 63 units), but VPROP's step is Cp/(Cp + Chold + Cgate), which
+is linear in Cp only while Cp is small against the rest, and a small ratio costs gain that the
+first path had (1.40 GHz per volt of XP at tt, 0.57 of Kvco). Where the capacitor ratio cannot
+give both, the trim moves to the leg instead: Wp is split in binary units whose gates are switched
+between VPROP and VCTRL by TRIM, so the proportional gain follows the units while the width at rest
+stays Wc + Wp, and Cp with its hold stay fixed and can be sized for gain. The hold must then be
+large against the gate capacitance that TRIM switches onto VPROP.
+
+The proportional update is therefore applied from PH1 to the next rise of TRACK, about 80% of the
+reference period at N = 24 and less at N = 12, where TRACK is a larger share of the period. The
+model takes the update instant and the reset instant from the counter's phases at each N.
+
+| Block | Ports | Change |
+|---|---|---|
+| prop | VDD VSS XP VREFH VCTRL TRACK PH1 PRESET TRIM[5:0] VPROP | switched-capacitor network of Cp and the VPROP hold; the transconductor and IBPROP are gone |
+| ring | VDD VSS EN VCTRL VPROP BAND[4:0] OUT | control leg split into Wc fins on VCTRL and Wp fins on VPROP |
+| bias | IBPROP unused | left unconnected, or removed with its mirror |
+
+The project holds the ratio with a row of its own, read from the ring bench: the proportional gain
+over Kvco within ±5% of its value at tt, at every corner.
+
+## Integral gain as a capacitor ratio
+
+The integral step per cycle, gi, is the share of the held sample that reaches the integral input
+times Cin/Cint. The integrator bench gives 0.0094, 0.0081 and 0.0106 at tt, ss and ff (-15% and
++12%), which is more than the ratio of capacitors that scale together. The shares that do not
+scale are found at their cause (device and wire capacitance on the hold, XI and the summing node,
+the OTA's settling in PH2 at ss, its finite gain and leak) and removed until gi at ss and ff is
+within ±5% of tt's. The project holds this with a row of its own, read from the integrator bench,
+which then runs in CI at every corner.
+
+## Bandwidth budget after trim
+
+With both gains a ratio of the same Kvco, the trim's residual error is D's count error (2.3%), the
+presets' ±5% with VDD, the trim step (1.5%), the ring's curvature between the presets (5%), and
+what remains of the corner spread of the two ratios (±5% each). The worst sum is within the ±17%
+that keeps the bandwidth between 8.4 and 11.7 MHz.
