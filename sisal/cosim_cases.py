@@ -1,0 +1,524 @@
+"""cocotb side of the co-simulation: the model's Plant closes the loop around the RTL."""
+
+import heapq
+import json
+import math
+import os
+import traceback
+from collections import deque
+
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Edge, ReadOnly, Timer
+
+from sisal.model import LoopParams, Plant
+
+PS = 1e-12
+DIV_PULSE = 250e-12
+RESET_CYCLES = 4
+
+CTRL, NDIV, BAND, TRIM, STATUS, COUNT = range(6)
+ENABLE, AUTO_RELOCK, MANUAL, RESTART = 1, 2, 4, 8
+LOL_BIT = 2
+NDIV_ERROR = 1 << 15
+
+TRIM_NUMERATOR = 2236
+TRIM_CYCLES = 512
+SEARCH_CYCLES = 64
+TRIM_OFFSET = 20
+
+CONTROLS = ("en", "preset", "psel", "band", "trim", "ndiv")
+WATCHED = ("lock", "lol", "cal_fail")
+
+
+class CosimError(RuntimeError):
+    """The co-simulation could not go on."""
+
+
+def ps(t):
+    return int(round(t / PS))
+
+
+def level(handle):
+    value = handle.value
+    if not value.is_resolvable:
+        raise CosimError(f"{handle._name} is {value} at {get_sim_time('ps')} ps")
+    return int(value)
+
+
+class Loop:
+    """The RTL and the Plant stepped together from one REFCLK edge to the next."""
+
+    def __init__(self, dut, params, ref_phase=0.0):
+        self.dut = dut
+        self.params = params
+        self.plant = Plant(params, ref_phase=ref_phase)
+        self.period = params.period
+        self.t = 0.0
+        self.queue = []
+        self.order = 0
+        self.controls = None
+        self.bus = deque()
+        self.active = None
+        self.changes = {name: [] for name in WATCHED}
+        self.bands = []
+        self.state = {name: 0 for name in WATCHED}
+        self.read_only = False
+
+    # Events and clocks
+
+    def push(self, t, name, value):
+        self.order += 1
+        heapq.heappush(self.queue, (ps(t), self.order, name, value))
+
+    async def step(self):
+        t = self.t
+        refs = [edge for edge in self.plant.refclk_edges(t, t + 1.5 * self.period) if ps(edge) > ps(t)]
+        t_next = refs[0] if refs else t + self.period
+        for edge in self.plant.advance(t_next):
+            self.push(edge, "divclk", 1)
+            self.push(edge + DIV_PULSE, "divclk", 0)
+        if refs:
+            self.push(t_next, "refclk", 1)
+            self.push(t_next + self.period / 2, "refclk", 0)
+
+        end = ps(t_next)
+        while self.queue and self.queue[0][0] <= end:
+            when, _, name, value = heapq.heappop(self.queue)
+            now = int(get_sim_time("ps"))
+            if when > now:
+                await Timer(when - now, "ps")
+                self.read_only = False
+            elif self.read_only:
+                # an edge rounded onto the last REFCLK edge's picosecond goes one picosecond late
+                await Timer(1, "ps")
+                self.read_only = False
+            if name == "refclk" and value == 0:
+                self.drive_bus()
+            getattr(self.dut, name).value = value
+        self.t = t_next
+        if refs:
+            if int(get_sim_time("ps")) < end:
+                await Timer(end - int(get_sim_time("ps")), "ps")
+                self.read_only = False
+            await ReadOnly()
+            self.read_only = True
+            self.after_rise()
+
+    def drive_bus(self):
+        if self.active is not None and self.active["done"]:
+            self.dut.write.value = 0
+            self.active = None
+        if self.active is None and self.bus:
+            self.active = self.bus.popleft()
+            self.dut.address.value = self.active["address"]
+            self.dut.write_data.value = self.active["data"] & 0xFFFF
+            self.dut.write.value = self.active["write"]
+            self.active["driven"] = True
+
+    def after_rise(self):
+        controls = tuple(level(getattr(self.dut, name)) for name in CONTROLS)
+        if controls != self.controls:
+            enable, preset, psel, band, trim, ndiv = controls
+            self.plant.set_controls(enable=bool(enable), preset=bool(preset), psel=psel, band=band,
+                                    trim=trim, ndiv=ndiv)
+            if self.controls is None or band != self.controls[3]:
+                self.bands.append((self.t, band))
+            self.controls = controls
+        for name in WATCHED:
+            self.state[name] = level(getattr(self.dut, name))
+        if self.active is not None and self.active.get("driven") and not self.active["done"]:
+            self.active["done"] = True
+            self.active["time"] = self.t
+            self.active["read"] = level(self.dut.read_data)
+
+    async def watch(self, name):
+        handle = getattr(self.dut, name)
+        while True:
+            await Edge(handle)
+            value = handle.value
+            self.changes[name].append((get_sim_time("ps") * PS, int(value) if value.is_resolvable else -1))
+
+    # Running
+
+    async def start(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.refclk.value = 0
+        dut.divclk.value = 0
+        dut.write.value = 0
+        dut.address.value = 0
+        dut.write_data.value = 0
+        for name in WATCHED:
+            cocotb.start_soon(self.watch(name))
+        await Timer(1, "ps")
+        for _ in range(RESET_CYCLES):
+            await self.step()
+        await Timer(ps(self.period / 2) - 2, "ps")
+        self.read_only = False
+        dut.rst_n.value = 1
+        for _ in range(2):
+            await self.step()
+
+    async def run(self, duration, until=None):
+        """Steps for a duration, or until the condition holds; returns whether it held."""
+        stop = self.t + duration
+        while self.t < stop:
+            await self.step()
+            if until is not None and until():
+                return True
+        return False
+
+    async def access(self, address, data, write):
+        operation = {"address": address, "data": data, "write": int(write), "done": False}
+        self.bus.append(operation)
+        while not operation["done"]:
+            await self.step()
+        return operation
+
+    async def write(self, address, data):
+        """Writes a register; returns the time of the REFCLK edge that took it."""
+        return (await self.access(address, data, True))["time"]
+
+    async def read(self, address):
+        return (await self.access(address, 0, False))["read"]
+
+    # Observations
+
+    def first_change(self, name, value, after):
+        for time, level_now in self.changes[name]:
+            if time >= after and level_now == value:
+                return time
+        return None
+
+    def ever(self, name, value, after=0.0):
+        return self.first_change(name, value, after) is not None
+
+
+# Model expectations
+
+def preset_frequency(params, band, preset):
+    return params.ring_frequency(band, params.presets[preset])
+
+
+def ideal_difference(params, band, ndiv):
+    """D that exact counts would give: 512 reference cycles at the high preset less the low one."""
+    scale = TRIM_CYCLES / (ndiv * params.f_ref)
+    return scale * (preset_frequency(params, band, "high") - preset_frequency(params, band, "low"))
+
+
+def expected_trim(difference):
+    quotient = math.floor((2 * TRIM_NUMERATOR + difference) / (2 * difference))
+    return quotient - TRIM_OFFSET
+
+
+def nearest_bands(params, ndiv):
+    """The two bands whose middle-preset counts bracket 64; the search may keep either."""
+    target = ndiv * params.f_ref
+    below = [band for band in sorted(params.bands) if preset_frequency(params, band, "mid") <= target]
+    lower = below[-1] if below else min(params.bands)
+    return {lower, min(lower + 1, max(params.bands))}
+
+
+def scaled(params, factor, bands=None):
+    """A copy of the parameters with the ring tables of some bands scaled in frequency."""
+    data = params.to_dict()
+    for key, (grid, freq) in data["bands"].items():
+        if bands is None or int(key) in bands:
+            data["bands"][key] = [grid, [f * factor for f in freq]]
+    data["generated_by"] = f"{params.generated_by}, bands scaled by {factor:.6f}"
+    return LoopParams(**data)
+
+
+# Checks
+
+class Checks:
+    def __init__(self):
+        self.items = []
+        self.figures = {}
+
+    def __call__(self, name, passed, text=""):
+        self.items.append({"check": name, "passed": bool(passed), "text": text})
+        return passed
+
+    @property
+    def passed(self):
+        return bool(self.items) and all(item["passed"] for item in self.items)
+
+
+def us(t):
+    return None if t is None else round(t * 1e6, 4)
+
+
+async def cold_start(loop, check, ndiv, auto_relock=True, limit=12e-6, extra=1e-6):
+    """Reset, N, enable; returns the time of the enable and of LOCK (or None)."""
+    await loop.start()
+    await loop.write(NDIV, ndiv)
+    enabled = await loop.write(CTRL, ENABLE | (AUTO_RELOCK if auto_relock else 0))
+    await loop.run(limit, until=lambda: loop.state["lock"] or loop.state["cal_fail"])
+    locked = loop.first_change("lock", 1, enabled)
+    if locked is not None:
+        await loop.run(extra)
+    return enabled, locked
+
+
+async def report_codes(loop, check):
+    band = await loop.read(BAND)
+    trim = await loop.read(TRIM)
+    count = await loop.read(COUNT)
+    if count >= 1 << 15:
+        count -= 1 << 16
+    check.figures.update(band=band, trim=trim, count_difference=count)
+    return band, trim, count
+
+
+def check_in_lock(loop, check, ndiv, since):
+    params = loop.params
+    target = ndiv * params.f_ref
+    check("lock_high", loop.state["lock"] == 1, f"LOCK {loop.state['lock']}")
+    check("no_lol", not loop.ever("lol", 1, since), f"LOL changes {loop.changes['lol']}")
+    check("no_cal_fail", loop.state["cal_fail"] == 0, f"CAL_FAIL {loop.state['cal_fail']}")
+    error = loop.plant.last_phase_error
+    ratio = loop.plant.frequency / target - 1
+    check("model_at_target", abs(ratio) < 0.01 and error is not None and abs(error) < 0.1 * params.period,
+          f"ring {loop.plant.frequency / 1e9:.4f} GHz for {target / 1e9:.3f} GHz, phase error {error}")
+    check.figures.update(ring_ghz=round(loop.plant.frequency / 1e9, 5),
+                         phase_error_ps=None if error is None else round(error / PS, 2))
+
+
+def check_codes(loop, check, ndiv, band, trim, count):
+    params = loop.params
+    check("band_nearest", band in nearest_bands(params, ndiv),
+          f"band {band}, bands bracketing the target {sorted(nearest_bands(params, ndiv))}")
+    ideal = ideal_difference(params, band, ndiv)
+    check("count_difference", abs(count - ideal) <= 1.0, f"D {count} against {ideal:.3f} from the model")
+    if count >= 16:
+        want = expected_trim(count)
+        check("trim_mapping", trim == min(max(want, 0), 63), f"TRIM {trim}, round(2236 / {count}) - 20 = {want}")
+    check.figures["ideal_difference"] = round(ideal, 4)
+
+
+# Cases
+
+async def case_cold_start(loop, check, ndiv):
+    enabled, locked = await cold_start(loop, check, ndiv)
+    lock_time = None if locked is None else locked - enabled
+    check.figures["lock_time_us"] = us(lock_time)
+    check("locked", lock_time is not None, f"CAL_FAIL {loop.state['cal_fail']}")
+    check("lock_within_10us", lock_time is not None and lock_time <= 10e-6, f"lock time {us(lock_time)} us")
+    band, trim, count = await report_codes(loop, check)
+    check_in_lock(loop, check, ndiv, enabled)
+    check_codes(loop, check, ndiv, band, trim, count)
+
+
+async def case_calibrate(loop, check, ndiv):
+    await loop.start()
+    await loop.write(NDIV, ndiv)
+    enabled = await loop.write(CTRL, ENABLE)
+    # the trim is written when the loop first closes
+    closed = await loop.run(8e-6, until=lambda: loop.controls is not None and loop.controls[1] == 0
+                            or loop.state["cal_fail"])
+    check("calibrated", closed and not loop.state["cal_fail"], f"CAL_FAIL {loop.state['cal_fail']}")
+    check.figures["calibration_us"] = us(loop.t - enabled)
+    band, trim, count = await report_codes(loop, check)
+    check_codes(loop, check, ndiv, band, trim, count)
+
+
+async def case_overlap(loop, check, ndiv, lower_band, share):
+    """Target placed between the middle-preset frequencies of two bands."""
+    params = loop.params
+    low = preset_frequency(params, lower_band, "mid")
+    high = preset_frequency(params, lower_band + 1, "mid")
+    point = low * (high / low) ** share
+    loop.params = scaled(params, ndiv * params.f_ref / point)
+    loop.plant = Plant(loop.params, ref_phase=loop.plant.ref_phase)
+    enabled, locked = await cold_start(loop, check, ndiv)
+    lock_time = None if locked is None else locked - enabled
+    check.figures["lock_time_us"] = us(lock_time)
+    check("lock_within_10us", lock_time is not None and lock_time <= 10e-6, f"lock time {us(lock_time)} us")
+    band, trim, count = await report_codes(loop, check)
+    check("band_of_overlap", band in (lower_band, lower_band + 1), f"band {band}")
+    check_in_lock(loop, check, ndiv, enabled)
+
+
+async def case_slip(loop, check, ndiv):
+    enabled, locked = await cold_start(loop, check, ndiv, auto_relock=False, extra=0.5e-6)
+    if not check("locked_before_slip", locked is not None and loop.state["lock"], "no lock"):
+        return
+    slipped = loop.t
+    loop.plant.slip(1)
+    await loop.run(0.2e-6)
+    lol = loop.first_change("lol", 1, slipped)
+    check.figures["lol_after_ns"] = None if lol is None else round((lol - slipped) * 1e9, 1)
+    check("lol_set", lol is not None and loop.state["lol"] == 1, f"LOL {loop.state['lol']}")
+    check("lock_dropped", loop.state["lock"] == 0, f"LOCK {loop.state['lock']}")
+
+
+async def case_multiple(loop, check, ndiv, multiple):
+    """Manual band with the ring at a multiple or submultiple of N·f_ref: the sampler may hold it,
+    the logic must not call it LOCK."""
+    params = loop.params
+    target = multiple * ndiv * params.f_ref
+    band = min(params.bands, key=lambda b: abs(preset_frequency(params, b, "mid") - target))
+    await loop.start()
+    await loop.write(NDIV, ndiv)
+    await loop.write(BAND, band)
+    await loop.write(TRIM, 32)
+    enabled = await loop.write(CTRL, ENABLE | MANUAL)
+    await loop.run(5e-6, until=lambda: loop.state["cal_fail"])
+    ratio = loop.plant.frequency / target
+    check.figures.update(band=band, ring_ghz=round(loop.plant.frequency / 1e9, 5),
+                         ratio_to_multiple=round(ratio, 5))
+    check("ring_near_multiple", abs(ratio - 1) < 0.06, f"ring at {ratio:.4f} of {target / 1e9:.3f} GHz")
+    check("never_locked", not loop.ever("lock", 1, enabled), f"LOCK changes {loop.changes['lock']}")
+    check("cal_fail", loop.state["cal_fail"] == 1, f"CAL_FAIL {loop.state['cal_fail']}")
+
+
+async def case_ref_stop(loop, check, ndiv):
+    enabled, locked = await cold_start(loop, check, ndiv, extra=0.5e-6)
+    if not check("locked_before_stop", locked is not None and loop.state["lock"], "no lock"):
+        return
+    stopped = loop.t
+    loop.plant.ref_on = False
+    await loop.run(1e-6)
+    lol = loop.first_change("lol", 1, stopped)
+    dropped = loop.first_change("lock", 0, stopped)
+    check.figures["lol_after_ns"] = None if lol is None else round((lol - stopped) * 1e9, 1)
+    check("lol_within_100ns", lol is not None and lol - stopped <= 100e-9, f"LOL at {check.figures['lol_after_ns']} ns")
+    check("lock_dropped_within_100ns", dropped is not None and dropped - stopped <= 100e-9,
+          f"LOCK fell at {dropped}")
+    returned = loop.t
+    loop.plant.ref_on = True
+    await loop.run(10.5e-6, until=lambda: loop.state["lock"])
+    relocked = loop.first_change("lock", 1, returned)
+    check.figures["relock_us"] = us(None if relocked is None else relocked - returned)
+    check("relock_within_10us", relocked is not None and relocked - returned <= 10e-6,
+          f"relock after {check.figures['relock_us']} us")
+    check("lol_sticky", loop.state["lol"] == 1, f"LOL {loop.state['lol']}")
+
+
+async def case_dead_leg(loop, check, ndiv):
+    """The band the search keeps has a dead control leg: its frequency hardly follows VCTRL."""
+    params = loop.params
+    target = ndiv * params.f_ref
+    band = min(nearest_bands(params, ndiv),
+               key=lambda b: (abs(preset_frequency(params, b, "mid") - target), b))
+    data = params.to_dict()
+    grid, freq = data["bands"][str(band)]
+    centre = params.ring_frequency(band, params.presets["mid"])
+    data["bands"][str(band)] = [grid, [centre * (1 + 0.002 * (v - params.presets["mid"])) for v in grid]]
+    data["generated_by"] = f"{params.generated_by}, band {band} with a dead control leg"
+    loop.params = LoopParams(**data)
+    loop.plant = Plant(loop.params)
+    enabled, locked = await cold_start(loop, check, ndiv, limit=20e-6)
+    ended = loop.first_change("cal_fail", 1, enabled)
+    check.figures["dead_band"] = band
+    check.figures["cal_fail_us"] = us(None if ended is None else ended - enabled)
+    check("cal_fail_within_20us", ended is not None and ended - enabled <= 20e-6, f"CAL_FAIL at {ended}")
+    check("never_locked", not loop.ever("lock", 1, enabled), f"LOCK changes {loop.changes['lock']}")
+    band_now, trim, count = await report_codes(loop, check)
+
+
+async def case_outside(loop, check, ndiv, factor):
+    """Every band scaled so that the target lies outside them all."""
+    loop.params = scaled(loop.params, factor)
+    loop.plant = Plant(loop.params)
+    enabled, locked = await cold_start(loop, check, ndiv, limit=20e-6)
+    ended = loop.first_change("cal_fail", 1, enabled)
+    check.figures["cal_fail_us"] = us(None if ended is None else ended - enabled)
+    check("cal_fail_within_20us", ended is not None and ended - enabled <= 20e-6, f"CAL_FAIL at {ended}")
+    check("never_locked", not loop.ever("lock", 1, enabled), f"LOCK changes {loop.changes['lock']}")
+    await report_codes(loop, check)
+
+
+async def case_hops(loop, check, ndiv):
+    """The control window narrowed so that no band reaches the target: acquisition hops twice and
+    then gives up."""
+    data = loop.params.to_dict()
+    middle = loop.params.presets["mid"]
+    data["clamp"] = [middle - 0.005, middle + 0.005]
+    data["generated_by"] = f"{loop.params.generated_by}, clamp narrowed to 10 mV"
+    loop.params = LoopParams(**data)
+    loop.plant = Plant(loop.params)
+    enabled, locked = await cold_start(loop, check, ndiv, limit=20e-6)
+    ended = loop.first_change("cal_fail", 1, enabled)
+    hops = [band for time, band in loop.bands if time > enabled]
+    check.figures["bands"] = hops
+    check.figures["cal_fail_us"] = us(None if ended is None else ended - enabled)
+    check("cal_fail_within_20us", ended is not None and ended - enabled <= 20e-6, f"CAL_FAIL at {ended}")
+    check("no_lock_at_end", loop.state["lock"] == 0, f"LOCK {loop.state['lock']}")
+
+
+async def case_ndiv_write(loop, check, ndiv, new_ndiv):
+    enabled, locked = await cold_start(loop, check, ndiv, extra=0.5e-6)
+    if not check("locked_before_write", locked is not None and loop.state["lock"], "no lock"):
+        return
+    written = await loop.write(NDIV, new_ndiv)
+    await loop.run(0.1e-6)
+    dropped = loop.first_change("lock", 0, written)
+    check("lock_dropped", dropped is not None and dropped - written <= 50e-9, f"LOCK fell at {dropped}")
+    check("ndiv_applied", loop.controls[5] == new_ndiv, f"NDIV output {loop.controls[5]}")
+    await loop.run(12e-6, until=lambda: loop.state["lock"] or loop.state["cal_fail"])
+    relocked = loop.first_change("lock", 1, written)
+    check.figures["relock_us"] = us(None if relocked is None else relocked - written)
+    check("relock_within_10us", relocked is not None and relocked - written <= 10e-6,
+          f"relock after {check.figures['relock_us']} us")
+    await loop.run(0.5e-6)
+    check_in_lock(loop, check, new_ndiv, enabled)
+
+
+async def case_ndiv_range(loop, check, ndiv, bad_values):
+    enabled, locked = await cold_start(loop, check, ndiv, extra=0.3e-6)
+    if not check("locked_before_write", locked is not None and loop.state["lock"], "no lock"):
+        return
+    start = loop.t
+    for value in bad_values:
+        await loop.write(NDIV, value)
+        readback = await loop.read(NDIV)
+        check(f"error_flag_{value}", readback & NDIV_ERROR, f"NDIV reads {readback:#06x}")
+        check(f"not_applied_{value}", (readback & 0x1F) == ndiv and loop.controls[5] == ndiv,
+              f"NDIV reads {readback & 0x1F}, output {loop.controls[5]}")
+    await loop.run(1e-6)
+    check("lock_kept", loop.state["lock"] == 1 and not loop.ever("lock", 0, start),
+          f"LOCK changes {loop.changes['lock']}")
+    check("no_lol", not loop.ever("lol", 1, enabled), f"LOL changes {loop.changes['lol']}")
+
+
+CASES = {
+    "cold_start": case_cold_start,
+    "calibrate": case_calibrate,
+    "overlap": case_overlap,
+    "slip": case_slip,
+    "multiple": case_multiple,
+    "ref_stop": case_ref_stop,
+    "dead_leg": case_dead_leg,
+    "outside": case_outside,
+    "hops": case_hops,
+    "ndiv_write": case_ndiv_write,
+    "ndiv_range": case_ndiv_range,
+}
+
+
+@cocotb.test()
+async def case(dut):
+    name = os.environ["SISAL_CASE"]
+    arguments = json.loads(os.environ.get("SISAL_CASE_ARGUMENTS", "{}"))
+    params_path = os.environ.get("SISAL_PARAMS", "")
+    result_path = os.environ["SISAL_RESULT"]
+    ref_phase = float(arguments.pop("ref_phase", 0.0))
+
+    check = Checks()
+    error = None
+    try:
+        params = LoopParams.load(params_path) if params_path else LoopParams.nominal()
+        loop = Loop(dut, params, ref_phase=ref_phase)
+        await CASES[name](loop, check, **arguments)
+        check.figures["simulated_us"] = us(loop.t)
+    except Exception:
+        error = traceback.format_exc()
+
+    result = {"case": name, "arguments": arguments, "passed": check.passed and error is None,
+              "checks": check.items, "figures": check.figures, "error": error}
+    with open(result_path, "w") as file:
+        json.dump(result, file, indent=1)
+    assert result["passed"], f"case {name} failed"
