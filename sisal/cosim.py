@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,17 @@ def sources():
     if not files:
         raise CosimError(f"no RTL under {ROOT / 'rtl'}")
     return files
+
+
+def rtl_parameter(name, path=None):
+    """Default value of an integer parameter of the top module."""
+    path = Path(path) if path is not None else ROOT / "rtl" / f"{TOP}.sv"
+    if not path.is_file():
+        raise CosimError(f"{path} is missing")
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]?", path.read_text())
+    if len(found) != 1:
+        raise CosimError(f"{path} gives {len(found)} defaults for {name}, not one")
+    return int(found[0])
 
 
 def _runner():
@@ -61,6 +73,7 @@ def run_case(case, workdir, params_path=None, label=None, **arguments):
         "SISAL_CASE_ARGUMENTS": json.dumps(arguments),
         "SISAL_PARAMS": "" if params_path is None else str(Path(params_path).resolve()),
         "SISAL_RESULT": str(result_path),
+        "SISAL_TRIM_NUMERATOR": str(rtl_parameter("TRIM_NUMERATOR")),
         "COCOTB_LOG_LEVEL": os.environ.get("COCOTB_LOG_LEVEL", "WARNING"),
     }
     try:

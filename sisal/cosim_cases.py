@@ -22,7 +22,6 @@ ENABLE, AUTO_RELOCK, MANUAL, RESTART = 1, 2, 4, 8
 LOL_BIT = 2
 NDIV_ERROR = 1 << 15
 
-TRIM_NUMERATOR = 2236
 TRIM_CYCLES = 512
 SEARCH_CYCLES = 64
 TRIM_OFFSET = 20
@@ -49,7 +48,7 @@ def level(handle):
 class Loop:
     """The RTL and the Plant stepped together from one REFCLK edge to the next."""
 
-    def __init__(self, dut, params, ref_phase=0.0):
+    def __init__(self, dut, params, ref_phase=0.0, divclk_phase=0.0):
         self.dut = dut
         self.params = params
         self.plant = Plant(params, ref_phase=ref_phase)
@@ -64,6 +63,7 @@ class Loop:
         self.bands = []
         self.state = {name: 0 for name in WATCHED}
         self.read_only = False
+        self.enable_delay = divclk_phase * params.period
 
     # Events and clocks
 
@@ -120,6 +120,9 @@ class Loop:
         controls = tuple(level(getattr(self.dut, name)) for name in CONTROLS)
         if controls != self.controls:
             enable, preset, psel, band, trim, ndiv = controls
+            if enable and (self.controls is None or not self.controls[0]) and self.enable_delay:
+                # the ring starts late by a share of a period, which moves the divided clock's phase
+                self.plant.advance(self.t + self.enable_delay)
             self.plant.set_controls(enable=bool(enable), preset=bool(preset), psel=psel, band=band,
                                     trim=trim, ndiv=ndiv)
             if self.controls is None or band != self.controls[3]:
@@ -207,8 +210,9 @@ def ideal_difference(params, band, ndiv):
     return scale * (preset_frequency(params, band, "high") - preset_frequency(params, band, "low"))
 
 
-def expected_trim(difference):
-    quotient = math.floor((2 * TRIM_NUMERATOR + difference) / (2 * difference))
+def expected_trim(difference, numerator):
+    """round(numerator / D) - 20, with halves rounded up as the divider does."""
+    quotient = math.floor((2 * numerator + difference) / (2 * difference))
     return quotient - TRIM_OFFSET
 
 
@@ -293,8 +297,9 @@ def check_codes(loop, check, ndiv, band, trim, count):
     ideal = ideal_difference(params, band, ndiv)
     check("count_difference", abs(count - ideal) <= 1.0, f"D {count} against {ideal:.3f} from the model")
     if count >= 16:
-        want = expected_trim(count)
-        check("trim_mapping", trim == min(max(want, 0), 63), f"TRIM {trim}, round(2236 / {count}) - 20 = {want}")
+        numerator = int(os.environ["SISAL_TRIM_NUMERATOR"])
+        want = expected_trim(count, numerator)
+        check("trim_mapping", trim == want, f"TRIM {trim}, round({numerator} / {count}) - 20 = {want}")
     check.figures["ideal_difference"] = round(ideal, 4)
 
 
@@ -324,9 +329,11 @@ async def case_calibrate(loop, check, ndiv):
     check_codes(loop, check, ndiv, band, trim, count)
 
 
-async def case_overlap(loop, check, ndiv, lower_band, share):
+async def case_overlap(loop, check, ndiv, share, lower_band=None):
     """Target placed between the middle-preset frequencies of two bands."""
     params = loop.params
+    if lower_band is None:
+        lower_band = min(nearest_bands(params, ndiv))
     low = preset_frequency(params, lower_band, "mid")
     high = preset_frequency(params, lower_band + 1, "mid")
     point = low * (high / low) ** share
@@ -431,22 +438,31 @@ async def case_outside(loop, check, ndiv, factor):
     await report_codes(loop, check)
 
 
-async def case_hops(loop, check, ndiv):
-    """The control window narrowed so that no band reaches the target: acquisition hops twice and
-    then gives up."""
-    data = loop.params.to_dict()
-    middle = loop.params.presets["mid"]
-    data["clamp"] = [middle - 0.005, middle + 0.005]
-    data["generated_by"] = f"{loop.params.generated_by}, clamp narrowed to 10 mV"
+async def case_hops(loop, check, ndiv, gain, lower_band=None):
+    """Both path gains cut and the target put between two bands, so that no band can pull in:
+    acquisition hops twice and then gives up."""
+    params = loop.params
+    if lower_band is None:
+        lower_band = min(nearest_bands(params, ndiv))
+    low = preset_frequency(params, lower_band, "mid")
+    high = preset_frequency(params, lower_band + 1, "mid")
+    params = scaled(params, ndiv * params.f_ref / (low * high) ** 0.5)
+    data = params.to_dict()
+    data["gi"] = [value * gain for value in data["gi"]]
+    data["kp"] = [value * gain for value in data["kp"]]
+    data["generated_by"] = f"{data['generated_by']}, path gains times {gain}"
     loop.params = LoopParams(**data)
     loop.plant = Plant(loop.params)
     enabled, locked = await cold_start(loop, check, ndiv, limit=20e-6)
     ended = loop.first_change("cal_fail", 1, enabled)
-    hops = [band for time, band in loop.bands if time > enabled]
-    check.figures["bands"] = hops
+    bands = [band for time, band in loop.bands if time > enabled]
+    closed = [band for time, band in loop.bands if time > enabled + 6e-6]
+    check.figures["bands"] = bands
     check.figures["cal_fail_us"] = us(None if ended is None else ended - enabled)
     check("cal_fail_within_20us", ended is not None and ended - enabled <= 20e-6, f"CAL_FAIL at {ended}")
-    check("no_lock_at_end", loop.state["lock"] == 0, f"LOCK {loop.state['lock']}")
+    check("never_locked", not loop.ever("lock", 1, enabled), f"LOCK changes {loop.changes['lock']}")
+    check("two_hops", len(closed) == 2 and all(abs(a - b) == 1 for a, b in zip(bands[-3:], bands[-2:])),
+          f"bands after the trim {closed}, all {bands}")
 
 
 async def case_ndiv_write(loop, check, ndiv, new_ndiv):
@@ -506,12 +522,13 @@ async def case(dut):
     params_path = os.environ.get("SISAL_PARAMS", "")
     result_path = os.environ["SISAL_RESULT"]
     ref_phase = float(arguments.pop("ref_phase", 0.0))
+    divclk_phase = float(arguments.pop("divclk_phase", 0.0))
 
     check = Checks()
     error = None
     try:
         params = LoopParams.load(params_path) if params_path else LoopParams.nominal()
-        loop = Loop(dut, params, ref_phase=ref_phase)
+        loop = Loop(dut, params, ref_phase=ref_phase, divclk_phase=divclk_phase)
         await CASES[name](loop, check, **arguments)
         check.figures["simulated_us"] = us(loop.t)
     except Exception:
