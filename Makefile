@@ -5,13 +5,17 @@ CONFIG := signoff/sisal.toml
 CORNER ?= tt
 BLOCK_BENCHES := ring divider bias refbuf buffer integrator
 
-.PHONY: all loop test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop logic test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
 # closed loop on transistors at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the control logic's reset test and co-simulated cases
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 test: pytest signoff
 

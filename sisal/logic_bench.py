@@ -44,13 +44,14 @@ def parse_reset_log(text):
     return int(found[0])
 
 
-def reset_test(workdir):
+def reset_test(workdir, sources=None):
     workdir = Path(workdir)
+    sources = cosim.sources() if sources is None else sources
     binary = workdir / "reset.vvp"
     options = workdir / "reset.f"
     options.write_text("+timescale+1ps/1ps\n")
     compile_command = ["iverilog", "-g2012", "-Wall", "-f", str(options), "-o", str(binary), "-s",
-                       "logic_reset", str(RESET_BENCH)] + [str(path) for path in cosim.sources()]
+                       "logic_reset", str(RESET_BENCH)] + [str(path) for path in sources]
     built = subprocess.run(compile_command, capture_output=True, text=True)
     (workdir / "reset_build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or not binary.is_file():

@@ -1,0 +1,154 @@
+import json
+import math
+import subprocess
+
+import pytest
+
+from sisal import cosim, cosim_cases, logic_bench
+from sisal.model import LoopParams
+
+ROOT = cosim.ROOT
+
+
+# Trim mapping
+
+def test_expected_trim_nominal():
+    assert cosim_cases.expected_trim(43, 2236) == 32
+    assert cosim_cases.expected_trim(44, 2236) == 31
+    assert cosim_cases.expected_trim(42, 2236) == 33
+
+
+def test_expected_trim_rounds_halves_up():
+    assert cosim_cases.expected_trim(2, 21) == 11 - 20
+    assert cosim_cases.expected_trim(4, 42) == 11 - 20
+
+
+def test_trim_divider_matches_mapping(tmp_path):
+    binary = tmp_path / "divider.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), "-s", "trim_divider_tb",
+                    str(ROOT / "tests" / "cases" / "trim_divider_tb.sv"), str(ROOT / "rtl" / "trim_divider.sv")],
+                   check=True, capture_output=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    rows = [line.split() for line in run.stdout.splitlines() if line[:1].isdigit() or line[:1] == "-"]
+    assert len(rows) == 209
+    for text_d, text_valid, text_trim in rows:
+        d, valid, trim = int(text_d), int(text_valid), int(text_trim)
+        want = cosim_cases.expected_trim(d, 2236) if d >= 16 else None
+        if want is not None and 0 <= want <= 63:
+            assert valid == 1 and trim == want, d
+        else:
+            assert valid == 0, d
+    valid_d = [int(row[0]) for row in rows if row[1] == "1"]
+    assert (min(valid_d), max(valid_d)) == (27, 114)
+
+
+# Model expectations
+
+def test_ideal_difference_nominal():
+    params = LoopParams.nominal()
+    band = 20
+    f_mid = params.ring_frequency(band, 0.325)
+    want = 512 * 0.4 * 0.21 * f_mid / (24 * 250e6)
+    assert cosim_cases.ideal_difference(params, band, 24) == pytest.approx(want, rel=1e-9)
+    assert cosim_cases.ideal_difference(params, band, 12) == pytest.approx(2 * want, rel=1e-9)
+
+
+def test_nearest_bands_bracket_the_target():
+    params = LoopParams.nominal()
+    bands = cosim_cases.nearest_bands(params, 24)
+    assert bands == {20, 21}
+    low, high = sorted(bands)
+    assert params.ring_frequency(low, 0.325) <= 6e9 < params.ring_frequency(high, 0.325)
+
+
+def test_nearest_bands_at_the_ends():
+    params = LoopParams.nominal()
+    assert cosim_cases.nearest_bands(cosim_cases.scaled(params, 0.5), 24) == {31}
+    assert cosim_cases.nearest_bands(cosim_cases.scaled(params, 3.0), 12) == {0, 1}
+
+
+def test_scaled_moves_only_named_bands():
+    params = LoopParams.nominal()
+    copy = cosim_cases.scaled(params, 0.5, bands={3})
+    assert copy.ring_frequency(3, 0.3) == pytest.approx(0.5 * params.ring_frequency(3, 0.3))
+    assert copy.ring_frequency(4, 0.3) == pytest.approx(params.ring_frequency(4, 0.3))
+
+
+def test_checks_need_one_item_and_all_passed():
+    checks = cosim_cases.Checks()
+    assert not checks.passed
+    checks("first", True)
+    assert checks.passed
+    checks("second", False, "why")
+    assert not checks.passed
+
+
+# Parsing
+
+def test_reset_log_read():
+    assert logic_bench.parse_reset_log("checks = 10\nreset_unknowns = 3\n") == 3
+    assert logic_bench.parse_reset_log("reset_unknowns = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["", "checks = 10\n", "reset_unknowns = x\n", "reset_unknowns =\n",
+                                  "reset_unknowns = 1\nreset_unknowns = 0\n"])
+def test_reset_log_garbled(text):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_reset_log(text)
+
+
+def test_rtl_parameter(tmp_path):
+    top = tmp_path / "top.sv"
+    top.write_text("module top #(\n    parameter int TRIM_NUMERATOR = 2301\n) ();\nendmodule\n")
+    assert cosim.rtl_parameter("TRIM_NUMERATOR", top) == 2301
+    assert cosim.rtl_parameter("TRIM_NUMERATOR") > 0
+
+
+def test_rtl_parameter_missing_or_twice(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.rtl_parameter("TRIM_NUMERATOR", tmp_path / "none.sv")
+    top = tmp_path / "top.sv"
+    top.write_text("parameter int TRIM_NUMERATOR = 1,\nparameter int TRIM_NUMERATOR = 2\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.rtl_parameter("TRIM_NUMERATOR", top)
+    top.write_text("parameter int OTHER = 1\n")
+    with pytest.raises(cosim.CosimError):
+        cosim.rtl_parameter("TRIM_NUMERATOR", top)
+
+
+def test_failed_checks_lists_misses_and_errors():
+    result = {"error": None, "checks": [{"check": "a", "passed": True, "text": ""},
+                                        {"check": "b", "passed": False, "text": "LOCK 0"}]}
+    assert logic_bench.failed_checks(result) == ["b: LOCK 0"]
+    result["error"] = "Traceback\nCosimError: band is x"
+    assert logic_bench.failed_checks(result) == ["CosimError: band is x"]
+
+
+def test_cold_start_result_without_lock_raises():
+    result = {"error": None, "checks": [{"check": "locked", "passed": False, "text": "CAL_FAIL 1"}],
+              "figures": {}}
+    with pytest.raises(cosim.CosimError):
+        cosim._reached(result, "cold start", "locked")
+    result["checks"] = []
+    with pytest.raises(cosim.CosimError):
+        cosim._reached(result, "cold start", "locked")
+
+
+# Reset test
+
+def test_reset_bench_clean(tmp_path):
+    assert logic_bench.reset_test(tmp_path) == 0
+
+
+def test_reset_bench_sees_a_register_without_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for path in cosim.sources():
+        text = path.read_text()
+        if path.name == "sequencer.sv":
+            line = "            band             <= 5'd16;\n"
+            assert text.count(line) == 1
+            text = text.replace(line, "")
+        (rtl / path.name).write_text(text)
+    unknowns = logic_bench.reset_test(tmp_path, sorted(rtl.glob("*.sv")))
+    assert unknowns >= 5
