@@ -1,41 +1,233 @@
 # Control logic
 
-The control logic is not built yet. This page holds the rules that its RTL, its cocotb bench and
-the model must follow, so that they are in place when the logic is written. The logic is
-synthesisable SystemVerilog with an asynchronous reset, clocked by REFCLK, with a small counter in
-the DIVCLK domain whose count crosses over in Gray code.
+The control logic brings the loop up, picks the band, trims the loop gain and watches the lock. It
+is synthesisable SystemVerilog under `rtl/`, one module a file, with `sisal_logic` at the top and
+an asynchronous active-low reset. Everything runs on REFCLK except a 4-bit counter of divided
+edges, its Gray encoder and the reference watchdog, which run on DIVCLK, since the divided clock
+can reach 750 MHz during the band search.
+
+| Module | Clock | Function |
+|---|---|---|
+| `sisal_logic` | both | Top level, wiring and the two status outputs that the watchdog drives |
+| `reset_sync` | each | Asynchronous assertion, release after two edges of its own clock |
+| `divided_counter` | DIVCLK | Edge counter with a registered Gray output, reference watchdog |
+| `edge_tracker` | REFCLK | Gray count taken on the falling edge, divided edges per reference cycle, watchdog handshake |
+| `sequencer` | REFCLK | Bias wait, band search, trim, acquisition, band hops |
+| `trim_divider` | REFCLK | TRIM from the count difference by restoring division |
+| `lock_detector` | REFCLK | Running edge difference, LOCK and the sticky LOL |
+| `registers` | REFCLK | Register block |
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| `refclk` | input | 1 | Squared reference from the analog macro |
+| `divclk` | input | 1 | Divided clock from the analog macro |
+| `rst_n` | input | 1 | Asynchronous reset, active low |
+| `address` | input | 3 | Register address |
+| `write_data` | input | 16 | Data to write |
+| `write` | input | 1 | Write strobe, taken on the rising edge of REFCLK |
+| `read_data` | output | 16 | Register at `address`, combinational |
+| `en` | output | 1 | EN of the macro: bias and ring on |
+| `preset` | output | 1 | PRESET of the macro: VCTRL held at the level chosen by PSEL, proportional path at rest |
+| `psel` | output | 2 | PSEL: 00 middle, 01 low, 10 high |
+| `band` | output | 5 | BAND |
+| `trim` | output | 6 | TRIM |
+| `ndiv` | output | 5 | NDIV |
+| `lock` | output | 1 | LOCK |
+| `lol` | output | 1 | LOL, sticky |
+| `cal_fail` | output | 1 | The sequencer stopped without lock |
+
+EN, PRESET and PSEL come straight from flip-flops, so they cannot glitch into the macro.
+
+## Registers
+
+The register interface is synchronous to REFCLK. A write takes `address` and `write_data` on the
+rising edge of REFCLK at which `write` is high. A read is combinational from `address`, and an
+address with no register reads zero.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 | read, write | 0 | Enable. Setting it starts the sequence from the bias wait, clearing it stops the macro |
+| | | 1 | read, write | 0 | Auto relock after a loss of lock |
+| | | 2 | read, write | 0 | Manual codes: skip the search and the trim and use BAND and TRIM as written |
+| | | 3 | write | | Restart: writing 1 reruns the sequence from the band search |
+| 1 | NDIV | 4:0 | read, write | 24 | N. A write of 12 to 24 applies N, drops LOCK and restarts the sequence |
+| | | 15 | read | 0 | Error: the last write held a value outside 12 to 24 and was not applied |
+| 2 | BAND | 4:0 | read, write | 16 | Write sets the manual band, read gives the band in use |
+| 3 | TRIM | 5:0 | read, write | 32 | Write sets the manual trim, read gives the trim in use |
+| 4 | STATUS | 0 | read | 0 | LOCK |
+| | | 1 | read, write 1 to clear | 0 | LOL, sticky |
+| | | 2 | read | 0 | CAL_FAIL |
+| | | 3 | read | 0 | Busy: bias wait, search, trim or acquisition |
+| | | 7:4 | read | 0 | Sequencer state, as in the table below |
+| 5 | COUNT | 15:0 | read | 0 | Last count difference D of the trim, signed |
+
+The manual band and trim are taken when the sequence starts, so a change takes effect at the next
+restart. The NDIV error flag clears at the next write of a valid N.
+
+| State | Code | Outputs |
+|---|---|---|
+| IDLE | 0 | EN low, PRESET high |
+| BIAS | 1 | EN high, PRESET high, middle preset |
+| SEARCH | 2 | PRESET high, middle preset, trial band |
+| CHOOSE_LOWER, CHOOSE_UPPER | 3, 4 | PRESET high, middle preset, the searched band and the one above |
+| TRIM_LOW, TRIM_HIGH | 5, 6 | PRESET high, PSEL 01 then 10 |
+| DIVIDE | 7 | PRESET high |
+| ACQUIRE | 8 | Middle preset for 8 cycles, then PRESET low |
+| LOCKED | 9 | PRESET low |
+| HOLD | 10 | PRESET low, LOCK low, after a loss of lock without auto relock |
+| FAIL | 11 | PRESET high, middle preset, CAL_FAIL high |
 
 ## Sequence
 
-The start-up sequencer waits for the bias, then runs the band search, the trim and the
-acquisition. The band search is binary over the five band bits. Each step presets VCTRL to the
-middle level, waits 8 reference cycles and counts divided edges over 64 reference cycles against
-64. The search then counts its result and the next band up and keeps the one whose count is nearer
-64, the lower band on a tie. The loop bench does the same search at the middle preset before it
-closes the loop.
+Setting the enable bit raises EN, and the sequencer waits 75 reference cycles (0.3 µs) for the
+bias, since the macro gives no ready signal. It then searches the band by successive approximation
+from the top bit down. For each bit it sets the bit, presets VCTRL to the middle level, waits 8
+reference cycles and counts divided edges over 64 reference cycles. A count above 64 means the ring
+is too fast and clears the bit again. After the fifth bit it counts the band found and the band
+above it once more, and keeps the one whose count is nearer 64, the lower band on a tie. The
+search takes seven counts of 72 cycles, about 2.0 µs.
 
-The trim presets VCTRL low (0.22 V) and then high (0.43 V) and counts divided edges over 512
-reference cycles each time, each window opening on a DIVCLK edge. The difference D, about 43,
-measures the loop gain, and TRIM is its mapped inverse. PRESET also holds the proportional
-transconductor's input at VCMR, so that the proportional path cannot pull the ring during the
-band search and the trim. The model must keep the proportional path active whenever PRESET is low.
+The trim presets VCTRL low (PSEL 01) and then high (PSEL 10) and counts divided edges over 512
+reference cycles at each. During the trim the divided clock runs within a few percent of the
+reference, so its phase against the reference slides slowly and a plain window would be off by one
+count at either end depending on where it opens. Each window therefore opens on a divided edge. We
+wait, after the 8 settling cycles, for the first reference cycle with no divided edge or with two,
+which is where the phase wraps, and open the window at the sample that follows a divided edge most
+closely. A cycle with no edge means the previous sample was that one, and a cycle with two means
+the present one is. Both windows then round the same way, and D is within one count of its exact
+value. The wait is cut off after 64 cycles, which only happens when a preset lands within about
+1.5% of the reference, where each count is off by at most one anyway.
+
+D is the high count less the low count, about 43 at the nominal design. Both loop gains scale as
+(20 + TRIM), so the trim is the mapped inverse of D:
+
+TRIM = round(TRIM_NUMERATOR / D) - 20
+
+with halves rounded up. TRIM_NUMERATOR is a parameter of `sisal_logic`, 2236 (52 × 43) at the
+nominal design, to be set to the value measured at tt. The divider finds q = floor((2·TRIM_NUMERATOR
++ D) / 2D) one bit a cycle. A q outside 20 to 83, or a D below 16, is outside what the trim can
+hold and ends the sequence in CAL_FAIL. With 2236 the trim holds D from 27 to 114.
+
+Acquisition presets VCTRL to the middle level for 8 cycles and then drops PRESET, which closes the
+loop. From that moment the lock detector keeps the running difference between divided and
+reference edges. LOCK rises once the difference has held for 256 reference cycles, and the value is
+stored then. The acquisition window lasts 750 reference cycles (3 µs) from the loop closing, and
+the sequencer enters LOCKED at its end if LOCK is high.
 
 ## Lock detection
 
-From the moment the loop closes, the logic keeps the running difference between divided and
-reference edges. The divided count is sampled about half a reference period away from its in-lock
-edge, because in lock the DIVCLK and REFCLK edges follow the same zero crossing and a count sampled
-at that edge can dither by one. The difference is stored when LOCK is asserted, and LOL is set on
-any change of one from the stored value. A single cycle slip changes the difference by exactly one,
-so a threshold of two would miss it.
+In lock the divided and reference edges follow the same zero crossing of REF, so a count taken at
+the reference's rising edge could dither by one. The Gray count is therefore taken on the falling
+edge of REFCLK, half a period away, and again on the following rising edge, which gives the first
+flip-flop 2 ns to settle. The number of divided edges in each reference cycle is the difference of
+two successive binary counts, so the 4-bit counter holds up to 15 edges a cycle.
 
-LOCK is asserted once the difference has held for 256 reference cycles. A watchdog in the DIVCLK
-domain clears LOCK and sets LOL when no reference edge arrives for 16 divided cycles. A write to
-NDIV drops LOCK and restarts the sequence.
+Once LOCK is high, any move of the difference by one from the stored value clears LOCK and sets
+LOL. A single cycle slip moves the difference by exactly one, and a harmonic or subharmonic lock,
+which the sampler holds as readily as the right one, moves it by one every reference cycle or two
+and never lets LOCK rise. LOL stays set until it is cleared through STATUS or by reset.
+
+On a loss of lock in LOCKED the sequencer starts a new acquisition in the same band and trim when
+auto relock is set, and otherwise waits in HOLD with the loop closed and LOCK low until it is
+restarted.
+
+## Reference watchdog
+
+Every register on REFCLK stops with the reference, so a lost reference would leave LOCK high. A
+3-bit Gray heartbeat counts reference cycles, and the DIVCLK domain raises `ref_missing` when it
+has not changed for 16 divided cycles. The flag acts on the outputs directly: LOCK is the detector's
+lock with `ref_missing` low, and LOL is also high while `ref_missing` is high with the detector
+locked. The flag holds until the REFCLK domain has seen it through its synchroniser and answered,
+so it cannot be missed when the reference returns, however many divided edges passed while it was
+away. The REFCLK domain then clears its lock, sets its sticky LOL and relocks as for a slip. A
+missing reference during the search or the trim restarts the calibration, and during acquisition
+it restarts the acquisition.
 
 ## Failure paths
 
-Every path ends in LOCK or CAL_FAIL. Acquisition that has not locked within 3 µs, or loses lock
-while settling, hops one band in the sign of the drift, at most twice. The sequencer then stops
-with CAL_FAIL set and LOCK low, and it does the same when the target lies outside every band or D
-falls outside the trim's range.
+Every path ends in LOCKED or FAIL, and FAIL holds CAL_FAIL high and LOCK low with VCTRL parked at
+the middle preset.
+
+| Condition | Action |
+|---|---|
+| The chosen band's count is more than 3 from 64 | FAIL, the target lies outside every band |
+| D below 16, or a trim outside 0 to 63 | FAIL |
+| No LOCK within 3 µs of the loop closing, or LOCK lost within that time | Hop one band against the drift and acquire again |
+| A third hop needed, a hop past band 0 or 31, or any hop in manual mode | FAIL |
+
+The drift is the sign of the running difference, against zero before lock and against the stored
+value after it. A divided clock that fell behind hops one band up, and one that ran ahead hops one
+band down.
+
+## Parameters
+
+| Parameter | Module | Value | Meaning |
+|---|---|---|---|
+| TRIM_NUMERATOR | `sisal_logic`, `trim_divider` | 2236 | 52 × D at the nominal design; must stay below 8176 |
+| BIAS_CYCLES | `sequencer` | 75 | Bias wait |
+| SETTLE_CYCLES | `sequencer` | 8 | Wait after each preset |
+| SEARCH_CYCLES | `sequencer` | 64 | Search window and its target count |
+| TRIM_CYCLES | `sequencer` | 512 | Trim window |
+| ALIGN_CYCLES | `sequencer` | 64 | Longest wait for a phase wrap before a trim window |
+| ACQUIRE_CYCLES | `sequencer` | 750 | Acquisition window |
+| BAND_REACH | `sequencer` | 3 | Largest distance from 64 of a usable band's count |
+| MAX_HOPS | `sequencer` | 2 | Band hops before FAIL |
+| HOLD_CYCLES | `lock_detector` | 256 | Cycles the difference must hold before LOCK |
+| WATCHDOG_CYCLES | `divided_counter` | 16 | Divided cycles without a reference edge before `ref_missing` |
+
+## Clock domains and timing
+
+The crossings are the Gray count from DIVCLK into the falling-edge flip-flops of REFCLK, the Gray
+heartbeat into DIVCLK, and the `ref_missing` request and its acknowledgement. Each is a Gray code
+or a single level through two flip-flops, and each is an asynchronous path for timing. LOCK and
+LOL mix `ref_missing` with REFCLK flip-flops in one gate, which is a status output and not a
+clock or a reset. Each domain has its own reset synchroniser, so the DIVCLK domain stays in reset
+until the divided clock runs. Yosys reads the RTL through `read_slang` with no warning and
+synthesises it to about 1550 generic cells (`TMPDIR=/tmp yosys -p "read_slang rtl/*.sv; hierarchy
+-top sisal_logic; synth"`).
+
+## Verification
+
+The logic bench (`signoff sim signoff/sisal.toml logic --corner tt`, `sisal/logic_bench.py`) runs
+the reset test and the co-simulated cases once, as no process corner bears on them. The reset test
+(`benches/logic_reset.sv`, Icarus) drives random and unknown values on the address, write data
+and write strobe while reset is held and random or unknown data with the strobe low just after its
+release, over 24 trials with the divided clock stopped or running at random rates. It counts every
+output bit that is ever unknown from the assertion of reset on.
+
+The cases run the RTL in Icarus under cocotb (`sisal/cosim.py`, `sisal/cosim_cases.py`) with the
+model's `Plant` closing the loop. cocotb drives REFCLK from the plant's reference edges and DIVCLK
+from `Plant.advance`, and passes the outputs to `Plant.set_controls` at each rising edge of REFCLK
+where they change. Each case checks itself against the model. Until the parameter set measured at
+tt exists as `tests/cases/params_tt.json`, the bench uses `LoopParams.nominal()`. The table gives
+the results of the logic bench run on the model at its nominal parameters.
+
+| Case | What it checks | Result |
+|---|---|---|
+| cold_start_n12, n18, n24 | Lock within 10 µs, LOCK high, no LOL, no CAL_FAIL, ring at N·f_ref, band one of the two around the target, D within one count of the model's, TRIM from the mapping | pass, lock in 7.66, 7.68 and 7.63 µs |
+| band_overlap | Target midway between the middle-preset frequencies of two bands at N = 18, lock in one of them | pass, band 13, 7.72 µs |
+| trim_phase_sweep | D over six starting phases of the divided clock, each within one count of the model's 42.84 and all within one of each other | pass, D = 43 at every phase |
+| single_slip | One cycle slip in lock sets LOL and clears LOCK | pass, LOL 16 ns after the slip |
+| harmonic_lock | Manual band with the ring at twice N·f_ref at N = 12, LOCK never high, CAL_FAIL at the time-out | pass |
+| subharmonic_lock | Manual band with the ring at half N·f_ref at N = 24, which the model holds in lock, LOCK never high, CAL_FAIL | pass |
+| reference_stop | Reference stopped for 1 µs in lock, LOL and LOCK low within 100 ns, relock within 10 µs of its return with auto relock | pass, LOL after 72 ns, relock after 1.08 µs |
+| dead_band_leg | The band that the search keeps at N = 18 barely follows VCTRL, CAL_FAIL within 20 µs with LOCK never high | pass, CAL_FAIL after 6.58 µs with D = 0 |
+| target_outside_bands | Every band at half its frequency, N = 24, CAL_FAIL with LOCK never high | pass, CAL_FAIL after 2.03 µs in band 31 |
+| acquisition_hops | Both path gains cut to a thousandth and the target between two bands, two hops then CAL_FAIL within 20 µs | pass, bands 13, 14, 13, CAL_FAIL after 15.76 µs |
+| ndiv_write_in_lock | N from 18 to 20 in lock, LOCK low within 50 ns, relock at N = 20 within 10 µs | pass, relock after 7.41 µs |
+| ndiv_out_of_range | Writes of 25, 11 and 0 in lock set the error flag, leave N and LOCK as they were and set no LOL | pass |
+
+With each window opened straight after its settling cycles instead of at a phase wrap, the same
+sweep over twelve phases gave D from 42 to 44 (a scratch run of the calibration case on a copy of
+the RTL, model at nominal parameters), which is the error that the alignment removes.
+
+A planted fault (`tests/faults/lol_on_two.patch`) sets LOL only on a move of two. The single-slip
+case fails with it and every other case passes, so the sign-off row of failed logic cases catches
+it.
+
+`sisal.cosim.cold_start(params_path, ndiv, workdir)` runs the cold start for the model bench and
+returns the lock time and the band, trim and D that the logic chose, and
+`sisal.cosim.calibrate(params_path, ndiv, workdir)` stops once the trim is written. Both build the
+Icarus binary once in `workdir` and raise when the run does not reach lock or the trim.
