@@ -164,3 +164,31 @@ about 8 mV off, so the loop held a frequency error of about 18 MHz on its propor
 afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
 0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
 settling longer before the step, should close ss; the row stays open until a run shows it.
+
+## Control logic
+
+The logic bench (`signoff sim signoff/sisal.toml logic --corner tt`) ran the reset test and 14
+co-simulated cases in about 61 s of CPU time, one Icarus process at a time, on the model at its
+nominal parameters. The cold starts take about 4.5 s each and the six calibrations of the phase
+sweep about 3.5 s each.
+
+### Icarus and the enumerated state
+Icarus 13 rejected `inside` expressions and an enumerated state assigned from a conditional
+operator, which read_slang accepted. The state tests are plain comparisons, and the conditional
+assignments are written as if and else.
+
+### Writes in the read-only phase of cocotb
+The co-simulation stopped with an attempt to write in the read-only phase. A divided edge just
+after a reference edge rounded onto the same picosecond, after the harness had read the outputs
+there. Such an edge is now applied one picosecond later.
+
+### A narrow control window did not stop acquisition
+The first form of the hop case narrowed the clamp of VCTRL to 10 mV, expecting no band to reach the
+target. The loop locked anyway, because the proportional path holds up to about 4% of frequency
+with a static phase error. The case now cuts both path gains to a thousandth and puts the target
+midway between two bands, and it hops from band 13 to 14 and back before CAL_FAIL.
+
+### A warning of ABC in the synthesis
+`synth` in Yosys prints "The network is combinational" from ABC. It comes from ABC's sequential
+pass and shows on a four-flip-flop accumulator as well, so it is not a warning about this RTL;
+read_slang itself reads the RTL with no warning.
