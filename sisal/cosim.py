@@ -1,6 +1,7 @@
 """The control logic's RTL in Icarus with the loop model closing its loops."""
 
 import json
+import logging
 import os
 import re
 import sys
@@ -39,6 +40,8 @@ def _runner():
     # The simulator's Python takes its path from ours, and must find this package.
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
+    # a reused binary is the normal case, not a warning
+    logging.getLogger("Icarus").setLevel(logging.ERROR)
     return get_runner("icarus")
 
 
