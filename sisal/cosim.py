@@ -40,9 +40,10 @@ def _runner():
     # The simulator's Python takes its path from ours, and must find this package.
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
+    runner = get_runner("icarus")
     # a reused binary is the normal case, not a warning
-    logging.getLogger("Icarus").setLevel(logging.ERROR)
-    return get_runner("icarus")
+    runner.log.setLevel(logging.ERROR)
+    return runner
 
 
 def build(workdir):
