@@ -359,6 +359,49 @@ async def case_slip(loop, check, ndiv):
     check.figures["lol_after_ns"] = None if lol is None else round((lol - slipped) * 1e9, 1)
     check("lol_set", lol is not None and loop.state["lol"] == 1, f"LOL {loop.state['lol']}")
     check("lock_dropped", loop.state["lock"] == 0, f"LOCK {loop.state['lock']}")
+    status = await loop.read(STATUS)
+    check("status_lol", status & LOL_BIT, f"STATUS {status:#06x}")
+    await loop.write(STATUS, LOL_BIT)
+    status = await loop.read(STATUS)
+    check("lol_cleared", not status & LOL_BIT and loop.state["lol"] == 0, f"STATUS {status:#06x}")
+
+
+async def case_hold(loop, check, ndiv, hold):
+    """A clean lock held for a while sets no LOL."""
+    enabled, locked = await cold_start(loop, check, ndiv, extra=0.0)
+    if not check("locked", locked is not None and loop.state["lock"], "no lock"):
+        return
+    await loop.run(hold)
+    check.figures["held_us"] = us(loop.t - locked)
+    check("lock_kept", not loop.ever("lock", 0, locked), f"LOCK changes {loop.changes['lock']}")
+    check_in_lock(loop, check, ndiv, enabled)
+
+
+async def case_registers(loop, check):
+    """Reset values, read-back, manual codes, and enable cleared."""
+    await loop.start()
+    expected = {CTRL: 0, NDIV: 24, BAND: 16, TRIM: 32, STATUS: 0, COUNT: 0, 6: 0, 7: 0}
+    for address, value in expected.items():
+        read = await loop.read(address)
+        check(f"reset_value_{address}", read == value, f"address {address} reads {read:#06x}, not {value:#06x}")
+    await loop.write(BAND, 7)
+    await loop.write(TRIM, 45)
+    check("no_change_before_start", loop.controls[3:5] == (16, 32), f"BAND, TRIM {loop.controls[3:5]}")
+    await loop.write(CTRL, ENABLE | MANUAL | AUTO_RELOCK)
+    control = await loop.read(CTRL)
+    check("ctrl_read_back", control == ENABLE | MANUAL | AUTO_RELOCK, f"CTRL {control:#06x}")
+    await loop.run(0.4e-6)
+    check("manual_codes", loop.controls[0] == 1 and loop.controls[3:5] == (7, 45),
+          f"EN {loop.controls[0]}, BAND, TRIM {loop.controls[3:5]}")
+    band, trim = await loop.read(BAND), await loop.read(TRIM)
+    check("codes_read_back", (band, trim) == (7, 45), f"BAND {band}, TRIM {trim}")
+    status = await loop.read(STATUS)
+    check("busy_in_acquisition", status & 8 and status >> 4 == 8, f"STATUS {status:#06x}")
+    await loop.write(CTRL, 0)
+    await loop.run(0.02e-6)
+    status = await loop.read(STATUS)
+    check("disabled", loop.controls[0] == 0 and loop.controls[1] == 1 and status == 0,
+          f"EN {loop.controls[0]}, PRESET {loop.controls[1]}, STATUS {status:#06x}")
 
 
 async def case_multiple(loop, check, ndiv, multiple):
@@ -512,6 +555,8 @@ CASES = {
     "hops": case_hops,
     "ndiv_write": case_ndiv_write,
     "ndiv_range": case_ndiv_range,
+    "hold": case_hold,
+    "registers": case_registers,
 }
 
 

@@ -13,13 +13,17 @@ PARAMS_TT = ROOT / "tests" / "cases" / "params_tt.json"
 RESET_BENCH = ROOT / "benches" / "logic_reset.sv"
 PHASES = 6
 
-# name, case, arguments, what it shows
+# name, case, arguments (a list for a sweep), what it shows
 CASES = [
+    ("registers", "registers", {}, "reset values, read-back, manual codes, enable cleared"),
     ("cold_start_n12", "cold_start", {"ndiv": 12}, "cold start at N = 12"),
     ("cold_start_n18", "cold_start", {"ndiv": 18}, "cold start at N = 18"),
     ("cold_start_n24", "cold_start", {"ndiv": 24}, "cold start at N = 24"),
-    ("band_overlap", "overlap", {"ndiv": 18, "share": 0.5}, "target midway between two bands (R6)"),
-    ("trim_phase_sweep", "calibrate", {"ndiv": 24}, "D over a sweep of the DIVCLK phase (R5)"),
+    ("band_overlap", "overlap", [{"ndiv": 18, "share": share} for share in (0.25, 0.5, 0.75)],
+     "target across the overlap of two bands (R6)"),
+    ("trim_phase_sweep", "calibrate", [{"ndiv": 24, "divclk_phase": index / PHASES} for index in range(PHASES)],
+     "D over a sweep of the DIVCLK phase (R5)"),
+    ("clean_lock_hold", "hold", {"ndiv": 12, "hold": 20e-6}, "lock held 20 us with no LOL"),
     ("single_slip", "slip", {"ndiv": 24}, "one cycle slip in lock sets LOL (S4)"),
     ("harmonic_lock", "multiple", {"ndiv": 12, "multiple": 2.0}, "ring at twice the target, rejected"),
     ("subharmonic_lock", "multiple", {"ndiv": 24, "multiple": 0.5}, "ring at half the target, rejected"),
@@ -71,22 +75,22 @@ def failed_checks(result):
     return [f"{item['check']}: {item['text']}" for item in result["checks"] if not item["passed"]]
 
 
-def run_sweep(workdir, params_path, arguments):
-    """Calibrations with the ring started at PHASES shares of a reference period."""
-    differences, misses = [], []
-    for index in range(PHASES):
-        phase = index / PHASES
-        result = cosim.run_case("calibrate", workdir, params_path, label=f"trim_phase_{index}",
-                                divclk_phase=phase, **arguments)
-        misses += [f"phase {phase:.3f}: {text}" for text in failed_checks(result)]
-        differences.append(result["figures"].get("count_difference"))
-        ideal = result["figures"].get("ideal_difference")
-    known = [value for value in differences if value is not None]
-    spread = max(known) - min(known) if known else None
-    if spread is None or spread > 1:
-        misses.append(f"D spread {spread} over the sweep")
-    figures = {"count_differences": differences, "ideal_difference": ideal, "spread": spread}
-    return not misses, figures, misses
+def run_sweep(name, case, workdir, params_path, runs):
+    """One case over several argument sets; D must also stay within one count over a calibration sweep."""
+    collected, misses = {}, []
+    for index, arguments in enumerate(runs):
+        result = cosim.run_case(case, workdir, params_path, label=f"{name}_{index}", **arguments)
+        shown = ", ".join(f"{key} {value:.3g}" for key, value in arguments.items() if key != "ndiv")
+        misses += [f"{shown}: {text}" for text in failed_checks(result)]
+        for key, value in result["figures"].items():
+            collected.setdefault(key, []).append(value)
+    if case == "calibrate":
+        known = [value for value in collected.get("count_difference", []) if value is not None]
+        spread = max(known) - min(known) if len(known) == len(runs) else None
+        collected["spread"] = spread
+        if spread is None or spread > 1:
+            misses.append(f"D spread {spread} over the sweep")
+    return not misses, collected, misses
 
 
 def cpu_seconds():
@@ -112,8 +116,8 @@ def main():
     for name, case, arguments, about in CASES:
         started = cpu_seconds()
         try:
-            if name == "trim_phase_sweep":
-                passed, figures, misses = run_sweep(workdir, params_path, arguments)
+            if isinstance(arguments, list):
+                passed, figures, misses = run_sweep(name, case, workdir, params_path, arguments)
             else:
                 result = cosim.run_case(case, workdir, params_path, label=name, **arguments)
                 passed, figures, misses = result["passed"], result["figures"], failed_checks(result)

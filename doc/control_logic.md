@@ -191,7 +191,7 @@ synthesises it to about 1550 generic cells (`TMPDIR=/tmp yosys -p "read_slang rt
 ## Verification
 
 The logic bench (`signoff sim signoff/sisal.toml logic --corner tt`, `sisal/logic_bench.py`) runs
-the reset test and the co-simulated cases once, as no process corner bears on them. The reset test
+the reset test and 16 co-simulated cases once, as no process corner bears on them. The reset test
 (`benches/logic_reset.sv`, Icarus) drives random and unknown values on the address, write data
 and write strobe while reset is held and random or unknown data with the strobe low just after its
 release, over 24 trials with the divided clock stopped or running at random rates. It counts every
@@ -206,10 +206,12 @@ the results of the logic bench run on the model at its nominal parameters.
 
 | Case | What it checks | Result |
 |---|---|---|
+| registers | Reset values of every address, read-back of CTRL, BAND and TRIM, manual codes applied at the start, enable cleared | pass |
 | cold_start_n12, n18, n24 | Lock within 10 µs, LOCK high, no LOL, no CAL_FAIL, ring at N·f_ref, band one of the two around the target, D within one count of the model's, TRIM from the mapping | pass, lock in 7.66, 7.68 and 7.63 µs |
-| band_overlap | Target midway between the middle-preset frequencies of two bands at N = 18, lock in one of them | pass, band 13, 7.72 µs |
+| band_overlap | Target a quarter, a half and three quarters of the way between the middle-preset frequencies of two bands at N = 18, lock in one of them | pass, bands 13, 13 and 14, lock in 7.67, 7.72 and 7.65 µs |
 | trim_phase_sweep | D over six starting phases of the divided clock, each within one count of the model's 42.84 and all within one of each other | pass, D = 43 at every phase |
-| single_slip | One cycle slip in lock sets LOL and clears LOCK | pass, LOL 16 ns after the slip |
+| clean_lock_hold | Lock at N = 12 held for 20 µs with no LOL | pass |
+| single_slip | One cycle slip in lock sets LOL and clears LOCK, and writing 1 to STATUS bit 1 clears LOL | pass, LOL 16 ns after the slip |
 | harmonic_lock | Manual band with the ring at twice N·f_ref at N = 12, LOCK never high, CAL_FAIL at the time-out | pass |
 | subharmonic_lock | Manual band with the ring at half N·f_ref at N = 24, which the model holds in lock, LOCK never high, CAL_FAIL | pass |
 | reference_stop | Reference stopped for 1 µs in lock, LOL and LOCK low within 100 ns, relock within 10 µs of its return with auto relock | pass, LOL after 72 ns, relock after 1.08 µs |

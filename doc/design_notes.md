@@ -167,10 +167,10 @@ settling longer before the step, should close ss; the row stays open until a run
 
 ## Control logic
 
-The logic bench (`signoff sim signoff/sisal.toml logic --corner tt`) ran the reset test and 14
-co-simulated cases in about 61 s of CPU time, one Icarus process at a time, on the model at its
-nominal parameters. The cold starts take about 4.5 s each and the six calibrations of the phase
-sweep about 3.5 s each.
+The logic bench (`signoff sim signoff/sisal.toml logic --corner tt`) ran the reset test and 16
+co-simulated cases in about 66 s of CPU time, one Icarus process at a time, on the model at its
+nominal parameters. A cold start takes about 4 s and the six calibrations of the phase sweep
+about 13 s together.
 
 ### Icarus and the enumerated state
 Icarus 13 rejected `inside` expressions and an enumerated state assigned from a conditional
