@@ -9,7 +9,7 @@ from collections import deque
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import Edge, ReadOnly, Timer
+from cocotb.triggers import ReadOnly, Timer
 
 from sisal.model import LoopParams, Plant
 
@@ -18,12 +18,11 @@ DIV_PULSE = 250e-12
 RESET_CYCLES = 4
 
 CTRL, NDIV, BAND, TRIM, STATUS, COUNT = range(6)
-ENABLE, AUTO_RELOCK, MANUAL, RESTART = 1, 2, 4, 8
+ENABLE, AUTO_RELOCK, MANUAL = 1, 2, 4
 LOL_BIT = 2
 NDIV_ERROR = 1 << 15
 
 TRIM_CYCLES = 512
-SEARCH_CYCLES = 64
 TRIM_OFFSET = 20
 
 CONTROLS = ("en", "preset", "psel", "band", "trim", "ndiv")
@@ -138,7 +137,7 @@ class Loop:
     async def watch(self, name):
         handle = getattr(self.dut, name)
         while True:
-            await Edge(handle)
+            await handle.value_change
             value = handle.value
             self.changes[name].append((get_sim_time("ps") * PS, int(value) if value.is_resolvable else -1))
 
@@ -466,7 +465,7 @@ async def case_dead_leg(loop, check, ndiv):
     check.figures["cal_fail_us"] = us(None if ended is None else ended - enabled)
     check("cal_fail_within_20us", ended is not None and ended - enabled <= 20e-6, f"CAL_FAIL at {ended}")
     check("never_locked", not loop.ever("lock", 1, enabled), f"LOCK changes {loop.changes['lock']}")
-    band_now, trim, count = await report_codes(loop, check)
+    await report_codes(loop, check)
 
 
 async def case_outside(loop, check, ndiv, factor):
