@@ -184,8 +184,9 @@ there. Such an edge is now applied one picosecond later.
 
 ### A narrow control window did not stop acquisition
 The first form of the hop case narrowed the clamp of VCTRL to 10 mV, expecting no band to reach the
-target. The loop locked anyway, because the proportional path holds up to about 4% of frequency
-with a static phase error. The case now cuts both path gains to a thousandth and puts the target
+target at N = 18, which lay 0.8% above band 13 at the middle preset. The loop locked anyway,
+because the proportional path holds up to about 3% of frequency at 4.5 GHz with a static phase
+error (model at nominal parameters). The case now cuts both path gains to a thousandth and puts the target
 midway between two bands, and it hops from band 13 to 14 and back before CAL_FAIL.
 
 ### A warning of ABC in the synthesis
