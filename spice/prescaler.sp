@@ -7,8 +7,8 @@ Np1b s1b q2 s1a VDD pmos_rvt l=20n nfin=2  $ stacked pull-up
 Np1c s1b MC s1a VDD pmos_rvt l=20n nfin=2  $ stacked pull-up
 Np1d a1 CK s1b VDD pmos_rvt l=20n nfin=2  $ stacked pull-up
 Nn1a a1 q1 VSS VSS nmos_rvt l=20n nfin=1  $ single pull-down
-Nn1b a1 q2 s1c VSS nmos_rvt l=20n nfin=2  $ two in series
-Nn1c s1c MC VSS VSS nmos_rvt l=20n nfin=2  $ two in series
+Nn1b a1 MC s1c VSS nmos_rvt l=20n nfin=2  $ MC beside a1 shields it from q2
+Nn1c s1c q2 VSS VSS nmos_rvt l=20n nfin=2  $ two in series
 Np2 b1 CK VDD VDD pmos_rvt l=20n nfin=2  $ precharge
 Nn2a b1 a1 s1d VSS nmos_rvt l=20n nfin=2  $ evaluate within a half cycle
 Nn2b s1d CK VSS VSS nmos_rvt l=20n nfin=2  $ evaluate within a half cycle
