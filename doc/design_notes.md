@@ -164,3 +164,59 @@ about 8 mV off, so the loop held a frequency error of about 18 MHz on its propor
 afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
 0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
 settling longer before the step, should close ss; the row stays open until a run shows it.
+
+## Divider on a fast, hot die at low supply
+
+### Prescaler dividing by three with MC low
+At 125 °C and 0.665 V on the fast process, the divider bench counted 38 errors (divider bench,
+ff at 125 °C and 0.665 V, schematic). Every case at 3 GHz was wrong by 8 to 10 edges, while
+6 GHz and the ring's top of 8.09 GHz were right, and at 1.2 times the top one case (N = 23) read 2.
+
+A scratch run of the bench's 3 GHz, N = 12 case at the same crossing (schematic), with the
+internal nodes saved, showed that the prescaler divided by 3 on every cycle although MC was
+low, so each count took 18 ring cycles instead of 12. The fault is in the swallow flop. Its first
+stage, a1, is a clocked PMOS latch that floats while CK is high. With MC low, a1 has no
+pull-down once q1 has fallen, and q2 rises in the same half-cycle. In the old stack the q2 device
+sat next to a1, so q2's edge lifted a1 from 0 to 0.26 V through the device's gate-drain
+capacitance and the charge of the stack's inner node. On a fast die at 125 °C the evaluate device
+conducts in subthreshold at that gate voltage, and over the 160 ps of a 3 GHz high half-cycle it
+drained the precharged node b1 from 0.66 to 0.28 V. q1 then rose to 0.46 V, and the next state
+was wrong. At 6 GHz the high half-cycle is too short for b1 to fall that far, and at tt, ss and
+ff at their own supply and temperature the bench had counted no error with the old stack.
+
+The two series devices of a1's swallow pull-down now run the other way, with the MC device next
+to a1 and the q2 device at ground. With MC low, a1 is cut off from q2's edge and stays at
+-0.03 V through the high half-cycle, and b1 holds 0.68 V (the same scratch run). When MC is high
+the q2 device pulls a1 down as q2 rises, so the swallow cycle is unchanged. No device was added,
+and the prescaler keeps 26 devices and the counter 130. The counter's own floating nodes sagged
+by at most 75 mV at the end of a prescaler cycle in that run, so they needed no change.
+
+Keepers were not needed once the cause was gone. A keeper on b1 would have added a device and
+fought b1's evaluation in every cycle. The case at 1.2 times the top that read 2 cleared with the
+same change. The scratch runs took 42 s and 48 s of CPU, before and after the change.
+
+| Run (divider bench, schematic) | count_errors | count_errors_margin | TRACK delay, ps | prescaler delay, ps | PH1 gap, ps | PH2 offset, ps | CPU time |
+|---|---|---|---|---|---|---|---|
+| ff, 125 °C, 0.665 V, before the fix | 38 | 2 | 50.9 | 26.6 | 32.3 | 2027.1 | 9 min 54 s |
+| ff, 125 °C, 0.665 V | 0 | 0 | 51.6 | 27.2 | 32.4 | 2027.1 | 9 min 15 s |
+| tt (25 °C, 0.70 V) | 0 | 0 | 52.1 | 27.4 | 34.1 | 2027.1 | about 9 min 20 s |
+| tt, 125 °C, 0.665 V | 0 | 0 | 59.5 | 31.5 | 40.6 | 2031.7 | about 10 min 40 s |
+| ss (125 °C, 0.665 V) | 0 | 0 | 70.4 | 37.4 | 51.0 | 2037.8 | 10 min 50 s |
+| ff (-40 °C, 0.735 V) | 0 | 0 | 40.1 | 20.9 | 23.3 | 2020.1 | 8 min 7 s |
+
+Every row above is from the schematic with the fix unless it says otherwise. The timing columns
+are the bench's figures at 6 GHz and N = 24: TRACK's fall after the ring edge that launches it,
+the prescaler's share of that delay, the gap from TRACK's fall to PH1's rise, and PH2's rise after
+the divided edge. At the failing crossing the fix moved them by under 1 ps, a small part of a ring
+cycle, so the loop's update instants stay where they were. The CPU times are ngspice's user time
+for one thread on the shared machine. The tt rows were one `signoff sim` run of 20 min 1 s of CPU,
+since the new row carries its own temperature and supply to any corner that is asked for, and
+their split follows the two runs' wall times. The other runs named the corner's own temperature
+and supply with `--at`, so that each ran once.
+
+The closed loop at tt with the fix (loop bench, tt, schematic) gave lock_ps 0.094 ps against
+0.37 ps before it, a supply power of 0.635 mW and a reference spur of -48.4 dBc, with a mean phase
+error of -14.6 ps over the last 16 cycles. The run took 31 min 40 s of CPU, against 23 min 47 s
+for the first timed run, with the same 322 transistors in the PLL. The machine carried a load of
+10 to 11.5 on its 8 cores during the run, and we put the difference down to that. The
+model_agreement row printed no value, since the model is not built yet.
