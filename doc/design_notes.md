@@ -203,6 +203,7 @@ same change. The scratch runs took 42 s and 48 s of CPU, before and after the ch
 | tt, 125 °C, 0.665 V | 0 | 0 | 59.5 | 31.5 | 40.6 | 2031.7 | about 10 min 40 s |
 | ss (125 °C, 0.665 V) | 0 | 0 | 70.4 | 37.4 | 51.0 | 2037.8 | 10 min 50 s |
 | ff (-40 °C, 0.735 V) | 0 | 0 | 40.1 | 20.9 | 23.3 | 2020.1 | 8 min 7 s |
+| ss, -40 °C, 0.665 V | 0 | 0 | 61.0 | 32.0 | 43.1 | 2031.8 | 9 min 26 s |
 
 Every row above is from the schematic with the fix unless it says otherwise. The timing columns
 are the bench's figures at 6 GHz and N = 24: TRACK's fall after the ring edge that launches it,
@@ -212,7 +213,9 @@ cycle, so the loop's update instants stay where they were. The CPU times are ngs
 for one thread on the shared machine. The tt rows were one `signoff sim` run of 20 min 1 s of CPU,
 since the new row carries its own temperature and supply to any corner that is asked for, and
 their split follows the two runs' wall times. The other runs named the corner's own temperature
-and supply with `--at`, so that each ran once.
+and supply with `--at`, so that each ran once. On the slow process at -40 °C the ring's top read
+7.19 GHz, above the 6.25 GHz of ss at 125 °C, and the divider still counted right up to 1.2 times
+that.
 
 The closed loop at tt with the fix (loop bench, tt, schematic) gave lock_ps 0.094 ps against
 0.37 ps before it, a supply power of 0.635 mW and a reference spur of -48.4 dBc, with a mean phase
