@@ -122,6 +122,9 @@ class LoopParams:
         if self.reset_p is not None and not self.update_p < self.reset_p < self.period:
             raise ModelError("reset_p must fall after update_p and within one reference period")
 
+        self.prop_memory = _finite(fields.get("prop_memory", 0.0), "prop_memory", positive=True)
+        if self.prop_memory >= 1:
+            raise ModelError(f"prop_memory {self.prop_memory} must be below 1")
         self.leak = _finite(fields["leak"], "leak", positive=True)
         if self.leak >= 1:
             raise ModelError(f"leak {self.leak} must be below 1 a cycle")
@@ -179,6 +182,7 @@ class LoopParams:
             "presets": dict(self.presets), "clamp": list(self.clamp),
             "gi": list(self.gi), "kp": list(self.kp), "kp_reference": self.kp_reference,
             "update_p": self.update_p, "update_i": self.update_i, "reset_p": self.reset_p,
+            "prop_memory": self.prop_memory,
             "leak": self.leak, "leak_rest": self.leak_rest,
             "divclk_delay": self.divclk_delay, "refclk_delay": self.refclk_delay,
         }
@@ -235,10 +239,10 @@ class LoopParams:
         return self.presets[{0: "mid", 1: "low", 2: "high", 3: "mid"}[int(psel) & 3]]
 
     def prop_share(self):
-        """Share of a period over which one sample's proportional term acts, at equilibrium."""
+        """Proportional term at equilibrium per volt of a steady sample, averaged over a period."""
         if self.reset_p is None:
-            return 1.0
-        return (self.reset_p - self.update_p) / self.period
+            return 1.0 / (1 - self.prop_memory)
+        return (self.reset_p - self.update_p) / self.period / (1 - self.prop_memory)
 
 
 def _trim_code(trim):
@@ -489,7 +493,7 @@ class Plant:
             if self.preset and params.reset_p is not None:
                 self._prop_sample = 0.0
             else:
-                self._prop_sample = self._sample
+                self._prop_sample = self._sample + params.prop_memory * self._prop_sample
         elif name == "update_i":
             if not self.preset:
                 v = self._integral
@@ -584,9 +588,10 @@ def loop_polynomials(params, point):
     With e the phase error, u the integral term and p the proportional term (both in Hz), one
     period gives t(k+1) - t(k) - T = -(1/f) times the integral of the frequency deviation:
         e(k+1) = e(k) - [d_i·u(k-1) + (T - d_i)·u(k) + a1·p(k) + a0·p(k-1)] / f
-        u(k) = (1 - leak)·u(k-1) + Kv·gi·Kd·e(k),   p(k) = kp·Kd·e(k)
+        u(k) = (1 - leak)·u(k-1) + Kv·gi·Kd·e(k),   p(k) = kp·Kd·e(k) + b·p(k-1)
     where d_i is the integral update instant and the proportional term of a sample acts from d_p
     to its reset (or to d_p of the next period), a1 within its own period and a0 in the next.
+    b is the memory of the proportional hold, whose charge is shared with the next sample.
     """
     T = params.period
     d_i = params.update_i
@@ -595,13 +600,14 @@ def loop_polynomials(params, point):
     a1 = min(end_p, T) - d_p
     a0 = max(0.0, end_p - T)
     q = 1 - params.leak
+    b = params.prop_memory
     scale = point["kd"] / point["f"]
     integral = point["kv"] * point["gi"]
 
-    # num = scale·[integral·((T - d_i) z + d_i)·z + kp·(a1 z + a0)(z - q)], den = z (z - q)(z - 1)
-    num = scale * (integral * np.polymul([T - d_i, d_i], [1, 0])
+    # num = scale·[integral·((T - d_i) z + d_i)(z - b) + kp·(a1 z + a0)(z - q)], den = (z - b)(z - q)(z - 1)
+    num = scale * (integral * np.polymul([T - d_i, d_i], [1, -b])
                    + point["kp"] * np.polymul([a1, a0], [1, -q]))
-    den = np.polymul(np.polymul([1, 0], [1, -q]), [1, -1])
+    den = np.polymul(np.polymul([1, -b], [1, -q]), [1, -1])
     return np.trim_zeros(num, "f"), den
 
 
@@ -666,7 +672,7 @@ def phase_step_response(params, n, band, trim, vctrl0, phase_error0, step_deg=10
 
     The loop starts at a sampling instant with phase error phase_error0 and the integral control
     vctrl0 in force before that sample's own update. The previous sample is taken equal to this
-    one unless prop_sample0 gives the proportional path's held value. The step moves REF's rising
+    one unless prop_sample0 gives the proportional path's held value (in volts of sample). The step moves REF's rising
     crossings earlier by step_deg, so the next phase error is larger by the step.
     """
     plant = Plant(params)
@@ -676,7 +682,9 @@ def phase_step_response(params, n, band, trim, vctrl0, phase_error0, step_deg=10
     plant._next_boundary = plant._phase
     plant._events.clear()
     plant._take_sample()
-    plant._prop_sample = plant._sample if prop_sample0 is None else float(prop_sample0)
+    if prop_sample0 is None:
+        prop_sample0 = plant._sample / (1 - params.prop_memory)
+    plant._prop_sample = float(prop_sample0)
 
     plant.ref_phase = -math.radians(step_deg)
     period = params.period
