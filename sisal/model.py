@@ -110,6 +110,15 @@ class LoopParams:
             if reference["band"] not in self.bands:
                 raise ModelError(f"kp_reference band {reference['band']} has no table")
         self.kp_reference = reference
+        scales = fields.get("kp_bands") or {}
+        if not isinstance(scales, dict):
+            raise ModelError("kp_bands must be a table of band: scale")
+        self.kp_bands = {}
+        for key, value in scales.items():
+            band = int(key)
+            if band not in self.bands:
+                raise ModelError(f"kp_bands names band {band}, which has no ring table")
+            self.kp_bands[band] = _finite(value, f"kp_bands.{band}", positive=True, allow_zero=False)
 
         # Update instants, in seconds after the sampling instant
         self.update_p = _finite(fields["update_p"], "update_p", positive=True)
@@ -125,6 +134,10 @@ class LoopParams:
         self.prop_memory = _finite(fields.get("prop_memory", 0.0), "prop_memory", positive=True)
         if self.prop_memory >= 1:
             raise ModelError(f"prop_memory {self.prop_memory} must be below 1")
+        self.cm_gain = _finite(fields.get("cm_gain", 0.0), "cm_gain")
+        self.cm_leak = _finite(fields.get("cm_leak", 0.0), "cm_leak", positive=True)
+        if self.cm_leak > 1 or (self.cm_gain != 0 and self.cm_leak == 0):
+            raise ModelError("cm_leak must lie in (0, 1] wherever cm_gain is not zero")
         self.leak = _finite(fields["leak"], "leak", positive=True)
         if self.leak >= 1:
             raise ModelError(f"leak {self.leak} must be below 1 a cycle")
@@ -181,8 +194,9 @@ class LoopParams:
             "bands": {str(band): [list(grid), list(freq)] for band, (grid, freq) in sorted(self.bands.items())},
             "presets": dict(self.presets), "clamp": list(self.clamp),
             "gi": list(self.gi), "kp": list(self.kp), "kp_reference": self.kp_reference,
+            "kp_bands": {str(band): scale for band, scale in sorted(self.kp_bands.items())},
             "update_p": self.update_p, "update_i": self.update_i, "reset_p": self.reset_p,
-            "prop_memory": self.prop_memory,
+            "prop_memory": self.prop_memory, "cm_gain": self.cm_gain, "cm_leak": self.cm_leak,
             "leak": self.leak, "leak_rest": self.leak_rest,
             "divclk_delay": self.divclk_delay, "refclk_delay": self.refclk_delay,
         }
@@ -225,12 +239,24 @@ class LoopParams:
         return self.gi[_trim_code(trim)]
 
     def gain_p(self, trim, band, vctrl):
-        """Proportional ring frequency change in Hz per volt of sample, at a band and VCTRL."""
+        """Proportional ring frequency change in Hz per volt of sample, at a band and VCTRL.
+
+        kp holds the gain in the reference band; a band measured on its own (kp_bands) scales it by
+        its own ratio, the nearest measured band stands in for one that was not, and without such a
+        table the gain follows the ring's Kvco from the reference point.
+        """
         kp = self.kp[_trim_code(trim)]
+        if self.kp_bands:
+            nearest = min(self.kp_bands, key=lambda other: (abs(other - band), other))
+            return kp * self.kp_bands[nearest]
         if self.kp_reference is None:
             return kp
         reference = self.kvco(self.kp_reference["band"], self.kp_reference["vctrl"])
         return kp * self.kvco(band, vctrl) / reference
+
+    def common_mode(self, sample):
+        """VCTRL's share through VCMR at equilibrium, for a steady sample."""
+        return self.cm_gain * sample / self.cm_leak if self.cm_leak else 0.0
 
     def clamp_v(self, vctrl):
         return min(max(vctrl, self.clamp[0]), self.clamp[1])
@@ -337,6 +363,7 @@ class Plant:
         self.trim = 32
         self.ndiv = 24
         self._integral = params.presets["mid"]
+        self._common = 0.0
         self._prop_sample = 0.0
         self._sample = 0.0
         self._last_error = None
@@ -355,7 +382,9 @@ class Plant:
 
     @property
     def vctrl(self):
-        return self.params.preset_level(self.psel) if self.preset else self._integral
+        if self.preset:
+            return self.params.preset_level(self.psel)
+        return self.params.clamp_v(self._integral + self._common)
 
     @property
     def frequency(self):
@@ -433,7 +462,7 @@ class Plant:
         params = self.params
         if self.preset:
             return params.ring_frequency(self.band, params.preset_level(self.psel))
-        v = self._integral
+        v = self.vctrl
         f = params.ring_frequency(self.band, v) + params.gain_p(self.trim, self.band, v) * self._prop_sample
         return max(f, 1e6)
 
@@ -495,6 +524,7 @@ class Plant:
             else:
                 self._prop_sample = self._sample + params.prop_memory * self._prop_sample
         elif name == "update_i":
+            self._common += params.cm_gain * self._sample - params.cm_leak * self._common
             if not self.preset:
                 v = self._integral
                 v += params.gain_i(self.trim) * self._sample - params.leak * (v - params.leak_rest)
@@ -558,8 +588,11 @@ def lock_point(params, n, band, trim):
     def sample(v):
         return params.leak * (v - params.leak_rest) / gi
 
+    def ring(v):
+        return params.clamp_v(v + params.common_mode(sample(v)))
+
     def residual(v):
-        return curve(v) + params.gain_p(trim, band, v) * share * sample(v) - target
+        return curve(ring(v)) + params.gain_p(trim, band, ring(v)) * share * sample(v) - target
 
     if residual(low) > 0 or residual(high) < 0:
         raise ModelError(f"N = {n} ({target / 1e9:.4g} GHz) has no lock point in band {band} inside the clamp")
@@ -571,6 +604,7 @@ def lock_point(params, n, band, trim):
             high = middle
     v = 0.5 * (low + high)
     x = sample(v)
+    v = ring(v)
     s = (x - params.offset) / params.amplitude
     if abs(s) >= 1:
         raise ModelError(f"N = {n}: the sample needed to hold VCTRL at {v:.4g} V exceeds the amplitude")
@@ -600,14 +634,19 @@ def loop_polynomials(params, point):
     a1 = min(end_p, T) - d_p
     a0 = max(0.0, end_p - T)
     q = 1 - params.leak
+    c = 1 - params.cm_leak if params.cm_gain else 0.0
     b = params.prop_memory
     scale = point["kd"] / point["f"]
-    integral = point["kv"] * point["gi"]
 
-    # num = scale·[integral·((T - d_i) z + d_i)(z - b) + kp·(a1 z + a0)(z - q)], den = (z - b)(z - q)(z - 1)
-    num = scale * (integral * np.polymul([T - d_i, d_i], [1, -b])
-                   + point["kp"] * np.polymul([a1, a0], [1, -q]))
-    den = np.polymul(np.polymul([1, -b], [1, -q]), [1, -1])
+    # VCTRL's two terms, the integral and VCMR's motion, act from d_i:
+    #   Kv·[gi/(1 - q/z) + g_cm/(1 - c/z)] = Kv·z·[gi (z - c) + g_cm (z - q)] / ((z - q)(z - c))
+    # num = scale·[Kv·((T - d_i) z + d_i)·(gi (z - c) + g_cm (z - q))·(z - b) + kp·(a1 z + a0)(z - q)(z - c)]
+    # den = (z - b)(z - q)(z - c)(z - 1)
+    control = np.polyadd(np.multiply(point["gi"], [1, -c]), np.multiply(params.cm_gain, [1, -q]))
+    num = scale * np.polyadd(
+        point["kv"] * np.polymul(np.polymul([T - d_i, d_i], control), [1, -b]),
+        point["kp"] * np.polymul(np.polymul([a1, a0], [1, -q]), [1, -c]))
+    den = np.polymul(np.polymul(np.polymul([1, -b], [1, -q]), [1, -c]), [1, -1])
     return np.trim_zeros(num, "f"), den
 
 
@@ -652,11 +691,12 @@ def hold_in_range(params, band, trim, points=201):
         s = (x - params.offset) / params.amplitude
         if abs(s) >= 1:
             continue
-        f = curve(v) + params.gain_p(trim, band, v) * share * x
+        ring = params.clamp_v(v + params.common_mode(x))
+        f = curve(ring) + params.gain_p(trim, band, ring) * share * x
         theta = math.asin(s)
-        point = {"vctrl": v, "sample": x, "theta": theta, "f": f,
+        point = {"vctrl": ring, "sample": x, "theta": theta, "f": f,
                  "kd": 2 * math.pi * params.f_ref * params.amplitude * math.cos(theta),
-                 "kv": params.kvco(band, v), "kp": params.gain_p(trim, band, v), "gi": gi}
+                 "kv": params.kvco(band, ring), "kp": params.gain_p(trim, band, ring), "gi": gi}
         if _stable(params, point):
             held.append(f)
     if not held:
@@ -677,11 +717,12 @@ def phase_step_response(params, n, band, trim, vctrl0, phase_error0, step_deg=10
     """
     plant = Plant(params)
     plant.set_controls(enable=True, preset=False, band=band, trim=trim, ndiv=n)
-    plant._integral = float(vctrl0)
     plant._t = float(phase_error0)
     plant._next_boundary = plant._phase
     plant._events.clear()
     plant._take_sample()
+    plant._common = params.common_mode(plant._sample)
+    plant._integral = float(vctrl0) - plant._common
     if prop_sample0 is None:
         prop_sample0 = plant._sample / (1 - params.prop_memory)
     plant._prop_sample = float(prop_sample0)

@@ -12,7 +12,7 @@ Nn Y A VSS VSS nmos_rvt l=20n nfin={nfin}
 Vdd vdd 0 {vdd}
 
 * reference behind 50 ohm, its phase in radians from the node phase
-Bref refsrc 0 V = 0.35 + 0.3*sin(2*pi*250e6*time + v(phase))
+Bref refsrc 0 V = 0.35 + 0.3*sin(2*pi*250e6*(time - tmark) + v(phase))
 Rref refsrc ref 50
 
 * phases, codes and enable from inverters
@@ -53,7 +53,7 @@ Crefclk refclk 0 2f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata paths.dat v(ref) v(vcmr) v(track) v(ph1) v(ph2) v(xsampler.hold) v(xp) v(vctrl) v(refclk) v(preset)
+wrdata paths.dat v(ref) v(vcmr) v(track) v(ph1) v(ph2) v(xsampler.hold) v(xp) v(vctrl) v(refclk) v(vpl) v(vpm) v(vph)
 rusage totcputime
 .endc
 .end

@@ -1,0 +1,523 @@
+"""Block measurements behind the model's parameters, on the corner's transistors."""
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from sisal import measure
+from sisal.model import BAND_CODES, TRIM_CODES, LoopParams
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "model"
+F_REF = 250e6
+PERIOD = 1 / F_REF
+REF_PEAK = 0.3
+REF_CM = 0.35
+EDGE = 20e-12
+GAIN_CODES = (0, 16, 32, 48, 63)
+STEP_PHASE = math.radians(20)
+XP_STEP = 0.025
+
+# The same lines that make sign-off void a run
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|Message: .*(failed to|cannot open|mismatched)|"
+                    r"^Too (few|many) parameters for subcircuit", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement that gives no usable figure."""
+
+
+# ngspice runs
+
+class Runner:
+    """Runs the model bench's decks one at a time in folders of their own, with the corner's header."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.cpu = {}
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    def run(self, deck, stimulus, minutes=20):
+        """Runs benches/model/DECK.sp with the stimulus and returns its folder."""
+        work = self.folder / deck
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir()
+        shutil.copy(self.header, work / "header.spice")
+        shutil.copy(self.netlist, work / "cells.spice")
+        shutil.copy(ROOT / "spice" / "integrator.sp", work / "integrator.spice")
+        (work / "stimulus.spice").write_text(stimulus)
+        shutil.copy(DECKS / f"{deck}.sp", work / f"{deck}.sp")
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=work, env=environment,
+                                  capture_output=True, text=True, timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{deck}: ngspice ran past {minutes} minutes") from None
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[deck] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+        log = done.stdout + done.stderr
+        (work / f"{deck}.log").write_text(log)
+        found = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+        if found or done.returncode != 0:
+            reason = "; ".join(found[:2]) or f"exit code {done.returncode}"
+            raise BenchError(f"{deck}: ngspice failed: {reason}; see {work / (deck + '.log')}")
+        return work
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file written with one time scale and vector names."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise BenchError(f"{path} is missing or empty")
+    with open(path) as handle:
+        header = handle.readline().split()
+    expected = ["time"] + list(names)
+    if [name.lower() for name in header] != [name.lower() for name in expected]:
+        raise BenchError(f"{path}: columns {' '.join(header)}, expected {' '.join(expected)}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds too few rows or values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(["time"] + [n.lower() for n in names])}
+
+
+# Stimulus
+
+def steps(changes, edge=EDGE):
+    """PWL text of a level that takes each (time, value) from that time on; the first holds from 0."""
+    (_, first), rest = changes[0], changes[1:]
+    points = [f"0 {first:.6g}"]
+    level = first
+    for time, value in rest:
+        if value == level:
+            continue
+        points += [f"{time - edge / 2:.9g} {level:.6g}", f"{time + edge / 2:.9g} {value:.6g}"]
+        level = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_sources(prefix, width, changes, vdd):
+    """Inverted sources for code bits driven through the deck's inverters (n<prefix><bit>)."""
+    lines = []
+    for bit in range(width):
+        levels = [(time, vdd * (1 - ((code >> bit) & 1))) for time, code in changes]
+        lines.append(f"Vn{prefix}{bit} n{prefix}{bit} 0 {steps(levels)}")
+    return lines
+
+
+def rising(time, values, level):
+    return measure.crossing_times(time, values, level, "rising")
+
+
+def falling(time, values, level):
+    return measure.crossing_times(time, values, level, "falling")
+
+
+# Counter phases
+
+def counter_stimulus(vdd, f_ring=6e9, stop=12e-9):
+    period = 1 / f_ring
+    return "\n".join([
+        f"Vck ck0 0 pulse(0 {vdd} 0 {0.2 * period:.6g} {0.2 * period:.6g} {0.3 * period:.6g} {period:.6g})",
+        f".tran 2p {stop:.6g} 0 2p uic", ""])
+
+
+def counter_timing(data, vdd, n=24, f_ring=6e9):
+    """Phase instants after the sampling instant (TRACK's fall), from the last whole count."""
+    half = vdd / 2
+    time = data["time"]
+    falls = falling(time, data["v(track)"], half)
+    period = n / f_ring
+    falls = falls[falls > 2 * period / 3]
+    if falls.size < 2:
+        raise BenchError(f"the counter gave {falls.size} sampling instants after its start, fewer than two")
+    spacing = np.diff(falls)
+    if np.any(np.abs(spacing - period) > 0.02 * period):
+        raise BenchError(f"the counter's sampling instants are {spacing * 1e9} ns apart, not {period * 1e9:.4g} ns")
+    mark = falls[-2]
+
+    def after(edges, name):
+        later = edges[(edges > mark) & (edges < mark + period)]
+        if later.size == 0:
+            raise BenchError(f"no {name} within a count after the sampling instant at {mark * 1e9:.4g} ns")
+        return float(later[0] - mark)
+
+    ph1, ph2 = data["v(ph1)"], data["v(ph2)"]
+    timing = {
+        "ph1_rise": after(rising(time, ph1, half), "PH1 rise"),
+        "ph1_fall": after(falling(time, ph1, half), "PH1 fall"),
+        "ph2_rise": after(rising(time, ph2, half), "PH2 rise"),
+        "ph2_fall": after(falling(time, ph2, half), "PH2 fall"),
+        "track_rise": after(rising(time, data["v(track)"], half), "TRACK rise"),
+    }
+    divclk = rising(time, data["v(divclk)"], half)
+    if divclk.size == 0:
+        raise BenchError("DIVCLK never rises")
+    nearest = divclk[np.argmin(np.abs(divclk - mark))]
+    timing["divclk"] = float(measure.wrap(nearest - mark, period))
+    if not timing["ph1_rise"] < timing["ph1_fall"] < timing["ph2_rise"] < timing["ph2_fall"] < timing["track_rise"]:
+        raise BenchError(f"the counter's phases are out of order: {timing}")
+    return timing
+
+
+# OTA limits
+
+def ota_stimulus(start=3e-9, stop=23e-9):
+    return "\n".join([
+        f"Vinn inn 0 pwl(0 0.40 {start:.6g} 0.40 {stop:.6g} 0.30)",
+        f".tran 5p {stop:.6g} 0 20p uic", ""])
+
+
+def ota_window(data, start=3e-9, stop=23e-9):
+    """Output range over which the OTA keeps at least half its peak gain, from a slow input ramp.
+
+    The output reaches nearly to the rails, but the integrator leaks and slows past this window,
+    so the model clamps VCTRL at its edges.
+    """
+    time = data["time"]
+    inside = (time > start + 0.5e-9) & (time < stop)
+    inn, out = data["v(inn)"][inside], data["v(out)"][inside]
+    grid = np.linspace(inn.max(), inn.min(), 401)
+    order = np.argsort(inn)
+    level = np.interp(grid, inn[order], out[order])
+    gain = -np.gradient(level, grid)
+    peak = gain.max()
+    if not peak > 2:
+        raise BenchError(f"the OTA's peak gain is {peak:.3g}, too low to be read as a loop filter")
+    held = np.flatnonzero(gain >= 0.5 * peak)
+    low, high = level[held[0]], level[held[-1]]
+    return float(min(low, high)), float(max(low, high)), float(peak)
+
+
+# Sampler, integral path and proportional hold
+
+def paths_plan():
+    """Settings of each cycle: preset select (None when released), REF phase, trim and role."""
+    hold = lambda psel, role: dict(psel=psel, phase=0.0, trim=32, role=role)
+    plan = [hold(0, "preset")] * 3 + [hold(None, "release")]
+    for code in GAIN_CODES:
+        plan.append(dict(psel=None, phase=STEP_PHASE, trim=code, role=f"gain_plus_{code}"))
+        plan.append(dict(psel=None, phase=-STEP_PHASE, trim=code, role=f"gain_minus_{code}"))
+    plan += [hold(None, "drift_mid")] * 3
+    for name, psel in (("high", 2), ("low", 1)):
+        plan += [hold(psel, "preset")] * 2 + [hold(None, "release")] + [hold(None, f"drift_{name}")] * 2
+    return plan
+
+
+def paths_stimulus(vdd, timing, plan, mark=1e-9):
+    """Phases as the counter makes them, and per-cycle codes and REF phase changed after PH2."""
+    T = PERIOD
+    width = lambda start, stop: stop - start - EDGE
+    lines = [
+        f".param tmark={mark:.6g}",
+        f"Vtrack ntrack 0 pulse({vdd} 0 {mark + timing['track_rise'] - T:.6g} {EDGE} {EDGE} "
+        f"{width(timing['track_rise'] - T, 0):.6g} {T:.6g})",
+        f"Vph1 nph1 0 pulse({vdd} 0 {mark + timing['ph1_rise']:.6g} {EDGE} {EDGE} "
+        f"{width(timing['ph1_rise'], timing['ph1_fall']):.6g} {T:.6g})",
+        f"Vph2 nph2 0 pulse({vdd} 0 {mark + timing['ph2_rise']:.6g} {EDGE} {EDGE} "
+        f"{width(timing['ph2_rise'], timing['ph2_fall']):.6g} {T:.6g})",
+    ]
+
+    # each cycle's settings apply from the change point after the previous PH2
+    change = 0.5 * (timing["ph2_fall"] + timing["track_rise"])
+    starts = [0.0] + [mark + (k - 1) * T + change for k in range(1, len(plan))]
+    # A slow phase ramp while the sampler holds, since a sharp jump of REF stalls the time step.
+    lines.append(f"Vphase phase 0 {steps([(t, c['phase']) for t, c in zip(starts, plan)], 200e-12)}")
+    lines.append(f"Vpreset npreset 0 {steps([(t, 0 if c['psel'] is not None else vdd) for t, c in zip(starts, plan)])}")
+    psel = [(t, c["psel"] if c["psel"] is not None else 0) for t, c in zip(starts, plan)]
+    lines.append(f"Vpsel1 npsel1 0 {steps([(t, vdd * (1 - (p >> 1 & 1))) for t, p in psel])}")
+    lines.append(f"Vpsel0 npsel0 0 {steps([(t, vdd * (1 - (p & 1))) for t, p in psel])}")
+    lines += code_sources("trim", 6, [(t, c["trim"]) for t, c in zip(starts, plan)], vdd)
+    # past the REF crossing after the last sample, which its phase error needs
+    stop = mark + len(plan) * T + 0.2e-9
+    lines.append(f".tran 2p {stop:.6g} 0 5p uic")
+    return "\n".join(lines) + "\n"
+
+
+def paths_figures(data, vdd, timing, plan, mark=1e-9):
+    """Amplitude, gains, hold memory, update instants, presets, offset and leak from the paths run."""
+    time = data["time"]
+    half = vdd / 2
+    T = PERIOD
+    instants, errors = measure.phase_errors(time, data["v(ref)"], data["v(track)"], T,
+                                            ref_level=REF_CM, gate_level=half)
+    nominal = mark + np.arange(len(plan)) * T
+    found = np.full(len(plan), np.nan)
+    error = np.full(len(plan), np.nan)
+    for k, expected in enumerate(nominal):
+        close = np.flatnonzero(np.abs(instants - expected) < 0.25 * T)
+        if close.size == 1:
+            found[k], error[k] = instants[close[0]], errors[close[0]]
+    roles = [c["role"] for c in plan]
+    needed = [k for k, role in enumerate(roles) if not role.startswith("preset")]
+    if np.any(np.isnan(found[needed])):
+        raise BenchError("a released cycle of the paths run has no sampling instant")
+
+    vcmr = data["v(vcmr)"]
+    ph1 = rising(time, data["v(ph1)"], half)
+    ph2 = rising(time, data["v(ph2)"], half)
+
+    def next_edge(edges, after):
+        later = edges[edges > after]
+        if later.size == 0:
+            raise BenchError(f"no phase edge after {after * 1e9:.4g} ns")
+        return later[0]
+
+    # held sample, proportional hold and VCTRL around each update
+    # VCTRL is read against VCMR, since the OTA's output follows VCMR and VCMR itself moves with
+    # the reset charge of every cycle; that motion is measured apart below.
+    relative = data["v(vctrl)"] - vcmr
+    hold, xp, before, after, common, t_p, t_i = (np.full(len(plan), np.nan) for _ in range(7))
+    for k in needed:
+        s = found[k]
+        p1, p2 = next_edge(ph1, s), next_edge(ph2, s)
+        settled = s + timing["ph2_fall"] + 0.35e-9
+        hold[k] = np.interp(p1 - 3e-12, time, data["v(xsampler.hold)"] - vcmr)
+        xp[k] = np.interp(p2, time, data["v(xp)"] - vcmr)
+        before[k] = np.interp(p2 - 5e-12, time, relative)
+        after[k] = np.interp(settled, time, relative)
+        common[k] = np.interp(p2 - 5e-12, time, vcmr)
+
+        # 50% points of the XP and VCTRL steps
+        for trace, start, stop, store in (("v(xp)", p1 - 3e-12, p2, t_p), ("v(vctrl)", p2 - 5e-12, settled, t_i)):
+            a, b = np.interp(start, time, data[trace]), np.interp(stop, time, data[trace])
+            if abs(b - a) < 0.2e-3:
+                continue
+            inside = (time >= start) & (time <= stop)
+            crossings = measure.crossing_times(time[inside], data[trace][inside] * np.sign(b - a),
+                                               0.5 * (a + b) * np.sign(b - a))
+            if crossings.size:
+                store[k] = crossings[0] - s
+
+    gain_cycles = [k for k, role in enumerate(roles) if role.startswith("gain_")]
+    sines = np.sin(2 * math.pi * F_REF * error)
+
+    # amplitude at the hold
+    fit = np.polyfit(sines[gain_cycles], hold[gain_cycles], 1)
+    amplitude, hold_offset = float(fit[0]), float(fit[1])
+
+    # proportional hold: XP(k) = a·x(k) + b·XP(k-1)
+    rows = [k for k in gain_cycles if k - 1 in needed]
+    matrix = np.column_stack([hold[rows], xp[[k - 1 for k in rows]], np.ones(len(rows))])
+    (share, memory, _), *_ = np.linalg.lstsq(matrix, xp[rows], rcond=None)
+
+    # integral gain at each measured code, per volt of held sample
+    gi = {}
+    for code in GAIN_CODES:
+        plus, minus = roles.index(f"gain_plus_{code}"), roles.index(f"gain_minus_{code}")
+        step_plus, step_minus = after[plus] - before[plus], after[minus] - before[minus]
+        gi[code] = float((step_plus - step_minus) / (hold[plus] - hold[minus]))
+
+    # VCMR's own motion: dv(k) = g·x(k) - c·(v(k) - rest), over runs of released cycles
+    rows = [k for k in needed if k + 1 in needed and not roles[k].startswith("release")]
+    matrix = np.column_stack([hold[rows], common[rows], np.ones(len(rows))])
+    (cm_gain, cm_slope, cm_constant), *_ = np.linalg.lstsq(matrix, common[[k + 1 for k in rows]] - common[rows], rcond=None)
+    cm_leak = float(-cm_slope)
+
+    # drift with the reference at zero phase, at three VCTRL levels
+    drifts, levels = [], []
+    for name in ("mid", "high", "low"):
+        cycles = [k for k, role in enumerate(roles) if role == f"drift_{name}"]
+        steps_v = np.array([after[k] - before[k] for k in cycles])
+        # what remains once the sample's own share is taken out
+        drifts.append(float(np.mean(steps_v - gi[32] * amplitude * sines[cycles])))
+        levels.append(float(np.mean(before[cycles] + common[cycles])))
+    slope = np.polyfit(levels, drifts, 1)[0]
+    leak = max(0.0, float(-slope))
+    rest = levels[0]
+    offset = drifts[0] / gi[32]
+
+    # preset levels, the ladder's taps that VCTRL settles to
+    settled = time > mark + 2 * T
+    presets = {name: float(np.mean(data[f"v({tap})"][settled]))
+               for name, tap in (("low", "vpl"), ("mid", "vpm"), ("high", "vph"))}
+
+    update_p = float(np.nanmedian(t_p[gain_cycles]))
+    update_i = float(np.nanmedian(t_i[gain_cycles]))
+    if not (np.isfinite(update_p) and np.isfinite(update_i)):
+        raise BenchError("the update instants could not be read from the paths run")
+
+    refclk = rising(time, data["v(refclk)"], half)
+    zeros = rising(time, data["v(ref)"], REF_CM)
+    late = refclk[refclk > 20e-9]
+    delays = [measure.wrap(edge - zeros[np.argmin(np.abs(zeros - edge))], T) for edge in late]
+    if not delays:
+        raise BenchError("REFCLK never rises after the coupling has settled")
+
+    return {
+        "amplitude": amplitude, "hold_offset_v": hold_offset, "offset": float(offset),
+        "xp_share": float(share), "prop_memory": float(memory), "gi_codes": gi,
+        "cm_gain": float(cm_gain), "cm_leak": cm_leak,
+        "leak": leak, "leak_rest": rest, "drift_v": dict(zip(("mid", "high", "low"), drifts)),
+        "drift_levels": dict(zip(("mid", "high", "low"), levels)),
+        "presets": presets, "update_p": update_p, "update_i": update_i,
+        "refclk_delay": float(np.median(delays)),
+    }
+
+
+# Ring table
+
+def band_window(band, scale=1.0):
+    """Settling and counting time of one ring point, sized for the slow corner's curve."""
+    return 0.35e-9, 3.3 / (1.5e9 * 1.037 ** band) * scale
+
+
+def ring_stimulus(vdd, points, start=1.5e-9):
+    """Points of (band, vctrl, xp, trim), each held for its settling and counting windows."""
+    changes, windows = [], []
+    t = start
+    for band, vctrl, xp, trim in points:
+        settle, count = band_window(band, 1.2 if vctrl < 0.3 else 1.0)
+        changes.append((t - settle if changes else 0.0, band, vctrl, xp, trim))
+        windows.append((t, t + count))
+        t += count + 0.35e-9
+    lines = code_sources("band", 5, [(c[0], c[1]) for c in changes], vdd)
+    lines += code_sources("trim", 6, [(c[0], c[4]) for c in changes], vdd)
+    lines.append(f"Vctrl vctrl 0 {steps([(c[0], c[2]) for c in changes], 10e-12)}")
+    lines.append(f"Vxp xp 0 {steps([(c[0], c[3]) for c in changes], 10e-12)}")
+    stop = windows[-1][1] + 20e-12
+    lines.append(f".tran 2p {stop:.6g} 0 2p uic")
+    return "\n".join(lines) + "\n", windows
+
+
+def ring_frequencies(data, vdd, windows):
+    time, clock = data["time"], data["v(clk)"]
+    edges = rising(time, clock, vdd / 2)
+    result = []
+    for low, high in windows:
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < 3:
+            raise BenchError(f"the ring gave {inside.size} edges between {low * 1e9:.4g} and {high * 1e9:.4g} ns")
+        result.append(float((inside.size - 1) / (inside[-1] - inside[0])))
+    return result
+
+
+def search_band(mid, target):
+    """The band that the logic's search keeps: binary over the bits at the middle preset, then the
+    nearer of the result and the next band up, the lower on a tie."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if mid[code + bit] <= target:
+            code += bit
+    if code + 1 < BAND_CODES and abs(mid[code + 1] - target) < abs(mid[code] - target):
+        code += 1
+    return code
+
+
+# Whole measurement
+
+def interpolate_codes(measured):
+    codes = sorted(measured)
+    return [float(np.interp(code, codes, [measured[c] for c in codes])) for code in range(TRIM_CODES)]
+
+
+def measure_blocks(runner, ndivs=range(12, 25), log=print):
+    vdd = runner.vdd
+
+    # counter phases at N = 24
+    work = runner.run("counter", counter_stimulus(vdd))
+    timing = counter_timing(read_columns(work / "counter.dat", ["v(ck)", "v(track)", "v(ph1)", "v(ph2)", "v(divclk)"]), vdd)
+    log(f"counter: {', '.join(f'{k} {v * 1e12:.1f} ps' for k, v in timing.items())}")
+
+    # OTA limits
+    work = runner.run("ota", ota_stimulus())
+    *clamp, ota_gain = ota_window(read_columns(work / "ota.dat", ["v(out)", "v(inn)"]))
+    log(f"ota: half-gain window {clamp[0]:.4f} to {clamp[1]:.4f} V, peak gain {ota_gain:.1f}")
+
+    # sampler and both paths
+    plan = paths_plan()
+    work = runner.run("paths", paths_stimulus(vdd, timing, plan))
+    names = ["v(ref)", "v(vcmr)", "v(track)", "v(ph1)", "v(ph2)", "v(xsampler.hold)", "v(xp)", "v(vctrl)",
+             "v(refclk)", "v(vpl)", "v(vpm)", "v(vph)"]
+    paths = paths_figures(read_columns(work / "paths.dat", names), vdd, timing, plan)
+    log(f"paths: amplitude {paths['amplitude']:.4f} V, XP share {paths['xp_share']:.4f}, "
+        f"memory {paths['prop_memory']:.4f}, gi {paths['gi_codes']}, leak {paths['leak']:.4g}, "
+        f"VCMR gain {paths['cm_gain']:.4g} and leak {paths['cm_leak']:.4g}, "
+        f"offset {paths['offset'] * 1e3:.3f} mV, updates {paths['update_p'] * 1e12:.0f} and "
+        f"{paths['update_i'] * 1e12:.0f} ps, presets {paths['presets']}")
+    presets = paths["presets"]
+
+    # every band at the middle preset
+    points = [(band, presets["mid"], REF_CM, 32) for band in range(BAND_CODES)]
+    stimulus, windows = ring_stimulus(vdd, points)
+    work = runner.run("ring_bands", stimulus)
+    mid = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
+    log("ring bands: " + " ".join(f"{f / 1e9:.3f}" for f in mid))
+    if any(b <= a for a, b in zip(mid, mid[1:])):
+        raise BenchError("the ring's bands do not rise with the code at the middle preset")
+
+    # curves of the bands in use, and the proportional gain in each
+    chosen = {n: search_band(mid, n * F_REF) for n in ndivs}
+    bands = sorted({b for n, band in chosen.items() for b in (band, band + 1) if b < BAND_CODES})
+    reference = chosen[max(ndivs)]
+    grid = sorted({0.20, presets["low"], presets["high"], 0.45})
+    points = []
+    for band in bands:
+        points += [(band, v, REF_CM, 32) for v in grid]
+        points += [(band, presets["mid"], REF_CM + XP_STEP, 32), (band, presets["mid"], REF_CM - XP_STEP, 32)]
+    for code in GAIN_CODES:
+        if code != 32:
+            points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
+                       (reference, presets["mid"], REF_CM - XP_STEP, code)]
+    stimulus, windows = ring_stimulus(vdd, points)
+    work = runner.run("ring_curves", stimulus)
+    frequencies = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
+    table = dict(zip(points, frequencies))
+
+    curves = {band: ([presets["mid"]], [mid[band]]) for band in range(BAND_CODES)}
+    per_volt = {}
+    for band in bands:
+        pairs = sorted([(v, table[(band, v, REF_CM, 32)]) for v in grid] + [(presets["mid"], mid[band])])
+        curves[band] = ([v for v, _ in pairs], [f for _, f in pairs])
+        per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)]
+                          - table[(band, presets["mid"], REF_CM - XP_STEP, 32)]) / (2 * XP_STEP)
+    kp_codes = {32: per_volt[reference] * paths["xp_share"]}
+    for code in GAIN_CODES:
+        if code != 32:
+            kp_codes[code] = (table[(reference, presets["mid"], REF_CM + XP_STEP, code)]
+                              - table[(reference, presets["mid"], REF_CM - XP_STEP, code)]) / (2 * XP_STEP) * paths["xp_share"]
+    log(f"ring curves: bands {bands}, XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}")
+
+    params = LoopParams(
+        f_ref=F_REF, amplitude=paths["amplitude"], offset=paths["offset"],
+        bands={str(b): [list(g), list(f)] for b, (g, f) in curves.items()},
+        presets=presets, clamp=list(clamp),
+        gi=interpolate_codes(paths["gi_codes"]), kp=interpolate_codes(kp_codes),
+        kp_bands={str(b): per_volt[b] / per_volt[reference] for b in bands},
+        kp_reference=None, update_p=paths["update_p"], update_i=paths["update_i"], reset_p=None,
+        prop_memory=min(max(paths["prop_memory"], 0.0), 0.9),
+        cm_gain=paths["cm_gain"], cm_leak=min(max(paths["cm_leak"], 0.0), 1.0),
+        leak=paths["leak"], leak_rest=paths["leak_rest"],
+        divclk_delay=timing["divclk"], refclk_delay=paths["refclk_delay"],
+        generated_by="python3 -m sisal.bench model (sisal/blocks.py, benches/model/*.sp)",
+        measured={"counter": timing, "xp_share": paths["xp_share"], "hold_offset_v": paths["hold_offset_v"],
+                  "drift_v": paths["drift_v"], "drift_levels": paths["drift_levels"],
+                  "gi_codes": {str(k): v for k, v in paths["gi_codes"].items()},
+                  "kp_codes": {str(k): v for k, v in kp_codes.items()},
+                  "xp_gain_hz_per_v": {str(b): v for b, v in per_volt.items()},
+                  "search": {str(n): b for n, b in chosen.items()}, "kp_reference_band": reference})
+    return params
