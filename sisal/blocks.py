@@ -55,8 +55,9 @@ class Runner:
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
-    def run(self, deck, stimulus, minutes=20):
-        """Runs benches/model/DECK.sp with the stimulus and returns its folder."""
+    def run(self, deck, stimulus, minutes=20, template=None):
+        """Runs benches/model/TEMPLATE.sp (DECK.sp by default) with the stimulus and returns its folder."""
+        template = template or deck
         work = self.folder / deck
         if work.exists():
             shutil.rmtree(work)
@@ -65,7 +66,7 @@ class Runner:
         shutil.copy(self.netlist, work / "cells.spice")
         shutil.copy(ROOT / "spice" / "integrator.sp", work / "integrator.spice")
         (work / "stimulus.spice").write_text(stimulus)
-        shutil.copy(DECKS / f"{deck}.sp", work / f"{deck}.sp")
+        shutil.copy(DECKS / f"{template}.sp", work / f"{deck}.sp")
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
@@ -287,23 +288,22 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
             raise BenchError(f"no phase edge after {after * 1e9:.4g} ns")
         return later[0]
 
-    # held sample, proportional hold and VCTRL around each update
-    # VCTRL is read against VCMR, since the OTA's output follows VCMR and VCMR itself moves with
-    # the reset charge of every cycle; that motion is measured apart below.
-    relative = data["v(vctrl)"] - vcmr
-    hold, xp, before, after, common, t_p, t_i = (np.full(len(plan), np.nan) for _ in range(7))
+    # held sample, proportional hold and VCTRL after each update
+    # VCTRL is read against VCMR where the hold opens, since the OTA's output follows VCMR and VCMR
+    # itself moves with the reset charge of every cycle; that motion is measured apart below.
+    hold, xp, after, common, t_p, t_i = (np.full(len(plan), np.nan) for _ in range(6))
     for k in needed:
         s = found[k]
         p1, p2 = next_edge(ph1, s), next_edge(ph2, s)
-        settled = s + timing["ph2_fall"] + 0.35e-9
+        opened = s + timing["ph2_fall"]
+        settled = opened + 0.35e-9
         hold[k] = np.interp(p1 - 3e-12, time, data["v(xsampler.hold)"] - vcmr)
         xp[k] = np.interp(p2, time, data["v(xp)"] - vcmr)
-        before[k] = np.interp(p2 - 5e-12, time, relative)
-        after[k] = np.interp(settled, time, relative)
-        common[k] = np.interp(p2 - 5e-12, time, vcmr)
+        common[k] = np.interp(opened, time, vcmr)
+        after[k] = np.interp(settled, time, data["v(vctrl)"]) - common[k]
 
         # 50% points of the XP and VCTRL steps
-        for trace, start, stop, store in (("v(xp)", p1 - 3e-12, p2, t_p), ("v(vctrl)", p2 - 5e-12, settled, t_i)):
+        for trace, start, stop, store in (("v(xp)", p1 - 3e-12, p2, t_p), ("v(vctrl)", p2 - 5e-12, opened, t_i)):
             a, b = np.interp(start, time, data[trace]), np.interp(stop, time, data[trace])
             if abs(b - a) < 0.2e-3:
                 continue
@@ -325,31 +325,37 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     matrix = np.column_stack([hold[rows], xp[[k - 1 for k in rows]], np.ones(len(rows))])
     (share, memory, _), *_ = np.linalg.lstsq(matrix, xp[rows], rcond=None)
 
-    # integral gain at each measured code, per volt of held sample
-    gi = {}
-    for code in GAIN_CODES:
-        plus, minus = roles.index(f"gain_plus_{code}"), roles.index(f"gain_minus_{code}")
-        step_plus, step_minus = after[plus] - before[plus], after[minus] - before[minus]
-        gi[code] = float((step_plus - step_minus) / (hold[plus] - hold[minus]))
+    # integral step per cycle against VCMR: gi(code)·x(k) + m·x(k-1) + drift, by least squares,
+    # since part of each sample's charge comes back in the next cycle
+    rows = [k for k in needed if k - 1 in needed and roles[k].startswith(("gain_", "drift_mid"))]
+    matrix = np.zeros((len(rows), len(GAIN_CODES) + 2))
+    for row, k in enumerate(rows):
+        matrix[row, GAIN_CODES.index(plan[k]["trim"])] = hold[k]
+        matrix[row, -2] = hold[k - 1]
+        matrix[row, -1] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix, after[rows] - after[[k - 1 for k in rows]], rcond=None)
+    gi = {code: float(solution[index]) for index, code in enumerate(GAIN_CODES)}
+    gi_memory = float(solution[-2])
 
     # VCMR's own motion: dv(k) = g·x(k) - c·(v(k) - rest), over runs of released cycles
-    rows = [k for k in needed if k + 1 in needed and not roles[k].startswith("release")]
-    matrix = np.column_stack([hold[rows], common[rows], np.ones(len(rows))])
-    (cm_gain, cm_slope, cm_constant), *_ = np.linalg.lstsq(matrix, common[[k + 1 for k in rows]] - common[rows], rcond=None)
+    rows = [k for k in needed if k - 1 in needed and not roles[k - 1].startswith("release")]
+    matrix = np.column_stack([hold[rows], common[[k - 1 for k in rows]], np.ones(len(rows))])
+    (cm_gain, cm_slope, _), *_ = np.linalg.lstsq(matrix, common[rows] - common[[k - 1 for k in rows]], rcond=None)
     cm_leak = float(-cm_slope)
 
     # drift with the reference at zero phase, at three VCTRL levels
     drifts, levels = [], []
     for name in ("mid", "high", "low"):
         cycles = [k for k, role in enumerate(roles) if role == f"drift_{name}"]
-        steps_v = np.array([after[k] - before[k] for k in cycles])
+        steps_v = np.array([after[k] - after[k - 1] for k in cycles])
         # what remains once the sample's own share is taken out
-        drifts.append(float(np.mean(steps_v - gi[32] * amplitude * sines[cycles])))
-        levels.append(float(np.mean(before[cycles] + common[cycles])))
+        drifts.append(float(np.mean(steps_v - gi[32] * amplitude * sines[cycles]
+                                    - gi_memory * hold[[k - 1 for k in cycles]])))
+        levels.append(float(np.mean(after[cycles] + common[cycles])))
     slope = np.polyfit(levels, drifts, 1)[0]
     leak = max(0.0, float(-slope))
     rest = levels[0]
-    offset = drifts[0] / gi[32]
+    offset = drifts[0] / (gi[32] + gi_memory)
 
     # preset levels, the ladder's taps that VCTRL settles to
     settled = time > mark + 2 * T
@@ -371,7 +377,7 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     return {
         "amplitude": amplitude, "hold_offset_v": hold_offset, "offset": float(offset),
         "xp_share": float(share), "prop_memory": float(memory), "gi_codes": gi,
-        "cm_gain": float(cm_gain), "cm_leak": cm_leak,
+        "cm_gain": float(cm_gain), "cm_leak": cm_leak, "gi_memory": gi_memory,
         "leak": leak, "leak_rest": rest, "drift_v": dict(zip(("mid", "high", "low"), drifts)),
         "drift_levels": dict(zip(("mid", "high", "low"), levels)),
         "presets": presets, "update_p": update_p, "update_i": update_i,
@@ -456,7 +462,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print):
     paths = paths_figures(read_columns(work / "paths.dat", names), vdd, timing, plan)
     log(f"paths: amplitude {paths['amplitude']:.4f} V, XP share {paths['xp_share']:.4f}, "
         f"memory {paths['prop_memory']:.4f}, gi {paths['gi_codes']}, leak {paths['leak']:.4g}, "
-        f"VCMR gain {paths['cm_gain']:.4g} and leak {paths['cm_leak']:.4g}, "
+        f"VCMR gain {paths['cm_gain']:.4g} and leak {paths['cm_leak']:.4g}, integral memory {paths['gi_memory']:.4g}, "
         f"offset {paths['offset'] * 1e3:.3f} mV, updates {paths['update_p'] * 1e12:.0f} and "
         f"{paths['update_i'] * 1e12:.0f} ps, presets {paths['presets']}")
     presets = paths["presets"]
@@ -464,7 +470,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print):
     # every band at the middle preset
     points = [(band, presets["mid"], REF_CM, 32) for band in range(BAND_CODES)]
     stimulus, windows = ring_stimulus(vdd, points)
-    work = runner.run("ring_bands", stimulus)
+    work = runner.run("ring_bands", stimulus, template="ring")
     mid = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
     log("ring bands: " + " ".join(f"{f / 1e9:.3f}" for f in mid))
     if any(b <= a for a, b in zip(mid, mid[1:])):
@@ -484,7 +490,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print):
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
                        (reference, presets["mid"], REF_CM - XP_STEP, code)]
     stimulus, windows = ring_stimulus(vdd, points)
-    work = runner.run("ring_curves", stimulus)
+    work = runner.run("ring_curves", stimulus, template="ring")
     frequencies = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
     table = dict(zip(points, frequencies))
 
@@ -510,7 +516,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print):
         kp_bands={str(b): per_volt[b] / per_volt[reference] for b in bands},
         kp_reference=None, update_p=paths["update_p"], update_i=paths["update_i"], reset_p=None,
         prop_memory=min(max(paths["prop_memory"], 0.0), 0.9),
-        cm_gain=paths["cm_gain"], cm_leak=min(max(paths["cm_leak"], 0.0), 1.0),
+        cm_gain=paths["cm_gain"], cm_leak=min(max(paths["cm_leak"], 0.0), 1.0), gi_memory=paths["gi_memory"],
         leak=paths["leak"], leak_rest=paths["leak_rest"],
         divclk_delay=timing["divclk"], refclk_delay=paths["refclk_delay"],
         generated_by="python3 -m sisal.bench model (sisal/blocks.py, benches/model/*.sp)",

@@ -134,6 +134,7 @@ class LoopParams:
         self.prop_memory = _finite(fields.get("prop_memory", 0.0), "prop_memory", positive=True)
         if self.prop_memory >= 1:
             raise ModelError(f"prop_memory {self.prop_memory} must be below 1")
+        self.gi_memory = _finite(fields.get("gi_memory", 0.0), "gi_memory")
         self.cm_gain = _finite(fields.get("cm_gain", 0.0), "cm_gain")
         self.cm_leak = _finite(fields.get("cm_leak", 0.0), "cm_leak", positive=True)
         if self.cm_leak > 1 or (self.cm_gain != 0 and self.cm_leak == 0):
@@ -196,7 +197,8 @@ class LoopParams:
             "gi": list(self.gi), "kp": list(self.kp), "kp_reference": self.kp_reference,
             "kp_bands": {str(band): scale for band, scale in sorted(self.kp_bands.items())},
             "update_p": self.update_p, "update_i": self.update_i, "reset_p": self.reset_p,
-            "prop_memory": self.prop_memory, "cm_gain": self.cm_gain, "cm_leak": self.cm_leak,
+            "prop_memory": self.prop_memory, "gi_memory": self.gi_memory,
+            "cm_gain": self.cm_gain, "cm_leak": self.cm_leak,
             "leak": self.leak, "leak_rest": self.leak_rest,
             "divclk_delay": self.divclk_delay, "refclk_delay": self.refclk_delay,
         }
@@ -366,6 +368,7 @@ class Plant:
         self._common = 0.0
         self._prop_sample = 0.0
         self._sample = 0.0
+        self._previous_sample = 0.0
         self._last_error = None
         self.samples = []
 
@@ -527,8 +530,10 @@ class Plant:
             self._common += params.cm_gain * self._sample - params.cm_leak * self._common
             if not self.preset:
                 v = self._integral
-                v += params.gain_i(self.trim) * self._sample - params.leak * (v - params.leak_rest)
+                v += (params.gain_i(self.trim) * self._sample + params.gi_memory * self._previous_sample
+                      - params.leak * (v - params.leak_rest))
                 self._integral = params.clamp_v(v)
+            self._previous_sample = self._sample
         elif name == "reset_p":
             self._prop_sample = 0.0
 
@@ -586,7 +591,7 @@ def lock_point(params, n, band, trim):
     low, high = params.clamp
 
     def sample(v):
-        return params.leak * (v - params.leak_rest) / gi
+        return params.leak * (v - params.leak_rest) / (gi + params.gi_memory)
 
     def ring(v):
         return params.clamp_v(v + params.common_mode(sample(v)))
@@ -622,7 +627,7 @@ def loop_polynomials(params, point):
     With e the phase error, u the integral term and p the proportional term (both in Hz), one
     period gives t(k+1) - t(k) - T = -(1/f) times the integral of the frequency deviation:
         e(k+1) = e(k) - [d_i·u(k-1) + (T - d_i)·u(k) + a1·p(k) + a0·p(k-1)] / f
-        u(k) = (1 - leak)·u(k-1) + Kv·gi·Kd·e(k),   p(k) = kp·Kd·e(k) + b·p(k-1)
+        u(k) = (1 - leak)·u(k-1) + Kv·Kd·(gi·e(k) + m·e(k-1)),   p(k) = kp·Kd·e(k) + b·p(k-1)
     where d_i is the integral update instant and the proportional term of a sample acts from d_p
     to its reset (or to d_p of the next period), a1 within its own period and a0 in the next.
     b is the memory of the proportional hold, whose charge is shared with the next sample.
@@ -638,15 +643,17 @@ def loop_polynomials(params, point):
     b = params.prop_memory
     scale = point["kd"] / point["f"]
 
-    # VCTRL's two terms, the integral and VCMR's motion, act from d_i:
-    #   Kv·[gi/(1 - q/z) + g_cm/(1 - c/z)] = Kv·z·[gi (z - c) + g_cm (z - q)] / ((z - q)(z - c))
-    # num = scale·[Kv·((T - d_i) z + d_i)·(gi (z - c) + g_cm (z - q))·(z - b) + kp·(a1 z + a0)(z - q)(z - c)]
-    # den = (z - b)(z - q)(z - c)(z - 1)
-    control = np.polyadd(np.multiply(point["gi"], [1, -c]), np.multiply(params.cm_gain, [1, -q]))
+    # VCTRL's two terms, the integral with the memory m of its input and VCMR's motion, act from d_i:
+    #   U = Kv·Kd·E·[(gi z + m)(z - c) + g_cm z (z - q)] / ((z - q)(z - c))
+    # and over a period ((T - d_i) z + d_i)/z of U, so with z taken into the denominator
+    # num = scale·[Kv·((T - d_i) z + d_i)·control·(z - b) + kp·(a1 z + a0)(z - q)(z - c)·z]
+    # den = z (z - b)(z - q)(z - c)(z - 1)
+    control = np.polyadd(np.polymul([point["gi"], params.gi_memory], [1, -c]),
+                         np.multiply(params.cm_gain, [1, -q, 0]))
     num = scale * np.polyadd(
         point["kv"] * np.polymul(np.polymul([T - d_i, d_i], control), [1, -b]),
-        point["kp"] * np.polymul(np.polymul([a1, a0], [1, -q]), [1, -c]))
-    den = np.polymul(np.polymul(np.polymul([1, -b], [1, -q]), [1, -c]), [1, -1])
+        point["kp"] * np.polymul(np.polymul(np.polymul([a1, a0], [1, -q]), [1, -c]), [1, 0]))
+    den = np.polymul(np.polymul(np.polymul(np.polymul([1, 0], [1, -b]), [1, -q]), [1, -c]), [1, -1])
     return np.trim_zeros(num, "f"), den
 
 
@@ -687,7 +694,7 @@ def hold_in_range(params, band, trim, points=201):
     share = params.prop_share()
     held = []
     for v in np.linspace(params.clamp[0], params.clamp[1], points):
-        x = params.leak * (v - params.leak_rest) / gi
+        x = params.leak * (v - params.leak_rest) / (gi + params.gi_memory)
         s = (x - params.offset) / params.amplitude
         if abs(s) >= 1:
             continue
@@ -722,6 +729,7 @@ def phase_step_response(params, n, band, trim, vctrl0, phase_error0, step_deg=10
     plant._events.clear()
     plant._take_sample()
     plant._common = params.common_mode(plant._sample)
+    plant._previous_sample = plant._sample
     plant._integral = float(vctrl0) - plant._common
     if prop_sample0 is None:
         prop_sample0 = plant._sample / (1 - params.prop_memory)

@@ -1,0 +1,165 @@
+import math
+
+import numpy as np
+import pytest
+
+from sisal import blocks
+from sisal.bench import ComparisonError, compare_step, spread, trims_for
+from sisal.measure import MeasurementError
+
+PS = 1e-12
+VDD = 0.7
+STEP = 4e-9 / 36
+
+
+def pulses(time, rises, falls):
+    """Logic waveform from sorted rise and fall times with 10 ps edges."""
+    corners_t, corners_v = [0.0], [0.0]
+    for edge in sorted([(t, 1) for t in rises] + [(t, 0) for t in falls]):
+        corners_t += [edge[0] - 5 * PS, edge[0] + 5 * PS]
+        corners_v += [corners_v[-1], VDD * edge[1]]
+    return np.interp(time, corners_t, corners_v)
+
+
+# Step comparison
+
+def test_comparison_known_answer():
+    transistor = STEP * np.exp(-np.arange(40) / 8)
+    model = transistor.copy()
+    model[3] += 0.1 * STEP
+    error, lock = compare_step(transistor, model, STEP)
+    assert error == pytest.approx(10.0, rel=1e-9)
+    assert lock == pytest.approx(np.ptp(model[-16:]) * 1e12, rel=1e-12)
+
+
+def test_comparison_sees_a_factor_of_two_and_a_sign_swap():
+    transistor = STEP * np.exp(-np.arange(40) / 8)
+    error, _ = compare_step(transistor, 2 * transistor, STEP)
+    assert error == pytest.approx(100.0, rel=1e-9)
+    error, _ = compare_step(transistor, -transistor, STEP)
+    assert error == pytest.approx(200.0, rel=1e-9)
+
+
+def test_comparison_uses_the_model_over_the_transistor_cycles_only():
+    transistor = STEP * np.exp(-np.arange(20) / 8)
+    model = np.concatenate([transistor, np.full(30, 5 * STEP)])
+    error, lock = compare_step(transistor, model, STEP)
+    assert error == 0
+    assert lock == pytest.approx(np.ptp(transistor[-16:]) * 1e12)
+
+
+@pytest.mark.parametrize("transistor, model, step", [
+    (None, np.zeros(20), STEP),
+    (np.zeros(20), [], STEP),
+    (np.zeros(20), np.zeros(19), STEP),
+    (np.zeros(10), np.zeros(10), STEP),
+    (np.full(20, np.nan), np.zeros(20), STEP),
+    (np.zeros(20), np.zeros(20), 0.0),
+])
+def test_comparison_rejects_missing_or_short_input(transistor, model, step):
+    with pytest.raises((ComparisonError, MeasurementError)):
+        compare_step(transistor, model, step)
+
+
+# Worst of N
+
+def test_spread_picks_extremes_in_either_order():
+    rows = {12: {"bw": 9e6, "peaking": 1.1}, 24: {"bw": 11e6, "peaking": 1.4}}
+    assert spread(rows) == (9e6, 11e6, 1.4)
+    rows = {12: {"bw": 11e6, "peaking": 1.4}, 24: {"bw": 9e6, "peaking": 1.1}}
+    assert spread(rows) == (9e6, 11e6, 1.4)
+    with pytest.raises(blocks.BenchError):
+        spread({})
+
+
+def test_trim_mapping_rounds_and_limits():
+    assert trims_for(2236, {24: 43.0, 12: 20.0, 13: 200.0}) == {24: 32, 12: 63, 13: 0}
+
+
+# Block measurements
+
+def test_counter_timing_from_known_edges():
+    time = np.arange(0, 12e-9, 1 * PS)
+    period = 4e-9
+    marks = 1e-9 + period * np.arange(3)
+    data = {
+        "time": time,
+        "v(track)": pulses(time, marks - 0.3e-9, marks),
+        "v(ph1)": pulses(time, marks + 40 * PS, marks + 370 * PS),
+        "v(ph2)": pulses(time, marks + 2.0e-9, marks + 2.33e-9),
+        "v(divclk)": pulses(time, marks - 10 * PS, marks + 1e-9),
+    }
+    timing = blocks.counter_timing(data, VDD)
+    assert timing["ph1_rise"] == pytest.approx(40 * PS, abs=0.1 * PS)
+    assert timing["ph2_rise"] == pytest.approx(2.0e-9, abs=0.1 * PS)
+    assert timing["track_rise"] == pytest.approx(period - 0.3e-9, abs=0.1 * PS)
+    assert timing["divclk"] == pytest.approx(-10 * PS, abs=0.1 * PS)
+
+
+def test_counter_timing_rejects_swapped_phases():
+    time = np.arange(0, 12e-9, 1 * PS)
+    marks = 1e-9 + 4e-9 * np.arange(3)
+    data = {
+        "time": time,
+        "v(track)": pulses(time, marks - 0.3e-9, marks),
+        "v(ph1)": pulses(time, marks + 2.0e-9, marks + 2.33e-9),
+        "v(ph2)": pulses(time, marks + 40 * PS, marks + 370 * PS),
+        "v(divclk)": pulses(time, marks, marks + 1e-9),
+    }
+    with pytest.raises(blocks.BenchError, match="out of order"):
+        blocks.counter_timing(data, VDD)
+
+
+def test_ring_frequency_of_a_known_clock():
+    time = np.arange(0, 6e-9, 2 * PS)
+    frequency = np.where(time < 3e-9, 5e9, 6e9)
+    phase = np.cumsum(frequency) * 2 * PS
+    clock = VDD / 2 + VDD / 2 * np.tanh(4 * np.sin(2 * math.pi * phase))
+    found = blocks.ring_frequencies({"time": time, "v(clk)": clock}, VDD, [(0.5e-9, 2.8e-9), (3.3e-9, 5.8e-9)])
+    assert found == pytest.approx([5e9, 6e9], rel=2e-3)
+    with pytest.raises(blocks.BenchError, match="edges"):
+        blocks.ring_frequencies({"time": time, "v(clk)": clock}, VDD, [(0.5e-9, 0.7e-9)])
+
+
+def test_band_search_keeps_the_nearer_band_and_the_lower_on_a_tie():
+    mid = [3e9 * 1.04 ** band for band in range(32)]
+    target = mid[10] * 1.01
+    assert blocks.search_band(mid, target) == 10
+    target = mid[10] * 1.03
+    assert blocks.search_band(mid, target) == 11
+    target = 0.5 * (mid[10] + mid[11])
+    assert blocks.search_band(mid, target) == 10
+
+
+def test_ota_window_of_a_known_curve():
+    time = np.linspace(0, 23e-9, 8000)
+    inn = np.interp(time, [0, 3e-9, 23e-9], [0.40, 0.40, 0.30])
+    # gain 20·sech² falls to half where tanh is ±1/√2
+    out = 0.35 - 0.3 * np.tanh(20 * (inn - 0.35) / 0.3)
+    low, high, peak = blocks.ota_window({"time": time, "v(inn)": inn, "v(out)": out})
+    assert peak == pytest.approx(20, rel=0.01)
+    assert low == pytest.approx(0.35 - 0.3 / math.sqrt(2), abs=2e-3)
+    assert high == pytest.approx(0.35 + 0.3 / math.sqrt(2), abs=2e-3)
+    with pytest.raises(blocks.BenchError, match="peak gain"):
+        blocks.ota_window({"time": time, "v(inn)": inn, "v(out)": 0.35 - (inn - 0.35)})
+
+
+def test_code_interpolation_passes_through_measured_codes():
+    table = blocks.interpolate_codes({0: 1.0, 32: 2.0, 63: 4.0})
+    assert len(table) == 64
+    assert table[0] == 1.0 and table[32] == 2.0 and table[63] == 4.0
+    assert table[16] == pytest.approx(1.5)
+
+
+def test_pwl_steps_hold_each_level_until_the_next():
+    text = blocks.steps([(0, 0.0), (1e-9, 0.7), (2e-9, 0.7), (3e-9, 0.0)], edge=20e-12)
+    assert text == "pwl(0 0 9.9e-10 0 1.01e-09 0.7 2.99e-09 0.7 3.01e-09 0)"
+
+
+def test_missing_wrdata_file_fails(tmp_path):
+    with pytest.raises(blocks.BenchError, match="missing"):
+        blocks.read_columns(tmp_path / "none.dat", ["v(clk)"])
+    garbled = tmp_path / "ring.dat"
+    garbled.write_text("time v(out)\n0 0.1\n1e-12 0.2\n")
+    with pytest.raises(blocks.BenchError, match="columns"):
+        blocks.read_columns(garbled, ["v(clk)"])
