@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from sisal.model import (LoopParams, ModelError, Plant, closed_loop, closed_loop_poles, hold_in_range,
+from sisal.model import (LoopParams, ModelError, Plant, closed_loop, closed_loop_poles, hold_in_range, loop_polynomials,
                          lock_point, phase_step_response)
 
 F_REF = 250e6
@@ -230,3 +230,27 @@ def test_missing_or_broken_file_is_rejected(tmp_path):
     broken.write_text('{"f_ref": 250e6,')
     with pytest.raises(ModelError, match="not JSON"):
         LoopParams.load(broken)
+
+
+def filtered(b, a, x):
+    b = np.concatenate([np.zeros(len(a) - len(b)), b])
+    y = np.zeros(len(x))
+    for k in range(len(x)):
+        acc = sum(b[i] * x[k - i] for i in range(len(b)) if k - i >= 0)
+        acc -= sum(a[i] * y[k - i] for i in range(1, len(a)) if k - i >= 0)
+        y[k] = acc / a[0]
+    return y
+
+
+def test_linear_transfer_matches_the_plant_with_every_path():
+    loop = 2 * math.pi * 0.3 * (2.4e9 / 24) * T
+    params = linear_params(update_p=0.1 * T, update_i=0.5 * T, prop_memory=0.1,
+                           gi_memory=0.0015 / loop, cm_gain=0.004 / loop, cm_leak=0.3)
+    step = 0.2
+    errors = phase_step_response(params, 24, 10, 32, 0.325, 0.0, step_deg=step, cycles=60)
+
+    # E/C = -den/(den + num), for REF's crossings moved earlier by the step from the first sample on
+    num, den = loop_polynomials(params, lock_point(params, 24, 10, 32))
+    crossings = np.concatenate([[0.0], np.full(60, -T * step / 360)])
+    expected = filtered(-den, np.polyadd(den, num), crossings)[1:]
+    assert errors == pytest.approx(expected, abs=2e-3 * T * step / 360)
