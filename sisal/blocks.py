@@ -140,7 +140,7 @@ def falling(time, values, level):
 
 # Counter phases
 
-def counter_stimulus(vdd, f_ring=6e9, stop=12e-9):
+def counter_stimulus(vdd, f_ring=6e9, stop=9.8e-9):
     period = 1 / f_ring
     return "\n".join([
         f"Vck ck0 0 pulse(0 {vdd} 0 {0.2 * period:.6g} {0.2 * period:.6g} {0.3 * period:.6g} {period:.6g})",
@@ -387,17 +387,21 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
 
 # Ring table
 
-def band_window(band, scale=1.0):
-    """Settling and counting time of one ring point, sized for the slow corner's curve."""
-    return 0.35e-9, 3.3 / (1.5e9 * 1.037 ** band) * scale
+def band_window(band, scale=1.0, estimate=None):
+    """Settling and counting time of one ring point, for about three and a half cycles at the
+    band's measured frequency, or at the slow corner's curve before any is known."""
+    if estimate is None:
+        return 0.35e-9, 3.3 / (1.5e9 * 1.037 ** band) * scale
+    return 0.3e-9, 3.5 / (0.85 * estimate) * scale
 
 
-def ring_stimulus(vdd, points, start=1.5e-9):
+def ring_stimulus(vdd, points, start=1.5e-9, estimates=None):
     """Points of (band, vctrl, xp, trim), each held for its settling and counting windows."""
     changes, windows = [], []
     t = start
     for band, vctrl, xp, trim in points:
-        settle, count = band_window(band, 1.2 if vctrl < 0.3 else 1.0)
+        estimate = estimates[band] if estimates else None
+        settle, count = band_window(band, 1.2 if vctrl < 0.3 else 1.0, estimate)
         changes.append((t - settle if changes else 0.0, band, vctrl, xp, trim))
         windows.append((t, t + count))
         t += count + 0.35e-9
@@ -441,7 +445,9 @@ def interpolate_codes(measured):
     return [float(np.interp(code, codes, [measured[c] for c in codes])) for code in range(TRIM_CODES)]
 
 
-def measure_blocks(runner, ndivs=range(12, 25), log=print):
+def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
+    """Every parameter of the model at the runner's corner. With bands given, the sweep of every
+    band at the middle preset is left out and only those bands are measured."""
     vdd = runner.vdd
 
     # counter phases at N = 24
@@ -468,39 +474,50 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print):
     presets = paths["presets"]
 
     # every band at the middle preset
-    points = [(band, presets["mid"], REF_CM, 32) for band in range(BAND_CODES)]
-    stimulus, windows = ring_stimulus(vdd, points)
-    work = runner.run("ring_bands", stimulus, template="ring")
-    mid = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
-    log("ring bands: " + " ".join(f"{f / 1e9:.3f}" for f in mid))
-    if any(b <= a for a, b in zip(mid, mid[1:])):
-        raise BenchError("the ring's bands do not rise with the code at the middle preset")
+    if bands is None:
+        points = [(band, presets["mid"], REF_CM, 32) for band in range(BAND_CODES)]
+        stimulus, windows = ring_stimulus(vdd, points)
+        work = runner.run("ring_bands", stimulus, template="ring")
+        mid = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
+        log("ring bands: " + " ".join(f"{f / 1e9:.3f}" for f in mid))
+        if any(b <= a for a, b in zip(mid, mid[1:])):
+            raise BenchError("the ring's bands do not rise with the code at the middle preset")
 
-    # curves of the bands in use, and the proportional gain in each
-    chosen = {n: search_band(mid, n * F_REF) for n in ndivs}
-    bands = sorted({b for n, band in chosen.items() for b in (band, band + 1) if b < BAND_CODES})
-    reference = chosen[max(ndivs)]
-    grid = sorted({0.20, presets["low"], presets["high"], 0.45})
+        # curves of the bands in use, and the proportional gain in each
+        chosen = {n: search_band(mid, n * F_REF) for n in ndivs}
+        bands = sorted(set(chosen.values()))
+        reference = chosen[max(ndivs)]
+        grid = [presets["low"], presets["high"]]
+    else:
+        mid = None
+        bands = sorted(bands)
+        chosen = {n: bands[0] for n in ndivs}
+        reference = bands[0]
+        grid = [presets["low"], presets["mid"], presets["high"]]
+
+    # Each curve is read at the presets, which also bound the lock points, and the proportional
+    # gain from one step of XP against the middle preset's reading.
     points = []
     for band in bands:
         points += [(band, v, REF_CM, 32) for v in grid]
-        points += [(band, presets["mid"], REF_CM + XP_STEP, 32), (band, presets["mid"], REF_CM - XP_STEP, 32)]
+        points.append((band, presets["mid"], REF_CM + XP_STEP, 32))
     for code in GAIN_CODES:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
                        (reference, presets["mid"], REF_CM - XP_STEP, code)]
-    stimulus, windows = ring_stimulus(vdd, points)
+    stimulus, windows = ring_stimulus(vdd, points, estimates=mid)
     work = runner.run("ring_curves", stimulus, template="ring")
     frequencies = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
     table = dict(zip(points, frequencies))
 
-    curves = {band: ([presets["mid"]], [mid[band]]) for band in range(BAND_CODES)}
+    curves = {band: ([presets["mid"]], [mid[band]]) for band in range(BAND_CODES)} if mid else {}
     per_volt = {}
     for band in bands:
-        pairs = sorted([(v, table[(band, v, REF_CM, 32)]) for v in grid] + [(presets["mid"], mid[band])])
+        at_mid = mid[band] if mid else table[(band, presets["mid"], REF_CM, 32)]
+        pairs = sorted([(v, table[(band, v, REF_CM, 32)]) for v in grid if v != presets["mid"]]
+                       + [(presets["mid"], at_mid)])
         curves[band] = ([v for v, _ in pairs], [f for _, f in pairs])
-        per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)]
-                          - table[(band, presets["mid"], REF_CM - XP_STEP, 32)]) / (2 * XP_STEP)
+        per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)] - at_mid) / XP_STEP
     kp_codes = {32: per_volt[reference] * paths["xp_share"]}
     for code in GAIN_CODES:
         if code != 32:
