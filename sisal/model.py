@@ -120,16 +120,17 @@ class LoopParams:
                 raise ModelError(f"kp_bands names band {band}, which has no ring table")
             self.kp_bands[band] = _finite(value, f"kp_bands.{band}", positive=True, allow_zero=False)
 
-        # Update instants, in seconds after the sampling instant
-        self.update_p = _finite(fields["update_p"], "update_p", positive=True)
-        self.update_i = _finite(fields["update_i"], "update_i", positive=True)
-        for name in ("update_p", "update_i"):
-            if getattr(self, name) >= self.period:
-                raise ModelError(f"{name} is not within one reference period")
-        reset = fields.get("reset_p")
-        self.reset_p = None if reset is None else _finite(reset, "reset_p", positive=True)
-        if self.reset_p is not None and not self.update_p < self.reset_p < self.period:
-            raise ModelError("reset_p must fall after update_p and within one reference period")
+        # Update instants, in seconds after the sampling instant, each one value or a table by N
+        self.instants = {name: self._instant(fields.get(name), name) for name in ("update_p", "update_i", "reset_p")}
+        if self.instants["update_p"] is None or self.instants["update_i"] is None:
+            raise ModelError("parameters lack update_p or update_i")
+        self.update_p = self.instant("update_p", 24)
+        self.update_i = self.instant("update_i", 24)
+        self.reset_p = self.instant("reset_p", 24)
+        for n in range(2, 33):
+            reset = self.instant("reset_p", n)
+            if reset is not None and not self.instant("update_p", n) < reset:
+                raise ModelError(f"reset_p must fall after update_p, at N = {n}")
 
         self.prop_memory = _finite(fields.get("prop_memory", 0.0), "prop_memory", positive=True)
         if self.prop_memory >= 1:
@@ -153,6 +154,28 @@ class LoopParams:
 
         self._curves = {}
         self._fill_single_points()
+
+    def _instant(self, value, name):
+        if value is None:
+            return None
+        if isinstance(value, dict):
+            if not value:
+                raise ModelError(f"{name} is an empty table")
+            table = {int(n): _finite(v, f"{name}.{n}", positive=True) for n, v in value.items()}
+        else:
+            table = {None: _finite(value, name, positive=True)}
+        if any(v >= self.period for v in table.values()):
+            raise ModelError(f"{name} is not within one reference period")
+        return table
+
+    def instant(self, name, n):
+        """An update or reset instant at division ratio n (the nearest N measured), or None."""
+        table = self.instants[name]
+        if table is None:
+            return None
+        if None in table:
+            return table[None]
+        return table[min(table, key=lambda m: (abs(m - n), m))]
 
     @classmethod
     def nominal(cls):
@@ -196,7 +219,9 @@ class LoopParams:
             "presets": dict(self.presets), "clamp": list(self.clamp),
             "gi": list(self.gi), "kp": list(self.kp), "kp_reference": self.kp_reference,
             "kp_bands": {str(band): scale for band, scale in sorted(self.kp_bands.items())},
-            "update_p": self.update_p, "update_i": self.update_i, "reset_p": self.reset_p,
+            **{name: (None if table is None else table[None] if None in table
+                      else {str(n): v for n, v in sorted(table.items())})
+               for name, table in self.instants.items()},
             "prop_memory": self.prop_memory, "gi_memory": self.gi_memory,
             "cm_gain": self.cm_gain, "cm_leak": self.cm_leak,
             "leak": self.leak, "leak_rest": self.leak_rest,
@@ -266,11 +291,12 @@ class LoopParams:
     def preset_level(self, psel):
         return self.presets[{0: "mid", 1: "low", 2: "high", 3: "mid"}[int(psel) & 3]]
 
-    def prop_share(self):
+    def prop_share(self, n):
         """Proportional term at equilibrium per volt of a steady sample, averaged over a period."""
-        if self.reset_p is None:
+        reset = self.instant("reset_p", n)
+        if reset is None:
             return 1.0 / (1 - self.prop_memory)
-        return (self.reset_p - self.update_p) / self.period / (1 - self.prop_memory)
+        return (reset - self.instant("update_p", n)) / self.period / (1 - self.prop_memory)
 
 
 def _trim_code(trim):
@@ -430,7 +456,7 @@ class Plant:
             preset = bool(preset)
             if self.preset and not preset:
                 self._integral = self.params.preset_level(self.psel)
-            if preset and self.params.reset_p is not None:
+            if preset and self.params.instant("reset_p", self.ndiv) is not None:
                 self._prop_sample = 0.0
             self.preset = preset
         if ndiv is not None:
@@ -506,10 +532,11 @@ class Plant:
         self._sample, self._last_error = self._reference(self._t)
         self.samples.append((self._t, self._last_error))
 
-        self._events["update_p"] = boundary + self._cycles(params.update_p)
-        self._events["update_i"] = boundary + self._cycles(params.update_i)
-        if params.reset_p is not None:
-            self._events["reset_p"] = boundary + self._cycles(params.reset_p)
+        self._events["update_p"] = boundary + self._cycles(params.instant("update_p", self.ndiv))
+        self._events["update_i"] = boundary + self._cycles(params.instant("update_i", self.ndiv))
+        reset = params.instant("reset_p", self.ndiv)
+        if reset is not None:
+            self._events["reset_p"] = boundary + self._cycles(reset)
         d = self._cycles(params.divclk_delay)
         self._events["divclk"] = boundary + d if d >= 0 else self._next_boundary + d
 
@@ -522,7 +549,7 @@ class Plant:
         if name == "divclk":
             edges.append(self._t)
         elif name == "update_p":
-            if self.preset and params.reset_p is not None:
+            if self.preset and params.instant("reset_p", self.ndiv) is not None:
                 self._prop_sample = 0.0
             else:
                 self._prop_sample = self._sample + params.prop_memory * self._prop_sample
@@ -587,7 +614,7 @@ def lock_point(params, n, band, trim):
     curve = params.curve(band)
     target = n * params.f_ref
     gi = params.gain_i(trim)
-    share = params.prop_share()
+    share = params.prop_share(n)
     low, high = params.clamp
 
     def sample(v):
@@ -617,7 +644,7 @@ def lock_point(params, n, band, trim):
     return {
         "vctrl": v, "sample": x, "theta": theta,
         "kd": 2 * math.pi * params.f_ref * params.amplitude * math.cos(theta),
-        "kv": params.kvco(band, v), "kp": params.gain_p(trim, band, v), "gi": gi, "f": target,
+        "kv": params.kvco(band, v), "kp": params.gain_p(trim, band, v), "gi": gi, "f": target, "n": n,
     }
 
 
@@ -633,9 +660,11 @@ def loop_polynomials(params, point):
     b is the memory of the proportional hold, whose charge is shared with the next sample.
     """
     T = params.period
-    d_i = params.update_i
-    d_p = params.update_p
-    end_p = params.reset_p if params.reset_p is not None else T + d_p
+    n = point["n"]
+    d_i = params.instant("update_i", n)
+    d_p = params.instant("update_p", n)
+    reset = params.instant("reset_p", n)
+    end_p = reset if reset is not None else T + d_p
     a1 = min(end_p, T) - d_p
     a0 = max(0.0, end_p - T)
     q = 1 - params.leak
@@ -691,7 +720,6 @@ def hold_in_range(params, band, trim, points=201):
     """Lowest and highest output frequency with a stable equilibrium inside the clamp."""
     curve = params.curve(band)
     gi = params.gain_i(trim)
-    share = params.prop_share()
     held = []
     for v in np.linspace(params.clamp[0], params.clamp[1], points):
         x = params.leak * (v - params.leak_rest) / (gi + params.gi_memory)
@@ -699,9 +727,11 @@ def hold_in_range(params, band, trim, points=201):
         if abs(s) >= 1:
             continue
         ring = params.clamp_v(v + params.common_mode(x))
-        f = curve(ring) + params.gain_p(trim, band, ring) * share * x
+        n = round(curve(ring) / params.f_ref)
+        f = curve(ring) + params.gain_p(trim, band, ring) * params.prop_share(n) * x
+        n = max(2, round(f / params.f_ref))
         theta = math.asin(s)
-        point = {"vctrl": ring, "sample": x, "theta": theta, "f": f,
+        point = {"vctrl": ring, "sample": x, "theta": theta, "f": f, "n": n,
                  "kd": 2 * math.pi * params.f_ref * params.amplitude * math.cos(theta),
                  "kv": params.kvco(band, ring), "kp": params.gain_p(trim, band, ring), "gi": gi}
         if _stable(params, point):

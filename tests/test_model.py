@@ -254,3 +254,16 @@ def test_linear_transfer_matches_the_plant_with_every_path():
     crossings = np.concatenate([[0.0], np.full(60, -T * step / 360)])
     expected = filtered(-den, np.polyadd(den, num), crossings)[1:]
     assert errors == pytest.approx(expected, abs=2e-3 * T * step / 360)
+
+
+def test_instants_by_division_ratio():
+    params = linear_params(update_p=0.1 * T, reset_p={"12": 0.75 * T, "24": 0.85 * T})
+    assert params.instant("reset_p", 12) == 0.75 * T
+    assert params.instant("reset_p", 13) == 0.75 * T
+    assert params.instant("reset_p", 23) == 0.85 * T
+    assert params.prop_share(12) == pytest.approx(0.65)
+    assert params.prop_share(24) == pytest.approx(0.75)
+    again = LoopParams(**params.to_dict())
+    assert again.instant("reset_p", 12) == 0.75 * T
+    with pytest.raises(ModelError, match="at N = "):
+        linear_params(update_p=0.1 * T, reset_p={"12": 0.05 * T, "24": 0.85 * T})
