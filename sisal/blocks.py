@@ -525,6 +525,15 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
                               - table[(reference, presets["mid"], REF_CM - XP_STEP, code)]) / (2 * XP_STEP) * paths["xp_share"]
     log(f"ring curves: bands {bands}, XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}")
 
+    # The transconductor's rest current follows the trim, so the ring at rest moves with TRIM.
+    at_rest = {code: 0.5 * (table[(reference, presets["mid"], REF_CM + XP_STEP, code)]
+                            + table[(reference, presets["mid"], REF_CM - XP_STEP, code)])
+               for code in GAIN_CODES if code != 32}
+    at_rest[32] = mid[reference] if mid else table[(reference, presets["mid"], REF_CM, 32)]
+    shift = {code: f / at_rest[32] - 1 for code, f in sorted(at_rest.items())}
+    log("ring at rest against trim 32, band " + str(reference) + ": "
+        + ", ".join(f"trim {code} {100 * value:+.2f}%" for code, value in shift.items()))
+
     params = LoopParams(
         f_ref=F_REF, amplitude=paths["amplitude"], offset=paths["offset"],
         bands={str(b): [list(g), list(f)] for b, (g, f) in curves.items()},
@@ -542,5 +551,6 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
                   "gi_codes": {str(k): v for k, v in paths["gi_codes"].items()},
                   "kp_codes": {str(k): v for k, v in kp_codes.items()},
                   "xp_gain_hz_per_v": {str(b): v for b, v in per_volt.items()},
-                  "search": {str(n): b for n, b in chosen.items()}, "kp_reference_band": reference})
+                  "search": {str(n): b for n, b in chosen.items()}, "kp_reference_band": reference,
+                  "rest_shift_by_trim": {str(k): v for k, v in shift.items()}})
     return params
