@@ -50,14 +50,16 @@ def figure(name, value):
 
 # Bandwidth over N after trim
 
-def bandwidths(params, choices):
-    """Bandwidth and peaking at each N for the (band, trim) that the logic chose there."""
+def bandwidths(params, choices, margins=True):
+    """Bandwidth and peaking at each N for the (band, trim) that the logic chose there, with the
+    target's distance to the nearer edge of the hold-in range as a share of it."""
     rows = {}
     for n, (band, trim) in choices.items():
-        bandwidth, peaking = closed_loop(params, n, band, trim)
-        low, high = hold_in_range(params, band, trim)
-        rows[n] = {"band": band, "trim": trim, "bw": bandwidth, "peaking": peaking,
-                   "margin": min(n * params.f_ref - low, high - n * params.f_ref) / (n * params.f_ref)}
+        bandwidth, peaking = closed_loop(params, n, band, trim, points=4000)
+        rows[n] = {"band": band, "trim": trim, "bw": bandwidth, "peaking": peaking}
+        if margins:
+            low, high = hold_in_range(params, band, trim)
+            rows[n]["margin"] = min(n * params.f_ref - low, high - n * params.f_ref) / (n * params.f_ref)
     return rows
 
 
@@ -78,7 +80,7 @@ def centred_numerator(params, bands, differences, target=TARGET_BANDWIDTH):
 
     def centre(numerator):
         trims = trims_for(numerator, differences)
-        low, high, _ = spread(bandwidths(params, {n: (bands[n], trims[n]) for n in differences}))
+        low, high, _ = spread(bandwidths(params, {n: (bands[n], trims[n]) for n in differences}, margins=False))
         return 0.5 * (low + high)
 
     low, high = 20 * min(differences.values()), 83 * max(differences.values())

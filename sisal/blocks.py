@@ -22,7 +22,7 @@ REF_CM = 0.35
 EDGE = 20e-12
 GAIN_CODES = (0, 16, 32, 48, 63)
 STEP_PHASE = math.radians(20)
-XP_STEP = 0.025
+XP_STEP = 0.05
 
 # The same lines that make sign-off void a run
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -395,7 +395,7 @@ def band_window(band, scale=1.0, estimate=None):
     return 0.3e-9, 3.5 / (0.85 * estimate) * scale
 
 
-def ring_stimulus(vdd, points, start=1.5e-9, estimates=None):
+def ring_stimulus(vdd, points, start=3e-9, estimates=None):
     """Points of (band, vctrl, xp, trim), each held for its settling and counting windows."""
     changes, windows = [], []
     t = start
@@ -436,6 +436,24 @@ def search_band(mid, target):
     if code + 1 < BAND_CODES and abs(mid[code + 1] - target) < abs(mid[code] - target):
         code += 1
     return code
+
+
+def search_candidates(mid, target, window=64):
+    """Bands that the logic's search may keep, given that each of its counts is off by up to one.
+
+    The search ends on the highest band at or below the target or the next one up; both are
+    candidates unless their counts lie more than two apart in distance from the window.
+    """
+    lower = max([band for band in range(BAND_CODES) if mid[band] <= target], default=0)
+    if lower + 1 >= BAND_CODES:
+        return [lower]
+    below = abs(window * mid[lower] / target - window)
+    above = abs(window * mid[lower + 1] / target - window)
+    if below + 2 < above:
+        return [lower]
+    if above + 2 < below:
+        return [lower + 1]
+    return [lower, lower + 1]
 
 
 # Whole measurement
@@ -485,22 +503,21 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
 
         # curves of the bands in use, and the proportional gain in each
         chosen = {n: search_band(mid, n * F_REF) for n in ndivs}
-        bands = sorted(set(chosen.values()))
+        bands = sorted({band for n in ndivs for band in search_candidates(mid, n * F_REF)})
         reference = chosen[max(ndivs)]
-        grid = [presets["low"], presets["high"]]
     else:
         mid = None
         bands = sorted(bands)
         chosen = {n: bands[0] for n in ndivs}
         reference = bands[0]
-        grid = [presets["low"], presets["mid"], presets["high"]]
 
     # Each curve is read at the presets, which also bound the lock points, and the proportional
-    # gain from one step of XP against the middle preset's reading.
+    # gain from a step of XP either way, all in one run, since two runs differ by a few tenths of
+    # a percent at the same point and that is a large share of the step's effect.
     points = []
     for band in bands:
-        points += [(band, v, REF_CM, 32) for v in grid]
-        points.append((band, presets["mid"], REF_CM + XP_STEP, 32))
+        points += [(band, v, REF_CM, 32) for v in (presets["low"], presets["mid"], presets["high"])]
+        points += [(band, presets["mid"], REF_CM + XP_STEP, 32), (band, presets["mid"], REF_CM - XP_STEP, 32)]
     for code in GAIN_CODES:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
@@ -513,11 +530,10 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
     curves = {band: ([presets["mid"]], [mid[band]]) for band in range(BAND_CODES)} if mid else {}
     per_volt = {}
     for band in bands:
-        at_mid = mid[band] if mid else table[(band, presets["mid"], REF_CM, 32)]
-        pairs = sorted([(v, table[(band, v, REF_CM, 32)]) for v in grid if v != presets["mid"]]
-                       + [(presets["mid"], at_mid)])
-        curves[band] = ([v for v, _ in pairs], [f for _, f in pairs])
-        per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)] - at_mid) / XP_STEP
+        grid = [presets["low"], presets["mid"], presets["high"]]
+        curves[band] = (grid, [table[(band, v, REF_CM, 32)] for v in grid])
+        per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)]
+                          - table[(band, presets["mid"], REF_CM - XP_STEP, 32)]) / (2 * XP_STEP)
     kp_codes = {32: per_volt[reference] * paths["xp_share"]}
     for code in GAIN_CODES:
         if code != 32:
@@ -529,7 +545,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
     at_rest = {code: 0.5 * (table[(reference, presets["mid"], REF_CM + XP_STEP, code)]
                             + table[(reference, presets["mid"], REF_CM - XP_STEP, code)])
                for code in GAIN_CODES if code != 32}
-    at_rest[32] = mid[reference] if mid else table[(reference, presets["mid"], REF_CM, 32)]
+    at_rest[32] = table[(reference, presets["mid"], REF_CM, 32)]
     shift = {code: f / at_rest[32] - 1 for code, f in sorted(at_rest.items())}
     log("ring at rest against trim 32, band " + str(reference) + ": "
         + ", ".join(f"trim {code} {100 * value:+.2f}%" for code, value in shift.items()))

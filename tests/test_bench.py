@@ -163,3 +163,11 @@ def test_missing_wrdata_file_fails(tmp_path):
     garbled.write_text("time v(out)\n0 0.1\n1e-12 0.2\n")
     with pytest.raises(blocks.BenchError, match="columns"):
         blocks.read_columns(garbled, ["v(clk)"])
+
+
+def test_band_candidates_cover_a_near_tie_only():
+    mid = [3e9 * 1.04 ** band for band in range(32)]
+    assert blocks.search_candidates(mid, mid[10] * 1.002) == [10]
+    assert blocks.search_candidates(mid, mid[10] * 1.038) == [11]
+    assert blocks.search_candidates(mid, 0.5 * (mid[10] + mid[11])) == [10, 11]
+    assert blocks.search_candidates(mid, mid[31] * 1.01) == [31]
