@@ -103,6 +103,7 @@ def model_bench():
     start = cpu_seconds()
     runner = blocks.Runner(folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
     params = blocks.measure_blocks(runner, NDIVS, log=say)
+    params.generated_by += f" at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}"
     params_path = folder / "params.json"
     params.save(params_path)
     measured = cpu_seconds() - start
