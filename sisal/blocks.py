@@ -389,9 +389,10 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
 
 def band_window(band, scale=1.0, estimate=None):
     """Settling and counting time of one ring point, for about three and a half cycles at the
-    band's measured frequency, or at the slow corner's curve before any is known."""
+    band's measured frequency, or before any is known for 2.6 cycles of a curve that the slow
+    corner's ring beats by about a quarter."""
     if estimate is None:
-        return 0.35e-9, 3.3 / (1.5e9 * 1.037 ** band) * scale
+        return 0.35e-9, 2.6 / (1.5e9 * 1.037 ** band) * scale
     return 0.3e-9, 3.5 / (0.85 * estimate) * scale
 
 
@@ -439,21 +440,22 @@ def search_band(mid, target):
 
 
 def search_candidates(mid, target, window=64):
-    """Bands that the logic's search may keep, given that each of its counts is off by up to one.
+    """Bands that the logic's search may keep, given that each of its counts may read either whole
+    number next to the true ratio.
 
-    The search ends on the highest band at or below the target or the next one up; both are
-    candidates unless their counts lie more than two apart in distance from the window.
+    The search ends on the highest band at or below the target or on the next one up, keeping the
+    one whose count is nearer the window and the lower on a tie.
     """
     lower = max([band for band in range(BAND_CODES) if mid[band] <= target], default=0)
     if lower + 1 >= BAND_CODES:
         return [lower]
-    below = abs(window * mid[lower] / target - window)
-    above = abs(window * mid[lower + 1] / target - window)
-    if below + 2 < above:
-        return [lower]
-    if above + 2 < below:
-        return [lower + 1]
-    return [lower, lower + 1]
+    below = window * mid[lower] / target
+    above = window * mid[lower + 1] / target
+    kept = set()
+    for low in {math.floor(below), math.ceil(below)}:
+        for high in {math.floor(above), math.ceil(above)}:
+            kept.add(lower + 1 if abs(high - window) < abs(low - window) else lower)
+    return sorted(kept)
 
 
 # Whole measurement
@@ -512,12 +514,12 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
         reference = bands[0]
 
     # Each curve is read at the presets, which also bound the lock points, and the proportional
-    # gain from a step of XP either way, all in one run, since two runs differ by a few tenths of
-    # a percent at the same point and that is a large share of the step's effect.
+    # gain from a step of XP, all in one run, since two runs differ by a few tenths of a percent at
+    # the same point and that is a large share of the step's effect.
     points = []
     for band in bands:
         points += [(band, v, REF_CM, 32) for v in (presets["low"], presets["mid"], presets["high"])]
-        points += [(band, presets["mid"], REF_CM + XP_STEP, 32), (band, presets["mid"], REF_CM - XP_STEP, 32)]
+        points.append((band, presets["mid"], REF_CM + XP_STEP, 32))
     for code in GAIN_CODES:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
@@ -533,7 +535,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
         grid = [presets["low"], presets["mid"], presets["high"]]
         curves[band] = (grid, [table[(band, v, REF_CM, 32)] for v in grid])
         per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)]
-                          - table[(band, presets["mid"], REF_CM - XP_STEP, 32)]) / (2 * XP_STEP)
+                          - table[(band, presets["mid"], REF_CM, 32)]) / XP_STEP
     kp_codes = {32: per_volt[reference] * paths["xp_share"]}
     for code in GAIN_CODES:
         if code != 32:

@@ -167,7 +167,10 @@ def test_missing_wrdata_file_fails(tmp_path):
 
 def test_band_candidates_cover_a_near_tie_only():
     mid = [3e9 * 1.04 ** band for band in range(32)]
-    assert blocks.search_candidates(mid, mid[10] * 1.002) == [10]
-    assert blocks.search_candidates(mid, mid[10] * 1.038) == [11]
-    assert blocks.search_candidates(mid, 0.5 * (mid[10] + mid[11])) == [10, 11]
+    # counts 64.1 and 66.7: only the lower band can win
+    assert blocks.search_candidates(mid, mid[10] / 1.0016) == [10]
+    # counts 61.4 and 63.9: only the upper band
+    assert blocks.search_candidates(mid, mid[11] * 64 / 63.9) == [11]
+    # counts 62.7 and 65.3: either, as the counts fall
+    assert blocks.search_candidates(mid, mid[10] * 64 / 62.7) == [10, 11]
     assert blocks.search_candidates(mid, mid[31] * 1.01) == [31]
