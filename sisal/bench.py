@@ -172,18 +172,28 @@ def loop_bench():
     times = np.asarray(result.cycle_times, dtype=float)
     errors = np.asarray(result.phase_errors, dtype=float)
     after = errors[times > result.t_step]
-    model = phase_step_response(params, result.n, result.band, result.trim, result.vctrl_at_step,
-                                result.phase_error_at_step, step_deg=result.step_deg, cycles=after.size)
+    before = np.flatnonzero(times <= result.t_step)
+    if before.size < 2:
+        raise ComparisonError("fewer than two sampling instants come before the step")
     step_s = result.step_deg / 360 / params.f_ref
+
+    # The model starts at the last sample before the step, at the ring frequency of the period
+    # that ended there; the start at the measured VCTRL is printed beside it.
+    frequency0 = result.n / (times[before[-1]] - times[before[-2]])
+    arguments = (params, result.n, result.band, result.trim, result.vctrl_at_step, result.phase_error_at_step)
+    model = phase_step_response(*arguments, step_deg=result.step_deg, cycles=after.size, frequency0=frequency0)
     error_pct, model_lock = compare_step(after, model, step_s)
-    np.savetxt(folder / "step_comparison.csv", np.column_stack([after, model]) * 1e12, delimiter=",",
-               header="transistor_ps,model_ps", comments="", fmt="%.4f")
+    from_vctrl = phase_step_response(*arguments, step_deg=result.step_deg, cycles=after.size)
+    error_vctrl_pct, _ = compare_step(after, from_vctrl, step_s)
+    np.savetxt(folder / "step_comparison.csv", np.column_stack([after, model, from_vctrl]) * 1e12, delimiter=",",
+               header="transistor_ps,model_ps,model_from_vctrl_ps", comments="", fmt="%.4f")
 
     figure("lock_ps", result.lock_ps)
     figure("spur_dbc", result.spur_dbc)
     figure("power_mw", result.power_mw)
     figure("model_error_pct", error_pct)
     figure("model_lock_ps", model_lock)
+    figure("model_error_vctrl_pct", error_vctrl_pct)
     figure("cpu_s", cpu_seconds() - start)
     return 0
 

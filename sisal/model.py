@@ -744,13 +744,16 @@ def hold_in_range(params, band, trim, points=201):
 # Phase-step response from a measured state
 
 def phase_step_response(params, n, band, trim, vctrl0, phase_error0, step_deg=10.0, cycles=80,
-                        prop_sample0=None):
+                        prop_sample0=None, frequency0=None):
     """Phase errors (s) of the sampling instants after a step of REF's phase.
 
     The loop starts at a sampling instant with phase error phase_error0 and the integral control
     vctrl0 in force before that sample's own update. The previous sample is taken equal to this
-    one unless prop_sample0 gives the proportional path's held value (in volts of sample). The step moves REF's rising
-    crossings earlier by step_deg, so the next phase error is larger by the step.
+    one unless prop_sample0 gives the proportional path's held value (in volts of sample). With
+    frequency0, the ring's frequency over the period before the step, VCTRL starts where the
+    model's ring runs at that frequency instead, since the ring's table and the loop read the same
+    VCTRL a few tenths of a percent apart, which is a large error in a loop's frequency. The step
+    moves REF's rising crossings earlier by step_deg, so the next phase error is larger by the step.
     """
     plant = Plant(params)
     plant.set_controls(enable=True, preset=False, band=band, trim=trim, ndiv=n)
@@ -760,10 +763,16 @@ def phase_step_response(params, n, band, trim, vctrl0, phase_error0, step_deg=10
     plant._take_sample()
     plant._common = params.common_mode(plant._sample)
     plant._previous_sample = plant._sample
-    plant._integral = float(vctrl0) - plant._common
     if prop_sample0 is None:
         prop_sample0 = plant._sample / (1 - params.prop_memory)
     plant._prop_sample = float(prop_sample0)
+    plant._integral = float(vctrl0) - plant._common
+    if frequency0 is not None:
+        rest = float(frequency0) - params.gain_p(trim, band, vctrl0) * plant._prop_sample
+        level = params.curve(band).inverse(rest, -1.0, 2.0)
+        if level is None:
+            raise ModelError(f"band {band} does not reach {rest / 1e9:.5g} GHz")
+        plant._integral = level - plant._common
 
     plant.ref_phase = -math.radians(step_deg)
     period = params.period

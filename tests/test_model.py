@@ -267,3 +267,10 @@ def test_instants_by_division_ratio():
     assert again.instant("reset_p", 12) == 0.75 * T
     with pytest.raises(ModelError, match="at N = "):
         linear_params(update_p=0.1 * T, reset_p={"12": 0.05 * T, "24": 0.85 * T})
+
+
+def test_step_response_started_from_a_measured_frequency():
+    params = linear_params(update_p=0.1 * T, update_i=0.5 * T)
+    # the ring 0.1% fast before the step: the first period is shorter by that share
+    errors = phase_step_response(params, 24, 10, 32, 0.4, 2e-12, step_deg=0.0, cycles=3, frequency0=6.006e9)
+    assert errors[0] == pytest.approx(2e-12 + 24 / 6.006e9 - T, abs=0.01e-12)
