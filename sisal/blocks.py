@@ -514,12 +514,12 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
         reference = bands[0]
 
     # Each curve is read at the presets, which also bound the lock points, and the proportional
-    # gain from a step of XP, all in one run, since two runs differ by a few tenths of a percent at
-    # the same point and that is a large share of the step's effect.
+    # gain from a step of XP either way, all in one run, since two runs differ by a few tenths of
+    # a percent at the same point and that is a large share of the step's effect.
     points = []
     for band in bands:
         points += [(band, v, REF_CM, 32) for v in (presets["low"], presets["mid"], presets["high"])]
-        points.append((band, presets["mid"], REF_CM + XP_STEP, 32))
+        points += [(band, presets["mid"], REF_CM + XP_STEP, 32), (band, presets["mid"], REF_CM - XP_STEP, 32)]
     for code in GAIN_CODES:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
@@ -535,7 +535,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
         grid = [presets["low"], presets["mid"], presets["high"]]
         curves[band] = (grid, [table[(band, v, REF_CM, 32)] for v in grid])
         per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)]
-                          - table[(band, presets["mid"], REF_CM, 32)]) / XP_STEP
+                          - table[(band, presets["mid"], REF_CM - XP_STEP, 32)]) / (2 * XP_STEP)
     kp_codes = {32: per_volt[reference] * paths["xp_share"]}
     for code in GAIN_CODES:
         if code != 32:
