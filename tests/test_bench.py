@@ -174,3 +174,55 @@ def test_band_candidates_cover_a_near_tie_only():
     # counts 62.7 and 65.3: either, as the counts fall
     assert blocks.search_candidates(mid, mid[10] * 64 / 62.7) == [10, 11]
     assert blocks.search_candidates(mid, mid[31] * 1.01) == [31]
+
+
+def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypatch, capsys):
+    import sys
+    import types
+    from dataclasses import dataclass
+
+    from sisal import bench
+    from sisal.model import phase_step_response
+    from tests.test_model import linear_params
+
+    params = linear_params(update_p=0.1 * 4e-9, update_i=0.5 * 4e-9)
+    errors_before = np.full(8, 1e-12)
+    after = phase_step_response(params, 24, 10, 32, 0.4, 1e-12, step_deg=10.0, cycles=40,
+                                frequency0=24 / 4e-9)
+
+    @dataclass
+    class Result:
+        n: int = 24
+        trim: int = 32
+        band: int = 10
+        t_step: float = 30e-9
+        step_deg: float = 10.0
+        vctrl_at_step: float = 0.4
+        phase_error_at_step: float = 1e-12
+        lock_ps: float = 0.5
+        spur_dbc: float = -50.0
+        power_mw: float = 0.6
+        cycle_times: np.ndarray = None
+        phase_errors: np.ndarray = None
+
+    result = Result(cycle_times=np.arange(48) * 4e-9 + 1e-12,
+                    phase_errors=np.concatenate([errors_before, after]))
+    monkeypatch.setitem(sys.modules, "sisal.loop_run", types.SimpleNamespace(run_loop=lambda **_: result))
+    monkeypatch.setattr(blocks, "Runner", lambda *arguments: None)
+    monkeypatch.setattr(blocks, "measure_blocks", lambda *arguments, **keywords: params)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+
+    assert bench.main(["loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_error_pct"]) < 0.01
+    assert float(printed["lock_ps"]) == 0.5
+    assert float(printed["model_lock_ps"]) == pytest.approx(np.ptp(after[-16:]) * 1e12, rel=1e-3)
+
+    # a transistor run twice as slow to settle is seen
+    result.phase_errors = np.concatenate([errors_before, after[0] * np.exp(-np.arange(40) / 16)])
+    assert bench.main(["loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["model_error_pct"]) > 20
