@@ -164,3 +164,80 @@ about 8 mV off, so the loop held a frequency error of about 18 MHz on its propor
 afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
 0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
 settling longer before the step, should close ss; the row stays open until a run shows it.
+
+## Loop model
+
+The model in `sisal/model.py` is the state description of Asta and Green ("Analysis of a Hybrid
+Analog/Switched-Capacitor Phase-Locked Loop", section III). The ring's phase is counted in ring
+cycles, and every event of a reference period is a ring phase decoded by the counter: the sampling
+instant, the proportional update at PH1, the integral update at PH2, DIVCLK and, where the
+proportional path has one, its reset. Between events the ring's frequency is constant, so the next
+sampling instant follows exactly from the ring's f(VCTRL) table, and the ring runs on the old
+controls until each path's update and on the new ones after it. The linearised loop at a lock
+point is written from the same pieces as a z-domain transfer, and a test holds the two to the same
+step response.
+
+The block runs showed three paths that the plan's two-path loop leaves out, and the model carries
+all three. The proportional hold keeps part of the last sample, since XP shares charge with the
+hold at each PH1 (memory 0.095). Part of each integral input returns in the next cycle (0.0018 per
+volt of sample, against 0.0104 at TRIM 32). VCMR moves with the reset charge of every cycle and
+the OTA's output follows it one for one, which makes a lagging proportional path of 0.014 per volt
+of sample a cycle with a leak of 32% a cycle. All three figures are from the model bench at tt
+(schematic).
+
+At N = 24 and the trim that the logic chose there (28), the measured loop has K·Gp = 0.151 and
+K·Gi = 0.0098 with the memory, where the plan sized 0.185 and 0.0072, and VCMR's path adds 0.039
+once settled. At N = 12 the proportional path is weaker still (K·Gp = 0.106), since its gain per
+band grows more slowly than Kvco. The loop is therefore less damped than planned, and the
+peaking reaches 1.88 dB at N = 12 against the plan's 1.2 dB (model bench, tt, schematic). With
+the trim mapping centred at 10 MHz it reaches 1.99 dB.
+
+### Model bench
+
+`python3 -m sisal.bench model` measures the blocks at the corner with five short decks from
+`benches/model/`, then runs the logic in Icarus with the model closing its loops and works out the
+bandwidth and peaking at each N from the band and trim that the logic chose.
+
+| Deck | Blocks | Gives |
+|---|---|---|
+| counter | prescaler, counter, from an ideal 6 GHz clock | PH1, PH2, TRACK and DIVCLK against the sampling instant at N = 24 |
+| ota | OTA, bias | the output window where the OTA keeps half its peak gain, the model's clamp |
+| paths | bias, refbuf, sampler, integrator, prop, with the counter's phases | the held sample's amplitude and offset, XP's share and memory, the integral gain at TRIM 0, 16, 32, 48 and 63 with its memory, VCMR's motion, the leak, the update instants, the presets and REFCLK's delay |
+| ring_bands | bias, ring, prop, buffer, prescaler | every band at the middle preset, in one transient |
+| ring_curves | the same | the presets in each band that the search may keep, a 50 mV step of XP in each, and the trim's effect on the proportional gain |
+
+### Failures and fixes
+
+#### Time step at a jump of REF's phase
+The paths run stopped with a vanishing time step on REF where the REF source's phase jumped in 10
+ps. The phase now ramps over 200 ps while the sampler holds.
+
+#### Integral gain read 2.7 times high
+The first reading of the integral gain at TRIM 0 to 63 was 0.018 to 0.032 per volt of sample,
+where the capacitor ratio gives about 0.008. VCTRL had been read from just before one PH2 to just
+after it. It then took in VCMR's motion since the last update, which follows the sign of the
+sample, and the hold switch's kick. VCTRL is now read against VCMR at the opening of the hold in
+consecutive cycles, the gain and the memory are fitted together, and VCMR's motion is a path of
+its own.
+
+#### Presets slow to settle
+VCTRL moves about 1 mV/ns towards a new preset through the ladder's pass switches, so it does not
+reach the level within a cycle. The presets are read from the ladder's taps, which VCTRL settles
+to.
+
+#### Proportional gain erratic across the bands
+The first gains per band ranged from 0.67 to 1.72 of the top band's with no order, because each
+was one XP step read against the middle preset from another run, and two runs read the same
+point a few tenths of a percent apart. Each band's curve and XP step now come from one run.
+
+#### Run time of the ring curves
+With both bands of every N, three points of VCTRL, two XP steps and counting windows sized for the
+slow corner, the ring curves took 285 s of CPU and the bench 539 s (model bench, tt, schematic).
+The search's candidates now come from its counts, each band gets one XP step and the windows are
+sized from the band's measured frequency.
+
+### Other observations
+The transconductor's rest current follows TRIM, so the ring at rest moves by +1.04% at TRIM 0 and
+-0.77% at TRIM 63 against TRIM 32 in band 24 at tt (model bench, schematic). The band search runs
+before the trim, so the lock point moves by that much after the trim. The model's ring table is
+read at TRIM 32 and leaves this out.
