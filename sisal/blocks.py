@@ -347,6 +347,9 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     drifts, levels = [], []
     for name in ("mid", "high", "low"):
         cycles = [k for k, role in enumerate(roles) if role == f"drift_{name}"]
+        # The integrator is still settling from its release in the first cycle after a preset.
+        if roles[cycles[0] - 1] == "release":
+            cycles = cycles[1:]
         steps_v = np.array([after[k] - after[k - 1] for k in cycles])
         # what remains once the sample's own share is taken out
         drifts.append(float(np.mean(steps_v - gi[32] * amplitude * sines[cycles]
