@@ -188,9 +188,11 @@ of sample a cycle with a leak of 32% a cycle. All three figures are from the mod
 At N = 24 and the trim that the logic chose there (28), the measured loop has K·Gp = 0.151 and
 K·Gi = 0.0098 with the memory, where the plan sized 0.185 and 0.0072, and VCMR's path adds 0.039
 once settled. At N = 12 the proportional path is weaker still (K·Gp = 0.106), since its gain per
-band grows more slowly than Kvco. The loop is therefore less damped than planned, and the
-peaking reaches 1.88 dB at N = 12 against the plan's 1.2 dB (model bench, tt, schematic). With
-the trim mapping centred at 10 MHz it reaches 1.99 dB.
+band grows more slowly than Kvco. The loop is therefore less damped than planned. The peaking
+reaches 1.98 dB at N = 12 with the trim mapping of the logic, against the plan's 1.2 dB, and
+2.10 dB once the mapping is centred at 10 MHz (model bench, tt, schematic). Scaling the integral
+gain to 0.6 of its present value, for example with Cint raised from 560 to about 930 fF, brings
+the centred peaking to 1.32 dB with the trim numerator at 2225 (model, tt parameters, estimate).
 
 ### Model bench
 
