@@ -208,6 +208,30 @@ bandwidth and peaking at each N from the band and trim that the logic chose.
 | ring_bands | bias, ring, prop, buffer, prescaler | every band at the middle preset, in one transient |
 | ring_curves | the same | the presets in each band that the search may keep, a 50 mV step of XP in each, and the trim's effect on the proportional gain |
 
+The figures below come from one run of the bench at each corner
+(`signoff sim signoff/sisal.toml model --corner tt`, and ss and ff), made on a copy of this
+design with the control logic's RTL and co-simulation in place, at the logic's trim numerator of
+2236. Each row is the worst over N = 12 to 24 (model with parameters from the schematic).
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| Cold start to LOCK, worst of N = 12, 18, 24 | at most 10 µs | 7.74 | 7.77 | 7.68 |
+| Least bandwidth after trim | at least 8 MHz | 10.26 | 13.70 | 9.01 |
+| Greatest bandwidth after trim | at most 12 MHz | 11.91 | 15.41 (unmet) | 12.21 (unmet) |
+| Greatest peaking | at most 2 dB | 1.98 | 1.07 | 1.90 |
+| Least hold-in margin of the target, % of f | none | 5.6 | 4.7 | 6.8 |
+| Trim numerator that centres the bandwidth at 10 MHz | none | 1975 | 1210 | 2023 |
+| CPU time of the bench, s | about 300 (plan) | 431 | 467 | 454 |
+| of which the block runs, s | | 396 | 432 | 413 |
+
+At ss the bandwidth is 35% above tt's although the trim rose from 28 to 37 at N = 24. The trim's
+count difference D sees Kvco across presets that are 6% closer together at ss, while the
+proportional gain per volt of sample rises by 37% against tt's at the same trim, following the
+transconductor's bias rather than Kvco. The proportional path of the changed plan, whose gain is
+a ratio of fins and capacitors against Kvco, is what removes this. The ring curves take most of
+the CPU time, each of 17 to 20 candidate bands being read at the three presets and two XP steps;
+the runs shared the machine with seven others, which inflates their CPU time.
+
 ### Failures and fixes
 
 #### Time step at a jump of REF's phase
