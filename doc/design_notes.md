@@ -221,7 +221,7 @@ design with the control logic's RTL and co-simulation in place, at the logic's t
 | Greatest peaking | at most 2 dB | 1.98 | 1.07 | 1.90 |
 | Least hold-in margin of the target, % of f | none | 5.6 | 4.7 | 6.8 |
 | Trim numerator that centres the bandwidth at 10 MHz | none | 1975 | 1210 | 2023 |
-| CPU time of the bench, s | about 300 (plan) | 431 | 467 | 454 |
+| CPU time of the bench, s | 480 (plan's estimate) | 431 | 467 | 454 |
 | of which the block runs, s | | 396 | 432 | 413 |
 
 At ss the bandwidth is 35% above tt's although the trim rose from 28 to 37 at N = 24. The trim's
@@ -229,8 +229,8 @@ count difference D sees Kvco across presets that are 6% closer together at ss, w
 proportional gain per volt of sample rises by 37% against tt's at the same trim, following the
 transconductor's bias rather than Kvco. The proportional path of the changed plan, whose gain is
 a ratio of fins and capacitors against Kvco, is what removes this. The ring curves take most of
-the CPU time, each of 17 to 20 candidate bands being read at the three presets and two XP steps;
-the runs shared the machine with seven others, which inflates their CPU time.
+the CPU time, each of 17 to 20 candidate bands being read at the three presets and at two XP
+steps.
 
 ### Failures and fixes
 
