@@ -5,13 +5,17 @@ CONFIG := signoff/sisal.toml
 CORNER ?= tt
 BLOCK_BENCHES := ring divider bias refbuf buffer integrator
 
-.PHONY: all loop test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop model test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
 # closed loop on transistors at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# model bench at one corner: block runs, the logic against the model, bandwidth over N
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 test: pytest signoff
 
