@@ -259,6 +259,33 @@ def paths_stimulus(vdd, timing, plan, mark=1e-9):
     return "\n".join(lines) + "\n"
 
 
+def fit_integral(sample, level, codes, rows):
+    """Integral gain at each code and the memory of its input, from VCTRL's level against VCMR
+    after each update: level(k) - level(k-1) = gi(code)·x(k) + m·x(k-1) + drift, by least squares
+    over the given cycles, since part of each sample's charge comes back in the next cycle."""
+    used = sorted({codes[k] for k in rows})
+    matrix = np.zeros((len(rows), len(used) + 2))
+    for row, k in enumerate(rows):
+        matrix[row, used.index(codes[k])] = sample[k]
+        matrix[row, -2] = sample[k - 1]
+        matrix[row, -1] = 1.0
+    if len(rows) < matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise BenchError("the paths run's cycles cannot separate the integral gains from the memory")
+    steps_v = np.array([level[k] - level[k - 1] for k in rows])
+    solution, *_ = np.linalg.lstsq(matrix, steps_v, rcond=None)
+    return {code: float(solution[index]) for index, code in enumerate(used)}, float(solution[-2])
+
+
+def fit_common(sample, common, rows):
+    """VCMR's motion as dv(k) = g·x(k) - c·(v(k-1) - rest); returns g and c."""
+    matrix = np.column_stack([[sample[k] for k in rows], [common[k - 1] for k in rows], np.ones(len(rows))])
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise BenchError("the paths run's cycles cannot separate VCMR's gain from its leak")
+    steps_v = np.array([common[k] - common[k - 1] for k in rows])
+    (gain, slope, _), *_ = np.linalg.lstsq(matrix, steps_v, rcond=None)
+    return float(gain), float(-slope)
+
+
 def paths_figures(data, vdd, timing, plan, mark=1e-9):
     """Amplitude, gains, hold memory, update instants, presets, offset and leak from the paths run."""
     time = data["time"]
@@ -325,23 +352,10 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     matrix = np.column_stack([hold[rows], xp[[k - 1 for k in rows]], np.ones(len(rows))])
     (share, memory, _), *_ = np.linalg.lstsq(matrix, xp[rows], rcond=None)
 
-    # integral step per cycle against VCMR: gi(code)·x(k) + m·x(k-1) + drift, by least squares,
-    # since part of each sample's charge comes back in the next cycle
     rows = [k for k in needed if k - 1 in needed and roles[k].startswith(("gain_", "drift_mid"))]
-    matrix = np.zeros((len(rows), len(GAIN_CODES) + 2))
-    for row, k in enumerate(rows):
-        matrix[row, GAIN_CODES.index(plan[k]["trim"])] = hold[k]
-        matrix[row, -2] = hold[k - 1]
-        matrix[row, -1] = 1.0
-    solution, *_ = np.linalg.lstsq(matrix, after[rows] - after[[k - 1 for k in rows]], rcond=None)
-    gi = {code: float(solution[index]) for index, code in enumerate(GAIN_CODES)}
-    gi_memory = float(solution[-2])
-
-    # VCMR's own motion: dv(k) = g·x(k) - c·(v(k) - rest), over runs of released cycles
+    gi, gi_memory = fit_integral(hold, after, [plan[k]["trim"] for k in range(len(plan))], rows)
     rows = [k for k in needed if k - 1 in needed and not roles[k - 1].startswith("release")]
-    matrix = np.column_stack([hold[rows], common[[k - 1 for k in rows]], np.ones(len(rows))])
-    (cm_gain, cm_slope, _), *_ = np.linalg.lstsq(matrix, common[rows] - common[[k - 1 for k in rows]], rcond=None)
-    cm_leak = float(-cm_slope)
+    cm_gain, cm_leak = fit_common(hold, common, rows)
 
     # drift with the reference at zero phase, at three VCTRL levels
     drifts, levels = [], []

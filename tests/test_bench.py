@@ -226,3 +226,36 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
     assert bench.main(["loop"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["model_error_pct"]) > 20
+
+
+def test_integral_fit_recovers_gains_and_memory():
+    rng = np.random.default_rng(3)
+    codes = [0, 0, 32, 32, 63, 63, 32, 32, 0, 63, 32, 0]
+    sample = rng.uniform(-0.1, 0.1, len(codes))
+    gains = {0: 0.003, 32: 0.010, 63: 0.016}
+    level = np.zeros(len(codes))
+    for k in range(1, len(codes)):
+        level[k] = level[k - 1] + gains[codes[k]] * sample[k] + 0.002 * sample[k - 1] + 1e-5
+    gi, memory = blocks.fit_integral(sample, level, codes, list(range(1, len(codes))))
+    assert gi == pytest.approx(gains, rel=1e-9)
+    assert memory == pytest.approx(0.002, rel=1e-9)
+
+    # the sign of the memory is kept, and too few cycles fail
+    for k in range(1, len(codes)):
+        level[k] = level[k - 1] + gains[codes[k]] * sample[k] - 0.002 * sample[k - 1]
+    assert blocks.fit_integral(sample, level, codes, list(range(1, len(codes))))[1] == pytest.approx(-0.002)
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_integral(sample, level, codes, [1, 2, 3])
+
+
+def test_common_mode_fit_recovers_gain_and_leak():
+    sample = np.array([0.0, 0.12, -0.09, 0.12, -0.09, 0.01, 0.01, 0.01, 0.12, 0.12])
+    common = np.zeros(sample.size)
+    common[0] = 0.350
+    for k in range(1, sample.size):
+        common[k] = common[k - 1] + 0.014 * sample[k] - 0.3 * (common[k - 1] - 0.350)
+    gain, leak = blocks.fit_common(sample, common, list(range(1, sample.size)))
+    assert gain == pytest.approx(0.014, rel=1e-6)
+    assert leak == pytest.approx(0.3, rel=1e-6)
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_common(np.zeros(5), np.full(5, 0.35), [1, 2, 3, 4])
