@@ -204,7 +204,7 @@ bandwidth and peaking at each N from the band and trim that the logic chose.
 |---|---|---|
 | counter | prescaler, counter, from an ideal 6 GHz clock | PH1, PH2, TRACK and DIVCLK against the sampling instant at N = 24 |
 | ota | OTA, bias | the output window where the OTA keeps half its peak gain, the model's clamp |
-| paths | bias, refbuf, sampler, integrator, prop, with the counter's phases | the held sample's amplitude and offset, XP's share and memory, the integral gain at TRIM 0, 16, 32, 48 and 63 with its memory, VCMR's motion, the leak, the update instants, the presets and REFCLK's delay |
+| paths | bias, refbuf, sampler, integrator, prop, with phases timed as the counter's | the held sample's amplitude and offset, XP's share and memory, the integral gain at TRIM 0, 16, 32, 48 and 63 with its memory, VCMR's motion, the leak, the update instants, the presets and REFCLK's delay |
 | ring_bands | bias, ring, prop, buffer, prescaler | every band at the middle preset, in one transient |
 | ring_curves | the same | the presets in each band that the search may keep, a 50 mV step of XP in each, and the trim's effect on the proportional gain |
 
@@ -256,14 +256,27 @@ The first gains per band ranged from 0.67 to 1.72 of the top band's with no orde
 was one XP step read against the middle preset from another run, and two runs read the same
 point a few tenths of a percent apart. Each band's curve and XP step now come from one run.
 
+#### Leak read ten times high
+The leak came out at 0.5% a cycle at tt and 5.5% at ss, from the drift at three levels of VCTRL.
+The integrator was still settling in the first cycle after each preset's release, and that cycle
+counted as drift. Leaving it out gives 0.04% at tt and 1.2% at ss (model bench, schematic).
+
 #### Run time of the ring curves
 With both bands of every N, three points of VCTRL, two XP steps and counting windows sized for the
 slow corner, the ring curves took 285 s of CPU and the bench 539 s (model bench, tt, schematic).
-The search's candidates now come from its counts, each band gets one XP step and the windows are
-sized from the band's measured frequency.
+The search's candidates now come from its counts, which leaves out the band that no count can
+make it keep, and the windows are sized from the band's measured frequency. The ring curves now
+take 227 to 294 s.
 
 ### Other observations
 The transconductor's rest current follows TRIM, so the ring at rest moves by +1.04% at TRIM 0 and
 -0.77% at TRIM 63 against TRIM 32 in band 24 at tt (model bench, schematic). The band search runs
 before the trim, so the lock point moves by that much after the trim. The model's ring table is
 read at TRIM 32 and leaves this out.
+
+The model places the lock where the integral path's input nulls, which the paths run puts at a
+phase error of +8.6 ps at tt. A trial run of the closed loop deck at tt (schematic) settles at
+-14.6 ps after its step, so the model's phase-step sequence ends about 20 ps from the transistor's.
+The first four cycles after the step agree within 4% of the step, as the split of each period at
+both updates intends, and the largest difference over the run, 18% of the step, comes from the
+offset at the end. The source of the 23 ps between the two nulls is not found yet.
