@@ -251,3 +251,118 @@ error of -14.6 ps over the last 16 cycles. The run took 31 min 40 s of CPU, agai
 for the first timed run, with the same 322 transistors in the PLL. The machine carried a load of
 10 to 11.5 on its 8 cores during the run, and we put the difference down to that. The
 model_agreement row printed no value, since the model is not built yet.
+## Loop model
+
+The model in `sisal/model.py` is the state description of Asta and Green ("Analysis of a Hybrid
+Analog/Switched-Capacitor Phase-Locked Loop", section III). The ring's phase is counted in ring
+cycles, and every event of a reference period is a ring phase decoded by the counter: the sampling
+instant, the proportional update at PH1, the integral update at PH2, DIVCLK and, where the
+proportional path has one, its reset. Between events the ring's frequency is constant, so the next
+sampling instant follows exactly from the ring's f(VCTRL) table, and the ring runs on the old
+controls until each path's update and on the new ones after it. The linearised loop at a lock
+point is written from the same pieces as a z-domain transfer, and a test holds the two to the same
+step response.
+
+The block runs showed three paths that the plan's two-path loop leaves out, and the model carries
+all three. The proportional hold keeps part of the last sample, since XP shares charge with the
+hold at each PH1 (memory 0.095). Part of each integral input returns in the next cycle (0.0018 per
+volt of sample, against 0.0104 at TRIM 32). VCMR moves with the reset charge of every cycle and
+the OTA's output follows it one for one, which makes a lagging proportional path of 0.014 per volt
+of sample a cycle with a leak of 32% a cycle. All three figures are from the model bench at tt
+(schematic).
+
+At N = 24 and the trim that the logic chose there (28), the measured loop has K·Gp = 0.151 and
+K·Gi = 0.0098 with the memory, where the plan sized 0.185 and 0.0072, and VCMR's path adds 0.039
+once settled. At N = 12 the proportional path is weaker still (K·Gp = 0.106), since its gain per
+band grows more slowly than Kvco. The loop is therefore less damped than planned. The peaking
+reaches 1.98 dB at N = 12 with the trim mapping of the logic, against the plan's 1.2 dB, and
+2.10 dB once the mapping is centred at 10 MHz (model bench, tt, schematic). Scaling the integral
+gain to 0.6 of its present value, for example with Cint raised from 560 to about 930 fF, brings
+the centred peaking to 1.32 dB with the trim numerator at 2225 (model, tt parameters, estimate).
+
+### Model bench
+
+`python3 -m sisal.bench model` measures the blocks at the corner with five short decks from
+`benches/model/`, then runs the logic in Icarus with the model closing its loops and works out the
+bandwidth and peaking at each N from the band and trim that the logic chose.
+
+| Deck | Blocks | Gives |
+|---|---|---|
+| counter | prescaler, counter, from an ideal 6 GHz clock | PH1, PH2, TRACK and DIVCLK against the sampling instant at N = 24 |
+| ota | OTA, bias | the output window where the OTA keeps half its peak gain, the model's clamp |
+| paths | bias, refbuf, sampler, integrator, prop, with phases timed as the counter's | the held sample's amplitude and offset, XP's share and memory, the integral gain at TRIM 0, 16, 32, 48 and 63 with its memory, VCMR's motion, the leak, the update instants, the presets and REFCLK's delay |
+| ring_bands | bias, ring, prop, buffer, prescaler | every band at the middle preset, in one transient |
+| ring_curves | the same | the presets in each band that the search may keep, a 50 mV step of XP in each, and the trim's effect on the proportional gain |
+
+The figures below come from one run of the bench at each corner
+(`signoff sim signoff/sisal.toml model --corner tt`, and ss and ff), made on a copy of this
+design with the control logic's RTL and co-simulation in place, at the logic's trim numerator of
+2236. Each row is the worst over N = 12 to 24 (model with parameters from the schematic).
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| Cold start to LOCK, worst of N = 12, 18, 24 | at most 10 µs | 7.74 | 7.77 | 7.68 |
+| Least bandwidth after trim | at least 8 MHz | 10.26 | 13.70 | 9.01 |
+| Greatest bandwidth after trim | at most 12 MHz | 11.91 | 15.41 (unmet) | 12.21 (unmet) |
+| Greatest peaking | at most 2 dB | 1.98 | 1.07 | 1.90 |
+| Least hold-in margin of the target, % of f | none | 5.6 | 4.7 | 6.8 |
+| Trim numerator that centres the bandwidth at 10 MHz | none | 1975 | 1210 | 2023 |
+| CPU time of the bench, s | 480 (plan's estimate) | 431 | 467 | 454 |
+| of which the block runs, s | | 396 | 432 | 413 |
+
+At ss the bandwidth is 35% above tt's although the trim rose from 28 to 37 at N = 24. The trim's
+count difference D sees Kvco across presets that are 6% closer together at ss, while the
+proportional gain per volt of sample rises by 37% against tt's at the same trim, following the
+transconductor's bias rather than Kvco. The proportional path of the changed plan, whose gain is
+a ratio of fins and capacitors against Kvco, is what removes this. The ring curves take most of
+the CPU time, each of 17 to 20 candidate bands being read at the three presets and at two XP
+steps.
+
+### Failures and fixes
+
+#### Time step at a jump of REF's phase
+The paths run stopped with a vanishing time step on REF where the REF source's phase jumped in 10
+ps. The phase now ramps over 200 ps while the sampler holds.
+
+#### Integral gain read 2.7 times high
+The first reading of the integral gain at TRIM 0 to 63 was 0.018 to 0.032 per volt of sample,
+where the capacitor ratio gives about 0.008. VCTRL had been read from just before one PH2 to just
+after it. It then took in VCMR's motion since the last update, which follows the sign of the
+sample, and the hold switch's kick. VCTRL is now read against VCMR at the opening of the hold in
+consecutive cycles, the gain and the memory are fitted together, and VCMR's motion is a path of
+its own.
+
+#### Presets slow to settle
+VCTRL moves about 1 mV/ns towards a new preset through the ladder's pass switches, so it does not
+reach the level within a cycle. The presets are read from the ladder's taps, which VCTRL settles
+to.
+
+#### Proportional gain erratic across the bands
+The first gains per band ranged from 0.67 to 1.72 of the top band's with no order, because each
+was one XP step read against the middle preset from another run, and two runs read the same
+point a few tenths of a percent apart. Each band's curve and XP step now come from one run.
+
+#### Leak read ten times high
+The leak came out at 0.5% a cycle at tt and 5.5% at ss, from the drift at three levels of VCTRL.
+The integrator was still settling in the first cycle after each preset's release, and that cycle
+counted as drift. Leaving it out gives 0.04% at tt and 1.2% at ss (model bench, schematic).
+
+#### Run time of the ring curves
+With both bands of every N, three points of VCTRL, two XP steps and counting windows sized for the
+slow corner, the ring curves took 285 s of CPU and the bench 539 s (model bench, tt, schematic).
+The search's candidates now come from its counts, which leaves out the band that no count can
+make it keep, and the windows are sized from the band's measured frequency. The ring curves now
+take 227 to 294 s.
+
+### Other observations
+The transconductor's rest current follows TRIM, so the ring at rest moves by +1.04% at TRIM 0 and
+-0.77% at TRIM 63 against TRIM 32 in band 24 at tt (model bench, schematic). The band search runs
+before the trim, so the lock point moves by that much after the trim. The model's ring table is
+read at TRIM 32 and leaves this out.
+
+The model places the lock where the integral path's input nulls, which the paths run puts at a
+phase error of +8.6 ps at tt. A trial run of the closed loop deck at tt (schematic) settles at
+-14.6 ps after its step, so the model's phase-step sequence ends about 20 ps from the transistor's.
+The first four cycles after the step agree within 4% of the step, as the split of each period at
+both updates intends, and the largest difference over the run, 18% of the step, comes from the
+offset at the end. The source of the 23 ps between the two nulls is not found yet.
