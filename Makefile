@@ -5,8 +5,7 @@ CONFIG := signoff/sisal.toml
 CORNER ?= tt
 BLOCK_BENCHES := ring divider bias refbuf buffer integrator
 
-.PHONY: all loop logic test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
-.PHONY: all loop model test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop logic model test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -17,6 +16,7 @@ loop:
 # the control logic's reset test and co-simulated cases
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
 # model bench at one corner: block runs, the logic against the model, bandwidth over N
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
