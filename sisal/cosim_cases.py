@@ -11,7 +11,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ReadOnly, Timer
 
-from sisal.model import LoopParams, Plant
+from sisal.model import LoopParams, ModelError, Plant, lock_point
 
 PS = 1e-12
 DIV_PULSE = 250e-12
@@ -22,8 +22,13 @@ ENABLE, AUTO_RELOCK, MANUAL = 1, 2, 4
 LOL_BIT = 2
 NDIV_ERROR = 1 << 15
 
+SEARCH_CYCLES = 64
 TRIM_CYCLES = 512
 TRIM_OFFSET = 20
+CHOOSE_UPPER = 4
+
+# Every gain from the sample to the ring. The proportional hold's carry-over acts through kp.
+LOOP_GAINS = ("gi", "kp", "gi_memory", "cm_gain")
 
 CONTROLS = ("en", "preset", "psel", "band", "trim", "ndiv")
 WATCHED = ("lock", "lol", "cal_fail")
@@ -215,12 +220,48 @@ def expected_trim(difference, numerator):
     return quotient - TRIM_OFFSET
 
 
+def search_count(params, band, ndiv):
+    """Divided edges that an exact count over the search window would give at the middle preset."""
+    return SEARCH_CYCLES * preset_frequency(params, band, "mid") / (ndiv * params.f_ref)
+
+
+def kept_band(lower_band, counts):
+    """The band that the search keeps from the counts of a band and the one above: the nearer to 64,
+    the lower on a tie."""
+    lower, upper = counts
+    return lower_band if abs(lower - SEARCH_CYCLES) <= abs(upper - SEARCH_CYCLES) else lower_band + 1
+
+
 def nearest_bands(params, ndiv):
     """The two bands whose middle-preset counts bracket 64; the search may keep either."""
     target = ndiv * params.f_ref
     below = [band for band in sorted(params.bands) if preset_frequency(params, band, "mid") <= target]
     lower = below[-1] if below else min(params.bands)
     return {lower, min(lower + 1, max(params.bands))}
+
+
+def cut_loop(params, gain):
+    """A copy of the parameters with every path from the sample to the ring scaled by a gain."""
+    if gain <= 0:
+        raise ValueError(f"gain {gain} must be positive")
+    data = params.to_dict()
+    for name in LOOP_GAINS:
+        value = data[name]
+        data[name] = [v * gain for v in value] if isinstance(value, list) else value * gain
+    data["generated_by"] = f"{params.generated_by}, loop gains times {gain}"
+    return LoopParams(**data)
+
+
+def lock_bands(params, ndiv, trim):
+    """Bands in which the model has an equilibrium at N·f_ref inside the clamp."""
+    held = []
+    for band in sorted(params.bands):
+        try:
+            lock_point(params, ndiv, band, trim)
+        except ModelError:
+            continue
+        held.append(band)
+    return held
 
 
 def scaled(params, factor, bands=None):
@@ -239,6 +280,7 @@ class Checks:
     def __init__(self):
         self.items = []
         self.figures = {}
+        self.notes = []
 
     def __call__(self, name, passed, text=""):
         self.items.append({"check": name, "passed": bool(passed), "text": text})
@@ -315,17 +357,57 @@ async def case_cold_start(loop, check, ndiv):
     check_codes(loop, check, ndiv, band, trim, count)
 
 
+class SearchProbe:
+    """The two counts that the band choice compares, read from the sequencer as it leaves CHOOSE_UPPER."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.state = None
+        self.upper_band = None
+        self.counts = None
+
+    def __call__(self):
+        dut = self.loop.dut
+        state = level(dut.state)
+        if state == CHOOSE_UPPER and self.state != CHOOSE_UPPER:
+            self.upper_band = self.loop.controls[3]
+        elif self.state == CHOOSE_UPPER and state != CHOOSE_UPPER:
+            self.counts = (level(dut.control.count_lower), level(dut.control.edges))
+        self.state = state
+        return False
+
+
+def check_band_choice(loop, check, ndiv, probe, band):
+    """The counts of both bands within one of the model's, and the band kept by the tie rule."""
+    if not check("band_choice_seen", probe.counts is not None, "the search never compared two bands"):
+        return
+    lower_band = probe.upper_band - 1
+    exact = [search_count(loop.params, b, ndiv) for b in (lower_band, lower_band + 1)]
+    check("search_counts", all(abs(c - e) <= 1.0 for c, e in zip(probe.counts, exact)),
+          f"counts {probe.counts} against {exact[0]:.3f} and {exact[1]:.3f} from the model")
+    want = kept_band(lower_band, probe.counts)
+    check("band_choice_rule", band == want, f"band {band} kept from counts {probe.counts}, the rule keeps {want}")
+    check.figures["search_counts"] = list(probe.counts)
+    distances = [abs(c - SEARCH_CYCLES) for c in probe.counts]
+    kept = "a tie, so the lower band" if distances[0] == distances[1] else "the nearer band"
+    check.notes.append(f"band {lower_band} counted {probe.counts[0]} (exact {exact[0]:.2f}) and band "
+                       f"{lower_band + 1} counted {probe.counts[1]} (exact {exact[1]:.2f}), {distances[0]} "
+                       f"and {distances[1]} from {SEARCH_CYCLES}, {kept} {band} kept")
+
+
 async def case_calibrate(loop, check, ndiv):
     await loop.start()
     await loop.write(NDIV, ndiv)
     enabled = await loop.write(CTRL, ENABLE)
+    probe = SearchProbe(loop)
     # the trim is written when the loop first closes
-    closed = await loop.run(8e-6, until=lambda: loop.controls is not None and loop.controls[1] == 0
+    closed = await loop.run(8e-6, until=lambda: probe() or loop.controls is not None and loop.controls[1] == 0
                             or loop.state["cal_fail"])
     check("calibrated", closed and not loop.state["cal_fail"], f"CAL_FAIL {loop.state['cal_fail']}")
     check.figures["calibration_us"] = us(loop.t - enabled)
     band, trim, count = await report_codes(loop, check)
     check_codes(loop, check, ndiv, band, trim, count)
+    check_band_choice(loop, check, ndiv, probe, band)
 
 
 async def case_overlap(loop, check, ndiv, share, lower_band=None):
@@ -481,7 +563,7 @@ async def case_outside(loop, check, ndiv, factor):
 
 
 async def case_hops(loop, check, ndiv, gain, lower_band=None):
-    """Both path gains cut and the target put between two bands, so that no band can pull in:
+    """Every loop gain cut and the target put between two bands, so that no band can pull in:
     acquisition hops twice and then gives up."""
     params = loop.params
     if lower_band is None:
@@ -489,11 +571,7 @@ async def case_hops(loop, check, ndiv, gain, lower_band=None):
     low = preset_frequency(params, lower_band, "mid")
     high = preset_frequency(params, lower_band + 1, "mid")
     params = scaled(params, ndiv * params.f_ref / (low * high) ** 0.5)
-    data = params.to_dict()
-    data["gi"] = [value * gain for value in data["gi"]]
-    data["kp"] = [value * gain for value in data["kp"]]
-    data["generated_by"] = f"{data['generated_by']}, path gains times {gain}"
-    loop.params = LoopParams(**data)
+    loop.params = cut_loop(params, gain)
     loop.plant = Plant(loop.params)
     enabled, locked = await cold_start(loop, check, ndiv, limit=20e-6)
     ended = loop.first_change("cal_fail", 1, enabled)
@@ -505,6 +583,9 @@ async def case_hops(loop, check, ndiv, gain, lower_band=None):
     check("never_locked", not loop.ever("lock", 1, enabled), f"LOCK changes {loop.changes['lock']}")
     check("two_hops", len(closed) == 2 and all(abs(a - b) == 1 for a, b in zip(bands[-3:], bands[-2:])),
           f"bands after the trim {closed}, all {bands}")
+    trim = loop.controls[4]
+    held = lock_bands(loop.params, ndiv, trim)
+    check("no_band_holds", not held, f"the model holds N·f_ref in bands {held} at TRIM {trim}")
 
 
 async def case_ndiv_write(loop, check, ndiv, new_ndiv):
@@ -579,7 +660,7 @@ async def case(dut):
         error = traceback.format_exc()
 
     result = {"case": name, "arguments": arguments, "passed": check.passed and error is None,
-              "checks": check.items, "figures": check.figures, "error": error}
+              "checks": check.items, "figures": check.figures, "notes": check.notes, "error": error}
     with open(result_path, "w") as file:
         json.dump(result, file, indent=1)
     assert result["passed"], f"case {name} failed"

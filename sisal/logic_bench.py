@@ -75,22 +75,42 @@ def failed_checks(result):
     return [f"{item['check']}: {item['text']}" for item in result["checks"] if not item["passed"]]
 
 
+def spreads_by_band(bands, differences):
+    """Spread of D among the runs that kept each band; None where a run gave no band or no D."""
+    if len(bands) != len(differences) or not bands:
+        return None
+    if any(value is None for value in list(bands) + list(differences)):
+        return None
+    grouped = {}
+    for band, difference in zip(bands, differences):
+        grouped.setdefault(band, []).append(difference)
+    return {band: max(values) - min(values) for band, values in sorted(grouped.items())}
+
+
 def run_sweep(name, case, workdir, params_path, runs):
-    """One case over several argument sets; D must also stay within one count over a calibration sweep."""
-    collected, misses = {}, []
+    """One case over several argument sets; over a calibration sweep, D must also stay within one
+    count among the runs that kept the same band."""
+    collected, misses, notes = {}, [], []
     for index, arguments in enumerate(runs):
         result = cosim.run_case(case, workdir, params_path, label=f"{name}_{index}", **arguments)
         shown = ", ".join(f"{key} {value:.3g}" for key, value in arguments.items() if key != "ndiv")
         misses += [f"{shown}: {text}" for text in failed_checks(result)]
+        notes += [f"{shown}: {text}" for text in result.get("notes", [])]
         for key, value in result["figures"].items():
             collected.setdefault(key, []).append(value)
+        for key in ("band", "count_difference"):
+            if key not in result["figures"]:
+                collected.setdefault(key, []).append(None)
     if case == "calibrate":
-        known = [value for value in collected.get("count_difference", []) if value is not None]
-        spread = max(known) - min(known) if len(known) == len(runs) else None
-        collected["spread"] = spread
-        if spread is None or spread > 1:
-            misses.append(f"D spread {spread} over the sweep")
-    return not misses, collected, misses
+        spreads = spreads_by_band(collected["band"], collected["count_difference"])
+        collected["spread_by_band"] = spreads
+        if spreads is None or any(spread > 1 for spread in spreads.values()):
+            misses.append(f"D spread by band {spreads} over the sweep")
+        if spreads is not None and len(spreads) > 1:
+            notes.append(f"the search kept bands {sorted(spreads)} at different phases, since each 64-cycle "
+                         "count falls on either whole number next to its exact value and a tie keeps the lower "
+                         "band, so each D is judged against its own band's ideal")
+    return not misses, collected, misses, notes
 
 
 def cpu_seconds():
@@ -117,17 +137,20 @@ def main():
         started = cpu_seconds()
         try:
             if isinstance(arguments, list):
-                passed, figures, misses = run_sweep(name, case, workdir, params_path, arguments)
+                passed, figures, misses, notes = run_sweep(name, case, workdir, params_path, arguments)
             else:
                 result = cosim.run_case(case, workdir, params_path, label=name, **arguments)
                 passed, figures, misses = result["passed"], result["figures"], failed_checks(result)
+                notes = result.get("notes", [])
         except cosim.CosimError as error:
-            passed, figures, misses = False, {}, [str(error)]
+            passed, figures, misses, notes = False, {}, [str(error)], []
             broken.append(f"{name}: {error}")
         outcomes.append((name, passed))
         print(f"case {name}: {'pass' if passed else 'FAIL'} ({about})")
         for key, value in figures.items():
             print(f"    {key}: {value}")
+        for note in notes:
+            print(f"    note: {note}")
         for miss in misses:
             print(f"    miss: {miss}")
         print(f"    CPU time: {cpu_seconds() - started:.1f} s")

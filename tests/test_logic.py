@@ -2,7 +2,7 @@ import subprocess
 
 import pytest
 
-from sisal import cosim, cosim_cases, logic_bench
+from sisal import cosim, cosim_cases, logic_bench, model
 from sisal.model import LoopParams
 
 ROOT = cosim.ROOT
@@ -72,6 +72,50 @@ def test_scaled_moves_only_named_bands():
     assert copy.ring_frequency(4, 0.3) == pytest.approx(params.ring_frequency(4, 0.3))
 
 
+def test_search_count_nominal():
+    params = LoopParams.nominal()
+    want = 64 * params.ring_frequency(20, 0.325) / (24 * 250e6)
+    assert cosim_cases.search_count(params, 20, 24) == pytest.approx(want, rel=1e-12)
+    assert cosim_cases.search_count(params, 20, 12) == pytest.approx(2 * want, rel=1e-12)
+
+
+@pytest.mark.parametrize("counts, kept", [((63, 65), 23), ((63, 64), 24), ((62, 65), 24), ((64, 66), 23),
+                                          ((62, 66), 23), ((61, 66), 24), ((66, 67), 23)])
+def test_kept_band_nearer_and_lower_on_a_tie(counts, kept):
+    assert cosim_cases.kept_band(23, counts) == kept
+
+
+def test_cut_loop_scales_every_loop_gain():
+    params = LoopParams.load(ROOT / "tests" / "cases" / "params_tt.json")
+    cut = cosim_cases.cut_loop(params, 0.001)
+    assert cut.gi[32] == pytest.approx(0.001 * params.gi[32])
+    assert cut.kp[32] == pytest.approx(0.001 * params.kp[32])
+    assert cut.gi_memory == pytest.approx(0.001 * params.gi_memory)
+    assert cut.cm_gain == pytest.approx(0.001 * params.cm_gain)
+    assert (cut.leak, cut.cm_leak, cut.prop_memory) == (params.leak, params.cm_leak, params.prop_memory)
+
+    # the open-loop gain falls by the same factor, so no path is left out
+    point = model.lock_point(params, 24, 23, 28)
+    cut_point = dict(point, gi=cut.gain_i(28), kp=cut.gain_p(28, 23, point["vctrl"]))
+    num, den = model.loop_polynomials(params, point)
+    cut_num, cut_den = model.loop_polynomials(cut, cut_point)
+    assert cut_num == pytest.approx(0.001 * num, rel=1e-9, abs=1e-30)
+    assert cut_den == pytest.approx(den)
+
+
+def test_cut_loop_refuses_a_gain_that_is_not_positive():
+    with pytest.raises(ValueError):
+        cosim_cases.cut_loop(LoopParams.nominal(), 0.0)
+
+
+def test_lock_bands_found_and_lost():
+    params = LoopParams.nominal()
+    held = cosim_cases.lock_bands(params, 24, 32)
+    assert 20 in held and 21 in held
+    assert cosim_cases.lock_bands(params, 24, 32) == held
+    assert cosim_cases.lock_bands(cosim_cases.scaled(params, 0.5), 24, 32) == []
+
+
 def test_checks_need_one_item_and_all_passed():
     checks = cosim_cases.Checks()
     assert not checks.passed
@@ -112,6 +156,18 @@ def test_rtl_parameter_missing_or_twice(tmp_path):
     top.write_text("parameter int OTHER = 1\n")
     with pytest.raises(cosim.CosimError):
         cosim.rtl_parameter("TRIM_NUMERATOR", top)
+
+
+def test_spreads_by_band():
+    assert logic_bench.spreads_by_band([23, 23, 24, 23, 24], [47, 48, 49, 47, 49]) == {23: 1, 24: 0}
+    assert logic_bench.spreads_by_band([20], [43]) == {20: 0}
+    assert logic_bench.spreads_by_band([23, 24], [47, 50]) == {23: 0, 24: 0}
+
+
+@pytest.mark.parametrize("bands, differences", [([], []), ([23, 23], [47]), ([23, None], [47, 47]),
+                                                 ([23, 23], [47, None])])
+def test_spreads_by_band_missing_runs(bands, differences):
+    assert logic_bench.spreads_by_band(bands, differences) is None
 
 
 def test_failed_checks_lists_misses_and_errors():

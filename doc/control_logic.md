@@ -89,6 +89,13 @@ is too fast and clears the bit again. After the fifth bit it counts the band fou
 above it once more, and keeps the one whose count is nearer 64, the lower band on a tie. The
 search takes seven counts of 72 cycles, about 2.0 µs.
 
+These windows are not aligned, so each count lands on either whole number next to its exact value,
+depending on where the window falls against the divided clock. When the target lies near the middle
+between the two bands, for instance at 62.7 and 65.0 counts, the pair can read 63 and 65, which ties
+and keeps the lower band, or 62 and 64, which keeps the upper one. The band kept then follows the
+phase of the divided clock. Either band holds the target, and the trim measures the band that was
+kept, so its D and TRIM follow that band.
+
 The trim presets VCTRL low (PSEL 01) and then high (PSEL 10) and counts divided edges over 512
 reference cycles at each. During the trim the divided clock runs within a few percent of the
 reference, so its phase against the reference slides slowly and a plain window would be off by one
@@ -200,25 +207,25 @@ output bit that is ever unknown from the assertion of reset on.
 The cases run the RTL in Icarus under cocotb (`sisal/cosim.py`, `sisal/cosim_cases.py`) with the
 model's `Plant` closing the loop. cocotb drives REFCLK from the plant's reference edges and DIVCLK
 from `Plant.advance`, and passes the outputs to `Plant.set_controls` at each rising edge of REFCLK
-where they change. Each case checks itself against the model. Until the parameter set measured at
-tt exists as `tests/cases/params_tt.json`, the bench uses `LoopParams.nominal()`. The table gives
-the results of the logic bench run on the model at its nominal parameters.
+where they change. Each case checks itself against the model. The bench uses the parameter set
+measured at tt, `tests/cases/params_tt.json`, and falls back to `LoopParams.nominal()` only where
+that file is missing. The table gives the results of the logic bench run on the measured set.
 
 | Case | What it checks | Result |
 |---|---|---|
 | registers | Reset values of every address, read-back of CTRL, BAND and TRIM, manual codes applied at the start, enable cleared | pass |
-| cold_start_n12, n18, n24 | Lock within 10 µs, LOCK high, no LOL, no CAL_FAIL, ring at N·f_ref, band one of the two around the target, D within one count of the model's, TRIM from the mapping | pass, lock in 7.66, 7.68 and 7.63 µs |
-| band_overlap | Target a quarter, a half and three quarters of the way between the middle-preset frequencies of two bands at N = 18, lock in one of them | pass, bands 13, 13 and 14, lock in 7.67, 7.72 and 7.65 µs |
-| trim_phase_sweep | D over six starting phases of the divided clock, each within one count of the model's 42.84 and all within one of each other | pass, D = 43 at every phase |
+| cold_start_n12, n18, n24 | Lock within 10 µs, LOCK high, no LOL, no CAL_FAIL, ring at N·f_ref, band one of the two around the target, D within one count of the model's, TRIM from the mapping | pass, lock in 7.60, 7.71 and 7.74 µs |
+| band_overlap | Target a quarter, a half and three quarters of the way between the middle-preset frequencies of two bands at N = 18, lock in one of them | pass, bands 15, 15 and 16, lock in 7.66, 7.59 and 7.70 µs |
+| trim_phase_sweep | Calibration at N = 24 over six starting phases of the divided clock. Both search counts within one of the model's, the band kept by the rule above, D within one count of the model's for the band kept, and D within one of each other among the runs that kept the same band | pass, band 23 with D = 47 (model 47.40) at four phases and band 24 with D = 49 (model 49.06) at two |
 | clean_lock_hold | Lock at N = 12 held for 20 µs with no LOL | pass |
 | single_slip | One cycle slip in lock sets LOL and clears LOCK, and writing 1 to STATUS bit 1 clears LOL | pass, LOL 16 ns after the slip |
 | harmonic_lock | Manual band with the ring at twice N·f_ref at N = 12, LOCK never high, CAL_FAIL at the time-out | pass |
 | subharmonic_lock | Manual band with the ring at half N·f_ref at N = 24, which the model holds in lock, LOCK never high, CAL_FAIL | pass |
 | reference_stop | Reference stopped for 1 µs in lock, LOL and LOCK low within 100 ns, relock within 10 µs of its return with auto relock | pass, LOL after 72 ns, relock after 1.08 µs |
-| dead_band_leg | The band that the search keeps at N = 18 barely follows VCTRL, CAL_FAIL within 20 µs with LOCK never high | pass, CAL_FAIL after 6.58 µs with D = 0 |
+| dead_band_leg | The band that the search keeps at N = 18 barely follows VCTRL, CAL_FAIL within 20 µs with LOCK never high | pass, CAL_FAIL after 6.54 µs with D = 0 |
 | target_outside_bands | Every band at half its frequency, N = 24, CAL_FAIL with LOCK never high | pass, CAL_FAIL after 2.03 µs in band 31 |
-| acquisition_hops | Both path gains cut to a thousandth and the target between two bands, two hops then CAL_FAIL within 20 µs | pass, bands 13, 14, 13, CAL_FAIL after 15.76 µs |
-| ndiv_write_in_lock | N from 18 to 20 in lock, LOCK low within 50 ns, relock at N = 20 within 10 µs | pass, relock after 7.41 µs |
+| acquisition_hops | Every gain from the sample to the ring cut to a thousandth (the integral path and its carry-over, the proportional path with its held charge, and VCMR's motion) and the target midway between two bands at N = 18, so that the model holds N·f_ref in no band. Two hops, then CAL_FAIL within 20 µs with LOCK never high | pass, bands 15, 16, 15, CAL_FAIL after 15.63 µs |
+| ndiv_write_in_lock | N from 18 to 20 in lock, LOCK low within 50 ns, relock at N = 20 within 10 µs | pass, relock after 7.38 µs |
 | ndiv_out_of_range | Writes of 25, 11 and 0 in lock set the error flag, leave N and LOCK as they were and set no LOL | pass |
 
 With each window opened straight after its settling cycles instead of at a phase wrap, the same

@@ -168,9 +168,9 @@ settling longer before the step, should close ss; the row stays open until a run
 ## Control logic
 
 The logic bench (`signoff sim signoff/sisal.toml logic --corner tt`) ran the reset test and 16
-co-simulated cases in about 66 s of CPU time, one Icarus process at a time, on the model at its
-nominal parameters. A cold start takes about 4 s and the six calibrations of the phase sweep
-about 13 s together.
+co-simulated cases in about 60 s of CPU time, one Icarus process at a time, on the parameter set
+measured at tt. A cold start takes 2 to 3 s and the six calibrations of the phase sweep about 13 s
+together.
 
 ### Icarus and the enumerated state
 Icarus 13 rejected `inside` expressions and an enumerated state assigned from a conditional
@@ -186,8 +186,31 @@ there. Such an edge is now applied one picosecond later.
 The first form of the hop case narrowed the clamp of VCTRL to 10 mV, expecting no band to reach the
 target at N = 18, which lay 0.8% above band 13 at the middle preset. The loop locked anyway,
 because the proportional path holds up to about 3% of frequency at 4.5 GHz with a static phase
-error (model at nominal parameters). The case now cuts both path gains to a thousandth and puts the target
-midway between two bands, and it hops from band 13 to 14 and back before CAL_FAIL.
+error (model at nominal parameters). The case then cut both path gains to a thousandth and put the
+target midway between two bands, and it hopped from band 13 to 14 and back before CAL_FAIL.
+
+### Paths left open in the hop case
+On the measured parameters the same case locked at 8.1 µs. The measured model has more paths from
+the sample to the ring than the two gains it cut: the integral path's carry-over of the previous
+sample, and VCMR's motion, which VCTRL follows. The carry-over alone was 0.0018 against an integral
+gain of 0.0089 at the trim chosen there, so the loop kept a fifth of its integral action. The case
+now cuts every gain in the model's open-loop gain, and a unit test checks that the numerator of that
+gain falls by the same factor. The proportional hold's carry-over acts through the proportional
+gain, so its memory is left as measured. With the loop cut, the model has no equilibrium at 4.5 GHz
+in any band, since the leak holds VCTRL within about 8 mV of its rest, and the case now checks that
+as well. It hops from band 15 to 16 and back and ends in CAL_FAIL after 15.6 µs.
+
+### Band choice across the phase sweep
+On the measured parameters the phase sweep at N = 24 kept band 23 at four phases and band 24 at two,
+so D was 47 or 49 and the sweep's spread of D over all runs failed. The middle-preset counts of the
+two bands are 62.69 and 64.96, so band 24 is the nearer, but the unaligned 64-cycle windows read 63
+and 65 at four phases. That is a tie, and the lower band is kept as the rule says. At the other two
+phases they read 62 and 64 or 62 and 65. This is the tie that the design review foresaw for a target
+in the overlap of two bands (R6), not a fault of the logic. Both bands hold 6 GHz, with VCTRL at
+0.372 V in band 23 and 0.294 V in band 24 (model, measured set). The case now reads both search
+counts from the sequencer and checks them against the model and the choice against the rule. D is
+judged against its own band's ideal, 47.40 and 49.06, and the spread is taken among runs in the same
+band.
 
 ### A warning of ABC in the synthesis
 `synth` in Yosys prints "The network is combinational" from ABC. It comes from ABC's sequential
