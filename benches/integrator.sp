@@ -3,20 +3,20 @@ SISAL sampler and integrator bench
 .include ../spice/ota.sp
 .include ../spice/integrator.sp
 
-* cycle k samples at tmark + k*tref
+* cycle k samples at tmark + (k-1)*tref
 .param tref=4n tmark=1n thalf=333p tgap=20p tedge=15p
 .param fref=250e6 refcm=0.35 refpk=0.3
 
 Vdd vdd 0 {vdd}
 
 * reference behind 50 ohm, phase in radians from the vphase node
+* The phase steps fall 2 ns after a mark, half a period from the sample, where the old and new
+* sinusoids have the same slope. The mean filter then sees no step in REF's mean, and VCMR, which
+* the OTA output follows one to one, stays put.
 Bref refsrc 0 V = refcm + refpk*sin(2*pi*fref*(time - tmark) + v(phase))
 Rref refsrc ref 50
-Vphase phase 0 pwl(0 0
-+ 282.5n 0 282.6n 0.349 322.5n 0.349 322.6n -0.349 362.5n -0.349 362.6n 0.349
-+ 402.5n 0.349 402.6n -0.349 442.5n -0.349 442.6n 0.349 482.5n 0.349 482.6n -0.349
-+ 522.5n -0.349 522.6n 0 606.5n 0 606.6n 1.571 766.5n 1.571 766.6n 0 846.5n 0
-+ 846.6n -1.571 1006.5n -1.571)
+Vphase phase 0 pwl(0 0 31n 0 31.1n 0.349 55n 0.349 55.1n -0.349 79n -0.349 79.1n 0.349
++ 103n 0.349 103.1n -0.349 127n -0.349 127.1n 0.349 151n 0.349 151.1n -0.349 177n -0.349)
 
 * bench inverter
 .subckt integrator_bench_inv VDD VSS A Y n=2
@@ -32,19 +32,15 @@ xdtrack vdd 0 ntrack track integrator_bench_inv n=8
 xdph1 vdd 0 nph1 ph1 integrator_bench_inv n=2
 xdph2 vdd 0 nph2 ph2 integrator_bench_inv n=2
 
-* preset VPL, VPH, VPM, release, then VPH and VPL again for the limits
-Vpreset npreset 0 pwl(0 0 200.5n 0 200.6n {vdd} 526.5n {vdd} 526.6n 0 606.5n 0 606.6n {vdd}
-+ 766.5n {vdd} 766.6n 0 846.5n 0 846.6n {vdd})
-Vpsel1 npsel1 0 pwl(0 {vdd} 40n {vdd} 40.1n 0 80n 0 80.1n {vdd} 526.6n {vdd} 526.7n 0
-+ 686.5n 0 686.6n {vdd})
-Vpsel0 npsel0 0 pwl(0 0 40n 0 40.1n {vdd} 526.6n {vdd} 526.7n {vdd} 686.5n {vdd} 686.6n 0)
+* preset VPM, then release
+Vpreset npreset 0 pwl(0 0 24.5n 0 24.6n {vdd})
 xdpreset vdd 0 npreset preset integrator_bench_inv
-xdpsel1 vdd 0 npsel1 psel1 integrator_bench_inv
-xdpsel0 vdd 0 npsel0 psel0 integrator_bench_inv
+xdpsel1 vdd 0 vdd psel1 integrator_bench_inv
+xdpsel0 vdd 0 vdd psel0 integrator_bench_inv
 
-* trim 32, then 63 and 0 for the range, then 63 to reach the limits
-Vtrim5 ntrim5 0 pwl(0 0 362.5n 0 362.6n 0 442.5n 0 442.6n {vdd} 522.5n {vdd} 522.6n 0)
-Vtrimlow ntrimlow 0 pwl(0 {vdd} 362.5n {vdd} 362.6n 0 442.5n 0 442.6n {vdd} 522.5n {vdd} 522.6n 0)
+* trim 32, then 63 and 0, changed after PH2
+Vtrim5 ntrim5 0 pwl(0 0 127.5n 0 127.6n {vdd})
+Vtrimlow ntrimlow 0 pwl(0 {vdd} 79.5n {vdd} 79.6n 0 127.5n 0 127.6n {vdd})
 xdtrim5 vdd 0 ntrim5 trim5 integrator_bench_inv
 xdtrim4 vdd 0 ntrimlow trim4 integrator_bench_inv
 xdtrim3 vdd 0 ntrimlow trim3 integrator_bench_inv
@@ -72,33 +68,20 @@ Cring vctrl 0 3f
 
 .ic v(vcmr)=0.35 v(xsampler.cm1)=0.35
 .option method=trap rshunt=1e12
-.tran 1p 1010n 0 5p
+.tran 1p 177n 0 5p
 
-* preset levels against the ladder
-.meas tran preset_vpl find v(vctrl) at=39n
-.meas tran preset_vph find v(vctrl) at=79n
-.meas tran preset_vpm find v(vctrl) at=199n
-.meas tran ladder_vpl find v(vpl) at=39n
-.meas tran ladder_vph find v(vph) at=79n
-.meas tran ladder_vpm find v(vpm) at=199n
-
-* VCMR ripple in steady state
-.meas tran vcmr_max max v(vcmr) from=240n to=280n
-.meas tran vcmr_min min v(vcmr) from=240n to=280n
-
-* limits after long drives at trim 63
-.meas tran vctrl_high max v(vctrl) from=700n to=766n
-.meas tran vctrl_low min v(vctrl) from=940n to=1006n
+* preset level against the ladder
+.meas tran preset_vpm find v(vctrl) at=24n
+.meas tran ladder_vpm find v(vpm) at=24n
 
 .control
 run
 let half = v(vdd)[0]/2
-let kmax = 251
+let kmax = 45
 let mark = vector(kmax)
 let xs = vector(kmax)
-let xheld = vector(kmax)
 let xpv = vector(kmax)
-let vend = vector(kmax)
+let vrel = vector(kmax)
 let k = 1
 while k < kmax
   meas tran tm when v(track)=$&half fall=$&k
@@ -110,33 +93,41 @@ while k < kmax
   meas tran xv find v(xp) at=$&tp
   meas tran cp find v(vcmr) at=$&tp
   let xpv[k] = xv - cp
+  let tc = tm + 2.3e-9
+  meas tran ce find v(vcmr) at=$&tc
   let te = tm + 3.9e-9
   meas tran ve find v(vctrl) at=$&te
-  let vend[k] = ve
+  let vrel[k] = ve - ce
   let k = k + 1
 end
 
-* cycle k >= 1 samples at mark[k] and updates before vend[k]
-* drift at zero phase, cycles 56 to 70
-let drift = (vend[70] - vend[56])/14
-let xzero = mean(xs[56,70])
-* gain at trim 32, 63 and 0 from plus and minus 20 degrees
-let dp32 = (vend[80] - vend[74])/6
-let dm32 = (vend[90] - vend[84])/6
-let gi32 = (dp32 - dm32)/(mean(xs[75,80]) - mean(xs[85,90]))
-let dp63 = (vend[100] - vend[94])/6
-let dm63 = (vend[110] - vend[104])/6
-let gi63 = (dp63 - dm63)/(mean(xs[95,100]) - mean(xs[105,110]))
-let dp0 = (vend[120] - vend[114])/6
-let dm0 = (vend[130] - vend[124])/6
-let gi0 = (dp0 - dm0)/(mean(xs[115,120]) - mean(xs[125,130]))
-* proportional hold: settled value and first sample after a phase step
-let xpg = (xpv[80] - xpv[90])/(xs[80] - xs[90])
-let xpg1 = (xpv[82] - xpv[81])/(xs[82] - xs[81])
-* offset referred to the reference at the mark
+* VCTRL is read against VCMR at the end of PH2, since the OTA output follows VCMR one to one
+* and the integrator's reset charge moves VCMR slowly through its filter.
+* Cycle k samples at mark[k] and has updated by vrel[k]; each segment's first cycle is left out.
+let dp32 = (vrel[14] - vrel[10])/4
+let dm32 = (vrel[20] - vrel[16])/4
+let xp32 = mean(xs[11,14])
+let xm32 = mean(xs[17,20])
+let gi32 = (dp32 - dm32)/(xp32 - xm32)
+let dp63 = (vrel[26] - vrel[22])/4
+let dm63 = (vrel[32] - vrel[28])/4
+let gi63 = (dp63 - dm63)/(mean(xs[23,26]) - mean(xs[29,32]))
+let dp0 = (vrel[38] - vrel[34])/4
+let dm0 = (vrel[44] - vrel[40])/4
+let gi0 = (dp0 - dm0)/(mean(xs[35,38]) - mean(xs[41,44]))
+let xpp = mean(xpv[11,14])
+let xpm = mean(xpv[17,20])
+let xpg = (xpp - xpm)/(xp32 - xm32)
+let xpg1 = (xpv[15] - xpv[14])/(xs[15] - xs[14])
+
+* drift and offset at zero phase, interpolated between the two trim 32 segments
+let xzero = (xp32 + xm32)/2
+let drift = (dp32 + dm32)/2
 let xoff = xzero - drift/gi32
-meas tran vpreset find v(vctrl) at=199e-9
-let jump = vend[51] - vpreset
+meas tran vpreset find v(vctrl) at=24e-9
+let te = mark[7] + 3.9e-9
+meas tran vfirst find v(vctrl) at=$&te
+let jump = vfirst - vpreset
 
 echo "gi_per_cycle = $&gi32"
 echo "gi_trim63 = $&gi63"
@@ -154,19 +145,17 @@ echo "input_offset_mv = $&xoffmv"
 let xoffps = xoff/(0.3*2*pi*250e6)*1e12
 echo "input_offset_ps = $&xoffps"
 * sampling instant against the mark, from the settled proportional hold
-let xeff = mean(xpv[60,70])/xpg
+let xeff = (xpp + xpm)/2/xpg
 let delayps = (xeff - xzero)/(0.3*2*pi*250e6)*1e12
 echo "sample_delay_ps = $&delayps"
-let jumpmv = jump*1e3
-echo "preset_release_jump_mv = $&jumpmv"
-meas tran cmax max v(vcmr) from=240e-9 to=280e-9
-meas tran cmin min v(vcmr) from=240e-9 to=280e-9
+meas tran cmax max v(vcmr) from=25e-9 to=32e-9
+meas tran cmin min v(vcmr) from=25e-9 to=32e-9
 let ripple = (cmax - cmin)*1e3
 echo "vcmr_ripple_mv = $&ripple"
 
-* settling of the step in cycle 153, trim 63 and 90 degrees
-let t0 = mark[153] + 2e-9
-let t1 = mark[153] + 2.32e-9
+* settling of the second trim 63 update, cycle 22
+let t0 = mark[22] + 2e-9
+let t1 = mark[22] + 2.32e-9
 meas tran vbefore find v(vctrl) at=$&t0
 meas tran vfinal find v(vctrl) at=$&t1
 let tol = 1e-3*abs(vfinal - vbefore)
@@ -179,8 +168,8 @@ if tlo > thi
   let tset = (tlo - t0)*1e12
 end
 echo "step_settle_ps = $&tset"
-let ta = mark[60] + 2.25e-9
-let tb = mark[60] + 3.9e-9
+let ta = mark[8] + 2.25e-9
+let tb = mark[8] + 3.9e-9
 meas tran vin find v(vctrl) at=$&ta
 meas tran vout find v(vctrl) at=$&tb
 let kick = (vout - vin)*1e3

@@ -32,19 +32,19 @@ Nd0 U0 TRIM0 VCMR VDD pmos_slvt l=20n nfin=1  $ minimum
 * TOP is cleared whenever PH2 is low, and Ntr is sized so that the XI step coupled onto TOP
 * has settled before PH1 ends and XI floats.
 * The PMOS and NMOS on LEFT and TOP switch near 0.35 V, so they never conduct together.
-Nxr XI PH2 VCMR VSS nmos_lvt l=20n nfin=8  $ clears 17 fF in PH2, lvt against leakage
-Ntr TOP PH2 VCMR VDD pmos_slvt l=20n nfin=8  $ TOP settled when PH1 ends
+Nxr XI PH2 VCMR VSS nmos_slvt l=20n nfin=8  $ clears 17 fF in PH2 at ss
+Ntr TOP PH2 VCMR VDD pmos_slvt l=20n nfin=16  $ TOP settled when PH1 ends, ss included
 Nlf LEFT PH2 INN VDD pmos_slvt l=20n nfin=1  $ opens before Nlt closes
 Nlt LEFT PH2 TOP VSS nmos_slvt l=20n nfin=6  $ in the PH2 loop, low resistance
 
 * Ndum and Ndup take back the charge that Ntr, Nlf and Nlt leave on the summing node at each
 * PH2 edge. Their fin counts null the drift at trim 32 and the typical corner.
 Ndum TOP PH2B TOP VSS nmos_slvt l=20n nfin=3  $ nulls Nlf and Nlt charge
-Ndup TOP PH2B TOP VDD pmos_slvt l=20n nfin=4  $ half of Ntr
+Ndup TOP PH2B TOP VDD pmos_slvt l=20n nfin=8  $ half of Ntr
 
 * offset storage and integrating capacitor
 Coff TOP INN {20f*cscale}
-Cint LEFT OUT {560f*cscale}
+Cint LEFT OUT {460f*cscale}
 
 * output hold, closed in PH2 unless PRESET
 Nh2p PH2B PH2 VDD VDD pmos_slvt l=20n nfin=1  $ NOR and dummies only

@@ -10,6 +10,11 @@ Ninp DA INP TAIL VSS nmos_slvt l=40n nfin=24  $ low Vgs keeps the tail saturated
 Ninn DB INN TAIL VSS nmos_slvt l=40n nfin=24  $ matches Ninp
 
 * PMOS loads and output mirrors
+* The cross-coupled pair cancels half of each diode's conductance, which doubles the gain to the
+* output mirrors. The integral step falls short of Cin/Cint by about 1/A, and at ss the plain
+* loads left A near 13.
+Nxa DA DB VDD VDD pmos_slvt l=80n nfin=4  $ half of Nlda, well short of latching
+Nxb DB DA VDD VDD pmos_slvt l=80n nfin=4  $ matches Nxa
 Nlda DA DA VDD VDD pmos_slvt l=80n nfin=8  $ diode, 30 uA, slvt for pair headroom
 Nldb DB DB VDD VDD pmos_slvt l=80n nfin=8  $ diode, 30 uA, slvt for pair headroom
 Nouta OUT DA VDD VDD pmos_slvt l=80n nfin=16  $ 1:2 for gm, long for output resistance

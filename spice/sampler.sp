@@ -7,14 +7,14 @@ Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=4  $ fall is not the sampling edg
 
 * tracking switch onto the hold node
 Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32  $ about 2 ps with the hold
-Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=32  $ pairs the NMOS near 0.35 V
+Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=16  $ opens last, so its charge lands on the hold
 Chold HOLD VSS {10f*cscale}
 
 * transfer phase
 Nckp PH1B PH1 VDD VDD pmos_slvt l=20n nfin=2  $ light load
 Nckn PH1B PH1 VSS VSS nmos_slvt l=20n nfin=2  $ light load
-Nxin HOLD PH1 XI VSS nmos_lvt l=20n nfin=2  $ settles XI in PH1, lvt against leakage
-Nxip HOLD PH1B XI VDD pmos_lvt l=20n nfin=2  $ matches the NMOS charge
+Nxin HOLD PH1 XI VSS nmos_lvt l=20n nfin=4  $ settles XI in PH1 at ss, lvt against leakage
+Nxip HOLD PH1B XI VDD pmos_lvt l=20n nfin=4  $ matches the NMOS charge
 Npn HOLD PH1 XP VSS nmos_lvt l=20n nfin=1  $ small hold, lvt against leakage
 Npp HOLD PH1B XP VDD pmos_lvt l=20n nfin=1  $ matches the NMOS charge
 Cxp XP VSS {1f*cscale}
