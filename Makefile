@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/sisal.toml
 CORNER ?= tt
-BLOCK_BENCHES := ring divider bias refbuf buffer integrator
+BLOCK_BENCHES := ring divider bias refbuf buffer ota integrator integrator_swing
 
 .PHONY: all loop test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 

@@ -17,11 +17,11 @@ Nxa DA DB VDD VDD pmos_slvt l=80n nfin=4  $ half of Nlda, well short of latching
 Nxb DB DA VDD VDD pmos_slvt l=80n nfin=4  $ matches Nxa
 Nlda DA DA VDD VDD pmos_slvt l=80n nfin=8  $ diode, 30 uA, slvt for pair headroom
 Nldb DB DB VDD VDD pmos_slvt l=80n nfin=8  $ diode, 30 uA, slvt for pair headroom
-Nouta OUT DA VDD VDD pmos_slvt l=80n nfin=16  $ 1:2 for gm, long for output resistance
-Noutb DC DB VDD VDD pmos_slvt l=80n nfin=16  $ 1:2 into the NMOS mirror
+Nouta OUT DA VDD VDD pmos_slvt l=80n nfin=16  $ 40 uA, long for output resistance
+Noutb DC DB VDD VDD pmos_slvt l=80n nfin=16  $ 40 uA into the NMOS mirror
 
 * NMOS output mirror
-Nmd DC DC VSS VSS nmos_slvt l=80n nfin=12  $ diode, 60 uA
+Nmd DC DC VSS VSS nmos_slvt l=80n nfin=12  $ diode, 40 uA
 Nmo OUT DC VSS VSS nmos_slvt l=80n nfin=12  $ 1:1, long for output resistance
 
 * wire loads

@@ -6,8 +6,11 @@ Ntkp TRACKB TRACK VDD VDD pmos_slvt l=20n nfin=6  $ fast edge into the big PMOS 
 Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=4  $ fall is not the sampling edge
 
 * tracking switch onto the hold node
+* The PMOS opens an inverter delay after the NMOS, so its channel charge, which grows with the
+* input, lands on the hold and adds to the sampling gain, most at ff where the hold is smallest.
+* Halving it from 32 fins took 4% off that gain at tt and 6% at ff.
 Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32  $ about 2 ps with the hold
-Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=16  $ opens last, so its charge lands on the hold
+Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=16  $ small against the hold
 Chold HOLD VSS {10f*cscale}
 
 * transfer phase

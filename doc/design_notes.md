@@ -164,3 +164,91 @@ about 8 mV off, so the loop held a frequency error of about 18 MHz on its propor
 afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
 0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
 settling longer before the step, should close ss; the row stays open until a run shows it.
+
+## Integral gain over the corners
+
+The integral step per cycle is the share of the held sample that reaches XI times Cin/Cint, less
+what the OTA and the switches lose on the way. Cin and Cint, like the hold and the integral input,
+scale together with the passives, so the step should not follow the corner, but the integrator
+bench gave 0.0094, 0.0081 and 0.0106 at tt, ss and ff. Since the trim's count difference sees only
+the ring's gain, the project now holds the step with its own row, integral_gain, within 5% of the
+typical corner's value at every corner.
+
+### The bench read VCMR as integral gain
+The first integrator bench stepped REF's phase 1.5 ns after a sample, where the old and the new
+sinusoid differ in slope, so REF's mean stepped too and VCMR followed through its two-pole filter.
+The OTA output follows VCMR one to one, and so does VCTRL at the next PH2. The integrator's own
+reset charge, which it dumps into VCMR every cycle in proportion to the sample, adds a slow move of
+the same kind. Both were read as integral steps, and the more so the faster the filter, whose time
+constant goes with rscale·cscale (1.44 at ss, 0.64 at ff). A short probe deck of the integrator
+(schematic, 93 ns) read 0.00968, 0.00796 and 0.01240 at tt, ss and ff that way. The bench now
+steps the phase 2 ns after a sample, where both sinusoids have the same slope, and reads VCTRL
+against VCMR at the end of PH2. The same probe deck then gave 0.00802, 0.00739 and 0.00855, which
+is the circuit's own spread, -7.8% and +6.6%. The loop therefore ran with a true integral step
+about 15% under the 0.0094 it was sized on.
+
+The same fault compressed the trim's range, since the VCMR term added the same step to the gains
+at trim 63 and at trim 0. The first circuit gives 4.13:1 at ff in the new bench (integrator bench,
+ff, schematic), against 2.72:1 before, so the fixed part of the input capacitor stays at 20 units.
+
+### Shares of the spread
+Each share was read in the probe deck as the sample's progress along the path, per volt of the
+sample at the mark, and each suspected cause was then removed alone in a run at ss. All figures
+are from the schematic.
+
+| Share, first circuit | tt | ss | ff |
+|---|---|---|---|
+| Sample on XI at the end of PH1, per volt | 0.432 | 0.431 | 0.452 |
+| Part of it still on XI when PH2 begins | 0.996 | 0.965 | 1.006 |
+| Step of VCTRL per volt on XI, over Cin/Cint | 1.004 | 0.957 | 1.013 |
+| OTA gain at a 0.325 V output (ota bench) | 32 | 13.4 | 55 |
+
+The integral step of a switched-capacitor integrator falls short of Cin/Cint by about 1/A, so an
+OTA gain of 13.4 at ss cost 4.4% against tt, most of the integrator's share. Doubling the OTA's bias
+in a trial made it worse (-5% at ss), because the output devices left saturation. The OTA's
+settling was not a cause, since a PH2 twice as long changed the step by under 1% at ss. At ss the
+sample also lost 3.5% after PH1 opened, because TOP was still settling through Ntr and pulled XI
+with it, and the sampler's 2-fin transfer gate left XI 6% short of the hold at the end of PH1,
+although the hold's own charge made up most of that. Running ss and ff with the passives at their
+typical values moved the step by +3.2% and -2.7%, which is the share of device and wire capacitance
+that does not scale, and of settling slowed by the larger capacitors at ss. At ff the largest
+share is the sampler's tracking PMOS, which opens an inverter delay after the NMOS. Its channel
+charge, which grows with the input, lands on the 8 fF hold and raised the sampling gain most at ff.
+
+### Fixes
+| Change | Effect on the step |
+|---|---|
+| OTA: cross-coupled PMOS pair of 4 fins on the diode loads | gain 104, 46 and 171 at tt, ss and ff (ota bench); the 1/A share falls under 2.2% |
+| Integrator: Ntr 16 fins, Ndup 8 fins to keep the drift nulled | +0.6% at ss |
+| Integrator: Nxr slvt | +1.0% at ss; rvt in its place left XI's reset short and cost 4.5% |
+| Sampler: transfer gate Nxin, Nxip of 4 fins | +2.1% at ss |
+| Sampler: tracking PMOS Nsp of 16 fins | sample on XI -4.4% at tt, -3.3% at ss, -6.1% at ff |
+| Integrator: Cint 460 fF | restores the step at tt to the 0.0094 that the loop was sized on |
+
+The cross-coupled pair cancels half of each diode's conductance, and the output mirrors now run at
+40 µA, so the OTA takes 90 µW at tt against 113 µW before (ota bench, schematic). Its gain at the
+window's edges at ss is 28 at 0.20 V and 22.9 at 0.45 V, 0.49 of its peak against 0.50 before.
+
+| Figure, integrator bench, schematic | tt | ss | ff |
+|---|---|---|---|
+| Integral step at trim 32 (integral_gain, 0.00897 to 0.00991) | 0.00944 | 0.00911 | 0.00975 |
+| Against tt | | -3.5% | +3.3% |
+| Trim range, trim 63 over trim 0 | 4.11 | 4.03 | 4.13 |
+| Share of the sample on XP | 0.411 | 0.419 | 0.421 |
+| Drift at zero phase, mV a cycle | -0.039 | 0.014 | -0.068 |
+| Input offset, mV | 7.05 | 2.18 | 7.77 |
+| Settling of a trim 63 update to 0.1%, ps | 59 | 76 | 200 |
+| VCTRL range after 40 cycles of drive, V (integrator_swing bench) | 0.069 to 0.579 | 0.098 to 0.529 | 0.051 to 0.619 |
+
+The proportional share on XP fell by 6% at tt with the smaller PMOS, and the input offset moved
+from -4.5 mV to +7.1 mV at tt, since the PMOS now puts less positive charge on the hold than the
+NMOS and the reset switch put negative charge on XI. The replica sampler is meant to cancel both
+kinds of charge, and the offset bench will judge what remains.
+
+### Run time of the integrator benches
+The integrator bench is now 177 ns long and ran in 2 min 7 s, 1 min 51 s and 1 min 46 s of CPU at
+tt, ss and ff (`signoff sim signoff/sisal.toml integrator`, one thread, with the machine under
+a load of about ten); the first bench of 1010 ns took 10 min 57 s at ss. The presets at their
+limits and the output range moved to the integrator_swing bench of 441 ns, which took 6 min 8 s,
+5 min 14 s and 4 min 25 s at tt, ss and ff of plain ngspice with the signoff corner headers. The
+ota bench is a DC sweep of under a second. The probe deck took 40 to 80 s a run.
