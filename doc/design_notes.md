@@ -205,7 +205,8 @@ are from the schematic.
 
 The integral step of a switched-capacitor integrator falls short of Cin/Cint by about 1/A, so an
 OTA gain of 13.4 at ss cost 4.4% against tt, most of the integrator's share. Doubling the OTA's bias
-in a trial made it worse (-5% at ss), because the output devices left saturation. The OTA's
+in a trial made it worse (-5% at ss), probably because the output devices lose saturation at the
+larger current. The OTA's
 settling was not a cause, since a PH2 twice as long changed the step by under 1% at ss. At ss the
 sample also lost 3.5% after PH1 opened, because TOP was still settling through Ntr and pulled XI
 with it, and the sampler's 2-fin transfer gate left XI 6% short of the hold at the end of PH1,
@@ -231,6 +232,8 @@ window's edges at ss is 28 at 0.20 V and 22.9 at 0.45 V, 0.49 of its peak agains
 
 | Figure, integrator bench, schematic | tt | ss | ff |
 |---|---|---|---|
+| Integral step at trim 32, first circuit | 0.00800 | 0.00733 | 0.00856 |
+| Against tt | | -8.3% | +7.0% |
 | Integral step at trim 32 (integral_gain, 0.00897 to 0.00991) | 0.00944 | 0.00911 | 0.00975 |
 | Against tt | | -3.5% | +3.3% |
 | Trim range, trim 63 over trim 0 | 4.11 | 4.03 | 4.13 |
@@ -240,15 +243,16 @@ window's edges at ss is 28 at 0.20 V and 22.9 at 0.45 V, 0.49 of its peak agains
 | Settling of a trim 63 update to 0.1%, ps | 59 | 76 | 200 |
 | VCTRL range after 40 cycles of drive, V (integrator_swing bench) | 0.069 to 0.579 | 0.098 to 0.529 | 0.051 to 0.619 |
 
-The proportional share on XP fell by 6% at tt with the smaller PMOS, and the input offset moved
-from -4.5 mV to +7.1 mV at tt, since the PMOS now puts less positive charge on the hold than the
+The proportional share on XP fell from 0.438 to 0.411 at tt with the smaller PMOS, and the input
+offset moved from -4.4 mV to +7.1 mV at tt (integrator bench, tt, first circuit against the new), since the PMOS now puts less positive charge on the hold than the
 NMOS and the reset switch put negative charge on XI. The replica sampler is meant to cancel both
 kinds of charge, and the offset bench will judge what remains.
 
 ### Run time of the integrator benches
 The integrator bench is now 177 ns long and ran in 2 min 7 s, 1 min 51 s and 1 min 46 s of CPU at
 tt, ss and ff (`signoff sim signoff/sisal.toml integrator`, one thread, with the machine under
-a load of about ten); the first bench of 1010 ns took 10 min 57 s at ss. The presets at their
+a load of about ten). The first circuit took 2 min 15 s to 6 min 9 s in the same bench under a
+heavier load, and the first bench of 1010 ns took 10 min 57 s at ss. The presets at their
 limits and the output range moved to the integrator_swing bench of 441 ns, which took 6 min 8 s,
 5 min 14 s and 4 min 25 s at tt, ss and ff of plain ngspice with the signoff corner headers. The
 ota bench is a DC sweep of under a second. The probe deck took 40 to 80 s a run.
