@@ -256,3 +256,12 @@ heavier load, and the first bench of 1010 ns took 10 min 57 s at ss. The presets
 limits and the output range moved to the integrator_swing bench of 441 ns, which took 6 min 8 s,
 5 min 14 s and 4 min 25 s at tt, ss and ff of plain ngspice with the signoff corner headers. The
 ota bench is a DC sweep of under a second. The probe deck took 40 to 80 s a run.
+
+### Closed loop with the new integral gain
+The loop bench at tt with these changes (`signoff sim signoff/sisal.toml loop --corner tt`,
+schematic) gave 1.23 ps peak-to-peak over the last 16 cycles, against 0.37 ps before, with
+0.613 mW and a spur of -47.6 dBc. After the step the phase error fell to 5.5 ps within 25 cycles
+and then crept to 8.5 ps over the next 40, where it stayed for the last 8 cycles, so the last 16
+cycles still held some of that creep. The mean over them moved from -14.6 ps to +8.1 ps, which is
+the input offset's move from -4.4 to +7.1 mV at REF's slope. The run took 31 min 24 s of CPU with
+the machine under a load of seven to ten, against 23 min 47 s for the first timed run.
