@@ -1,0 +1,542 @@
+"""Offset bench: the static phase error at the slow corner, with threshold mismatch over fixed seeds.
+
+For each seed the blocks of the phase path are simulated open loop, as the top level wires them,
+at two reference phases in one transient. The drift of VCTRL per cycle is found at each phase, and
+the phase error at which it vanishes is the seed's static phase error.
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sisal import measure
+from sisal.measure import MeasurementError
+
+SEEDS = tuple(range(1, 17))
+SIGMA_VOLT_METRE = 1.0e-3 * 1.0e-6
+FIN_PITCH = 70.5e-9
+
+# Blocks of the phase path as the top level instances them. The bench keeps the top level's net
+# names, so a new port or block needs only a stand-in below for whatever drives it outside.
+TOP_FILE = "spice/sisal.sp"
+TOP_CELL = "sisal"
+BLOCKS = ("sampler", "integrator", "prop")
+LEVELS = ("spice/integrator.sp",)
+GATE_NET = "track"
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+REF_CM = 0.35
+REF_PEAK = 0.3
+MARK = 1e-9
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 3
+SHIFTS = (25e-12, -5e-12)
+MAX_STEP = 5e-12
+HOLD_WINDOW = (2.8e-9, 3.5e-9)
+
+# Stand-ins for every net that blocks outside the phase path drive or load.
+# The counter's phases at N = 24 and 6 GHz, as the bench's inverters shape them
+STAND_INS = {
+    "vdd": "Vdd vdd 0 {vdd}",
+    "vss": "Vss vss 0 0",
+    "ref": "Bref refsrc 0 V = refcm + refpk*sin(2*pi*fref*(time - tmark) - v(phase))\n"
+           "Rref refsrc ref 50",
+    "track": "Vtrack ntrack 0 pulse({vdd} 0 {tmark-thalf} {tedge} {tedge} {thalf-tedge} {tref})\n"
+             "xdtrack vdd 0 ntrack track offset_inv n=8",
+    "ph1": "Vph1 nph1 0 pulse({vdd} 0 {tmark+tgap} {tedge} {tedge} {thalf-2*tgap-tedge} {tref})\n"
+           "xdph1 vdd 0 nph1 ph1 offset_inv n=2",
+    "ph2": "Vph2 nph2 0 pulse({vdd} 0 {tmark+2n} {tedge} {tedge} {thalf-tedge} {tref})\n"
+           "xdph2 vdd 0 nph2 ph2 offset_inv n=2",
+    "preset": "xdpreset vdd 0 vdd preset offset_inv",
+    "psel1": "xdpsel1 vdd 0 vdd psel1 offset_inv",
+    "psel0": "xdpsel0 vdd 0 vdd psel0 offset_inv",
+    "trim5": "xdtrim5 vdd 0 0 trim5 offset_inv",
+    "trim4": "xdtrim4 vdd 0 vdd trim4 offset_inv",
+    "trim3": "xdtrim3 vdd 0 vdd trim3 offset_inv",
+    "trim2": "xdtrim2 vdd 0 vdd trim2 offset_inv",
+    "trim1": "xdtrim1 vdd 0 vdd trim1 offset_inv",
+    "trim0": "xdtrim0 vdd 0 vdd trim0 offset_inv",
+    "vph": "Rl1 vdd vph {27k*rscale}\nCl1 vph 0 {100f*cscale}",
+    "vpm": "Rl2 vph vpm {10.5k*rscale}\nCl2 vpm 0 {100f*cscale}",
+    "vpl": "Rl3 vpm vpl {10.5k*rscale}\nRl4 vpl 0 {22k*rscale}\nCl3 vpl 0 {100f*cscale}",
+    "ibota": "Iota vdd ibota 10u",
+    "ibprop": "Iprop vdd ibprop 10u",
+    "vctrl": "Cring vctrl 0 3f",
+    "iprop": "Nringleg iprop vctrl 0 0 nmos_lvt l=40n nfin=64",
+    "vprop": "Cringprop vprop 0 3f",
+}
+
+# Starting voltages, since the loop filter's operating point does not converge
+INITIAL = {
+    "sampler": {"hold": "refcm", "cm1": "refcm", "holdr": "refcm"},
+    "integrator": {"inn": "refcm", "left": "refcm", "top": "refcm", "out": "vctrl0"},
+}
+INITIAL_NETS = {"vcmr": "refcm", "vrefh": "refcm", "xi": "refcm", "xp": "refcm", "vctrl": "vctrl0",
+                "vph": "vdd*0.43/0.7", "vpm": "vdd*0.325/0.7", "vpl": "vdd*0.22/0.7"}
+
+
+class BenchError(RuntimeError):
+    """A netlist, a simulation or a result file that cannot give the offset figures."""
+
+
+# Mismatch
+
+def sigma_volts(nfin, length):
+    """Threshold sigma of a device of nfin fins and length in metres."""
+    nfin = float(nfin)
+    length = float(length)
+    if not (nfin > 0 and length > 0 and math.isfinite(nfin) and math.isfinite(length)):
+        raise BenchError(f"no threshold sigma for nfin = {nfin} and l = {length}")
+    return SIGMA_VOLT_METRE / math.sqrt(nfin * FIN_PITCH * length)
+
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[munpf]?)[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a plain SPICE number: {text!r}")
+    scale = 1e6 if match.group(2) == "meg" else SCALE[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """Subcircuits of a netlist, by lower-case name, as (ports, body lines)."""
+    cells = {}
+    name = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise BenchError(f"subcircuit {words[1]} opens inside {name}")
+            name = words[1].lower()
+            if name in cells:
+                raise BenchError(f"subcircuit {name} is defined twice")
+            cells[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if name is None:
+                raise BenchError(".ends with no open subcircuit")
+            name = None
+        elif name is not None:
+            cells[name][1].append(line)
+    if name is not None:
+        raise BenchError(f"subcircuit {name} is not closed")
+    return cells
+
+
+def instances(body):
+    """Subcircuit instances of a body as (name, nets, cell)."""
+    found = []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() == "x":
+            if len(words) < 3:
+                raise BenchError(f"instance with no nets: {line!r}")
+            found.append((words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return found
+
+
+def device_draws(cell, body, seed):
+    """One threshold offset for each device of a body, from a generator seeded by seed and name.
+
+    Each device has its own stream, so adding a device does not move any other device's draw.
+    """
+    draws = []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() != "n":
+            continue
+        params = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        if "nfin" not in params or "l" not in params:
+            raise BenchError(f"{cell}: device {words[0]} lacks nfin or l")
+        if "delvtrand" in params:
+            raise BenchError(f"{cell}: device {words[0]} already sets delvtrand")
+        sigma = sigma_volts(spice_number(params["nfin"]), spice_number(params["l"]))
+        stream = np.random.default_rng([seed, zlib.crc32(f"{cell}.{words[0].lower()}".encode())])
+        draws.append((cell, words[0], sigma, float(stream.normal(0.0, sigma)) if seed else 0.0))
+    return draws
+
+
+def mismatched(cells, names, seed):
+    """Netlist text of the named subcircuits with a delvtrand on every device, and the draws."""
+    text, draws = [], []
+    for name in names:
+        ports, body = cells[name]
+        cell_draws = iter(device_draws(name, body, seed))
+        text.append(f".subckt {name} {' '.join(ports)}")
+        for line in body:
+            if line.split()[0][0].lower() == "n":
+                _, _, _, value = next(cell_draws)
+                line = f"{line} delvtrand={value:.6e}"
+            text.append(line)
+        text.append(f".ends {name}")
+        draws += device_draws(name, body, seed)
+    return "\n".join(text) + "\n", draws
+
+
+def hierarchy(cells, top_names):
+    """The named cells and every cell of ours below them, each once, children first."""
+    order = []
+
+    def visit(name, path):
+        if name in path:
+            raise BenchError(f"subcircuit {name} instances itself")
+        if name not in cells:
+            raise BenchError(f"subcircuit {name} is not in the netlist")
+        for _, _, child in instances(cells[name][1]):
+            if child in cells:
+                visit(child, path + (name,))
+        if name not in order:
+            order.append(name)
+
+    for name in top_names:
+        visit(name, ())
+    return order
+
+
+def single_use(cells, names, chosen):
+    """Each cell must be instanced once, since its devices' draws are written into its body."""
+    for cell in names:
+        used = sum(1 for _, _, child in chosen if child == cell) + sum(
+            1 for parent in names for _, _, child in instances(cells[parent][1]) if child == cell)
+        if used != 1:
+            raise BenchError(f"{cell} is used {used} times; each device's draw needs one instance")
+
+
+# Bench deck
+
+def phase_path(top_text, blocks=BLOCKS):
+    """The top level's instances of the phase path's blocks, as (name, nets, cell)."""
+    cells = subcircuits(top_text)
+    if TOP_CELL not in cells:
+        raise BenchError(f"the top level has no subcircuit {TOP_CELL}")
+    chosen = [entry for entry in instances(cells[TOP_CELL][1]) if entry[2] in blocks]
+    missing = set(blocks) - {cell for _, _, cell in chosen}
+    if missing:
+        raise BenchError(f"the top level instances no {', '.join(sorted(missing))}")
+    return chosen
+
+
+def stand_ins(chosen, table=STAND_INS):
+    """Bench lines for the nets that the chosen blocks share with the rest of the loop.
+
+    A net on one block alone must have a stand-in, or the deck would leave a port open.
+    """
+    uses = {}
+    for name, nets, _ in chosen:
+        for net in nets:
+            uses.setdefault(net, set()).add(name)
+    lonely = sorted(net for net, names in uses.items() if len(names) == 1 and net not in table)
+    if lonely:
+        raise BenchError(f"no stand-in for the net(s) {', '.join(lonely)} of the phase path")
+    return [table[net] for net in table if net in uses or net in ("vdd", "vss")]
+
+
+@dataclass(frozen=True)
+class Schedule:
+    """Two reference phases in one transient, each settled and then measured."""
+    settle: int = SETTLE_CYCLES
+    measured: int = MEASURE_CYCLES
+    shifts: tuple = SHIFTS
+    max_step: float = MAX_STEP
+
+    @property
+    def cycles(self):
+        return 2 * (self.settle + self.measured)
+
+    def windows(self):
+        if self.settle < 2 or self.measured < 1:
+            raise BenchError("each phase needs at least two settling cycles and one measured")
+        first = range(self.settle, self.settle + self.measured)
+        start = self.settle + self.measured + self.settle
+        return first, range(start, start + self.measured)
+
+    @property
+    def stop(self):
+        return MARK + self.cycles * PERIOD + 0.5e-9
+
+
+def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
+    """The ngspice deck of one seed."""
+    shift_a, shift_b = schedule.shifts
+    jump = MARK + (schedule.settle + schedule.measured - 1) * PERIOD + PERIOD / 2
+    phase_a = 2 * math.pi * F_REF * shift_a
+    phase_b = 2 * math.pi * F_REF * shift_b
+    lines = [
+        "* SISAL offset bench",
+        f".include {header}",
+        f".include {cells_file}",
+        f".param tref={PERIOD:g} tmark={MARK:g} thalf=333p tgap=20p tedge=15p",
+        f".param fref={F_REF:g} refcm={REF_CM:g} refpk={REF_PEAK:g} vctrl0={{vdd*{vctrl0_share:.6g}}}",
+        "",
+        "* bench inverter",
+        ".subckt offset_inv VDD VSS A Y n=2",
+        "Nbp Y A VDD VDD pmos_rvt l=20n nfin={n}",
+        "Nbn Y A VSS VSS nmos_rvt l=20n nfin={n}",
+        ".ends offset_inv",
+        "",
+        "* reference delay, stepped half a cycle after the last sample of the first phase",
+        f"Vphase phase 0 pwl(0 {phase_a:.9g} {jump:.9g} {phase_a:.9g} {jump + 10e-12:.9g} {phase_b:.9g})",
+        "",
+        "* drivers and next-stage loads",
+    ]
+    for text in stand_ins(chosen):
+        lines += text.split("\n")
+    lines += ["", "* phase path as the top level wires it"]
+    for name, nets, cell in chosen:
+        lines.append(f"{name} {' '.join(nets)} {cell}")
+
+    nets = {net for _, used, _ in chosen for net in used}
+    starts = [f"v({net})={{{value}}}" for net, value in INITIAL_NETS.items() if net in nets]
+    for name, _, cell in chosen:
+        # ngspice rejects the whole .ic line for one node that does not exist
+        words = {word.lower() for line in cells[cell][1] for word in line.split()}
+        starts += [f"v({name}.{node})={{{value}}}" for node, value in INITIAL.get(cell, {}).items()
+                   if node in words]
+    lines += ["", ".ic " + " ".join(starts),
+              ".option method=trap rshunt=1e12",
+              f".save v(ref) v({GATE_NET}) v(vctrl)",
+              f".tran 1p {schedule.stop:.9g} 0 {schedule.max_step:.9g} uic",
+              "",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "run",
+              f"wrdata offset.dat v(ref) v({GATE_NET}) v(vctrl)",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Figures
+
+def read_waveforms(path, columns=("time", "ref", "gate", "vctrl")):
+    """Columns of an ngspice wrdata file with one time scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds fewer than two time points")
+    header = lines[0].split()
+    if len(header) != len(columns) or header[0] != "time":
+        raise BenchError(f"{path}: expected {len(columns)} columns from time, found {' '.join(header)}")
+    try:
+        data = np.array([line.split() for line in lines[1:]], dtype=float)
+    except ValueError as error:
+        raise BenchError(f"{path}: a row is short or not numeric ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(columns):
+        raise BenchError(f"{path}: rows do not all have {len(columns)} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds NaN or infinite values")
+    return dict(zip(columns, data.T))
+
+
+def zero_drift(error_a, drift_a, error_b, drift_b):
+    """Phase error at which the drift vanishes, on the line through two (error, drift) points.
+
+    A later sample must raise VCTRL, so the drift must grow with the phase error.
+    """
+    if error_a == error_b:
+        raise MeasurementError("the two reference phases give the same phase error")
+    slope = (drift_b - drift_a) / (error_b - error_a)
+    if not slope > 0:
+        raise MeasurementError(
+            f"VCTRL's drift does not rise with the phase error ({drift_a:.4g} V at {error_a:.4g} s, "
+            f"{drift_b:.4g} V at {error_b:.4g} s)")
+    return error_a - drift_a / slope
+
+
+def seed_figures(waves, vdd, schedule):
+    """Phase error and VCTRL drift per cycle at each reference phase, and the zero-drift error."""
+    time = waves["time"]
+    instants, errors = measure.phase_errors(
+        time, waves["ref"], waves["gate"], PERIOD, ref_level=REF_CM, gate_level=vdd / 2)
+    # The first instant can come before REF's first crossing, and is then left out.
+    cycles = np.rint((instants - MARK) / PERIOD).astype(int)
+    first_cycle = schedule.cycles - instants.size
+    if first_cycle not in (0, 1) or not np.array_equal(cycles, np.arange(first_cycle, schedule.cycles)):
+        raise MeasurementError(
+            f"expected one sampling instant in each of cycles 1 to {schedule.cycles - 1}, "
+            f"found them in cycles {cycles.tolist()}")
+    if first_cycle:
+        instants = np.concatenate(([np.nan], instants))
+        errors = np.concatenate(([np.nan], errors))
+
+    # VCTRL held between PH2 and the next TRACK
+    held = []
+    for instant in instants[1:]:
+        if instant + HOLD_WINDOW[1] > time[-1]:
+            raise MeasurementError(f"the record ends before VCTRL is held after {instant:.6g} s")
+        grid = np.linspace(instant + HOLD_WINDOW[0], instant + HOLD_WINDOW[1], 50)
+        held.append(float(np.mean(np.interp(grid, time, waves["vctrl"]))))
+    held = np.array([np.nan] + held)
+
+    points = []
+    for window in schedule.windows():
+        first, last = window[0], window[-1]
+        drift = (held[last] - held[first - 1]) / len(window)
+        points.append((float(np.mean(errors[first:last + 1])), drift))
+    (error_a, drift_a), (error_b, drift_b) = points
+    return {
+        "error_a": error_a, "drift_a": drift_a, "error_b": error_b, "drift_b": drift_b,
+        "slope": (drift_b - drift_a) / (error_b - error_a),
+        "spe": zero_drift(error_a, drift_a, error_b, drift_b),
+    }
+
+
+def worst(values):
+    """The value of largest magnitude, its sign kept; the first on a tie."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasurementError("no static phase errors to choose from")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("a static phase error is not finite")
+    return max(values, key=abs)
+
+
+# Runs
+
+def simulate(folder, name, text):
+    """Runs one deck in its folder; returns the waveforms and the CPU seconds it took."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "offset.sp").write_text(text)
+    data = folder / "offset.dat"
+    if data.exists():
+        data.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # ASAP7 can abort with exit code 0, so the log and the record's length are checked too.
+    log = (folder / "ngspice.log").read_text(errors="replace")
+    trouble = [line for line in log.splitlines()
+               if re.search(r"\berror\b|too small|aborted|singular", line, re.IGNORECASE)]
+    if status != 0 or trouble:
+        raise BenchError(f"{name}: ngspice exit {status}; {' / '.join(trouble[:3]) or 'see ngspice.log'}")
+    return data, cpu
+
+
+def run(header, netlist, folder, vdd, seeds, schedule, root=Path(".")):
+    """Every seed's figures, the draws written beside them."""
+    top_text = (root / TOP_FILE).read_text()
+    chosen = phase_path(top_text)
+    cells = subcircuits(Path(netlist).read_text() + "\n".join(
+        (root / level).read_text() for level in LEVELS))
+    names = hierarchy(cells, sorted({cell for _, _, cell in chosen}))
+    single_use(cells, names, chosen)
+
+    results = []
+    draws_path = folder / "draws.csv"
+    new = not draws_path.exists()
+    with open(draws_path, "a") as draws_file:
+        if new:
+            draws_file.write("seed,cell,device,sigma_mv,delvtrand_mv\n")
+        for seed in seeds:
+            run_folder = folder / (f"seed{seed:02d}" if seed else "nominal")
+            run_folder.mkdir(parents=True, exist_ok=True)
+            text, draws = mismatched(cells, names, seed)
+            for cell, device, sigma, value in draws:
+                draws_file.write(f"{seed},{cell},{device},{sigma * 1e3:.4f},{value * 1e3:.4f}\n")
+            (run_folder / "cells.spice").write_text(text)
+            data, cpu = simulate(run_folder, f"seed {seed}",
+                                 deck(Path(header).resolve(), "cells.spice", chosen, schedule, cells))
+            try:
+                waves = read_waveforms(data)
+                if waves["time"][-1] < schedule.stop * (1 - 1e-6):
+                    raise BenchError(f"the run stopped at {waves['time'][-1]:.6g} s")
+                figures = seed_figures(waves, vdd, schedule)
+            except (BenchError, MeasurementError) as error:
+                raise BenchError(f"seed {seed}: {error}") from None
+            figures.update(seed=seed, cpu=cpu)
+            results.append(figures)
+            print(f"offset: seed {seed}: static phase error {figures['spe'] * 1e12:+.3f} ps, "
+                  f"drift {figures['slope'] * 1e6 * 1e-12:.4g} uV per ps a cycle, {cpu:.1f} s CPU",
+                  file=sys.stderr, flush=True)
+    return results
+
+
+def write_results(path, results):
+    with open(path, "w") as handle:
+        handle.write("seed,error_a_ps,drift_a_uv,error_b_ps,drift_b_uv,spe_ps,cpu_s\n")
+        for r in results:
+            handle.write(f"{r['seed']},{r['error_a'] * 1e12:.4f},{r['drift_a'] * 1e6:.4f},"
+                         f"{r['error_b'] * 1e12:.4f},{r['drift_b'] * 1e6:.4f},"
+                         f"{r['spe'] * 1e12:.4f},{r['cpu']:.1f}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--seeds", type=int, default=len(SEEDS),
+                        help="how many of the fixed seeds to run, for design work")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP)
+    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--measured", type=int, default=MEASURE_CYCLES)
+    args = parser.parse_args(argv)
+
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"offset: the sign-off environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    if not 1 <= args.seeds <= len(SEEDS):
+        print(f"offset: --seeds must be 1 to {len(SEEDS)}", file=sys.stderr)
+        return 2
+    schedule = Schedule(args.settle, args.measured, SHIFTS, args.max_step)
+
+    (folder / "draws.csv").unlink(missing_ok=True)
+    try:
+        systematic = run(header, netlist, folder, vdd, (0,), schedule)[0]
+        seeded = run(header, netlist, folder, vdd, SEEDS[:args.seeds], schedule)
+    except (BenchError, MeasurementError, OSError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    write_results(folder / "offset.csv", [systematic] + seeded)
+
+    worst_error = worst([r["spe"] for r in seeded])
+    worst_seed = next(r["seed"] for r in seeded if r["spe"] == worst_error)
+    cpu = systematic["cpu"] + sum(r["cpu"] for r in seeded)
+    print(f"offset: worst seed {worst_seed} at {worst_error * 1e12:+.3f} ps; "
+          f"{len(seeded) + 1} runs took {cpu:.0f} s CPU", file=sys.stderr)
+    print(f"spe_ps = {abs(worst_error) * 1e12:.4g}")
+    print(f"spe_systematic_ps = {systematic['spe'] * 1e12:.4g}")
+    print(f"spe_sigma_ps = {np.std([r['spe'] for r in seeded]) * 1e12:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

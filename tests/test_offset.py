@@ -1,0 +1,257 @@
+import math
+
+import numpy as np
+import pytest
+
+from sisal import offset
+from sisal.measure import MeasurementError
+from sisal.offset import BenchError
+
+PS = 1e-12
+VDD = 0.665
+SCHEDULE = offset.Schedule(settle=3, measured=3, shifts=(25 * PS, -5 * PS))
+
+
+# Threshold sigma and draws
+
+def test_sigma_of_one_fin_at_minimum_length():
+    assert offset.sigma_volts(1, 20e-9) == pytest.approx(26.63e-3, rel=1e-3)
+
+
+def test_sigma_falls_with_the_root_of_the_area():
+    one = offset.sigma_volts(1, 20e-9)
+    assert offset.sigma_volts(4, 20e-9) == pytest.approx(one / 2)
+    assert offset.sigma_volts(2, 40e-9) == pytest.approx(one / 2)
+
+
+@pytest.mark.parametrize("nfin, length", [(0, 20e-9), (1, 0), (-2, 20e-9), (math.nan, 20e-9)])
+def test_sigma_refuses_a_device_with_no_area(nfin, length):
+    with pytest.raises(BenchError):
+        offset.sigma_volts(nfin, length)
+
+
+@pytest.mark.parametrize("text, value", [("20n", 20e-9), ("80N", 80e-9), ("1.5f", 1.5e-15),
+                                         ("2", 2.0), ("1meg", 1e6), ("3e-9", 3e-9)])
+def test_spice_numbers(text, value):
+    assert offset.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{n}", "twenty", "", "2 3", "n20"])
+def test_spice_number_refuses_an_expression_or_word(text):
+    with pytest.raises(BenchError):
+        offset.spice_number(text)
+
+
+CELL = """* a cell
+.subckt pair VDD VSS A B Y
+Nm1 Y A VSS VSS nmos_slvt l=20n nfin=1  $ input
+Nm2 Y B VSS VSS nmos_slvt
++ l=40n nfin=4
+C1 Y VSS {1f*cscale}
+.ends pair
+"""
+
+
+def test_every_device_gets_its_draw_and_nothing_else_changes():
+    cells = offset.subcircuits(CELL)
+    text, draws = offset.mismatched(cells, ["pair"], seed=3)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt pair vdd vss a b y"
+    assert [cell for cell, *_ in draws] == ["pair", "pair"]
+    assert draws[0][2] == pytest.approx(26.63e-3, rel=1e-3)
+    assert draws[1][2] == pytest.approx(26.63e-3 / math.sqrt(8), rel=1e-3)
+    for line, (_, device, _, value) in zip(lines[1:3], draws):
+        assert line.startswith(device)
+        assert line.endswith(f"delvtrand={value:.6e}")
+    assert lines[3] == "C1 Y VSS {1f*cscale}"
+
+
+def test_draws_repeat_for_a_seed_and_differ_between_seeds():
+    cells = offset.subcircuits(CELL)
+    first = offset.mismatched(cells, ["pair"], seed=5)
+    assert offset.mismatched(cells, ["pair"], seed=5) == first
+    assert offset.mismatched(cells, ["pair"], seed=6)[1] != first[1]
+    assert all(value == 0 for *_, value in offset.mismatched(cells, ["pair"], seed=0)[1])
+
+
+def test_draws_follow_the_stated_sigma():
+    body = [f"Nm{i} d g s b nmos_rvt l=20n nfin=1" for i in range(2000)]
+    values = np.array([value for *_, value in offset.device_draws("big", body, seed=1)])
+    assert np.std(values) == pytest.approx(26.63e-3, rel=0.05)
+    assert abs(np.mean(values)) < 3 * 26.63e-3 / math.sqrt(values.size)
+
+
+def test_a_device_with_no_size_fails():
+    with pytest.raises(BenchError, match="nfin or l"):
+        offset.device_draws("bad", ["Nm1 d g s b nmos_rvt l=20n"], seed=1)
+
+
+def test_a_cell_used_twice_fails():
+    cells = offset.subcircuits(CELL + ".subckt two A\nx1 A A A A A pair\nx2 A A A A A pair\n.ends two\n")
+    names = offset.hierarchy(cells, ["two"])
+    assert names == ["pair", "two"]
+    with pytest.raises(BenchError, match="used 2 times"):
+        offset.single_use(cells, names, [("xt", ["a"], "two")])
+
+
+# Wiring from the top level
+
+TOP = """.subckt sisal VDD VSS REF PRESET
+xs VDD VSS REF track ph1 vcmr xi xp sampler
+xi VDD VSS xi vcmr ph1 ph2 PRESET vctrl integrator
+xq VDD VSS xp vcmr prop
+xr VDD VSS vctrl ringout ring
+.ends sisal
+"""
+
+
+def test_phase_path_takes_the_blocks_as_wired():
+    chosen = offset.phase_path(TOP, blocks=("sampler", "integrator"))
+    assert [name for name, _, _ in chosen] == ["xs", "xi"]
+    assert chosen[1][1] == ["vdd", "vss", "xi", "vcmr", "ph1", "ph2", "preset", "vctrl"]
+
+
+def test_phase_path_refuses_a_missing_block():
+    with pytest.raises(BenchError, match="counter"):
+        offset.phase_path(TOP, blocks=("sampler", "counter"))
+
+
+def test_a_net_on_one_block_needs_a_stand_in():
+    chosen = offset.phase_path(TOP, blocks=("sampler", "integrator", "prop"))
+    table = dict(offset.STAND_INS)
+    assert offset.stand_ins(chosen, table)
+    del table["ph2"]
+    with pytest.raises(BenchError, match="ph2"):
+        offset.stand_ins(chosen, table)
+
+
+def test_the_real_top_level_has_a_stand_in_for_every_outside_net():
+    text = open(offset.TOP_FILE).read()
+    chosen = offset.phase_path(text)
+    assert {cell for _, _, cell in chosen} == set(offset.BLOCKS)
+    assert offset.stand_ins(chosen)
+
+
+# Figures from waveforms
+
+def synthetic_run(zero, gain=4e6, delay=8 * PS, fall=40 * PS, step=2 * PS):
+    """REF, the sampler's gate and VCTRL for two reference phases with a known zero of the drift.
+
+    The gate ramps linearly through VDD and falls through VDD/2 `delay` after each mark. VCTRL
+    steps after each sample by gain times the phase error's excess over `zero`.
+    """
+    stop = SCHEDULE.stop
+    time = np.arange(0, stop, step)
+    jump = offset.MARK + (SCHEDULE.settle + SCHEDULE.measured - 1) * offset.PERIOD + offset.PERIOD / 2
+    shift = np.where(time < jump, SCHEDULE.shifts[0], SCHEDULE.shifts[1])
+    ref = offset.REF_CM + offset.REF_PEAK * np.sin(2 * np.pi * offset.F_REF * (time - offset.MARK - shift))
+
+    marks = offset.MARK + delay + np.arange(SCHEDULE.cycles) * offset.PERIOD
+    phase = np.mod(time - marks[0] + offset.PERIOD / 2, offset.PERIOD) - offset.PERIOD / 2
+    gate = np.clip(VDD / 2 - VDD * phase / fall, 0, VDD)
+    gate[phase < -offset.PERIOD / 2 + 100 * PS] = 0
+
+    vctrl = np.full(time.size, 0.3)
+    for k, mark in enumerate(marks):
+        error = delay - np.where(mark < jump, SCHEDULE.shifts[0], SCHEDULE.shifts[1])
+        vctrl[time > mark + 2.3e-9] += gain * (error - zero)
+    return {"time": time, "ref": ref, "gate": gate, "vctrl": vctrl}
+
+
+@pytest.mark.parametrize("zero", [-11 * PS, 0.0, 6 * PS])
+def test_zero_of_the_drift_is_found_as_a_phase_error(zero):
+    figures = offset.seed_figures(synthetic_run(zero), VDD, SCHEDULE)
+    assert figures["error_a"] == pytest.approx(8 * PS - 25 * PS, abs=0.05 * PS)
+    assert figures["error_b"] == pytest.approx(8 * PS + 5 * PS, abs=0.05 * PS)
+    assert figures["slope"] == pytest.approx(4e6, rel=1e-3)
+    assert figures["spe"] == pytest.approx(zero, abs=0.05 * PS)
+
+
+def test_zero_does_not_follow_the_gain():
+    low = offset.seed_figures(synthetic_run(-4 * PS, gain=2e6), VDD, SCHEDULE)
+    high = offset.seed_figures(synthetic_run(-4 * PS, gain=8e6), VDD, SCHEDULE)
+    assert high["slope"] == pytest.approx(4 * low["slope"], rel=1e-3)
+    assert low["spe"] == pytest.approx(high["spe"], abs=0.05 * PS)
+
+
+def test_a_drift_that_falls_with_a_later_sample_fails():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        offset.seed_figures(synthetic_run(0.0, gain=-4e6), VDD, SCHEDULE)
+
+
+def test_a_missing_sampling_instant_fails():
+    waves = synthetic_run(0.0)
+    waves["gate"][waves["time"] > 20e-9] = VDD
+    with pytest.raises(MeasurementError):
+        offset.seed_figures(waves, VDD, SCHEDULE)
+
+
+@pytest.mark.parametrize("a, b, zero", [((-10, -7), (20, 23), -3), ((20, 23), (-10, -7), -3),
+                                        ((-10, -14), (20, 46), -3), ((0, 2), (10, 4), -10)])
+def test_zero_drift_line(a, b, zero):
+    assert offset.zero_drift(a[0], a[1], b[0], b[1]) == pytest.approx(zero)
+
+
+@pytest.mark.parametrize("a, b", [((0, 1), (0, 2)), ((0, 2), (10, 1)), ((0, 1), (10, 1))])
+def test_zero_drift_refuses_a_flat_or_falling_line(a, b):
+    with pytest.raises(MeasurementError):
+        offset.zero_drift(a[0], a[1], b[0], b[1])
+
+
+@pytest.mark.parametrize("values, expected", [([-8, 5], -8), ([5, -8], -8), ([8, -5], 8),
+                                              ([-5, 8], 8), ([1, -2, 3, -9, 4], -9)])
+def test_worst_by_magnitude_keeps_the_sign(values, expected):
+    assert offset.worst(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [1, math.nan], [math.inf]])
+def test_worst_refuses_nothing_or_not_finite(values):
+    with pytest.raises(MeasurementError):
+        offset.worst(values)
+
+
+# Result files
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_waveforms_are_read_by_column(tmp_path):
+    path = write(tmp_path / "offset.dat", "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6 0.31\n")
+    waves = offset.read_waveforms(path)
+    assert waves["gate"].tolist() == [0.7, 0.6]
+    assert waves["vctrl"][1] == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n",
+    "time v(ref) v(track)\n0 0.1 0.7\n1e-12 0.2 0.6\n",
+    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6\n",
+    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 nan 0.3\n",
+    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6 x\n",
+])
+def test_a_short_or_garbled_record_fails(tmp_path, text):
+    with pytest.raises(BenchError):
+        offset.read_waveforms(write(tmp_path / "offset.dat", text))
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        offset.read_waveforms(tmp_path / "offset.dat")
+
+
+def test_the_command_fails_without_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert offset.main([]) != 0
+
+
+def test_a_failing_simulation_fails_the_command(tmp_path, monkeypatch):
+    header = write(tmp_path / "header.spice", "* no models\n.param vdd=0.665 rscale=1 cscale=1 cwire=0\n")
+    netlist = write(tmp_path / "cells.spice", "* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert offset.main(["--seeds", "1"]) == 1
