@@ -31,17 +31,25 @@ TOP_FILE = "spice/sisal.sp"
 TOP_CELL = "sisal"
 BLOCKS = ("sampler", "integrator", "prop")
 LEVELS = ("spice/integrator.sp",)
-GATE_NET = "track"
+SAMPLER = "sampler"
+INTEGRATOR = "integrator"
+REFERENCE_PORT = "vcmr"
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
 REF_CM = 0.35
 REF_PEAK = 0.3
 MARK = 1e-9
-SETTLE_CYCLES = 3
+SETTLE_FIRST = 6
+SETTLE_SECOND = 3
 MEASURE_CYCLES = 3
 SHIFTS = (25e-12, -5e-12)
-MAX_STEP = 5e-12
+MAX_STEP = 10e-12
+FINE_STEP = 1e-12
+FINE_WINDOW = (-10e-12, 40e-12)
+THALF = 333e-12
+TGAP = 20e-12
+OPTIONS = "method=trap rshunt=1e12"
 HOLD_WINDOW = (2.8e-9, 3.5e-9)
 
 # Stand-ins for every net that blocks outside the phase path drive or load.
@@ -79,7 +87,9 @@ STAND_INS = {
 # Starting voltages, since the loop filter's operating point does not converge
 INITIAL = {
     "sampler": {"hold": "refcm", "cm1": "refcm", "holdr": "refcm"},
-    "integrator": {"inn": "refcm", "left": "refcm", "top": "refcm", "out": "vctrl0"},
+    "integrator": {"inn": "refcm", "left": "refcm", "top": "refcm", "out": "vctrl0", "u0": "refcm",
+                   "u1": "refcm", "u2": "refcm", "u3": "refcm", "u4": "refcm", "u5": "refcm"},
+    "prop": {"xin": "refcm"},
 }
 INITIAL_NETS = {"vcmr": "refcm", "vrefh": "refcm", "xi": "refcm", "xp": "refcm", "vctrl": "vctrl0",
                 "vph": "vdd*0.43/0.7", "vpm": "vdd*0.325/0.7", "vpl": "vdd*0.22/0.7"}
@@ -260,23 +270,62 @@ def stand_ins(chosen, table=STAND_INS):
     return [table[net] for net in table if net in uses or net in ("vdd", "vss")]
 
 
+def sampling_gate(cells, chosen):
+    """The net on the gate of the sampler's NMOS switch on REF, as the bench names it."""
+    found = [(name, nets) for name, nets, cell in chosen if cell == SAMPLER]
+    if len(found) != 1:
+        raise BenchError(f"the phase path must hold one {SAMPLER}, not {len(found)}")
+    name, nets = found[0]
+    ports, body = cells[SAMPLER]
+    ref = ports[nets.index("ref")] if "ref" in nets else None
+    gates = []
+    for line in body:
+        words = line.lower().split()
+        if words[0][0] == "n" and "nmos" in words[5] and ref in (words[1], words[3]):
+            gates.append(words[2])
+    if len(gates) != 1:
+        raise BenchError(f"expected one NMOS switch on the sampler's REF, found {len(gates)}")
+    gate = gates[0]
+    return nets[ports.index(gate)] if gate in ports else f"{name}.{gate}"
+
+
+def reference_net(cells, chosen):
+    """The net on the integrator's reference port, which its output follows one for one."""
+    found = [nets for _, nets, cell in chosen if cell == INTEGRATOR]
+    if len(found) != 1:
+        raise BenchError(f"the phase path must hold one {INTEGRATOR}, not {len(found)}")
+    ports = cells[INTEGRATOR][0]
+    if REFERENCE_PORT not in ports:
+        raise BenchError(f"the {INTEGRATOR} has no port {REFERENCE_PORT}")
+    return found[0][ports.index(REFERENCE_PORT)]
+
+
 @dataclass(frozen=True)
 class Schedule:
-    """Two reference phases in one transient, each settled and then measured."""
-    settle: int = SETTLE_CYCLES
+    """Two reference phases in one transient, each settled and then measured.
+
+    The first phase also carries the start from the initial conditions, so it settles longer.
+    """
+    settle_first: int = SETTLE_FIRST
+    settle_second: int = SETTLE_SECOND
     measured: int = MEASURE_CYCLES
     shifts: tuple = SHIFTS
     max_step: float = MAX_STEP
+    options: str = OPTIONS
 
     @property
     def cycles(self):
-        return 2 * (self.settle + self.measured)
+        return self.settle_first + self.settle_second + 2 * self.measured
+
+    @property
+    def jump_cycle(self):
+        return self.settle_first + self.measured
 
     def windows(self):
-        if self.settle < 2 or self.measured < 1:
+        if min(self.settle_first, self.settle_second) < 2 or self.measured < 1:
             raise BenchError("each phase needs at least two settling cycles and one measured")
-        first = range(self.settle, self.settle + self.measured)
-        start = self.settle + self.measured + self.settle
+        first = range(self.settle_first, self.jump_cycle)
+        start = self.jump_cycle + self.settle_second
         return first, range(start, start + self.measured)
 
     @property
@@ -284,17 +333,30 @@ class Schedule:
         return MARK + self.cycles * PERIOD + 0.5e-9
 
 
+def fine_points(schedule):
+    """PWL corners 1 ps apart around every edge of TRACK, PH1 and PH2."""
+    offsets = (-THALF, 0.0, TGAP, THALF - TGAP, PERIOD / 2, PERIOD / 2 + THALF)
+    times = set()
+    for cycle in range(schedule.cycles + 1):
+        for offset in offsets:
+            edge = MARK + cycle * PERIOD + offset
+            for step in np.arange(FINE_WINDOW[0], FINE_WINDOW[1], FINE_STEP):
+                if 0 < edge + step < schedule.stop:
+                    times.add(round((edge + step) / FINE_STEP))
+    return " ".join(f"{time * FINE_STEP:.6e} {index % 2}m" for index, time in enumerate(sorted(times)))
+
+
 def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
     """The ngspice deck of one seed."""
     shift_a, shift_b = schedule.shifts
-    jump = MARK + (schedule.settle + schedule.measured - 1) * PERIOD + PERIOD / 2
+    jump = MARK + schedule.jump_cycle * PERIOD
     phase_a = 2 * math.pi * F_REF * shift_a
     phase_b = 2 * math.pi * F_REF * shift_b
     lines = [
         "* SISAL offset bench",
         f".include {header}",
         f".include {cells_file}",
-        f".param tref={PERIOD:g} tmark={MARK:g} thalf=333p tgap=20p tedge=15p",
+        f".param tref={PERIOD:g} tmark={MARK:g} thalf={THALF:g} tgap={TGAP:g} tedge=15p",
         f".param fref={F_REF:g} refcm={REF_CM:g} refpk={REF_PEAK:g} vctrl0={{vdd*{vctrl0_share:.6g}}}",
         "",
         "* bench inverter",
@@ -303,8 +365,14 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "Nbn Y A VSS VSS nmos_rvt l=20n nfin={n}",
         ".ends offset_inv",
         "",
-        "* reference delay, stepped half a cycle after the last sample of the first phase",
+        "* Reference delay, stepped at the first sample of the second phase, where the two waves",
+        "* differ most and the step leaves the mean filter's state nearly untouched.",
         f"Vphase phase 0 pwl(0 {phase_a:.9g} {jump:.9g} {phase_a:.9g} {jump + 10e-12:.9g} {phase_b:.9g})",
+        "",
+        "* The charge that the switches move at each phase edge needs steps of 1 ps there, which",
+        "* these breakpoints force; between the edges the step may grow to the maximum.",
+        f"Vfine fine 0 pwl(0 0 {fine_points(schedule)})",
+        "Rfine fine 0 1k",
         "",
         "* drivers and next-stage loads",
     ]
@@ -321,16 +389,18 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         words = {word.lower() for line in cells[cell][1] for word in line.split()}
         starts += [f"v({name}.{node})={{{value}}}" for node, value in INITIAL.get(cell, {}).items()
                    if node in words]
+    gate = sampling_gate(cells, chosen)
+    probes = f"v(ref) v({gate}) v(vctrl) v({reference_net(cells, chosen)})"
     lines += ["", ".ic " + " ".join(starts),
-              ".option method=trap rshunt=1e12",
-              f".save v(ref) v({GATE_NET}) v(vctrl)",
+              f".option {schedule.options}",
+              f".save {probes}",
               f".tran 1p {schedule.stop:.9g} 0 {schedule.max_step:.9g} uic",
               "",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "run",
-              f"wrdata offset.dat v(ref) v({GATE_NET}) v(vctrl)",
+              f"wrdata offset.dat {probes}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -338,7 +408,7 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
 
 # Figures
 
-def read_waveforms(path, columns=("time", "ref", "gate", "vctrl")):
+def read_waveforms(path, columns=("time", "ref", "gate", "vctrl", "reference")):
     """Columns of an ngspice wrdata file with one time scale."""
     path = Path(path)
     if not path.is_file():
@@ -391,14 +461,17 @@ def seed_figures(waves, vdd, schedule):
         instants = np.concatenate(([np.nan], instants))
         errors = np.concatenate(([np.nan], errors))
 
-    # VCTRL held between PH2 and the next TRACK
-    held = []
+    # VCTRL held between PH2 and the next TRACK, less the reference's mean over the cycle. VCTRL
+    # follows the reference one for one, and the reference's filter is still settling here.
+    held = [np.nan]
     for instant in instants[1:]:
-        if instant + HOLD_WINDOW[1] > time[-1]:
-            raise MeasurementError(f"the record ends before VCTRL is held after {instant:.6g} s")
+        if instant + PERIOD > time[-1]:
+            raise MeasurementError(f"the record ends less than a cycle after {instant:.6g} s")
         grid = np.linspace(instant + HOLD_WINDOW[0], instant + HOLD_WINDOW[1], 50)
-        held.append(float(np.mean(np.interp(grid, time, waves["vctrl"]))))
-    held = np.array([np.nan] + held)
+        cycle = np.linspace(instant, instant + PERIOD, 400, endpoint=False)
+        held.append(float(np.mean(np.interp(grid, time, waves["vctrl"]))
+                          - np.mean(np.interp(cycle, time, waves["reference"]))))
+    held = np.array(held)
 
     points = []
     for window in schedule.windows():
@@ -501,8 +574,10 @@ def main(argv=None):
     parser.add_argument("--seeds", type=int, default=len(SEEDS),
                         help="how many of the fixed seeds to run, for design work")
     parser.add_argument("--max-step", type=float, default=MAX_STEP)
-    parser.add_argument("--settle", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--settle-first", type=int, default=SETTLE_FIRST)
+    parser.add_argument("--settle-second", type=int, default=SETTLE_SECOND)
     parser.add_argument("--measured", type=int, default=MEASURE_CYCLES)
+    parser.add_argument("--options", default=OPTIONS, help="ngspice options of every deck")
     args = parser.parse_args(argv)
 
     try:
@@ -513,10 +588,11 @@ def main(argv=None):
     except (KeyError, ValueError) as error:
         print(f"offset: the sign-off environment is incomplete ({error})", file=sys.stderr)
         return 2
-    if not 1 <= args.seeds <= len(SEEDS):
-        print(f"offset: --seeds must be 1 to {len(SEEDS)}", file=sys.stderr)
+    if not 0 <= args.seeds <= len(SEEDS):
+        print(f"offset: --seeds must be 0 to {len(SEEDS)}", file=sys.stderr)
         return 2
-    schedule = Schedule(args.settle, args.measured, SHIFTS, args.max_step)
+    schedule = Schedule(args.settle_first, args.settle_second, args.measured, SHIFTS,
+                        args.max_step, args.options)
 
     (folder / "draws.csv").unlink(missing_ok=True)
     try:
@@ -526,6 +602,9 @@ def main(argv=None):
         print(f"offset: {error}", file=sys.stderr)
         return 1
     write_results(folder / "offset.csv", [systematic] + seeded)
+    if not seeded:
+        print(f"spe_systematic_ps = {systematic['spe'] * 1e12:.4g}")
+        return 0
 
     worst_error = worst([r["spe"] for r in seeded])
     worst_seed = next(r["seed"] for r in seeded if r["spe"] == worst_error)

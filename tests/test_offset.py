@@ -9,7 +9,7 @@ from sisal.offset import BenchError
 
 PS = 1e-12
 VDD = 0.665
-SCHEDULE = offset.Schedule(settle=3, measured=3, shifts=(25 * PS, -5 * PS))
+SCHEDULE = offset.Schedule(settle_first=4, settle_second=3, measured=3, shifts=(25 * PS, -5 * PS))
 
 
 # Threshold sigma and draws
@@ -134,15 +134,16 @@ def test_the_real_top_level_has_a_stand_in_for_every_outside_net():
 
 # Figures from waveforms
 
-def synthetic_run(zero, gain=4e6, delay=8 * PS, fall=40 * PS, step=2 * PS):
-    """REF, the sampler's gate and VCTRL for two reference phases with a known zero of the drift.
+def synthetic_run(zero, gain=4e6, delay=8 * PS, fall=40 * PS, step=2 * PS, creep=0.0):
+    """REF, the sampler's gate, VCTRL and its reference for two phases with a known zero of the drift.
 
     The gate ramps linearly through VDD and falls through VDD/2 `delay` after each mark. VCTRL
-    steps after each sample by gain times the phase error's excess over `zero`.
+    steps after each sample by gain times the phase error's excess over `zero`, and also follows
+    a reference that creeps by `creep` volts a second.
     """
     stop = SCHEDULE.stop
     time = np.arange(0, stop, step)
-    jump = offset.MARK + (SCHEDULE.settle + SCHEDULE.measured - 1) * offset.PERIOD + offset.PERIOD / 2
+    jump = offset.MARK + SCHEDULE.jump_cycle * offset.PERIOD
     shift = np.where(time < jump, SCHEDULE.shifts[0], SCHEDULE.shifts[1])
     ref = offset.REF_CM + offset.REF_PEAK * np.sin(2 * np.pi * offset.F_REF * (time - offset.MARK - shift))
 
@@ -151,11 +152,12 @@ def synthetic_run(zero, gain=4e6, delay=8 * PS, fall=40 * PS, step=2 * PS):
     gate = np.clip(VDD / 2 - VDD * phase / fall, 0, VDD)
     gate[phase < -offset.PERIOD / 2 + 100 * PS] = 0
 
-    vctrl = np.full(time.size, 0.3)
+    reference = offset.REF_CM + creep * time + 0.8e-3 * np.sin(2 * np.pi * offset.F_REF * time)
+    vctrl = 0.3 + reference - offset.REF_CM
     for k, mark in enumerate(marks):
         error = delay - np.where(mark < jump, SCHEDULE.shifts[0], SCHEDULE.shifts[1])
         vctrl[time > mark + 2.3e-9] += gain * (error - zero)
-    return {"time": time, "ref": ref, "gate": gate, "vctrl": vctrl}
+    return {"time": time, "ref": ref, "gate": gate, "vctrl": vctrl, "reference": reference}
 
 
 @pytest.mark.parametrize("zero", [-11 * PS, 0.0, 6 * PS])
@@ -165,6 +167,13 @@ def test_zero_of_the_drift_is_found_as_a_phase_error(zero):
     assert figures["error_b"] == pytest.approx(8 * PS + 5 * PS, abs=0.05 * PS)
     assert figures["slope"] == pytest.approx(4e6, rel=1e-3)
     assert figures["spe"] == pytest.approx(zero, abs=0.05 * PS)
+
+
+def test_zero_does_not_follow_a_creeping_reference():
+    still = offset.seed_figures(synthetic_run(-4 * PS), VDD, SCHEDULE)
+    creeping = offset.seed_figures(synthetic_run(-4 * PS, creep=2e3), VDD, SCHEDULE)
+    assert creeping["spe"] == pytest.approx(still["spe"], abs=0.05 * PS)
+    assert creeping["slope"] == pytest.approx(still["slope"], rel=1e-3)
 
 
 def test_zero_does_not_follow_the_gain():
@@ -218,19 +227,21 @@ def write(path, text):
 
 
 def test_waveforms_are_read_by_column(tmp_path):
-    path = write(tmp_path / "offset.dat", "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6 0.31\n")
+    path = write(tmp_path / "offset.dat",
+                 "time v(ref) v(track) v(vctrl) v(vcmr)\n0 0.1 0.7 0.3 0.35\n1e-12 0.2 0.6 0.31 0.36\n")
     waves = offset.read_waveforms(path)
     assert waves["gate"].tolist() == [0.7, 0.6]
     assert waves["vctrl"][1] == pytest.approx(0.31)
+    assert waves["reference"][1] == pytest.approx(0.36)
 
 
 @pytest.mark.parametrize("text", [
     "",
-    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n",
-    "time v(ref) v(track)\n0 0.1 0.7\n1e-12 0.2 0.6\n",
-    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6\n",
-    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 nan 0.3\n",
-    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6 x\n",
+    "time v(ref) v(track) v(vctrl) v(vcmr)\n0 0.1 0.7 0.3 0.35\n",
+    "time v(ref) v(track) v(vctrl)\n0 0.1 0.7 0.3\n1e-12 0.2 0.6 0.3\n",
+    "time v(ref) v(track) v(vctrl) v(vcmr)\n0 0.1 0.7 0.3 0.35\n1e-12 0.2 0.6 0.35\n",
+    "time v(ref) v(track) v(vctrl) v(vcmr)\n0 0.1 0.7 0.3 0.35\n1e-12 0.2 nan 0.3 0.35\n",
+    "time v(ref) v(track) v(vctrl) v(vcmr)\n0 0.1 0.7 0.3 0.35\n1e-12 0.2 0.6 x 0.35\n",
 ])
 def test_a_short_or_garbled_record_fails(tmp_path, text):
     with pytest.raises(BenchError):
@@ -255,3 +266,20 @@ def test_a_failing_simulation_fails_the_command(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "0.665")
     assert offset.main(["--seeds", "1"]) == 1
+
+
+def test_the_sampling_gate_is_the_nmos_switch_on_ref():
+    cells = offset.subcircuits(""".subckt sampler VDD VSS REF TRACK PH1 VCMR XI XP
+Ninv TN TRACK VSS VSS nmos_slvt l=20n nfin=4
+Nsn REF TN HOLD VSS nmos_slvt l=20n nfin=32
+Nsp REF TP HOLD VDD pmos_slvt l=20n nfin=32
+Nxin HOLD PH1 XI VSS nmos_lvt l=20n nfin=2
+.ends sampler
+""")
+    chosen = [("xs", ["vdd", "vss", "ref", "track", "ph1", "vcmr", "xi", "xp"], "sampler")]
+    assert offset.sampling_gate(cells, chosen) == "xs.tn"
+    cells["sampler"][1][1] = "Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32"
+    assert offset.sampling_gate(cells, chosen) == "track"
+    cells["sampler"][1].append("Nsn2 HOLD TRACK REF VSS nmos_slvt l=20n nfin=32")
+    with pytest.raises(BenchError, match="found 2"):
+        offset.sampling_gate(cells, chosen)
