@@ -27,6 +27,7 @@ FIN_PITCH = 70.5e-9
 
 # Blocks of the phase path as the top level instances them. The bench keeps the top level's net
 # names, so a new port or block needs only a stand-in below for whatever drives it outside.
+TRIM = 32
 TOP_FILE = "spice/sisal.sp"
 TOP_CELL = "sisal"
 BLOCKS = ("sampler", "integrator", "prop")
@@ -40,15 +41,16 @@ PERIOD = 1 / F_REF
 REF_CM = 0.35
 REF_PEAK = 0.3
 MARK = 1e-9
-SETTLE_FIRST = 6
-SETTLE_SECOND = 3
-MEASURE_CYCLES = 3
+SETTLE_FIRST = 5
+SETTLE_SECOND = 2
+MEASURE_CYCLES = 2
 SHIFTS = (25e-12, -5e-12)
-MAX_STEP = 10e-12
+MAX_STEP = 20e-12
 FINE_STEP = 1e-12
 FINE_WINDOW = (-10e-12, 40e-12)
 THALF = 333e-12
 TGAP = 20e-12
+FINE_EDGES = (0.0, TGAP, THALF - TGAP, PERIOD / 2, PERIOD / 2 + THALF)
 OPTIONS = "method=trap rshunt=1e12"
 HOLD_WINDOW = (2.8e-9, 3.5e-9)
 
@@ -60,7 +62,7 @@ STAND_INS = {
     "ref": "Bref refsrc 0 V = refcm + refpk*sin(2*pi*fref*(time - tmark) - v(phase))\n"
            "Rref refsrc ref 50",
     "track": "Vtrack ntrack 0 pulse({vdd} 0 {tmark-thalf} {tedge} {tedge} {thalf-tedge} {tref})\n"
-             "xdtrack vdd 0 ntrack track offset_inv n=8",
+             "xdtrack vdd 0 ntrack track offset_track",
     "ph1": "Vph1 nph1 0 pulse({vdd} 0 {tmark+tgap} {tedge} {tedge} {thalf-2*tgap-tedge} {tref})\n"
            "xdph1 vdd 0 nph1 ph1 offset_inv n=2",
     "ph2": "Vph2 nph2 0 pulse({vdd} 0 {tmark+2n} {tedge} {tedge} {thalf-tedge} {tref})\n"
@@ -68,12 +70,12 @@ STAND_INS = {
     "preset": "xdpreset vdd 0 vdd preset offset_inv",
     "psel1": "xdpsel1 vdd 0 vdd psel1 offset_inv",
     "psel0": "xdpsel0 vdd 0 vdd psel0 offset_inv",
-    "trim5": "xdtrim5 vdd 0 0 trim5 offset_inv",
-    "trim4": "xdtrim4 vdd 0 vdd trim4 offset_inv",
-    "trim3": "xdtrim3 vdd 0 vdd trim3 offset_inv",
-    "trim2": "xdtrim2 vdd 0 vdd trim2 offset_inv",
-    "trim1": "xdtrim1 vdd 0 vdd trim1 offset_inv",
-    "trim0": "xdtrim0 vdd 0 vdd trim0 offset_inv",
+    "trim5": "xdtrim5 vdd 0 {trimin5} trim5 offset_inv",
+    "trim4": "xdtrim4 vdd 0 {trimin4} trim4 offset_inv",
+    "trim3": "xdtrim3 vdd 0 {trimin3} trim3 offset_inv",
+    "trim2": "xdtrim2 vdd 0 {trimin2} trim2 offset_inv",
+    "trim1": "xdtrim1 vdd 0 {trimin1} trim1 offset_inv",
+    "trim0": "xdtrim0 vdd 0 {trimin0} trim0 offset_inv",
     "vph": "Rl1 vdd vph {27k*rscale}\nCl1 vph 0 {100f*cscale}",
     "vpm": "Rl2 vph vpm {10.5k*rscale}\nCl2 vpm 0 {100f*cscale}",
     "vpl": "Rl3 vpm vpl {10.5k*rscale}\nRl4 vpl 0 {22k*rscale}\nCl3 vpl 0 {100f*cscale}",
@@ -86,7 +88,7 @@ STAND_INS = {
 
 # Starting voltages, since the loop filter's operating point does not converge
 INITIAL = {
-    "sampler": {"hold": "refcm", "cm1": "refcm", "holdr": "refcm"},
+    "sampler": {"hold": "refcm", "cm1": "refcm", "bot": "refcm"},
     "integrator": {"inn": "refcm", "left": "refcm", "top": "refcm", "out": "vctrl0", "u0": "refcm",
                    "u1": "refcm", "u2": "refcm", "u3": "refcm", "u4": "refcm", "u5": "refcm"},
     "prop": {"xin": "refcm"},
@@ -195,12 +197,15 @@ def device_draws(cell, body, seed):
     return draws
 
 
-def mismatched(cells, names, seed):
-    """Netlist text of the named subcircuits with a delvtrand on every device, and the draws."""
+def mismatched(cells, names, seed, only=None):
+    """Netlist text of the named subcircuits with a delvtrand on every device, and the draws.
+
+    With `only`, the cells outside it get no offset, to find which block a seed's error comes from.
+    """
     text, draws = [], []
     for name in names:
         ports, body = cells[name]
-        cell_draws = iter(device_draws(name, body, seed))
+        cell_draws = iter(device_draws(name, body, seed if only is None or name in only else 0))
         text.append(f".subckt {name} {' '.join(ports)}")
         for line in body:
             if line.split()[0][0].lower() == "n":
@@ -208,7 +213,7 @@ def mismatched(cells, names, seed):
                 line = f"{line} delvtrand={value:.6e}"
             text.append(line)
         text.append(f".ends {name}")
-        draws += device_draws(name, body, seed)
+        draws += device_draws(name, body, seed if only is None or name in only else 0)
     return "\n".join(text) + "\n", draws
 
 
@@ -312,6 +317,9 @@ class Schedule:
     shifts: tuple = SHIFTS
     max_step: float = MAX_STEP
     options: str = OPTIONS
+    trim: int = TRIM
+    fine_window: tuple = FINE_WINDOW
+    fine_edges: tuple = FINE_EDGES
 
     @property
     def cycles(self):
@@ -335,12 +343,11 @@ class Schedule:
 
 def fine_points(schedule):
     """PWL corners 1 ps apart around every edge of TRACK, PH1 and PH2."""
-    offsets = (-THALF, 0.0, TGAP, THALF - TGAP, PERIOD / 2, PERIOD / 2 + THALF)
     times = set()
     for cycle in range(schedule.cycles + 1):
-        for offset in offsets:
+        for offset in schedule.fine_edges:
             edge = MARK + cycle * PERIOD + offset
-            for step in np.arange(FINE_WINDOW[0], FINE_WINDOW[1], FINE_STEP):
+            for step in np.arange(schedule.fine_window[0], schedule.fine_window[1], FINE_STEP):
                 if 0 < edge + step < schedule.stop:
                     times.add(round((edge + step) / FINE_STEP))
     return " ".join(f"{time * FINE_STEP:.6e} {index % 2}m" for index, time in enumerate(sorted(times)))
@@ -365,6 +372,12 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "Nbn Y A VSS VSS nmos_rvt l=20n nfin={n}",
         ".ends offset_inv",
         "",
+        "* the counter's TRACK output stage",
+        ".subckt offset_track VDD VSS A Y",
+        "Nbp Y A VDD VDD pmos_lvt l=20n nfin=3",
+        "Nbn Y A VSS VSS nmos_lvt l=20n nfin=4",
+        ".ends offset_track",
+        "",
         "* Reference delay, stepped at the first sample of the second phase, where the two waves",
         "* differ most and the step leaves the mean filter's state nearly untouched.",
         f"Vphase phase 0 pwl(0 {phase_a:.9g} {jump:.9g} {phase_a:.9g} {jump + 10e-12:.9g} {phase_b:.9g})",
@@ -376,8 +389,9 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "",
         "* drivers and next-stage loads",
     ]
+    trim_inputs = {f"trimin{bit}": "0" if schedule.trim >> bit & 1 else "vdd" for bit in range(6)}
     for text in stand_ins(chosen):
-        lines += text.split("\n")
+        lines += text.format(**trim_inputs).split("\n") if "trimin" in text else text.split("\n")
     lines += ["", "* phase path as the top level wires it"]
     for name, nets, cell in chosen:
         lines.append(f"{name} {' '.join(nets)} {cell}")
@@ -521,7 +535,7 @@ def simulate(folder, name, text):
     return data, cpu
 
 
-def run(header, netlist, folder, vdd, seeds, schedule, root=Path(".")):
+def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=None):
     """Every seed's figures, the draws written beside them."""
     top_text = (root / TOP_FILE).read_text()
     chosen = phase_path(top_text)
@@ -539,7 +553,7 @@ def run(header, netlist, folder, vdd, seeds, schedule, root=Path(".")):
         for seed in seeds:
             run_folder = folder / (f"seed{seed:02d}" if seed else "nominal")
             run_folder.mkdir(parents=True, exist_ok=True)
-            text, draws = mismatched(cells, names, seed)
+            text, draws = mismatched(cells, names, seed, only)
             for cell, device, sigma, value in draws:
                 draws_file.write(f"{seed},{cell},{device},{sigma * 1e3:.4f},{value * 1e3:.4f}\n")
             (run_folder / "cells.spice").write_text(text)
@@ -578,6 +592,7 @@ def main(argv=None):
     parser.add_argument("--settle-second", type=int, default=SETTLE_SECOND)
     parser.add_argument("--measured", type=int, default=MEASURE_CYCLES)
     parser.add_argument("--options", default=OPTIONS, help="ngspice options of every deck")
+    parser.add_argument("--trim", type=int, default=TRIM, choices=range(64), metavar="0..63")
     args = parser.parse_args(argv)
 
     try:
@@ -592,7 +607,7 @@ def main(argv=None):
         print(f"offset: --seeds must be 0 to {len(SEEDS)}", file=sys.stderr)
         return 2
     schedule = Schedule(args.settle_first, args.settle_second, args.measured, SHIFTS,
-                        args.max_step, args.options)
+                        args.max_step, args.options, args.trim)
 
     (folder / "draws.csv").unlink(missing_ok=True)
     try:

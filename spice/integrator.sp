@@ -33,6 +33,7 @@ Nd0 U0 TRIM0 VCMR VDD pmos_slvt l=20n nfin=1  $ minimum
 * has settled before PH1 ends and XI floats.
 * The PMOS and NMOS on LEFT and TOP switch near 0.35 V, so they never conduct together.
 Nxr XI PH2 VCMR VSS nmos_lvt l=20n nfin=8  $ clears 17 fF in PH2, lvt against leakage
+Nxd XI PH2B XI VSS nmos_lvt l=20n nfin=4  $ takes back Nxr's charge on XI
 Ntr TOP PH2 VCMR VDD pmos_slvt l=20n nfin=8  $ TOP settled when PH1 ends
 Nlf LEFT PH2 INN VDD pmos_slvt l=20n nfin=1  $ opens before Nlt closes
 Nlt LEFT PH2 TOP VSS nmos_slvt l=20n nfin=6  $ in the PH2 loop, low resistance

@@ -1,13 +1,20 @@
 * SISAL reference sampler
 .subckt sampler VDD VSS REF TRACK PH1 VCMR XI XP
 
-* track complement
+* track complements
 Ntkp TRACKB TRACK VDD VDD pmos_slvt l=20n nfin=6  $ fast edge into the big PMOS gate
 Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=4  $ fall is not the sampling edge
+Ntdp TRACKD TRACKB VDD VDD pmos_slvt l=20n nfin=4  $ light load
+Ntdn TRACKD TRACKB VSS VSS nmos_slvt l=20n nfin=4  $ light load
 
 * tracking switch onto the hold node
+* The PMOS opens an inverter delay after the NMOS, which offsets the NMOS opening ahead of the
+* mark, so the pair samples on the mark. Its charge and TRACKB's feedthrough then land on the hold
+* alone. Ndp turns on one inverter later and takes that charge back; at 6 fins it leaves under
+* 1 mV at every corner.
 Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32  $ about 2 ps with the hold
 Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=32  $ pairs the NMOS near 0.35 V
+Ndp HOLD TRACKD HOLD VDD pmos_slvt l=20n nfin=6  $ nulls the PMOS charge
 Chold HOLD VSS {10f*cscale}
 
 * transfer phase
@@ -35,4 +42,5 @@ Cw4 XI VSS {cwire}
 Cw5 XP VSS {cwire}
 Cw6 CM1 VSS {cwire}
 Cw7 VCMR VSS {cwire}
+Cw8 TRACKD VSS {cwire}
 .ends sampler

@@ -283,3 +283,43 @@ Nxin HOLD PH1 XI VSS nmos_lvt l=20n nfin=2
     cells["sampler"][1].append("Nsn2 HOLD TRACK REF VSS nmos_slvt l=20n nfin=32")
     with pytest.raises(BenchError, match="found 2"):
         offset.sampling_gate(cells, chosen)
+
+
+def project_cells():
+    text = "\n".join(open(f"spice/{name}.sp").read() for name in ("sampler", "ota", "prop", "integrator"))
+    return offset.subcircuits(text)
+
+
+@pytest.mark.parametrize("trim", [32, 0, 63])
+def test_the_deck_of_the_project_drives_the_trim_code(trim):
+    cells = project_cells()
+    chosen = offset.phase_path(open(offset.TOP_FILE).read())
+    schedule = offset.Schedule(trim=trim)
+    text = offset.deck("header.spice", "cells.spice", chosen, schedule, cells)
+    for bit in range(6):
+        level = "0" if trim >> bit & 1 else "vdd"
+        assert f"xdtrim{bit} vdd 0 {level} trim{bit} offset_inv" in text
+    assert f".tran 1p {schedule.stop:.9g} 0 {schedule.max_step:.9g} uic" in text
+    assert "wrdata offset.dat v(ref) v(track) v(vctrl) v(vcmr)" in text
+
+
+def test_fine_points_cover_every_edge_and_stay_in_the_run():
+    schedule = offset.Schedule()
+    times = np.array([float(word) for word in offset.fine_points(schedule).split()[0::2]])
+    assert np.all(np.diff(times) > 0)
+    assert times[0] > 0 and times[-1] < schedule.stop
+    for cycle in range(schedule.cycles):
+        mark = offset.MARK + cycle * offset.PERIOD
+        assert np.min(np.abs(times - mark)) < 0.6e-12
+        assert np.min(np.abs(times - (mark + offset.PERIOD / 2))) < 0.6e-12
+
+
+def test_the_reference_is_the_net_on_the_integrators_reference_port():
+    cells = project_cells()
+    chosen = offset.phase_path(open(offset.TOP_FILE).read())
+    assert offset.reference_net(cells, chosen) == "vcmr"
+    rewired = [(name, [("vrefh" if net == "vcmr" else net) for net in nets], cell)
+               for name, nets, cell in chosen]
+    assert offset.reference_net(cells, rewired) == "vrefh"
+    with pytest.raises(BenchError):
+        offset.reference_net(cells, [entry for entry in chosen if entry[2] != "integrator"])
