@@ -49,7 +49,6 @@ let vdd0 = 0
 let half = 0
 let pedestal = 0
 let pedxi = 0
-let refhold = 0
 
 * held value with a steady reference: charge left on the hold and on XI
 alterparam sine = 0

@@ -323,3 +323,12 @@ def test_the_reference_is_the_net_on_the_integrators_reference_port():
     assert offset.reference_net(cells, rewired) == "vrefh"
     with pytest.raises(BenchError):
         offset.reference_net(cells, [entry for entry in chosen if entry[2] != "integrator"])
+
+
+def test_draws_can_be_held_to_some_cells():
+    cells = offset.subcircuits(CELL + CELL.replace("pair", "other"))
+    _, draws = offset.mismatched(cells, ["pair", "other"], seed=4, only=("other",))
+    assert all(value == 0 for cell, _, _, value in draws if cell == "pair")
+    assert all(value != 0 for cell, _, _, value in draws if cell == "other")
+    _, every = offset.mismatched(cells, ["pair", "other"], seed=4)
+    assert [d for d in every if d[0] == "other"] == [d for d in draws if d[0] == "other"]

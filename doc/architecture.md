@@ -7,32 +7,51 @@ by more than the bandwidth budget allows. This page gives the changes that answe
 not named here stays as the plan of the first loop has it (blocks, ports, phases, the control
 logic and the model).
 
-## Replica sampler as the reference of both paths
+## Static phase error nulled at the sampler and the integral input
 
 The held sample is compared with VCMR, the mean of REF through a two-pole RC. Every charge that
-the sampler leaves on its hold when TRACK falls (the turn-off charge of both switch devices, the
-clock feedthrough, and the PMOS opening about an inverter delay after the NMOS) therefore reads as
-phase error, and so does any part of the integrator's switch charge that its dummies do not null.
-REF's slope is about 0.47 mV/ps, so each millivolt at the hold is about 2 ps.
+the sampler leaves on its hold when TRACK falls therefore reads as phase error, and so does any
+part of the integrator's switch charge that its dummies do not null. REF's slope is about
+0.47 mV/ps, so each millivolt at the hold is about 2 ps.
 
-The sampler gains a replica: a second transmission gate and hold of the same devices and
-capacitors, clocked by the same TRACK, TRACKB and PH1, tracking VCMR in place of REF. Its held
-value, VREFH, replaces VCMR as the reference of the integrator (the OTA's positive input, the
-reset and dump levels of the input capacitors) and of the proportional path. Injection and
-feedthrough then reach both sides of each comparison and cancel to the matching of the two gates.
-VCMR remains the mean of REF and is what the replica tracks, so the loop's lock point stays at
-REF's zero crossing.
+We measured the shares at their causes with one-block runs before changing anything. The
+sampler's PMOS opens an inverter delay after its NMOS. That delay happens to balance the NMOS
+opening ahead of the vdd/2 mark, so the pair samples within about 1 ps of the mark, but the PMOS's
+channel charge and TRACKB's feedthrough then land on the hold alone and leave it 9.9 mV high at
+ss. On the integral side, the PH2 reset switch leaves XI 3.8 mV below VCMR, and the next sample
+shares XI's old charge, which carries about 0.6 of that into the sample. The two errors have
+opposite signs and cancelled to -8.6 ps at ss, but neither is small, and they follow the corner
+differently.
+
+The replica of the first change page was not built. Its held value was to become the reference
+of both paths, but the integrator's input capacitor moves its full charge onto that reference in
+every PH2, so a held node of about 10 fF becomes a second proportional path and a memory. A
+replica also cannot cancel a shift of the sampling instant, since its input is DC. We tried the
+replica inside the sampler instead, as a second gate on the bottom plate of the hold. It cancelled
+the charge on the hold to 0.07 mV, but the common-mode jump of the floating pair reached XI
+through the hold's parasitic capacitance (2.8 to 3.8 mV), and with complementary gates from
+matched paths the pair opened 11 ps ahead of the mark, because each device opens a threshold
+away from mid-supply.
+
+Each charge is now taken back where it is made. A 6-fin PMOS dummy on the hold, driven one
+inverter after TRACKB, takes back the PMOS's charge and feedthrough, and a 4-fin NMOS dummy on XI,
+driven by PH2B, takes back half of the reset switch's charge. VCMR stays the reference of both
+paths and no port changes.
 
 | Block | Ports | Change |
 |---|---|---|
-| sampler | VDD VSS REF TRACK PH1 VCMR XI XP VREFH | replica gate, hold and transfer switches tracking VCMR; VREFH is the replica's transferred value |
-| integrator | unchanged | its VCMR port is wired to VREFH at the top level |
-| prop | see below | its reference is VREFH |
+| sampler | unchanged | inverter TRACKD and the hold dummy Ndp |
+| integrator | unchanged | dummy Nxd on XI, on PH2B |
+| prop | unchanged | its reference stays VCMR |
 
-The static phase error budget at the slow corner is rewritten as shares measured by short benches
-of one block each at ss (the sampler's turn-off charge and the PMOS's late opening, the
-integrator's switch charge over the trim codes, VCMR against REF's mean at the pin, the true
-opening of the switch against the vdd/2 mark of the definition), before and after the replica.
+The shares at ss, before and after, are below. The sampler's shares come from the sampler bench
+(`signoff sim signoff/sisal.toml sampler --corner ss`, schematic), which holds PH1 off for 200 ps
+so the hold can be read alone, and reads the instant from a sine against a DC input. The total
+comes from the offset bench without mismatch, and the integral-path share is what the total
+leaves after the sampler's shares.
+
+SHARES_TABLE
+
 The offset bench then adds mismatch on every device of the sampler, OTA, integrator and prop over
 16 fixed seeds. The row is at most 10 ps and the plan's budget stays at 8 ps.
 

@@ -164,3 +164,86 @@ about 8 mV off, so the loop held a frequency error of about 18 MHz on its propor
 afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
 0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
 settling longer before the step, should close ss; the row stays open until a run shows it.
+
+## Static phase error
+
+### The offset bench
+`python3 -m sisal.offset` (bench `offset`) finds the static phase error of the phase path in an
+open-loop deck of the sampler, the integrator with its OTA, and prop, instanced with the nets that
+`spice/sisal.sp` gives them. Whatever drives or loads those nets from outside (the counter's
+phases, the codes, the bias currents, the preset ladder, the ring's gate and leg) is a stand-in in
+the script, and a net on one block alone with no stand-in stops the bench. Each run holds REF at
+one phase for seven cycles and then at another, 30 ps later in phase error, for four, reads the
+drift of VCTRL per cycle over the last two cycles of each, and takes the phase error at which the
+drift line crosses zero. One run has no mismatch and gives spe_systematic_ps. Sixteen more draw
+delvtrand for every device of the four blocks, each from a generator seeded by the seed and the
+device's name, and spe_ps is the worst of them by magnitude. The draws and each seed's figures are
+written to `draws.csv` and `offset.csv` in the run folder.
+
+Three things decided the bench's accuracy. The switches move their charge within a few tens of
+picoseconds of each phase edge, and a 5 ps maximum step read the systematic error 3 ps away from
+a 1 ps run (-11.3 against -14.3 ps, tt, three and three cycles), so every edge of PH1, PH2 and the
+falling TRACK gets breakpoints 1 ps apart from 10 ps before to 40 ps after it, and the step may
+reach 20 ps between edges. A window of -5 to +30 ps was not enough (-0.19 against -1.09 ps). TRACK's rise needs its
+points too, although the sample does not depend on it: without them seed 6 stopped at ss with
+"timestep too small" on REF as the gate turned on, and the bench failed as it should. VCTRL
+follows VCMR one for one, and VCMR's filter settles with a time constant of about eight cycles
+from the initial conditions, so the drift is read on VCTRL less VCMR's mean over each cycle. And
+the trim units' nodes started at 0 V pulled XI 148 mV off in the first cycles until they were
+given initial voltages. With these, five and two settling cycles and two measured cycles read
+-1.15 ps at tt against -1.09 ps from a 1 ps run with six, three and three, in 36 s of CPU against
+192 s.
+
+### Shares of the static phase error
+The sampler bench (`benches/sampler.sp`) reads the sampler alone with the integral input's
+capacitance and reset switches as its load: the charge left on the hold with a DC input, the
+instant at which a sine had the held value, and VCMR's mean against REF's. PH1 is held off for
+200 ps so that the hold can be read before the transfer.
+
+| Figure, ss | First sampler | Now | Run |
+|---|---|---|---|
+| Charge on the hold after TRACK falls | 9.88 mV | 0.61 mV | sampler bench, ss, schematic |
+| Sampling instant against the vdd/2 mark | 1.24 ps ahead | 0.78 ps ahead | sampler bench, ss, schematic |
+| VCMR against the source's mean | -0.12 mV | -0.15 mV | sampler bench, ss, schematic |
+| XI against VCMR before each sample | -3.82 mV | -0.02 mV | sampler bench, ss, schematic |
+
+At tt and ff the charge on the hold was 12.0 and 16.3 mV with the first sampler and is 0.48 and
+1.04 mV now, and the instant is within 0.2 ps of the mark at both.
+
+### First sampler: two large charges that cancelled
+The PMOS of the tracking gate opens an inverter delay (5.4 ps at ss) after the NMOS, which keeps
+the sampling instant on the mark but puts the PMOS's charge and TRACKB's feedthrough on the hold
+alone. On the integral side the PH2 reset switch leaves XI 3.8 mV below VCMR, and the next sample
+keeps about 0.6 of it. These errors, -21 and about +11 ps at ss, cancelled to -8.6 ps, so the
+first loop's reading hid both.
+
+### Attempt: replica gate on the hold's bottom plate, complementary gates from matched paths
+A second gate of the same devices tracked VCMR onto the hold's bottom plate, so both plates took
+the same charge, and the gates were driven by TRACKN and TRACKP from matched paths inside the
+sampler. The hold's charge fell to 0.07 mV (sampler bench, ss), but the pair opened 11 ps ahead of
+the mark, since each device opens a threshold away from mid-supply. The offset bench read +23.5
+and +6.5 ps at tt and ss without mismatch (50 s of CPU each). Rejected.
+
+### Attempt: replica gate on the bottom plate, PMOS an inverter after the NMOS
+With the PMOS gate driven from TRACKN through an inverter, the instant came back to the mark at tt
+and ss (+0.3 and -0.9 ps) but not at ff (-6.9 ps), and the floating pair's common-mode jump
+reached XI through the hold's parasitic capacitance as +2.8 to +3.8 mV (sampler bench, tt, ss,
+ff). Rejected.
+
+### Fix: dummies where the charge is made
+A PMOS dummy on the hold, drain and source tied, is driven by TRACKD, one inverter after TRACKB,
+so it turns on just after the main PMOS turns off and takes back its charge and feedthrough. At
+tt, 8 fins left -3.3 mV and 16 fins -17.7 mV, and 6 fins leave 0.48, 0.61 and 1.04 mV at tt, ss
+and ff (sampler bench). An NMOS dummy of half the reset switch's fins, on PH2B, takes back the
+reset switch's charge on XI (XI within 0.03 mV of VCMR before each sample at every corner). The
+offset bench without mismatch then reads -1.10, -2.67 and -5.83 ps at tt, ss and ff (six, three
+and three cycles, about 52 s of CPU each). What is left at ff is the sampler's 1 mV (-2.2 ps) and
+the integrator's own switch charge, whose TOP dummies were sized at tt.
+
+### Mismatch
+Over the sixteen seeds at ss the worst was seed 7 at -7.20 ps, with a spread of 3.3 ps rms around
+-2.67 ps (offset bench, ss, six, three and three cycles, 1016 s of CPU for 17 runs). Seed 7 with
+its draws on one block at a time gave -3.79 ps with the sampler's alone, -6.55 with the OTA's,
+-2.51 with the integrator's and -2.77 with prop's, so the OTA's offset after the correlated double
+sampling carries most of the spread. Seed 7's input pair differs by 8.3 mV in threshold, and
+about 0.7 mV of it, referred to XI, survives the correlated double sampling.
