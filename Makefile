@@ -3,15 +3,19 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/sisal.toml
 CORNER ?= tt
-BLOCK_BENCHES := ring divider bias refbuf buffer integrator
+BLOCK_BENCHES := ring divider bias refbuf buffer integrator sampler
 
-.PHONY: all loop test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop offset test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
 # closed loop on transistors at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# static phase error over the mismatch seeds, at ss unless CORNER is given
+offset:
+	signoff sim $(CONFIG) offset --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
 
 test: pytest signoff
 

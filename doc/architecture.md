@@ -20,7 +20,7 @@ opening ahead of the vdd/2 mark, so the pair samples within about 1 ps of the ma
 channel charge and TRACKB's feedthrough then land on the hold alone and leave it 9.9 mV high at
 ss. On the integral side, the PH2 reset switch leaves XI 3.8 mV below VCMR, and the next sample
 shares XI's old charge, which carries about 0.6 of that into the sample. The two errors have
-opposite signs and cancelled to -8.6 ps at ss, but neither is small, and they follow the corner
+opposite signs and cancelled to -9.9 ps at ss, but neither is small, and they follow the corner
 differently.
 
 The replica of the first change page was not built. Its held value was to become the reference
@@ -50,7 +50,21 @@ so the hold can be read alone, and reads the instant from a sine against a DC in
 comes from the offset bench without mismatch, and the integral-path share is what the total
 leaves after the sampler's shares.
 
-SHARES_TABLE
+| Share at ss | First design | Now | Run |
+|---|---|---|---|
+| Sampler's turn-off charge on the hold | 9.88 mV, -21.0 ps | 0.61 mV, -1.3 ps | sampler bench |
+| Sampling instant against the vdd/2 mark | 1.24 ps ahead, +1.2 ps | 0.78 ps ahead, +0.8 ps | sampler bench |
+| VCMR against REF's mean at the pin | -0.12 mV, -0.3 ps | -0.15 mV, -0.3 ps | sampler bench |
+| Integral path's switch charge | +10.1 ps | -2.0 ps | offset bench less the above |
+| Total without mismatch, TRIM 32 | -9.9 ps | -2.8 ps | offset bench |
+| Total without mismatch, TRIM 0 and 63 | | -7.7 and -1.8 ps | offset bench |
+| Worst of 16 mismatch seeds (spe_ps) | | 7.16 ps (seed 7, -7.16 ps) | offset bench |
+
+Without mismatch the total is now -1.2, -2.8 and -5.6 ps at tt, ss and ff, against -10.3, -9.9 and
+-16.1 ps before (offset bench, schematic). The integral path's share still grows as TRIM falls,
+since a fixed charge on the summing node is worth more phase when the input capacitor is small,
+and the integrator's dummies on TOP were sized at tt and TRIM 32. The spread over the seeds is
+3.2 ps rms, mostly the OTA's offset left after the correlated double sampling.
 
 The offset bench then adds mismatch on every device of the sampler, OTA, integrator and prop over
 16 fixed seeds. The row is at most 10 ps and the plan's budget stays at 8 ps.

@@ -214,8 +214,9 @@ At tt and ff the charge on the hold was 12.0 and 16.3 mV with the first sampler 
 The PMOS of the tracking gate opens an inverter delay (5.4 ps at ss) after the NMOS, which keeps
 the sampling instant on the mark but puts the PMOS's charge and TRACKB's feedthrough on the hold
 alone. On the integral side the PH2 reset switch leaves XI 3.8 mV below VCMR, and the next sample
-keeps about 0.6 of it. These errors, -21 and about +11 ps at ss, cancelled to -8.6 ps, so the
-first loop's reading hid both.
+keeps about 0.6 of it. These errors, -21.0 and +10.1 ps at ss, cancelled to -9.9 ps (offset bench,
+ss, no mismatch, 43 s of CPU), so the first loop's reading hid both. The same bench read -10.3 and
+-16.1 ps at tt and ff.
 
 ### Attempt: replica gate on the hold's bottom plate, complementary gates from matched paths
 A second gate of the same devices tracked VCMR onto the hold's bottom plate, so both plates took
@@ -236,14 +237,21 @@ so it turns on just after the main PMOS turns off and takes back its charge and 
 tt, 8 fins left -3.3 mV and 16 fins -17.7 mV, and 6 fins leave 0.48, 0.61 and 1.04 mV at tt, ss
 and ff (sampler bench). An NMOS dummy of half the reset switch's fins, on PH2B, takes back the
 reset switch's charge on XI (XI within 0.03 mV of VCMR before each sample at every corner). The
-offset bench without mismatch then reads -1.10, -2.67 and -5.83 ps at tt, ss and ff (six, three
-and three cycles, about 52 s of CPU each). What is left at ff is the sampler's 1 mV (-2.2 ps) and
-the integrator's own switch charge, whose TOP dummies were sized at tt.
+offset bench without mismatch then reads -1.15, -2.77 and -5.63 ps at tt, ss and ff (about 40 s
+of CPU each). What is left at ff is the sampler's 1 mV (-2.2 ps) and the integrator's own switch
+charge, whose TOP dummies were sized at tt and TRIM 32. At ss the total is -7.73 ps at TRIM 0 and
+-1.82 ps at TRIM 63, since a fixed charge on the summing node is worth more phase when the input
+capacitor is small.
 
 ### Mismatch
-Over the sixteen seeds at ss the worst was seed 7 at -7.20 ps, with a spread of 3.3 ps rms around
--2.67 ps (offset bench, ss, six, three and three cycles, 1016 s of CPU for 17 runs). Seed 7 with
-its draws on one block at a time gave -3.79 ps with the sampler's alone, -6.55 with the OTA's,
--2.51 with the integrator's and -2.77 with prop's, so the OTA's offset after the correlated double
-sampling carries most of the spread. Seed 7's input pair differs by 8.3 mV in threshold, and
-about 0.7 mV of it, referred to XI, survives the correlated double sampling.
+The offset bench at ss (`signoff sim signoff/sisal.toml offset --corner ss`, schematic) gives
+spe_ps = 7.16 ps, from seed 7 at -7.16 ps, with spe_systematic_ps = -2.77 ps and a spread of
+3.19 ps rms over the sixteen seeds. The run took 609 s of CPU for its 17 simulations. A run of
+the same design with six, three and three cycles and 10 ps steps gave 7.20 ps from the same seed
+and -2.67 ps without mismatch, in 1016 s.
+
+Seed 7 with its draws on one block at a time gave -3.79 ps with the sampler's alone, -6.55 with
+the OTA's, -2.51 with the integrator's and -2.77 with prop's (offset bench, ss, design runs), so
+the OTA's offset after the correlated double sampling carries most of the spread. Seed 7's input
+pair differs by 8.3 mV in threshold, and about 0.7 mV of it, referred to XI, survives the
+correlated double sampling.
