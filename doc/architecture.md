@@ -63,11 +63,14 @@ leaves after the sampler's shares.
 Without mismatch the total is now -1.2, -2.8 and -5.6 ps at tt, ss and ff, against -10.3, -9.9 and
 -16.1 ps before (offset bench, schematic). The integral path's share still grows as TRIM falls,
 since a fixed charge on the summing node is worth more phase when the input capacitor is small,
-and the integrator's dummies on TOP were sized at tt and TRIM 32. The spread over the seeds is
-3.2 ps rms, mostly the OTA's offset left after the correlated double sampling.
+and the integrator's dummies on TOP were sized at tt and TRIM 32.
 
-The offset bench then adds mismatch on every device of the sampler, OTA, integrator and prop over
-16 fixed seeds. The row is at most 10 ps and the plan's budget stays at 8 ps.
+The offset bench adds mismatch on every device of the sampler, OTA, integrator and prop over 16
+fixed seeds. The row is at most 10 ps and the plan's budget stays at 8 ps. The measured instant
+includes the tracking lag, so the first three shares together (-0.8 ps) stand against the plan's
+5 ps for lag, early opening and common mode. The spread over the seeds is 3.2 ps rms, mostly the
+OTA's offset left after the correlated double sampling, against 1.5 ps in the plan, so the worst
+seed uses most of what the other shares saved.
 
 ## Proportional path through a replica of the ring's control leg
 
