@@ -10,7 +10,7 @@ Ntdn TRACKD TRACKB VSS VSS nmos_slvt l=20n nfin=4  $ light load
 * tracking switch onto the hold node
 * The PMOS opens an inverter delay after the NMOS, which offsets the NMOS opening ahead of the
 * mark, so the pair samples on the mark. Its charge and TRACKB's feedthrough then land on the hold
-* alone. Ndp turns on one inverter later and takes that charge back; at 6 fins it leaves 0.5 to
+* alone. Ndp turns on one inverter later and takes that charge back. At 6 fins it leaves 0.5 to
 * 1.0 mV over the corners.
 Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32  $ about 2 ps with the hold
 Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=32  $ pairs the NMOS near 0.35 V
