@@ -31,6 +31,7 @@ TRIM = 32
 TOP_FILE = "spice/sisal.sp"
 TOP_CELL = "sisal"
 BLOCKS = ("sampler", "integrator", "prop")
+MISMATCH = ("sampler", "integrator", "ota", "prop")
 LEVELS = ("spice/integrator.sp",)
 SAMPLER = "sampler"
 INTEGRATOR = "integrator"
@@ -535,7 +536,7 @@ def simulate(folder, name, text):
     return data, cpu
 
 
-def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=None):
+def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=MISMATCH):
     """Every seed's figures, the draws written beside them."""
     top_text = (root / TOP_FILE).read_text()
     chosen = phase_path(top_text)

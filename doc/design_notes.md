@@ -255,3 +255,17 @@ the OTA's, -2.51 with the integrator's and -2.77 with prop's (offset bench, ss, 
 the OTA's offset after the correlated double sampling carries most of the spread. Seed 7's input
 pair differs by 8.3 mV in threshold, and about 0.7 mV of it, referred to XI, survives the
 correlated double sampling.
+
+### Closed loop at tt with the fix
+The loop bench at tt (`signoff sim signoff/sisal.toml loop --corner tt`, schematic) gives lock_ps
+= 0.11 ps, 0.64 mW and a spur of -48.9 dBc, and a mean phase error of -5.69 ps over the last 16
+cycles, against -14.6 ps in the first loop. The run took 30 min 5 s of CPU on a fully loaded
+machine, against 23 min 47 s for the first loop's timed run, with four devices more in the phase
+path.
+
+The loop reads 4.5 ps more negative than the offset bench without mismatch at tt (-1.15 ps), and
+it did so before the fix as well (-14.6 against -10.3 ps), so the fix moved both by about 9 ps. A
+bench VCTRL at the loop's 0.29 V gave -1.35 ps, and the reference buffer as a load on REF gave
+-1.14 ps (offset bench, tt, design runs), so neither explains the difference. The bench draws the
+counter's phases from ideal pulses through a copy of the counter's TRACK output stage, and the
+counter's own edges (TRACK's input edge, PH1's start after TRACK) are the suspects left.
