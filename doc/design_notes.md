@@ -250,6 +250,10 @@ spe_ps = 7.16 ps, from seed 7 at -7.16 ps, with spe_systematic_ps = -2.77 ps and
 the same design with six, three and three cycles and 10 ps steps gave 7.20 ps from the same seed
 and -2.67 ps without mismatch, in 1016 s.
 
+The same bench at tt (`signoff sim signoff/sisal.toml offset --corner tt`, which runs the bench
+and judges the row there too) gives spe_ps = 6.26 ps with -1.15 ps without mismatch and a spread
+of 2.90 ps rms, in 587 s of CPU (worst seed 9 at -6.26 ps).
+
 Seed 7 with its draws on one block at a time gave -3.79 ps with the sampler's alone, -6.55 with
 the OTA's, -2.51 with the integrator's and -2.77 with prop's (offset bench, ss, design runs), so
 the OTA's offset after the correlated double sampling carries most of the spread. Seed 7's input
