@@ -1,4 +1,4 @@
-"""Offset bench: the static phase error at the slow corner, with threshold mismatch over fixed seeds.
+"""Static phase error of the phase path, without mismatch and over fixed mismatch seeds.
 
 For each seed the blocks of the phase path are simulated open loop, as the top level wires them,
 at two reference phases in one transient. The drift of VCTRL per cycle is found at each phase, and
@@ -27,15 +27,14 @@ FIN_PITCH = 70.5e-9
 
 # Blocks of the phase path as the top level instances them. The bench keeps the top level's net
 # names, so a new port or block needs only a stand-in below for whatever drives it outside.
-TRIM = 32
 TOP_FILE = "spice/sisal.sp"
 TOP_CELL = "sisal"
 BLOCKS = ("sampler", "integrator", "prop")
-MISMATCH = ("sampler", "integrator", "ota", "prop")
 LEVELS = ("spice/integrator.sp",)
 SAMPLER = "sampler"
 INTEGRATOR = "integrator"
 REFERENCE_PORT = "vcmr"
+TRIM = 32
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -89,12 +88,12 @@ STAND_INS = {
 
 # Starting voltages, since the loop filter's operating point does not converge
 INITIAL = {
-    "sampler": {"hold": "refcm", "cm1": "refcm", "bot": "refcm"},
+    "sampler": {"hold": "refcm", "cm1": "refcm"},
     "integrator": {"inn": "refcm", "left": "refcm", "top": "refcm", "out": "vctrl0", "u0": "refcm",
                    "u1": "refcm", "u2": "refcm", "u3": "refcm", "u4": "refcm", "u5": "refcm"},
     "prop": {"xin": "refcm"},
 }
-INITIAL_NETS = {"vcmr": "refcm", "vrefh": "refcm", "xi": "refcm", "xp": "refcm", "vctrl": "vctrl0",
+INITIAL_NETS = {"vcmr": "refcm", "xi": "refcm", "xp": "refcm", "vctrl": "vctrl0",
                 "vph": "vdd*0.43/0.7", "vpm": "vdd*0.325/0.7", "vpl": "vdd*0.22/0.7"}
 
 
@@ -206,15 +205,15 @@ def mismatched(cells, names, seed, only=None):
     text, draws = [], []
     for name in names:
         ports, body = cells[name]
-        cell_draws = iter(device_draws(name, body, seed if only is None or name in only else 0))
+        cell_draws = device_draws(name, body, seed if only is None or name in only else 0)
+        values = iter(value for *_, value in cell_draws)
         text.append(f".subckt {name} {' '.join(ports)}")
         for line in body:
             if line.split()[0][0].lower() == "n":
-                _, _, _, value = next(cell_draws)
-                line = f"{line} delvtrand={value:.6e}"
+                line = f"{line} delvtrand={next(values):.6e}"
             text.append(line)
         text.append(f".ends {name}")
-        draws += device_draws(name, body, seed if only is None or name in only else 0)
+        draws += cell_draws
     return "\n".join(text) + "\n", draws
 
 
@@ -384,7 +383,7 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         f"Vphase phase 0 pwl(0 {phase_a:.9g} {jump:.9g} {phase_a:.9g} {jump + 10e-12:.9g} {phase_b:.9g})",
         "",
         "* The charge that the switches move at each phase edge needs steps of 1 ps there, which",
-        "* these breakpoints force; between the edges the step may grow to the maximum.",
+        "* these breakpoints force. Between the edges the step may grow to the maximum.",
         f"Vfine fine 0 pwl(0 0 {fine_points(schedule)})",
         "Rfine fine 0 1k",
         "",
@@ -536,7 +535,7 @@ def simulate(folder, name, text):
     return data, cpu
 
 
-def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=MISMATCH):
+def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=None):
     """Every seed's figures, the draws written beside them."""
     top_text = (root / TOP_FILE).read_text()
     chosen = phase_path(top_text)
