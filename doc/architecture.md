@@ -58,6 +58,7 @@ leaves after the sampler's shares.
 | Integral path's switch charge | +10.1 ps | -2.0 ps | offset bench less the above |
 | Total without mismatch, TRIM 32 | -9.9 ps | -2.8 ps | offset bench |
 | Total without mismatch, TRIM 0 and 63 | | -7.7 and -1.8 ps | offset bench |
+| Worst of 16 mismatch seeds at TRIM 0 | | 14.09 ps (seed 3, -14.09 ps) | offset bench, `--trim 0` |
 | Worst of 16 mismatch seeds (spe_ps) | | 7.16 ps (seed 7, -7.16 ps) | offset bench |
 
 Without mismatch the total is now -1.2, -2.8 and -5.6 ps at tt, ss and ff, against -10.3, -9.9 and

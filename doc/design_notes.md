@@ -246,13 +246,19 @@ capacitor is small.
 ### Mismatch
 The offset bench at ss (`signoff sim signoff/sisal.toml offset --corner ss`, schematic) gives
 spe_ps = 7.16 ps, from seed 7 at -7.16 ps, with spe_systematic_ps = -2.77 ps and a spread of
-3.19 ps rms over the sixteen seeds. The run took 609 s of CPU for its 17 simulations. A run of
+3.19 ps rms over the sixteen seeds. The run took 609 s of CPU for its 17 simulations, and a
+second run after the script's last edit gave the same draws and figures. A run of
 the same design with six, three and three cycles and 10 ps steps gave 7.20 ps from the same seed
 and -2.67 ps without mismatch, in 1016 s.
 
 The same bench at tt (`signoff sim signoff/sisal.toml offset --corner tt`, which runs the bench
 and judges the row there too) gives spe_ps = 6.26 ps with -1.15 ps without mismatch and a spread
 of 2.90 ps rms, in 587 s of CPU (worst seed 9 at -6.26 ps).
+
+At TRIM 0 the same seeds give spe_ps = 14.09 ps (seed 3 at -14.09 ps), with -7.73 ps without
+mismatch and a spread of 5.01 ps rms (offset bench, ss, `--trim 0`, design run, 684 s of CPU).
+Every offset that reaches the summing node as a fixed charge is worth more phase when the input
+capacitor is small, so the row holds at TRIM 32 and above but not at the bottom of the trim range.
 
 Seed 7 with its draws on one block at a time gave -3.79 ps with the sampler's alone, -6.55 with
 the OTA's, -2.51 with the integrator's and -2.77 with prop's (offset bench, ss, design runs), so
