@@ -247,7 +247,7 @@ capacitor is small.
 The offset bench at ss (`signoff sim signoff/sisal.toml offset --corner ss`, schematic) gives
 spe_ps = 7.16 ps, from seed 7 at -7.16 ps, with spe_systematic_ps = -2.77 ps and a spread of
 3.19 ps rms over the sixteen seeds. The run took 609 s of CPU for its 17 simulations, and a
-second run after the script's last edit gave the same draws and figures. A run of
+second run after the script's last edit gave the same draws and figures in 680 s. A run of
 the same design with six, three and three cycles and 10 ps steps gave 7.20 ps from the same seed
 and -2.67 ps without mismatch, in 1016 s.
 
