@@ -181,18 +181,17 @@ device's name, and spe_ps is the worst of them by magnitude. The draws and each 
 written to `draws.csv` and `offset.csv` in the run folder.
 
 Three things decided the bench's accuracy. The switches move their charge within a few tens of
-picoseconds of each phase edge, and a 5 ps maximum step read the systematic error 3 ps away from
-a 1 ps run (-11.3 against -14.3 ps, tt, three and three cycles), so every edge of PH1, PH2 and the
+picoseconds of each phase edge, and a 5 ps maximum step read the systematic error 3 ps away from a 1
+ps run (-11.3 against -14.3 ps, tt, three and three cycles), so every edge of PH1, PH2 and the
 falling TRACK gets breakpoints 1 ps apart from 10 ps before to 40 ps after it, and the step may
-reach 20 ps between edges. A window of -5 to +30 ps was not enough (-0.19 against -1.09 ps). TRACK's rise needs its
-points too, although the sample does not depend on it: without them seed 6 stopped at ss with
-"timestep too small" on REF as the gate turned on, and the bench failed as it should. VCTRL
-follows VCMR one for one, and VCMR's filter settles with a time constant of about eight cycles
-from the initial conditions, so the drift is read on VCTRL less VCMR's mean over each cycle. And
-the trim units' nodes started at 0 V pulled XI 148 mV off in the first cycles until they were
-given initial voltages. With these, five and two settling cycles and two measured cycles read
--1.15 ps at tt against -1.09 ps from a 1 ps run with six, three and three, in 36 s of CPU against
-192 s.
+reach 20 ps between edges. A window of -5 to +30 ps was not enough (-0.19 against -1.09 ps). TRACK's
+rise needs its points too, although the sample does not depend on it: without them seed 6 stopped at
+ss with "timestep too small" on REF as the gate turned on, and the bench failed as it should. VCTRL
+follows VCMR one for one, and VCMR's filter settles with a time constant of about eight cycles from
+the initial conditions, so the drift is read on VCTRL less VCMR's mean over each cycle. And the trim
+units' nodes started at 0 V pulled XI 148 mV off in the first cycles until they were given initial
+voltages. With these, five and two settling cycles and two measured cycles read -1.15 ps at tt
+against -1.09 ps from a 1 ps run with six, three and three, in 36 s of CPU against 192 s.
 
 ### Shares of the static phase error
 The sampler bench (`benches/sampler.sp`) reads the sampler alone with the integral input's
