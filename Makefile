@@ -3,9 +3,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/sisal.toml
 CORNER ?= tt
-BLOCK_BENCHES := ring divider bias refbuf buffer ota integrator integrator_swing
+BLOCK_BENCHES := ring divider bias refbuf buffer ota integrator integrator_swing sampler
 
-.PHONY: all loop logic model test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop logic model offset test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -20,6 +20,10 @@ logic:
 # model bench at one corner: block runs, the logic against the model, bandwidth over N
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# static phase error over the mismatch seeds, at ss unless CORNER is given
+offset:
+	signoff sim $(CONFIG) offset --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
 
 test: pytest signoff
 
