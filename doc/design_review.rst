@@ -23,15 +23,17 @@ the part stands in ``signoff/pending``.
      - serious
      - Gains sized in the z-domain with both update delays: K·Gp = 0.185, K·Gi = 0.0072, with
        PH2 decoded at half the count so that its delay does not follow N. Centre 10.0 MHz.
-     - Model bench rows for bandwidth and peaking over N = 12 to 24 (model bench not built
-       yet). The behavioural loop deck ``benches/loop_behavioural.sp`` checks the gains in
-       time domain.
+     - Model bench rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` over N = 12 to
+       24 at every corner, with both update instants measured at the corner. The behavioural
+       loop deck ``benches/loop_behavioural.sp`` checks the gains in the time domain.
    * - R2
      - A model that applies the new control at the sampling instant reads the bandwidth 6 to
        13% low and differs from the circuit by 12% of the step in the first cycle.
      - serious
      - The model splits each period at the measured update instants of both paths.
-     - Loop bench ``model_error_pct`` (model not built yet).
+     - ``sisal/model.py`` splits the period at both instants (pytest cases against a hand-worked
+       period and the z-domain transfer against the plant). The loop bench's
+       ``model_error_pct`` judges it against the transistors.
    * - R3
      - Stopping the loop run when the model predicts 2% of a 20° step leaves 7.7 ps
        peak-to-peak over the last 16 cycles, and a run long enough to pass takes 25 to 32
@@ -56,31 +58,38 @@ the part stands in ``signoff/pending``.
      - serious with R1
      - Windows open on a DIVCLK edge, presets widened to 0.22 and 0.43 V (D about 43), ±5% of
        VDD carried in the bandwidth budget.
-     - cocotb DIVCLK phase sweep and model bandwidth rows at ss and ff (logic and model not
-       built yet).
+     - Logic bench case ``trim_phase_sweep``: each count and D within one of the model's ideal
+       for the band kept, over six DIVCLK phases. Model bench bandwidth rows at ss and ff use the
+       D that the RTL counts in co-simulation.
    * - R6
      - With 10% band overlap a 64-cycle count cannot resolve the target in the overlap, and a
        tie at ff leaves the target 15 MHz past the clamp.
      - serious
      - Band steps of at most 5% of f, the nearer of two counted bands kept (the lower on a
        tie), a band hop when acquisition fails.
-     - Ring bench prints the worst band step (``band_step_pct``). The cocotb sweep across an
-       overlap is not built yet.
+     - Ring bench prints the worst band step (``band_step_pct``). Logic bench case
+       ``band_overlap`` (targets at a quarter, half and three quarters of an overlap) and the
+       tie rule checked from the RTL's own counts in ``trim_phase_sweep``. The 0.1% sweep with
+       presets at 0.665 and 0.735 V is not built.
    * - R7
      - A frequency-count lock detector cannot see a loop clamped 0.25% off frequency.
      - serious
      - Lock judged by phase from the running edge difference.
-     - cocotb cases (logic not built yet).
+     - Logic bench cases ``single_slip``, ``harmonic_lock``, ``subharmonic_lock`` and
+       ``clean_lock_hold`` (20 µs). A loop clamped 0.25% short is not a case, because the
+       proportional path holds such a loop in true phase lock.
    * - R8
      - With every register on REFCLK, a lost reference freezes the logic with LOCK high.
      - serious
      - A watchdog in the DIVCLK domain clears LOCK and sets LOL.
-     - cocotb case stopping REFCLK (logic not built yet).
+     - Logic bench case ``reference_stop``: LOL 72 ns after REFCLK stops, relock 1.1 µs after
+       it returns.
    * - R9
      - A dead band leg, a misread count or a rejected lock reruns the same search for ever.
      - serious
      - Acquisition time-out, at most two band hops, then CAL_FAIL with LOCK low.
-     - cocotb cases (logic not built yet).
+     - Logic bench cases ``dead_band_leg``, ``target_outside_bands`` and ``acquisition_hops``,
+       each ending in CAL_FAIL with LOCK low within 20 µs.
    * - R10
      - A single-OTA PI filter puts the integral input capacitor below 1 fF, and its switch
        charge alone gives about 20 ps of static phase error at the slow corner.
@@ -108,7 +117,7 @@ the part stands in ``signoff/pending``.
        XP at every PH1. The model must keep the path active whenever PRESET is low.
      - Row ``preset_holds_prop`` of the sign-off configuration: the ring bench's frequency
        change per volt of XP with PRESET high, within ±0.05 GHz/V at every corner. The model's
-       part is not built yet.
+       ``Plant`` runs the proportional path whenever PRESET is low.
    * - S2
      - A band locked at one supply and temperature cannot follow the allowed changes: the ring
        runs from VDD through its legs, so its frequency moves about as fast as the supply, and
@@ -136,4 +145,5 @@ the part stands in ``signoff/pending``.
      - The divided count is sampled half a reference period from its in-lock edge, the
        difference is stored when LOCK is asserted, and LOL is set on any change of one. The
        rule stands in the control logic's description.
-     - cocotb case of a single slip (logic not built yet).
+     - Logic bench case ``single_slip`` (LOL 16 ns after the slip). The fault
+       ``tests/faults/lol_on_two.patch`` (LOL on a change of two) makes it fail.
