@@ -128,14 +128,20 @@ def model_bench():
     for n, row in rows.items():
         say(f"N = {n}: {row['bw'] / 1e6:.3f} MHz, {row['peaking']:.3f} dB, hold-in margin {100 * row['margin']:.2f}%")
     bw_min, bw_max, peaking = spread(rows)
-    numerator = centred_numerator(params, {n: choices[n][0] for n in NDIVS}, differences)
 
     figure("lock_time_us", max(lock_times.values()))
     figure("bw_min_mhz", bw_min / 1e6)
     figure("bw_max_mhz", bw_max / 1e6)
     figure("peaking_db", peaking)
     figure("hold_in_margin_pct", 100 * min(row["margin"] for row in rows.values()))
-    figure("trim_numerator_centred", numerator)
+
+    # The centring numerator is advice for the RTL and judges nothing, so a trim range that
+    # cannot centre the bandwidth, or a code that leaves the loop unstable, is logged instead.
+    try:
+        numerator = centred_numerator(params, {n: choices[n][0] for n in NDIVS}, differences)
+        figure("trim_numerator_centred", numerator)
+    except (blocks.BenchError, ModelError) as error:
+        say(f"no centring trim numerator: {error}")
     figure("measure_cpu_s", measured)
     figure("cpu_s", cpu_seconds() - start)
     return 0
