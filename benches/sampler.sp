@@ -35,8 +35,8 @@ xsampler vdd 0 ref track ph1 vcmr xi xp sampler
 
 * next-stage loads: the integral input at TRIM 32 with its PH2 reset and dummy, the proportional input
 Cxi xi vcmr 16.6f
-Nxr xi ph2 vcmr 0 nmos_lvt l=20n nfin=8
-Nxd xi ph2b xi 0 nmos_lvt l=20n nfin=4
+Nxr xi ph2 vcmr 0 nmos_slvt l=20n nfin=8
+Nxd xi ph2b xi 0 nmos_slvt l=20n nfin=4
 xdph2b vdd 0 ph2 ph2b sampler_bench_inv n=1
 Cxpload xp 0 2f
 

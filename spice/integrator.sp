@@ -39,9 +39,10 @@ Nlf LEFT PH2 INN VDD pmos_slvt l=20n nfin=1  $ opens before Nlt closes
 Nlt LEFT PH2 TOP VSS nmos_slvt l=20n nfin=6  $ in the PH2 loop, low resistance
 
 * Ndum and Ndup take back the charge that Ntr, Nlf and Nlt leave on the summing node at each
-* PH2 edge. Their fin counts null the drift at trim 32 and the typical corner.
-Ndum TOP PH2B TOP VSS nmos_slvt l=20n nfin=3  $ nulls Nlf and Nlt charge
-Ndup TOP PH2B TOP VDD pmos_slvt l=20n nfin=8  $ half of Ntr
+* PH2 edge. Their fin counts hold the static phase error within a few picoseconds at trim 32 at
+* every corner, and one fin moves it by 7 to 15 ps, so they are not plain fractions of Ntr.
+Ndum TOP PH2B TOP VSS nmos_slvt l=20n nfin=2  $ nulls Nlf and Nlt charge
+Ndup TOP PH2B TOP VDD pmos_slvt l=20n nfin=7  $ nulls Ntr charge
 
 * offset storage and integrating capacitor
 Coff TOP INN {20f*cscale}

@@ -4,17 +4,15 @@
 * track complements
 Ntkp TRACKB TRACK VDD VDD pmos_slvt l=20n nfin=6  $ fast edge into the big PMOS gate
 Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=4  $ fall is not the sampling edge
-Ntdp TRACKD TRACKB VDD VDD pmos_slvt l=20n nfin=4  $ light load
-Ntdn TRACKD TRACKB VSS VSS nmos_slvt l=20n nfin=4  $ light load
 
 * tracking switch onto the hold node
 * The PMOS opens an inverter delay after the NMOS, which offsets the NMOS opening ahead of the
-* mark, so the pair samples on the mark. Its charge and TRACKB's feedthrough then land on the hold
-* alone, and the input-dependent part of it adds to the sampling gain, so the PMOS is half the
-* NMOS. Ndp turns on one inverter later and takes the charge back.
+* mark, so the pair samples on the mark. At half the NMOS's width the PMOS no longer takes back
+* the NMOS's channel charge, which leaves the hold low, so Ndn turns on with TRACKB and takes the
+* rest back. Its charge falls with the input as the NMOS's does, which keeps the sampling gain flat.
 Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32  $ about 2 ps with the hold
 Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=16  $ small against the hold
-Ndp HOLD TRACKD HOLD VDD pmos_slvt l=20n nfin=3  $ nulls the PMOS charge
+Ndn HOLD TRACKB HOLD VSS nmos_slvt l=20n nfin=4  $ nulls the hold at tt, ss and ff
 Chold HOLD VSS {10f*cscale}
 
 * transfer phase
@@ -42,5 +40,4 @@ Cw4 XI VSS {cwire}
 Cw5 XP VSS {cwire}
 Cw6 CM1 VSS {cwire}
 Cw7 VCMR VSS {cwire}
-Cw8 TRACKD VSS {cwire}
 .ends sampler
