@@ -7,9 +7,11 @@ Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=4  $ fall is not the sampling edg
 
 * tracking switch onto the hold node
 * The PMOS opens an inverter delay after the NMOS, which offsets the NMOS opening ahead of the
-* mark, so the pair samples on the mark. At half the NMOS's width the PMOS no longer takes back
-* the NMOS's channel charge, which leaves the hold low, so Ndn turns on with TRACKB and takes the
-* rest back. Its charge falls with the input as the NMOS's does, which keeps the sampling gain flat.
+* mark, so the pair samples on the mark. Its charge then lands on the hold alone, and the
+* input-dependent part of it adds to the sampling gain, so the PMOS is half the NMOS. At that width
+* it no longer outweighs the NMOS's charge, and Ndn, which turns on with TRACKB, takes back the
+* rest. Ndn's charge falls with the input as the NMOS's does, and Cint makes up the small loss of
+* sampling gain.
 Nsn REF TRACK HOLD VSS nmos_slvt l=20n nfin=32  $ about 2 ps with the hold
 Nsp REF TRACKB HOLD VDD pmos_slvt l=20n nfin=16  $ small against the hold
 Ndn HOLD TRACKB HOLD VSS nmos_slvt l=20n nfin=4  $ nulls the hold at tt, ss and ff

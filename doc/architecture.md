@@ -33,15 +33,18 @@ through the hold's parasitic capacitance (2.8 to 3.8 mV), and with complementary
 matched paths the pair opened 11 ps ahead of the mark, because each device opens a threshold
 away from mid-supply.
 
-Each charge is now taken back where it is made. A 6-fin PMOS dummy on the hold, driven one
-inverter after TRACKB, takes back the PMOS's charge and feedthrough, and a 4-fin NMOS dummy on XI,
-driven by PH2B, takes back half of the reset switch's charge. VCMR stays the reference of both
-paths and no port changes.
+Each charge is now taken back where it is made. A 4-fin NMOS dummy on the hold, driven by
+TRACKB, turns on as the tracking PMOS turns off and takes back the charge that the NMOS leaves
+on the hold. The PMOS is half the NMOS so that the sampling gain does not follow the corner, and
+at that size its own charge no longer outweighs the NMOS's. A 4-fin NMOS dummy on XI, driven by
+PH2B, takes back half of the reset switch's charge. The integrator's dummies on the summing node
+are 2 fins on the NMOS side and 7 on the PMOS side, set with the offset bench at TRIM 32. VCMR
+stays the reference of both paths and no port changes.
 
 | Block | Ports | Change |
 |---|---|---|
-| sampler | unchanged | inverter TRACKD and the hold dummy Ndp |
-| integrator | unchanged | dummy Nxd on XI, on PH2B |
+| sampler | unchanged | hold dummy Ndn on TRACKB |
+| integrator | unchanged | dummy Nxd on XI, on PH2B, and the summing node's dummies re-sized |
 | prop | unchanged | its reference stays VCMR |
 
 The shares at ss, before and after, are below. The sampler's shares come from the sampler bench
@@ -52,26 +55,30 @@ leaves after the sampler's shares.
 
 | Share at ss | First design | Now | Run |
 |---|---|---|---|
-| Sampler's turn-off charge on the hold | 9.88 mV, -21.0 ps | 0.61 mV, -1.3 ps | sampler bench |
-| Sampling instant against the vdd/2 mark | 1.24 ps ahead, +1.2 ps | 0.78 ps ahead, +0.8 ps | sampler bench |
+| Sampler's turn-off charge on the hold | 9.88 mV, -21.0 ps | 0.13 mV, -0.3 ps | sampler bench |
+| Sampling instant against the vdd/2 mark | 1.24 ps ahead, +1.2 ps | 3.06 ps ahead, +3.1 ps | sampler bench |
 | VCMR against REF's mean at the pin | -0.12 mV, -0.3 ps | -0.15 mV, -0.3 ps | sampler bench |
-| Integral path's switch charge | +10.1 ps | -2.0 ps | offset bench less the above |
-| Total without mismatch, TRIM 32 | -9.9 ps | -2.8 ps | offset bench |
-| Total without mismatch, TRIM 0 and 63 | | -7.7 and -1.8 ps | offset bench |
-| Worst of 16 mismatch seeds at TRIM 0 | | 14.09 ps (seed 3, -14.09 ps) | offset bench, `--trim 0` |
-| Worst of 16 mismatch seeds (spe_ps) | | 7.16 ps (seed 7, -7.16 ps) | offset bench |
+| Integral path's switch charge | +10.1 ps | +0.3 ps | offset bench less the above |
+| Total without mismatch, TRIM 32 | -9.9 ps | +2.8 ps | offset bench |
+| Total without mismatch, TRIM 0 and 63 | | +4.1 and +2.0 ps | offset bench |
+| Worst of 16 mismatch seeds (spe_ps) | | 6.00 ps (seed 10, +6.00 ps) | offset bench |
 
-Without mismatch the total is now -1.2, -2.8 and -5.6 ps at tt, ss and ff, against -10.3, -9.9 and
--16.1 ps before (offset bench, schematic). The integral path's share still grows as TRIM falls,
-since a fixed charge on the summing node is worth more phase when the input capacitor is small,
-and the integrator's dummies on TOP were sized at tt and TRIM 32.
+Without mismatch the total is now +6.1, +2.8 and +3.4 ps at tt, ss and ff, against -10.3, -9.9
+and -16.1 ps before (offset bench, schematic). The integral path's share still grows as TRIM
+falls, since a fixed charge on the summing node is worth more phase when the input capacitor is
+small, and the integrator's dummies on TOP were sized at TRIM 32. One fin of either dummy moves
+the error by 7 to 15 ps at TRIM 32, so a finer null would need smaller steps than a fin.
 
 The offset bench adds mismatch on every device of the sampler, OTA, integrator and prop over 16
 fixed seeds. The row is at most 10 ps and the plan's budget stays at 8 ps. The measured instant
-includes the tracking lag, so the first three shares together (-0.8 ps) stand against the plan's
-5 ps for lag, early opening and common mode. The spread over the seeds is 3.2 ps rms, mostly the
-OTA's offset left after the correlated double sampling, against 1.5 ps in the plan, so the worst
-seed uses most of what the other shares saved.
+includes the tracking lag, so the first three shares together (+2.5 ps) stand against the plan's
+5 ps for lag, early opening and common mode. The spread over the seeds is 1.9 ps rms, against
+3.2 ps before the OTA's gain was doubled and 1.5 ps in the plan. Before the merge most of it was
+the OTA's offset left after the correlated double sampling, and the doubled gain leaves less of it.
+
+The sampling instant at ss is 3.1 ps ahead of the mark, where it was 0.8 ps before the PMOS was
+halved, because the smaller PMOS loads TRACKB less and opens sooner. It is part of the total above,
+and a weaker TRACKB inverter brought it back by under 1 ps.
 
 ## Proportional path through a replica of the ring's control leg
 

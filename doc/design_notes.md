@@ -489,6 +489,31 @@ and then crept to 8.5 ps over the next 40, where it stayed for the last 8 cycles
 cycles still held some of that creep. The mean over them moved from -14.6 ps to +8.1 ps, which is
 the input offset's move from -4.4 to +7.1 mV at REF's slope. The run took 31 min 24 s of CPU with
 the machine under a load of seven to ten, against 23 min 47 s for the first timed run.
+
+### Integral step with the phase error's dummies
+The merged circuit adds the hold dummy Ndn, the XI dummy Nxd and the summing node's dummies of 7
+and 2 fins to the gain design. With Cint at 460 fF the integrator bench then gave 0.00936, 0.00906
+and 0.00958 at tt, ss and ff (integrator bench, schematic, 149, 139 and 156 s of CPU), 0.8%, 0.6%
+and 1.7% under the gain design's figures. With Ndup still at 8 and Ndum at 3 fins tt gave 0.00935
+(103 s of CPU), so the summing node's dummies are not the cause. We did not isolate the rest
+with a run of its own. Nxd's charge does not depend on the sample, since XI is reset to VCMR, but
+Ndn's channel charge falls as the held sample rises, as the NMOS switch's does, so Ndn takes back
+the part of the NMOS's charge that had raised the sampling gain. Cint was made 456 fF, which
+restores the typical corner's step and leaves the spread across the corners as it was.
+
+| Figure, integrator bench, schematic | tt | ss | ff |
+|---|---|---|---|
+| Integral step at trim 32, Cint 460 fF | 0.00936 | 0.00906 | 0.00958 |
+| Integral step at trim 32, Cint 456 fF (integral_gain, 0.00897 to 0.00991) | 0.00945 | 0.00914 | 0.00967 |
+| Against tt | | -3.3% | +2.4% |
+| Trim range, trim 63 over trim 0 | 4.11 | 4.03 | 4.13 |
+| Share of the sample on XP | 0.407 | 0.417 | 0.414 |
+| Input offset, mV | 2.43 | -0.80 | 0.72 |
+
+The Cint 456 fF runs took 135, 135 and 156 s of CPU at tt, ss and ff, with the machine under a
+load of about six. The input offset is now within 2.5 mV at every corner, against 7 to 8 mV in
+the gain design, whose sampler left the hold 7 mV low.
+
 ## Static phase error
 
 ### The offset bench
@@ -523,15 +548,16 @@ capacitance and reset switches as its load: the charge left on the hold with a D
 instant at which a sine had the held value, and VCMR's mean against REF's. PH1 is held off for
 200 ps so that the hold can be read before the transfer.
 
-| Figure, ss | First sampler | Now | Run |
-|---|---|---|---|
-| Charge on the hold after TRACK falls | 9.88 mV | 0.61 mV | sampler bench, ss, schematic |
-| Sampling instant against the vdd/2 mark | 1.24 ps ahead | 0.78 ps ahead | sampler bench, ss, schematic |
-| VCMR against the source's mean | -0.12 mV | -0.15 mV | sampler bench, ss, schematic |
-| XI against VCMR before each sample | -3.82 mV | -0.02 mV | sampler bench, ss, schematic |
+| Figure, ss | First sampler | Ndp, before the merge | Ndn, merged | Run |
+|---|---|---|---|---|
+| Charge on the hold after TRACK falls | 9.88 mV | 0.61 mV | 0.13 mV | sampler bench, ss, schematic |
+| Sampling instant against the vdd/2 mark | 1.24 ps ahead | 0.78 ps ahead | 3.06 ps ahead | sampler bench, ss, schematic |
+| VCMR against the source's mean | -0.12 mV | -0.15 mV | -0.15 mV | sampler bench, ss, schematic |
+| XI against VCMR before each sample | -3.82 mV | -0.02 mV | -0.002 mV | sampler bench, ss, schematic |
 
-At tt and ff the charge on the hold was 12.0 and 16.3 mV with the first sampler and is 0.48 and
-1.04 mV now, and the instant is within 0.2 ps of the mark at both.
+At tt and ff the charge on the hold was 12.0 and 16.3 mV with the first sampler, 0.48 and 1.04 mV
+before the merge, and is 0.03 and 1.08 mV in the merged circuit, whose instant is 0.76 and 0.07 ps
+ahead of the mark.
 
 ### First sampler: two large charges that cancelled
 The PMOS of the tracking gate opens an inverter delay (5.4 ps at ss) after the NMOS, which keeps
@@ -566,19 +592,66 @@ charge, whose TOP dummies were sized at tt and TRIM 32. At ss the total is -7.73
 -1.82 ps at TRIM 63, since a fixed charge on the summing node is worth more phase when the input
 capacitor is small.
 
+### Merged circuit: the dummies re-sized
+The static phase error's dummies were sized with a 32-fin tracking PMOS and an lvt reset switch,
+and the integral gain's changes (a 16-fin PMOS, an slvt Nxr, Ntr of 16 fins with Ndup of 8) were
+sized without them. The merge set Ndp to 3 fins and Nxd to 4 fins slvt. The sampler bench's XI
+load is a copy of the integral input, so its Nxr and Nxd were made slvt as well. Every figure in
+the table is from the schematic. The sampler bench runs are `signoff sim signoff/sisal.toml
+sampler --corner X` or the same deck with one change, and took 23 to 40 s of CPU each. The offset
+bench runs are design runs of `python3 -m sisal.offset --seeds 0` with the corner's header, which
+read -2.77 ps at ss for the circuit before the merge, as the sign-off run did, and took 33 to
+55 s of CPU each.
+
+| Attempt | Run | tt | ss | ff |
+|---|---|---|---|---|
+| Merge as set, Ndp 3 fins | sampler bench, charge on the hold | -13.06 mV | -9.77 mV | -17.28 mV |
+| Ndp removed | sampler bench, charge on the hold | -7.30 mV | -5.08 mV | |
+| NMOS dummy Ndn of 4 fins on TRACKB in place of Ndp | sampler bench, charge on the hold | 0.30 mV | 0.37 mV | 1.51 mV |
+| Ndn of 6 fins | sampler bench, charge on the hold | 3.98 mV | 3.03 mV | |
+| Ndn of 4 fins, TRACKD's inverter removed | sampler bench, charge on the hold | 0.03 mV | 0.13 mV | 1.08 mV |
+| The same | sampler bench, XI against VCMR before each sample | 0.008 mV | -0.002 mV | 0.064 mV |
+| The same | sampler bench, sampling instant against the mark | 0.76 ps ahead | 3.06 ps ahead | 0.07 ps ahead |
+| The same, Ndup 8 and Ndum 3 fins | offset bench, no mismatch | -15.40 ps | -13.67 ps | |
+| Ndup 4 fins | offset bench, no mismatch | +28.62 ps | | |
+| Ndup 7 fins | offset bench, no mismatch | -4.43 ps | -4.17 ps | -11.81 ps |
+| Ndup 7 and Ndum 2 fins | offset bench, no mismatch | +6.10 ps | +2.81 ps | +3.45 ps |
+| The same with Cint 456 fF | offset bench, no mismatch | +6.10 ps | +2.80 ps | +3.45 ps |
+
+With half the PMOS, the PMOS's charge no longer outweighs what the NMOS leaves on the hold, so
+the hold is low even without Ndp, and a PMOS dummy of any size only adds to that. Ndp and
+TRACKD's inverter were therefore replaced by Ndn, an NMOS dummy on TRACKB, which turns on as the
+PMOS turns off and takes back the NMOS's charge. Four fins leave 0.03, 0.13 and 1.08 mV at tt, ss
+and ff, against 0.48, 0.61 and 1.04 mV before the merge. Nxd at 4 slvt fins is half of Nxr and
+already leaves XI within 0.07 mV of VCMR, so it was kept.
+
+With the sampler nulled, the offset bench still read -15.4 ps at tt, and Ndup moved it by 11 ps
+a fin, so it is charge on the summing node that Ndup at half of Ntr does not take back. Ndup's 8
+fins came from the gain design, which had neither of the phase error's dummies, so they were not
+sized against a nulled sampler. One fin of Ndup or Ndum moves the error by 7 to 15 ps at trim 32, so they were set together to 7 and 2 fins, which leaves +6.1,
++2.8 and +3.4 ps at tt, ss and ff. At ss the error is +4.10 ps at TRIM 0 and +2.02 ps at TRIM 63
+(offset bench, ss, `--trim 0` and `--trim 63`, no mismatch, design runs of 51 and 55 s of CPU).
+
+The sampling instant at ss is 3.06 ps ahead of the mark, against 2.98 ps with the merge as set
+and 0.78 ps before it. The 16-fin PMOS loads TRACKB less, so the PMOS opens sooner. Ntkp of 4
+fins moved it to 2.56 ps ahead with 0.61 mV on the hold, and Ntkp of 3 fins with Ndn of 3 to
+2.25 ps ahead with -0.28 mV (sampler bench, ss, design runs of 34 and 40 s of CPU). Neither was
+kept, since each brought the instant back by under 1 ps and moved the hold, and the offset bench
+counts the instant in its total.
+
 ### Mismatch
-The offset bench at ss (`signoff sim signoff/sisal.toml offset --corner ss`, schematic) gives
-spe_ps = 7.16 ps, from seed 7 at -7.16 ps, with spe_systematic_ps = -2.77 ps and a spread of
-3.19 ps rms over the sixteen seeds. The run took 609 s of CPU for its 17 simulations, and a
+Before the merge, the offset bench at ss (`signoff sim signoff/sisal.toml offset --corner ss`,
+schematic) gave spe_ps = 7.16 ps, from seed 7 at -7.16 ps, with spe_systematic_ps = -2.77 ps and
+a spread of 3.19 ps rms over the sixteen seeds. The run took 609 s of CPU for its 17 simulations, and a
 second run after the script's last edit gave the same draws and figures in 680 s. A run of
 the same design with six, three and three cycles and 10 ps steps gave 7.20 ps from the same seed
 and -2.67 ps without mismatch, in 1016 s.
 
 The same bench at tt (`signoff sim signoff/sisal.toml offset --corner tt`, which runs the bench
-and judges the row there too) gives spe_ps = 6.26 ps with -1.15 ps without mismatch and a spread
+and judges the row there too) gave spe_ps = 6.26 ps with -1.15 ps without mismatch and a spread
 of 2.90 ps rms, in 587 s of CPU (worst seed 9 at -6.26 ps).
 
-At TRIM 0 the same seeds give spe_ps = 14.09 ps (seed 3 at -14.09 ps), with -7.73 ps without
+At TRIM 0 the same seeds gave spe_ps = 14.09 ps (seed 3 at -14.09 ps), with -7.73 ps without
 mismatch and a spread of 5.01 ps rms (offset bench, ss, `--trim 0`, design run, 684 s of CPU).
 Every offset that reaches the summing node as a fixed charge is worth more phase when the input
 capacitor is small, so the row holds at TRIM 32 and above but not at the bottom of the trim range.
@@ -588,6 +661,14 @@ the OTA's, -2.51 with the integrator's and -2.77 with prop's (offset bench, ss, 
 the OTA's offset after the correlated double sampling carries most of the spread. Seed 7's input
 pair differs by 8.3 mV in threshold, and about 0.7 mV of it, referred to XI, survives the
 correlated double sampling.
+
+The merged circuit (offset bench at ss, `signoff sim signoff/sisal.toml offset --corner ss`,
+schematic, Cint 460 fF) gives spe_ps = 6.00 ps, from seed 10 at +6.00 ps, with
+spe_systematic_ps = +2.81 ps and a spread of 1.92 ps rms over the sixteen seeds, in 783 s of CPU
+for its 17 simulations. Seed 7 now reads +1.85 ps, 1.0 ps from the systematic error against
+4.4 ps before the merge. The OTA's gain, doubled by the cross-coupled loads, leaves a smaller
+share of its input pair's offset after the correlated double sampling, which we take to be why
+the spread fell, although no seed was split by block this time. RERUN
 
 ### Closed loop at tt with the fix
 The loop bench at tt (`signoff sim signoff/sisal.toml loop --corner tt`, schematic) gives lock_ps
