@@ -61,7 +61,8 @@ leaves after the sampler's shares.
 | Integral path's switch charge | +10.1 ps | +0.3 ps | offset bench less the above |
 | Total without mismatch, TRIM 32 | -9.9 ps | +2.8 ps | offset bench |
 | Total without mismatch, TRIM 0 and 63 | | +4.1 and +2.0 ps | offset bench |
-| Worst of 16 mismatch seeds (spe_ps) | | 6.00 ps (seed 10, +6.00 ps) | offset bench |
+| Worst of 16 mismatch seeds at TRIM 0 | | 9.50 ps (seed 10, +9.50 ps) | offset bench, `--trim 0` |
+| Worst of 16 mismatch seeds (spe_ps) | | 5.99 ps (seed 10, +5.99 ps) | offset bench |
 
 Without mismatch the total is now +6.1, +2.8 and +3.4 ps at tt, ss and ff, against -10.3, -9.9
 and -16.1 ps before (offset bench, schematic). The integral path's share still grows as TRIM

@@ -668,7 +668,11 @@ spe_systematic_ps = +2.81 ps and a spread of 1.92 ps rms over the sixteen seeds,
 for its 17 simulations. Seed 7 now reads +1.85 ps, 1.0 ps from the systematic error against
 4.4 ps before the merge. The OTA's gain, doubled by the cross-coupled loads, leaves a smaller
 share of its input pair's offset after the correlated double sampling, which we take to be why
-the spread fell, although no seed was split by block this time. RERUN
+the spread fell, although no seed was split by block this time. With Cint at 456 fF the same
+bench gave spe_ps = 5.99 ps from seed 10, +2.80 ps without mismatch and 1.92 ps rms, in 727 s of
+CPU. At TRIM 0 it gives spe_ps = 9.50 ps (seed 10 at +9.50 ps), with +4.10 ps without mismatch
+and a spread of 3.71 ps rms (offset bench, ss, `--trim 0`, design run, 726 s of CPU), so the row
+now holds over the whole trim range, with little margin at the bottom.
 
 ### Closed loop at tt with the fix
 The loop bench at tt (`signoff sim signoff/sisal.toml loop --corner tt`, schematic) gives lock_ps
