@@ -654,7 +654,7 @@ of 2.90 ps rms, in 587 s of CPU (worst seed 9 at -6.26 ps).
 At TRIM 0 the same seeds gave spe_ps = 14.09 ps (seed 3 at -14.09 ps), with -7.73 ps without
 mismatch and a spread of 5.01 ps rms (offset bench, ss, `--trim 0`, design run, 684 s of CPU).
 Every offset that reaches the summing node as a fixed charge is worth more phase when the input
-capacitor is small, so the row holds at TRIM 32 and above but not at the bottom of the trim range.
+capacitor is small, so the row held at TRIM 32 and above but not at the bottom of the trim range.
 
 Seed 7 with its draws on one block at a time gave -3.79 ps with the sampler's alone, -6.55 with
 the OTA's, -2.51 with the integrator's and -2.77 with prop's (offset bench, ss, design runs), so
