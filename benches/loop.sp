@@ -13,17 +13,20 @@
 
 * operating point: band and control voltage near lock at 6 GHz
 .param fref=250e6 ndiv=24 refcm=0.35 refpk=0.3
-.param phase0=0 phstep=10 settle=8 after=290e-9
+.param phase0=0 phstep=10
 .param vctrl0=0.325
 
 * supplies; bench drivers have their own
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* reference behind 50 ohm; phase0 aligns it to the first samples
-Bref refsrc 0 V = refcm + refpk*sin(2*pi*fref*time + phase0*pi/180 + (time > tstep ? phstep*pi/180 : 0))
+* Reference behind 50 ohm. It rests at its common mode until ton, a rising zero crossing that
+* phase0 puts at the second sampling instant, so the samples before it match the probes' below.
+* Vstep set to 1 in the control block steps its phase.
+.param ton=0
+Vstep stepped 0 0
+Bref refsrc 0 V = refcm + (time > ton ? refpk*sin(2*pi*fref*time + phase0*pi/180 + v(stepped)*phstep*pi/180) : 0)
 Rref refsrc ref 50
-.param tstep=40n
 
 * codes from inverters, each set by a parameter
 .subckt loop_drive VDD VSS A Y
@@ -69,31 +72,52 @@ Cdivclk divclk 0 2f
 + v(xdut.xi)={refcm} v(xdut.xp)={refcm} v(xdut.xsampler.hold)={refcm}
 + v(xdut.vcmr)={refcm} v(xdut.xsampler.cm1)={refcm}
 + v(xdut.vpl)={vdd*0.22/0.7} v(xdut.vpm)={vdd*0.325/0.7} v(xdut.vph)={vdd*0.43/0.7}
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e12 klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 
+* The figures and the start need only these. Saving every node of the long run costs about a
+* third of its time.
+save v(ref) v(xdut.track) v(clkout) vdd#branch v(xdut.ringout) v(xdut.vctrl)
+
 * Vectors made after a run belong to its plot and vanish with the next one, so every value
 * carried between runs is made here first.
 let target = 24*250e6
+let period = 1/250e6
 let supply = 0
+let half = 0
 let code = 0
 let bit = 16
 let trial = 0
+let above = 32
 let f_run = 0
 let v_run = 0
-let f_low = 0
-let v_low = 0
+let f_above = 0
+let v_above = 0
 let f_mid = 0
 let v_mid = 0
-let f_high = 0
-let v_high = 0
+let f_side = 0
+let v_side = 0
+let slope = 0
 let start = 0
+let estimate = 0
+let f_estimate = 0
+let probe = 0
+let first = 0
+let align = 0
+let check = 0
+let spread = 0
+let lowest = 0
+let highest = 0
+let fall = 0
+let error = 0
+let settle = 0
+let t_check = 0
+let t_end = 0
 let step_at = 0
 let stop_at = 0
-let align = 0
 
 * band search at the middle preset, as the control logic does it
 alterparam preset = 1
@@ -110,7 +134,7 @@ while bit >= 1
   alterparam band1 = $&b1
   alterparam band0 = $&b0
   reset
-  tran 2p 3n uic
+  tran 3.3p 3n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=4
   meas tran edge_b when v(xdut.ringout)=0.35 rise=12
   meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
@@ -120,117 +144,178 @@ while bit >= 1
   echo "band $&trial: $&f_run Hz at $&v_run V"
   if f_run <= target
     let code = trial
+    let f_mid = f_run
+    let v_mid = v_run
+  else
+    if trial < above
+      let above = trial
+      let f_above = f_run
+      let v_above = v_run
+    end
   end
   let bit = bit/2
 end
 
-* the chosen band and the next one up; the nearer one stays, the lower on a tie
-let trial = code
-while trial <= code + 1
-  let b4 = floor(trial/16) - 2*floor(trial/32)
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  alterparam band4 = $&b4
-  alterparam band3 = $&b3
-  alterparam band2 = $&b2
-  alterparam band1 = $&b1
-  alterparam band0 = $&b0
+* Band 0 is counted only when every trial above it runs fast.
+if code = 0
+  alterparam band0 = 0
   reset
-  tran 2p 3n uic
+  tran 3.3p 3n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=4
   meas tran edge_b when v(xdut.ringout)=0.35 rise=12
   meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
-  let f_run = 8/(edge_b - edge_a)
-  let v_run = level
-  echo "band $&trial: $&f_run Hz at $&v_run V"
-  if trial = code
-    let f_mid = f_run
-    let v_mid = v_run
-  else
-    if abs(f_run - target) < abs(f_mid - target)
-      let code = trial
-      let f_mid = f_run
-      let v_mid = v_run
-    end
-  end
-  let trial = trial + 1
-  if trial > 31
-    break
+  let f_mid = 8/(edge_b - edge_a)
+  let v_mid = level
+  echo "band 0: $&f_mid Hz at $&v_mid V"
+end
+
+* The search has counted the next band up as well; the nearer one stays, the lower on a tie.
+if above < 32
+  if abs(f_above - target) < abs(f_mid - target)
+    let code = above
+    let f_mid = f_above
+    let v_mid = v_above
   end
 end
-  let b4 = floor(code/16) - 2*floor(code/32)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alterparam band4 = $&b4
-  alterparam band3 = $&b3
-  alterparam band2 = $&b2
-  alterparam band1 = $&b1
-  alterparam band0 = $&b0
+let b4 = floor(code/16) - 2*floor(code/32)
+let b3 = floor(code/8) - 2*floor(code/16)
+let b2 = floor(code/4) - 2*floor(code/8)
+let b1 = floor(code/2) - 2*floor(code/4)
+let b0 = code - 2*floor(code/2)
+alterparam band4 = $&b4
+alterparam band3 = $&b3
+alterparam band2 = $&b2
+alterparam band1 = $&b1
+alterparam band0 = $&b0
 
-* low and high presets in that band, each run started at its level
-let start = supply*0.22/0.7
-alterparam vctrl0 = $&start
-alterparam psel0 = 1
-reset
-tran 2p 3n uic
-meas tran edge_a when v(xdut.ringout)=0.35 rise=4
-meas tran edge_b when v(xdut.ringout)=0.35 rise=12
-meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
-let f_run = 8/(edge_b - edge_a)
-let v_run = level
-let f_low = f_run
-let v_low = v_run
-let start = supply*0.43/0.7
-alterparam vctrl0 = $&start
-alterparam psel0 = 0
-alterparam psel1 = 1
-reset
-tran 2p 3n uic
-meas tran edge_a when v(xdut.ringout)=0.35 rise=4
-meas tran edge_b when v(xdut.ringout)=0.35 rise=12
-meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
-let f_run = 8/(edge_b - edge_a)
-let v_run = level
-let f_high = f_run
-let v_high = v_run
-alterparam psel1 = 0
-echo "band $&code: $&f_low, $&f_mid, $&f_high Hz at $&v_low, $&v_mid, $&v_high V"
-
-* starting control voltage for 6 GHz, interpolated between the presets
+* the preset on the target's side of the middle one, started at its level, and the control
+* voltage for 6 GHz interpolated between the two
 if target < f_mid
-  let start = v_low + (target - f_low)*(v_mid - v_low)/(f_mid - f_low)
+  let start = supply*0.22/0.7
+  alterparam psel0 = 1
 else
-  let start = v_mid + (target - f_mid)*(v_high - v_mid)/(f_high - f_mid)
+  let start = supply*0.43/0.7
+  alterparam psel1 = 1
+end
+alterparam vctrl0 = $&start
+reset
+tran 3.3p 3n uic
+meas tran edge_a when v(xdut.ringout)=0.35 rise=4
+meas tran edge_b when v(xdut.ringout)=0.35 rise=12
+meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
+let f_run = 8/(edge_b - edge_a)
+let v_run = level
+let f_side = f_run
+let v_side = v_run
+alterparam psel0 = 0
+alterparam psel1 = 0
+let slope = (f_run - f_mid)/(v_run - v_mid)
+let start = v_mid + (target - f_mid)/slope
+echo "band $&code: $&f_run Hz at $&v_run V, $&f_mid Hz at $&v_mid V; start $&start V"
+
+* The presets miss the loop's own operating point, by curvature and by the integrator's and
+* prop's state in operation. So the ring is measured again with the loop running and REF held
+* at its common mode, which leaves both paths near rest, and the start is refined by a Newton
+* step on the presets' slope and then a secant step where the first step was over 1 mV.
+alterparam preset = 0
+alterparam refpk = 0
+let probe = 1
+while probe <= 2
+  alterparam vctrl0 = $&start
+  reset
+  tran 3.3p 14.5n uic
+  meas tran edge_a when v(xdut.ringout)=0.35 rise=56
+  meas tran edge_b when v(xdut.ringout)=0.35 rise=80
+  meas tran second when v(xdut.track)=0.35 fall=2
+  let first = second
+  let f_run = (80 - 56)/(edge_b - edge_a)
+  echo "probe $&probe: $&f_run Hz from $&start V"
+  if probe > 1
+    if abs(start - estimate) > 1e-3
+      let slope = (f_run - f_estimate)/(start - estimate)
+    end
+  end
+  let estimate = start
+  let f_estimate = f_run
+  let start = estimate + (target - f_run)/slope
+  let probe = probe + 1
 end
 echo "starting control voltage $&start V"
 alterparam vctrl0 = $&start
-alterparam preset = 0
+alterparam refpk = 0.3
 
-* align the reference's rising zero crossing to the second sampling instant
-reset
-tran 2p 10n uic
-meas tran first when v(xdut.track)=0.35 fall=2
+* REF starts at the second sampling instant, which the last probe gave.
 let align = -360*250e6*first
-let step_at = first + 8*4e-9 + 1e-9
-let stop_at = step_at + 290e-9
 alterparam phase0 = $&align
-alterparam tstep = $&step_at
+alterparam ton = $&first
+let half = supply/2
 
-* closed loop: settle, step the reference phase, run on
+* closed loop: settle at least eight reference cycles, and four more at a time, up to 24,
+* until the last eight phase errors span less than 2 ps
+let check = 10
+let t_check = first + (check - 2)*period + 1e-9
+let t_end = t_check + 4*4*period + 300e-9
 reset
-tran 2p $&stop_at uic
+stop when time > $&t_check
+tran 3.3p $&t_end uic
+while check <= 10 + 4*4
+  let lowest = 1
+  let highest = -1
+  let fall = check - 7
+  while fall <= check
+    meas tran instant when v(xdut.track)=$&half fall=$&fall
+    let error = instant - first - (fall - 2)*period
+    if error < lowest
+      let lowest = error
+    end
+    if error > highest
+      let highest = error
+    end
+    let fall = fall + 1
+  end
+  let spread = highest - lowest
+  echo "settling: cycle $&check, last eight phase errors span $&spread s"
+  if spread < 2e-12
+    break
+  end
+  if check >= 10 + 4*4
+    break
+  end
+  let check = check + 4
+  let t_check = first + (check - 2)*period + 1e-9
+  delete all
+  stop when time > $&t_check
+  resume
+end
+
+* step REF's phase 1 ns after a sampling instant, run on
+let step_at = time[length(time) - 1]
+let settle = check - 2
+alter vstep dc = 1
+let stop_at = step_at + 290e-9
+delete all
+stop when time > $&stop_at
+resume
+meas tran vctrl_step find v(xdut.vctrl) at=$&step_at
 echo "vdd $&supply" > loop.params
 echo "f_ref 250e6" >> loop.params
 echo "n 24" >> loop.params
 echo "ref_cm 0.35" >> loop.params
 echo "t_step $&step_at" >> loop.params
+echo "step_deg 10" >> loop.params
+echo "trim 32" >> loop.params
 echo "band $&code" >> loop.params
 echo "vctrl_start $&start" >> loop.params
+echo "vctrl_step $&vctrl_step" >> loop.params
+echo "settle_cycles $&settle" >> loop.params
+echo "f_mid $&f_mid" >> loop.params
+echo "v_mid $&v_mid" >> loop.params
+echo "f_side $&f_side" >> loop.params
+echo "v_side $&v_side" >> loop.params
+echo "f_probe $&f_estimate" >> loop.params
+echo "v_probe $&estimate" >> loop.params
 wrdata loop.dat v(ref) v(xdut.track) v(clkout) i(vdd)
-rusage totcputime
+shell python3 $ROOT/sisal/cpu_time.py cpu.txt
+echo "loop deck finished"
 .endc
 .end

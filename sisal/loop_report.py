@@ -79,6 +79,21 @@ def read_waveforms(path):
     return dict(zip(COLUMNS, data.T))
 
 
+def read_cpu_seconds(path):
+    """CPU seconds of the simulator, as the deck wrote them, or None when it wrote none."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    fields = path.read_text().split()
+    try:
+        seconds = float(fields[0]) if len(fields) == 1 else None
+    except ValueError:
+        seconds = None
+    if seconds is None or not np.isfinite(seconds) or seconds <= 0:
+        raise ReportError(f"{path}: expected one positive CPU time in seconds, found {' '.join(fields)!r}")
+    return seconds
+
+
 def loop_figures(folder):
     """The loop figures and the per-cycle phase error table of one run folder."""
     folder = Path(folder)
@@ -108,6 +123,9 @@ def loop_figures(folder):
         time, waves["supply current"], params["vdd"], params["f_ref"])
     figures["spur_dbc"] = measure.spur_dbc(
         time, waves["clkout"], params["f_ref"], params["n"])
+    cpu = read_cpu_seconds(folder / "cpu.txt")
+    if cpu is not None:
+        figures["cpu_minutes"] = cpu / 60
     return figures, table, None
 
 
@@ -135,6 +153,8 @@ def main():
     for name in ("lock_ps", "power_mw", "spur_dbc", "phase_error_mean_ps"):
         print(f"{name} = {figures[name]:.6g}")
     print(f"cycles_after_step = {figures['cycles_after_step']}")
+    if "cpu_minutes" in figures:
+        print(f"cpu_minutes = {figures['cpu_minutes']:.4g}")
     return 0
 
 
