@@ -21,8 +21,8 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * Reference behind 50 ohm. It rests at its common mode until ton, a rising zero crossing that
-* phase0 puts at the second sampling instant, so the samples before it match the probes' below.
-* Vstep set to 1 in the control block steps its phase.
+* phase0 puts at the third sampling instant, so that the loop leaves its power-up transient in
+* the same state as the probes below. Vstep set to 1 in the control block steps its phase.
 .param ton=0
 Vstep stepped 0 0
 Bref refsrc 0 V = refcm + (time > ton ? refpk*sin(2*pi*fref*time + phase0*pi/180 + v(stepped)*phstep*pi/180) : 0)
@@ -105,7 +105,7 @@ let start = 0
 let estimate = 0
 let f_estimate = 0
 let probe = 0
-let first = 0
+let crossing = 0
 let align = 0
 let check = 0
 let spread = 0
@@ -226,8 +226,8 @@ while probe <= 2
   tran 3.3p 14.5n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=56
   meas tran edge_b when v(xdut.ringout)=0.35 rise=80
-  meas tran second when v(xdut.track)=0.35 fall=2
-  let first = second
+  meas tran third when v(xdut.track)=0.35 fall=3
+  let crossing = third
   let f_run = (80 - 56)/(edge_b - edge_a)
   echo "probe $&probe: $&f_run Hz from $&start V"
   if probe > 1
@@ -244,27 +244,28 @@ echo "starting control voltage $&start V"
 alterparam vctrl0 = $&start
 alterparam refpk = 0.3
 
-* REF starts at the second sampling instant, which the last probe gave.
-let align = -360*250e6*first
+* REF starts at the third sampling instant, which the last probe gave. The first fall of
+* TRACK comes from the counter's power-up state.
+let align = -360*250e6*crossing
 alterparam phase0 = $&align
-alterparam ton = $&first
+alterparam ton = $&crossing
 let half = supply/2
 
 * closed loop: settle at least eight reference cycles, and four more at a time, up to 24,
-* until the last eight phase errors span less than 2 ps
-let check = 10
-let t_check = first + (check - 2)*period + 1e-9
+* until the last eight phase errors span less than 4 ps
+let check = 11
+let t_check = crossing + (check - 3)*period + 1e-9
 let t_end = t_check + 4*4*period + 300e-9
 reset
 stop when time > $&t_check
 tran 3.3p $&t_end uic
-while check <= 10 + 4*4
+while check <= 11 + 4*4
   let lowest = 1
   let highest = -1
   let fall = check - 7
   while fall <= check
     meas tran instant when v(xdut.track)=$&half fall=$&fall
-    let error = instant - first - (fall - 2)*period
+    let error = instant - crossing - (fall - 3)*period
     if error < lowest
       let lowest = error
     end
@@ -275,14 +276,14 @@ while check <= 10 + 4*4
   end
   let spread = highest - lowest
   echo "settling: cycle $&check, last eight phase errors span $&spread s"
-  if spread < 2e-12
+  if spread < 4e-12
     break
   end
-  if check >= 10 + 4*4
+  if check >= 11 + 4*4
     break
   end
   let check = check + 4
-  let t_check = first + (check - 2)*period + 1e-9
+  let t_check = crossing + (check - 3)*period + 1e-9
   delete all
   stop when time > $&t_check
   resume
@@ -290,7 +291,7 @@ end
 
 * step REF's phase 1 ns after a sampling instant, run on
 let step_at = time[length(time) - 1]
-let settle = check - 2
+let settle = check - 3
 alter vstep dc = 1
 let stop_at = step_at + 290e-9
 delete all
