@@ -168,3 +168,17 @@ def test_cpu_time_script_finds_its_ngspice(tmp_path, monkeypatch):
     table[9] = ("sh", 1, 0.0)
     with pytest.raises(RuntimeError):
         cpu_time.ngspice_seconds(10)
+
+
+def test_report_prints_the_cpu_time_of_the_run(tmp_path):
+    from tests.test_measure import run_report
+    offsets = np.zeros(24) * PS
+    write_run(tmp_path, offsets, step_cycle=4)
+    (tmp_path / "cpu.txt").write_text("1234.5\n")
+    result = run_report(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["cpu_minutes"]) == pytest.approx(20.575)
+
+    (tmp_path / "cpu.txt").write_text("20:34\n")
+    assert run_report(tmp_path).returncode != 0
