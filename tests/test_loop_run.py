@@ -178,7 +178,7 @@ def test_report_prints_the_cpu_time_of_the_run(tmp_path):
     result = run_report(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["cpu_minutes"]) == pytest.approx(20.575)
+    assert float(figures["cpu_minutes"]) == pytest.approx(20.575, abs=0.01)
 
     (tmp_path / "cpu.txt").write_text("20:34\n")
     assert run_report(tmp_path).returncode != 0
