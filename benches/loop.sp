@@ -303,6 +303,7 @@ echo "f_ref 250e6" >> loop.params
 echo "n 24" >> loop.params
 echo "ref_cm 0.35" >> loop.params
 echo "t_step $&step_at" >> loop.params
+echo "t_ref_on $&crossing" >> loop.params
 echo "step_deg 10" >> loop.params
 echo "trim 32" >> loop.params
 echo "band $&code" >> loop.params

@@ -108,6 +108,14 @@ def loop_figures(folder):
     instants, errors = measure.phase_errors(
         time, waves["ref"], waves["gate"], 1 / params["f_ref"],
         ref_level=params["ref_cm"], gate_level=params["vdd"] / 2)
+
+    # REF rests at its common mode until t_ref_on, and the line fitted to its first crossing
+    # takes in the flat part, so the sample at that crossing is left out.
+    if "t_ref_on" in params:
+        keep = instants > params["t_ref_on"] + 0.5 / params["f_ref"]
+        instants, errors = instants[keep], errors[keep]
+        if instants.size == 0:
+            raise ReportError(f"no sampling instant follows t_ref_on = {params['t_ref_on']:.4g} s")
     table = list(zip(range(instants.size), instants, errors * 1e12))
 
     settled = errors[instants > t_step]

@@ -182,3 +182,19 @@ def test_report_prints_the_cpu_time_of_the_run(tmp_path):
 
     (tmp_path / "cpu.txt").write_text("20:34\n")
     assert run_report(tmp_path).returncode != 0
+
+
+def test_report_leaves_out_the_sample_where_ref_starts(tmp_path):
+    offsets = np.resize([1.0, -1.0], 24) * PS
+    write_run(tmp_path, offsets, step_cycle=6)
+    params = tmp_path / "loop.params"
+    everything, _, _ = loop_report.loop_figures(tmp_path)
+    params.write_text(params.read_text() + f"t_ref_on {3 * PERIOD + 2 * PS}\n")
+    figures, table, shortfall = loop_report.loop_figures(tmp_path)
+    assert shortfall is None
+    assert [row[1] for row in table] == pytest.approx((np.arange(3, 24) + 1) * PERIOD + offsets[3:], abs=0.05 * PS)
+    assert figures["lock_ps"] == pytest.approx(everything["lock_ps"])
+
+    params.write_text(params.read_text().replace(f"t_ref_on {3 * PERIOD + 2 * PS}", "t_ref_on 1"))
+    with pytest.raises(loop_report.ReportError):
+        loop_report.loop_figures(tmp_path)

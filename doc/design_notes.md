@@ -15,6 +15,39 @@ devices, and under the 30 minutes at which the two-run form would take over. In 
 `signoff run` the three corners ran side by side and the run took 34 minutes on 8 cores, with ff
 the longest at about 28 minutes.
 
+A later whole CI run took 196 CPU minutes, and each loop corner about 40, with the machine
+shared by more simulations. Three changes bring a corner back under 30 minutes.
+
+| Change | 20 ns of closed loop at tt, CPU | Run |
+|---|---|---|
+| 2 ps maximum step, every node saved | 111.7 s | timing deck, schematic, tt |
+| 3.3 ps maximum step (50 steps a 6 GHz cycle), six vectors saved | 70.8 s | timing deck, schematic, tt |
+
+| Change | 10 ns of closed loop at tt, CPU | Run |
+|---|---|---|
+| 3.3 ps, six vectors saved, SPARSE 1.3 | 40.6 s | timing deck, schematic, tt |
+| 3.3 ps, six vectors saved, KLU | 32.4 s | timing deck, schematic, tt |
+
+The timing decks are the loop deck's circuit with one closed-loop run from the middle preset's
+band at tt, timed by `/usr/bin/time`. The step of 3.3 ps is taken at every point, since the
+trapezoidal truncation never asks for less, so the run's cost goes with its length in steps.
+Saving only the six vectors that the start and the figures read, instead of every node, also
+keeps the run's memory at 16 MB instead of 85 MB. KLU and SPARSE 1.3 are both direct solvers and
+differ only in rounding. The start now needs five 3 ns band runs, one 3 ns preset run and two
+14.5 ns probes, against eight 3 ns runs and a 10 ns alignment run before.
+
+The deck writes ngspice's own CPU time, user and system, at its end through
+`sisal/cpu_time.py`, and the loop report prints it as cpu_minutes. ngspice 45's
+`rusage totcputime` prints nothing in batch mode here. The runner of the command form takes
+the same figure from the operating system's accounting of its child.
+
+| Loop run | Deck | CPU time | lock_ps | spur_dbc | power_mw |
+|---|---|---|---|---|---|
+RUNS_TABLE
+
+The CPU times of these runs were taken with ten to twelve other ngspice runs sharing the eight
+cores, which stretches each run's CPU time by about a fifth against the timing decks above.
+
 ## Failures and fixes
 
 ### Bias reference current low and supply-dependent
@@ -154,13 +187,36 @@ source moved the ring exactly as much with PRESET high as without, and in the lo
 still drives XP at every PH1. The pair's input is now taken from a multiplexer that puts VCMR on
 it while PRESET is high.
 
-## Open observations
-
 ### Frequency error left by the start at ss
-The loop bench starts VCTRL at a value interpolated between the ring's frequencies at the three
-presets, each measured over eight ring cycles within 3 ns of power-up. At ss that estimate was
-about 8 mV off, so the loop held a frequency error of about 18 MHz on its proportional path with
--54 ps of phase error before the step, and the integral path removed it over some 60 cycles
-afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
-0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
-settling longer before the step, should close ss; the row stays open until a run shows it.
+The loop bench started VCTRL at a value interpolated between the ring's frequencies at two
+presets, each measured over eight ring cycles within 3 ns of power-up, settled eight reference
+cycles and stepped. At ss that start held the loop about 18 MHz off on its proportional path,
+with the phase error still drifting by 34 ps over the eight settling cycles (and by 52 ps at
+ff), and the last 16 cycles moved by 5.37 ps (loop bench, ss, schematic, before these changes).
+A scratch run at ss (schematic) showed why. With REF held at its common mode and PRESET low, the
+ring at the interpolated VCTRL ran at 6.028 GHz, 28 MHz fast, because the integrator's output
+drops by about 13 mV at power-up and comes back above its initial value at the first transfer,
+and the held samples settle over three samples after the counter's first edges.
+
+The start is now refined in the loop's own state. Two 14.5 ns probes run the whole loop with
+PRESET low and REF held at its common mode, so that both paths stay near rest, and measure the
+ring over 24 cycles from its 56th rising edge. A Newton step on the presets' slope and a secant
+step move the initial VCTRL to the value at which the probe reads 6 GHz. At ss the first probe
+read 6.027 GHz and the second 5.996 GHz, and the start moved from 0.332 to 0.322 V. In the closed
+run REF rests at its common mode until the third sampling instant and starts there at its rising
+zero crossing, so the loop leaves its power-up transient in the probes' state. The loop then
+settles at least eight reference cycles and four more at a time, up to 24, until the last eight
+phase errors span less than 4 ps, and REF's phase is stepped by a `stop`, `alter` and `resume`
+of the running simulation, 1 ns after a sampling instant.
+
+### Start that was run with REF on from power-up
+The first refined start aligned REF to the counter's second edge but let it swing from power-up.
+The sample at the counter's first edge, 0.8 ns in, then caught REF about 240 mV below its common
+mode, the closed run left power-up in another state than the probes, and the phase error first
+settled about 30 ps from its final value at tt and at ss before it crept back (short loop run at
+tt and loop run at ss with that start, schematic).
+
+### Conditions that stay set across a resumed run
+An ngspice `stop when` stays set after it has fired, so the resumed run stopped again at once. The
+bench deletes the breakpoints (`delete all`) before each new `stop when`. That also drops the
+`save` list, which only the runs after it would read, and the closed run is the last one.
