@@ -43,7 +43,14 @@ the same figure from the operating system's accounting of its child.
 
 | Loop run | Deck | CPU time | lock_ps | spur_dbc | power_mw |
 |---|---|---|---|---|---|
-RUNS_TABLE
+| Scratch deck at ss: presets, REF at rest, 80 ns closed from the interpolated start | scratch, 3.3 ps, SPARSE | 6.6 min | | | |
+| Short run at tt, 70 ns after the step, runner | probes with REF on from power-up, 3.3 ps, SPARSE | 13.1 min | (refused) | (refused) | |
+| `signoff sim ... loop --corner ss` | probes with REF on from power-up, settled 24 cycles, 3.3 ps, SPARSE | 25.1 min | 0.40 | -57.3 | 0.51 |
+| Runner at tt | REF on at the second sampling instant, settled 24 cycles, 3.3 ps, KLU | 26.7 min | 0.62 | -48.8 | 0.64 |
+| `signoff sim ... loop --corner ff` | the same, stopped by hand after 13 min for the next deck | (13 min) | | | |
+| `signoff sim ... loop --corner ff` | final, settled 24 cycles | 24.9 min | 2.96 | -43.1 | 0.84 |
+| Runner at ss | final, settled 12 cycles | 21.8 min | 0.84 | -54.8 | 0.51 |
+TT_ROWS
 
 The CPU times of these runs were taken with ten to twelve other ngspice runs sharing the eight
 cores, which stretches each run's CPU time by about a fifth against the timing decks above.
@@ -204,10 +211,12 @@ ring over 24 cycles from its 56th rising edge. A Newton step on the presets' slo
 step move the initial VCTRL to the value at which the probe reads 6 GHz. At ss the first probe
 read 6.027 GHz and the second 5.996 GHz, and the start moved from 0.332 to 0.322 V. In the closed
 run REF rests at its common mode until the third sampling instant and starts there at its rising
-zero crossing, so the loop leaves its power-up transient in the probes' state. The loop then
-settles at least eight reference cycles and four more at a time, up to 24, until the last eight
-phase errors span less than 4 ps, and REF's phase is stepped by a `stop`, `alter` and `resume`
-of the running simulation, 1 ns after a sampling instant.
+zero crossing, so that the samples before it are the probes' own. The loop then settles at least
+eight reference cycles and four more at a time, up to 24, until the last eight phase errors span
+less than 4 ps, and REF's phase is stepped by a `stop`, `alter` and `resume` of the running
+simulation, 1 ns after a sampling instant. At ss the phase error then stayed within 5 ps of its
+first value, the settling ended after 12 cycles, and the last 16 cycles moved by 0.84 ps (runner
+at ss, schematic).
 
 ### Start that was run with REF on from power-up
 The first refined start aligned REF to the counter's second edge but let it swing from power-up.
@@ -220,3 +229,16 @@ tt and loop run at ss with that start, schematic).
 An ngspice `stop when` stays set after it has fired, so the resumed run stopped again at once. The
 bench deletes the breakpoints (`delete all`) before each new `stop when`. That also drops the
 `save` list, which only the runs after it would read, and the closed run is the last one.
+
+## Open observations
+
+### Start at ff
+At ff the final start still leaves the ring about 22 MHz fast when REF starts, judged from the
+phase error's first steps of 14.6 ps a cycle. The phase error ran
+to -62 ps within six cycles and came back over the next 20, the settling ran its full 24 cycles
+with the last eight errors spanning 9.4 ps, and the last 16 cycles after the step moved by
+2.96 ps against 1.11 ps with the earlier start and 2 ps steps (`signoff sim ... loop --corner ff`,
+schematic).
+The probes measure the ring from the counter's fourth edge, while REF starts at the third, and
+the held samples are still settling from the counter's power-up edges in between. Starting REF at
+the fourth edge, where the probes measure, is the likely fix; it costs one reference cycle.
