@@ -41,19 +41,28 @@ The deck writes ngspice's own CPU time, user and system, at its end through
 `rusage totcputime` prints nothing in batch mode here. The runner of the command form takes
 the same figure from the operating system's accounting of its child.
 
-| Loop run | Deck | CPU time | lock_ps | spur_dbc | power_mw |
-|---|---|---|---|---|---|
-| Scratch deck at ss: presets, REF at rest, 80 ns closed from the interpolated start | scratch, 3.3 ps, SPARSE | 6.6 min | | | |
-| Short run at tt, 70 ns after the step, runner | probes with REF on from power-up, 3.3 ps, SPARSE | 13.1 min | (refused) | (refused) | |
-| `signoff sim ... loop --corner ss` | probes with REF on from power-up, settled 24 cycles, 3.3 ps, SPARSE | 25.1 min | 0.40 | -57.3 | 0.51 |
-| Runner at tt | REF on at the second sampling instant, settled 24 cycles, 3.3 ps, KLU | 26.7 min | 0.62 | -48.8 | 0.64 |
-| `signoff sim ... loop --corner ff` | the same, stopped by hand after 13 min for the next deck | (13 min) | | | |
-| `signoff sim ... loop --corner ff` | final, settled 24 cycles | 24.9 min | 2.96 | -43.1 | 0.84 |
-| Runner at ss | final, settled 12 cycles | 21.8 min | 0.84 | -54.8 | 0.51 |
-TT_ROWS
+Each loop run below is on the schematic. Deck A is the first refined start, with probes from
+the ring's 36th edge, REF swinging from power-up, both presets run and settling judged on 2 ps.
+Deck B starts REF at the second sampling instant, measures the probes from the 56th edge, runs
+one preset and uses KLU. Deck C, the one committed, starts REF at the third sampling instant and
+judges the settling on 4 ps over eight cycles.
 
-The CPU times of these runs were taken with ten to twelve other ngspice runs sharing the eight
-cores, which stretches each run's CPU time by about a fifth against the timing decks above.
+| Loop run | Deck | Settled cycles | CPU time | lock_ps | spur_dbc | power_mw |
+|---|---|---|---|---|---|---|
+| Scratch deck at ss, presets, REF at rest and 80 ns closed from the interpolated start | scratch | | 6.6 min | | | |
+| Runner at tt, 70 ns after the step | A | 24 | 13.1 min | refused | refused | |
+| `signoff sim ... loop --corner ss` | A | 24 | 25.1 min | 0.40 | -57.3 | 0.51 |
+| Runner at tt | B | 24 | 26.7 min | 0.62 | -48.8 | 0.64 |
+| `signoff sim ... loop --corner ff`, stopped by hand for deck C | B | | 13 min | | | |
+| `signoff sim ... loop --corner ff` | C | 24 | 24.9 min | 2.96 | -43.1 | 0.84 |
+| Runner at ss | C | 12 | 21.8 min | 0.84 | -54.8 | 0.51 |
+| `signoff sim ... loop --corner tt` | C | 24 | 23.8 min | 0.62 | -48.9 | 0.64 |
+TT_2PS
+
+The short run ended while the loop still caught up with the step, and the report refused its spur
+because the output's strongest tone was one bin above 6 GHz, as it should. The full runs took
+3.2 to 3.6 s of CPU a simulated nanosecond at tt, with eight to twelve other ngspice runs sharing
+the eight cores, against 3.2 s in the KLU timing deck.
 
 ## Failures and fixes
 
