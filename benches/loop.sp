@@ -78,8 +78,8 @@ Cdivclk divclk 0 2f
 set wr_singlescale
 set wr_vecnames
 
-* The figures and the start need only these. Saving every node of the long run costs about a
-* third of its time.
+* The start and the figures read only these, and every node saved would hold the long run's
+* memory several times over.
 save v(ref) v(xdut.track) v(clkout) vdd#branch v(xdut.ringout) v(xdut.vctrl)
 
 * Vectors made after a run belong to its plot and vanish with the next one, so every value

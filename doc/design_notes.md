@@ -31,8 +31,8 @@ shared by more simulations. Three changes bring a corner back under 30 minutes.
 The timing decks are the loop deck's circuit with one closed-loop run from the middle preset's
 band at tt, timed by `/usr/bin/time`. The step of 3.3 ps is taken at every point, since the
 trapezoidal truncation never asks for less, so the run's cost goes with its length in steps.
-Saving only the six vectors that the start and the figures read, instead of every node, also
-keeps the run's memory at 16 MB instead of 85 MB. KLU and SPARSE 1.3 are both direct solvers and
+The step and the saved vectors were changed together, so the first table does not part their
+shares; the 20 ns run held 16 MB with both changes and 85 MB without. KLU and SPARSE 1.3 are both direct solvers and
 differ only in rounding. The start now needs five 3 ns band runs, one 3 ns preset run and two
 14.5 ns probes, against eight 3 ns runs and a 10 ns alignment run before.
 
