@@ -57,7 +57,11 @@ judges the settling on 4 ps over eight cycles.
 | `signoff sim ... loop --corner ff` | C | 24 | 24.9 min | 2.96 | -43.1 | 0.84 |
 | Runner at ss | C | 12 | 21.8 min | 0.84 | -54.8 | 0.51 |
 | `signoff sim ... loop --corner tt` | C | 24 | 23.8 min | 0.62 | -48.9 | 0.64 |
-TT_2PS
+| Runner at tt, every run at a 2 ps maximum step | C at 2 ps | 24 | 40.5 min | 0.19 | -48.6 | 0.64 |
+
+The 3.3 ps step holds the settled figures at tt. Against the same deck at 2 ps, the spur moved by
+0.3 dB and the power by less than 0.1%, and lock_ps rose from 0.19 to 0.62 ps, which is the
+coarser step's own scatter of the sampling instants and far below the 5 ps limit.
 
 The short run ended while the loop still caught up with the step, and the report refused its spur
 because the output's strongest tone was one bin above 6 GHz, as it should. The full runs took
