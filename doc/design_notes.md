@@ -58,6 +58,7 @@ judges the settling on 4 ps over eight cycles.
 | Runner at ss | C | 12 | 21.8 min | 0.84 | -54.8 | 0.51 |
 | `signoff sim ... loop --corner tt` | C | 24 | 23.8 min | 0.62 | -48.9 | 0.64 |
 | Runner at tt, every run at a 2 ps maximum step | C at 2 ps | 24 | 40.5 min | 0.19 | -48.6 | 0.64 |
+| `signoff sim ... loop --corner ss` | C | 12 | 28.3 min | 0.84 | -54.8 | 0.51 |
 
 The 3.3 ps step holds the settled figures at tt. Against the same deck at 2 ps, the spur moved by
 0.3 dB and the power by less than 0.1%, and lock_ps rose from 0.19 to 0.62 ps, which is the
@@ -66,7 +67,9 @@ coarser step's own scatter of the sampling instants and far below the 5 ps limit
 The short run ended while the loop still caught up with the step, and the report refused its spur
 because the output's strongest tone was one bin above 6 GHz, as it should. The full runs took
 3.2 to 3.6 s of CPU a simulated nanosecond at tt, with eight to twelve other ngspice runs sharing
-the eight cores, against 3.2 s in the KLU timing deck.
+the eight cores, against 3.2 s in the KLU timing deck. The two runs of deck C at ss gave the same
+figures to every printed digit, and took 21.8 and 28.3 min of CPU as the load on the machine
+changed, so a corner's CPU time here is good to about a quarter.
 
 ## Failures and fixes
 
