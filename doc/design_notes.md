@@ -15,6 +15,62 @@ devices, and under the 30 minutes at which the two-run form would take over. In 
 `signoff run` the three corners ran side by side and the run took 34 minutes on 8 cores, with ff
 the longest at about 28 minutes.
 
+A later whole CI run took 196 CPU minutes, and each loop corner about 40, with the machine
+shared by more simulations. Three changes bring a corner back under 30 minutes.
+
+| Change | 20 ns of closed loop at tt, CPU | Run |
+|---|---|---|
+| 2 ps maximum step, every node saved | 111.7 s | timing deck, schematic, tt |
+| 3.3 ps maximum step (50 steps a 6 GHz cycle), six vectors saved | 70.8 s | timing deck, schematic, tt |
+
+| Change | 10 ns of closed loop at tt, CPU | Run |
+|---|---|---|
+| 3.3 ps, six vectors saved, SPARSE 1.3 | 40.6 s | timing deck, schematic, tt |
+| 3.3 ps, six vectors saved, KLU | 32.4 s | timing deck, schematic, tt |
+
+The timing decks are the loop deck's circuit with one closed-loop run from the middle preset's
+band at tt, timed by `/usr/bin/time`. The step of 3.3 ps is taken at every point, since the
+trapezoidal truncation never asks for less, so the run's cost goes with its length in steps.
+The step and the saved vectors were changed together, so the first table does not part their
+shares; the 20 ns run held 16 MB with both changes and 85 MB without. KLU and SPARSE 1.3 are both direct solvers and
+differ only in rounding. The start now needs five 3 ns band runs, one 3 ns preset run and two
+14.5 ns probes, against eight 3 ns runs and a 10 ns alignment run before.
+
+The deck writes ngspice's own CPU time, user and system, at its end through
+`sisal/cpu_time.py`, and the loop report prints it as cpu_minutes. ngspice 45's
+`rusage totcputime` prints nothing in batch mode here. The runner of the command form takes
+the same figure from the operating system's accounting of its child.
+
+Each loop run below is on the schematic. Deck A is the first refined start, with probes from
+the ring's 36th edge, REF swinging from power-up, both presets run and settling judged on 2 ps.
+Deck B starts REF at the second sampling instant, measures the probes from the 56th edge, runs
+one preset and uses KLU. Deck C, the one committed, starts REF at the third sampling instant and
+judges the settling on 4 ps over eight cycles.
+
+| Loop run | Deck | Settled cycles | CPU time | lock_ps | spur_dbc | power_mw |
+|---|---|---|---|---|---|---|
+| Scratch deck at ss, presets, REF at rest and 80 ns closed from the interpolated start | scratch | | 6.6 min | | | |
+| Runner at tt, 70 ns after the step | A | 24 | 13.1 min | refused | refused | |
+| `signoff sim ... loop --corner ss` | A | 24 | 25.1 min | 0.40 | -57.3 | 0.51 |
+| Runner at tt | B | 24 | 26.7 min | 0.62 | -48.8 | 0.64 |
+| `signoff sim ... loop --corner ff`, stopped by hand for deck C | B | | 13 min | | | |
+| `signoff sim ... loop --corner ff` | C | 24 | 24.9 min | 2.96 | -43.1 | 0.84 |
+| Runner at ss | C | 12 | 21.8 min | 0.84 | -54.8 | 0.51 |
+| `signoff sim ... loop --corner tt` | C | 24 | 23.8 min | 0.62 | -48.9 | 0.64 |
+| Runner at tt, every run at a 2 ps maximum step | C at 2 ps | 24 | 40.5 min | 0.19 | -48.6 | 0.64 |
+| `signoff sim ... loop --corner ss` | C | 12 | 28.3 min | 0.84 | -54.8 | 0.51 |
+
+The 3.3 ps step holds the settled figures at tt. Against the same deck at 2 ps, the spur moved by
+0.3 dB and the power by less than 0.1%, and lock_ps rose from 0.19 to 0.62 ps, which is the
+coarser step's own scatter of the sampling instants and far below the 5 ps limit.
+
+The short run ended while the loop still caught up with the step, and the report refused its spur
+because the output's strongest tone was one bin above 6 GHz, as it should. The full runs took
+3.2 to 3.6 s of CPU a simulated nanosecond at tt, with eight to twelve other ngspice runs sharing
+the eight cores, against 3.2 s in the KLU timing deck. The two runs of deck C at ss gave the same
+figures to every printed digit, and took 21.8 and 28.3 min of CPU as the load on the machine
+changed, so a corner's CPU time here is good to about a quarter.
+
 ## Failures and fixes
 
 ### Bias reference current low and supply-dependent
@@ -153,6 +209,42 @@ The first prop shorted XP to VCMR while PRESET was high. In the ring bench, XP d
 source moved the ring exactly as much with PRESET high as without, and in the loop the sampler
 still drives XP at every PH1. The pair's input is now taken from a multiplexer that puts VCMR on
 it while PRESET is high.
+
+### Frequency error left by the start at ss
+The loop bench started VCTRL at a value interpolated between the ring's frequencies at two
+presets, each measured over eight ring cycles within 3 ns of power-up, settled eight reference
+cycles and stepped. At ss that start held the loop about 18 MHz off on its proportional path,
+with the phase error still drifting by 34 ps over the eight settling cycles (and by 52 ps at
+ff), and the last 16 cycles moved by 5.37 ps (loop bench, ss, schematic, before these changes).
+A scratch run at ss (schematic) showed why. With REF held at its common mode and PRESET low, the
+ring at the interpolated VCTRL ran at 6.028 GHz, 28 MHz fast, because the integrator's output
+drops by about 13 mV at power-up and comes back above its initial value at the first transfer,
+and the held samples settle over three samples after the counter's first edges.
+
+The start is now refined in the loop's own state. Two 14.5 ns probes run the whole loop with
+PRESET low and REF held at its common mode, so that both paths stay near rest, and measure the
+ring over 24 cycles from its 56th rising edge. A Newton step on the presets' slope and a secant
+step move the initial VCTRL to the value at which the probe reads 6 GHz. At ss the first probe
+read 6.027 GHz and the second 5.996 GHz, and the start moved from 0.332 to 0.322 V. In the closed
+run REF rests at its common mode until the third sampling instant and starts there at its rising
+zero crossing, so that the samples before it are the probes' own. The loop then settles at least
+eight reference cycles and four more at a time, up to 24, until the last eight phase errors span
+less than 4 ps, and REF's phase is stepped by a `stop`, `alter` and `resume` of the running
+simulation, 1 ns after a sampling instant. At ss the phase error then stayed within 5 ps of its
+first value, the settling ended after 12 cycles, and the last 16 cycles moved by 0.84 ps (runner
+at ss, schematic).
+
+### Start that was run with REF on from power-up
+The first refined start aligned REF to the counter's second edge but let it swing from power-up.
+The sample at the counter's first edge, 0.8 ns in, then caught REF about 240 mV below its common
+mode, the closed run left power-up in another state than the probes, and the phase error first
+settled about 30 ps from its final value at tt and at ss before it crept back (short loop run at
+tt and loop run at ss with that start, schematic).
+
+### Conditions that stay set across a resumed run
+An ngspice `stop when` stays set after it has fired, so the resumed run stopped again at once. The
+bench deletes the breakpoints (`delete all`) before each new `stop when`. That also drops the
+`save` list, which only the runs after it would read, and the closed run is the last one.
 
 ## Open observations
 
@@ -687,3 +779,13 @@ bench VCTRL at the loop's 0.29 V gave -1.35 ps, and the reference buffer as a lo
 -1.14 ps (offset bench, tt, design runs), so neither explains the difference. The bench draws the
 counter's phases from ideal pulses through a copy of the counter's TRACK output stage, and the
 counter's own edges (TRACK's input edge, PH1's start after TRACK) are the suspects left.
+### Start at ff
+At ff the final start still leaves the ring about 22 MHz fast when REF starts, judged from the
+phase error's first steps of 14.6 ps a cycle. The phase error ran
+to -62 ps within six cycles and came back over the next 20, the settling ran its full 24 cycles
+with the last eight errors spanning 9.4 ps, and the last 16 cycles after the step moved by
+2.96 ps against 1.11 ps with the earlier start and 2 ps steps (`signoff sim ... loop --corner ff`,
+schematic).
+The probes measure the ring from the counter's fourth edge, while REF starts at the third, and
+the held samples are still settling from the counter's power-up edges in between. Starting REF at
+the fourth edge, where the probes measure, is the likely fix; it costs one reference cycle.
