@@ -147,3 +147,117 @@ the part stands in ``signoff/pending``.
        rule stands in the control logic's description.
      - Logic bench case ``single_slip`` (LOL 16 ns after the slip). The fault
        ``tests/faults/lol_on_two.patch`` (LOL on a change of two) makes it fail.
+
+Review of the first loop
+------------------------
+
+The netlists and the waveforms of a whole sign-off run of the first loop on transistors (ring,
+divider and loop at tt, ss and ff), the integrator bench at the three corners, and ring and
+divider runs at the crossings were read for faults. Each finding is kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The mean phase error in lock was -14.6 ps at tt and -21.8 ps at ff before any mismatch.
+       At ss the charge left on the hold gave -21.0 ps and the XI reset switch's residue
+       +10.1 ps, two errors of opposite sign that followed the corner differently.
+     - serious
+     - Each charge is taken back where it is made: an NMOS dummy on the hold driven by TRACKB,
+       a dummy on XI driven by PH2B, and the summing node's dummies re-sized. The replica
+       reference of the changed plan was not built (C3).
+     - Offset bench at ss over 16 seeds (row ``static_phase_error``), sampler bench at tt, ss
+       and ff.
+   * - L2
+     - At ss the last 16 cycles still moved by 5.37 ps, because the interpolated start left the
+       ring about 28 MHz off in the loop's own state.
+     - serious
+     - Two probes of the whole loop with REF at its common mode refine the start by a Newton and
+       a secant step. REF starts at the third sampling instant, and the loop settles until the
+       last eight phase errors span less than 4 ps.
+     - Loop bench at tt, ss and ff (rows ``lock_tt`` and ``lock``).
+   * - L3
+     - The trim's count difference sees only Kvco, while the proportional gain over Kvco was
+       0.567, 0.709 and 0.434 at tt, ss and ff, so a trim that corrects Kvco at ss leaves the
+       bandwidth at 12.7 MHz.
+     - serious
+     - A proportional path through a replica of the ring's control leg was built twice outside
+       the main design and has not yet locked the loop (design notes). The transconductor stays.
+     - Open, in ``signoff/pending`` (``review_S3``). The model bench's ``bandwidth_high`` row
+       shows the effect at ss.
+   * - L4
+     - The integral step per cycle read 0.0094, 0.0081 and 0.0106 at tt, ss and ff. Part of it
+       was the bench, which read VCMR's motion as gain. The circuit's own spread was -8% and +7%
+       from the OTA's gain of 13 at ss, slow switch settling and the tracking PMOS's charge.
+     - serious
+     - OTA gain raised by a cross-coupled load, faster reset and transfer switches, the
+       tracking PMOS halved, and the bench reads VCTRL against VCMR.
+     - Row ``integral_gain`` on the integrator bench at tt, ss and ff (within 5% of tt's).
+   * - L5
+     - The range at ss rests on the top band (range_high 6.24 GHz at ss).
+     - minor
+     - No change made to the ring or its loads here.
+     - Row ``range_high`` at ss.
+   * - L6
+     - The divider counted 38 errors at ff with 125 °C and 0.665 V, every N at 3 GHz. The
+       prescaler divided by 3 with MC low, because q2's edge lifted the floating latch node and
+       the evaluate device then drained the precharged node over the half-cycle.
+     - serious
+     - The swallow pull-down's series devices were swapped, so the MC device sits next to the
+       floating node. No device was added.
+     - Row ``divider_hot_low_supply`` (divider bench, ff at 125 °C and 0.665 V), and
+       ``divider_count`` at tt, ss and ff.
+   * - L7
+     - A whole CI run took 196 CPU-minutes and each loop corner about 40.
+     - serious
+     - Loop bench at a 3.3 ps step with six saved vectors, KLU, fewer search runs and a refined
+       start. The divider bench could not be shortened without fewer cases.
+     - CPU times in the design notes. The whole run is still over 150 CPU-minutes
+       (``signoff/pending``).
+
+Review of the changed plan
+--------------------------
+
+The changes for L1, L3 and L4 were reviewed before they were built by a reviewer who had no part
+in them and got only the specification, the first plan and the change page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With VPROP reset while TRACK is high, the proportional window is 0.82 T at N = 24 and
+       0.73 T at N = 12, which D cannot see, and the bandwidth falls to 7.5 MHz at N = 12.
+     - serious
+     - The replica-leg path resets VPROP at the start of PH1, so the window does not follow N.
+     - Applies to the replica-leg path, which is not in the main design (L3).
+   * - C2
+     - With the 10 fF hold, neither sizing of the replica-leg path reaches the proportional gain
+       of the first path, and a trimmed Cp scales 1.2:1 where the integral path scales 1.9:1.
+     - serious
+     - The trim moves to the replica leg's units (20 + TRIM fins), with a fixed Cp.
+     - Applies to the replica-leg path (L3).
+   * - C3
+     - A held replica value of about 10 fF as the reference of capacitors of 4 to 17 fF becomes
+       a second, delayed proportional path and a memory, and the loop goes to 15 to 21 MHz.
+     - serious
+     - The replica reference was not built. VCMR stays the reference of both paths.
+     - Offset bench, which uses the top level's wiring.
+   * - C4
+     - A replica cannot cancel the PMOS's late opening, which is a shift of the sampling instant.
+     - serious
+     - Measured first: the pair samples within about 1 ps of the vdd/2 mark at tt and ff, and
+       3.1 ps ahead at ss after the PMOS was halved. The offset bench counts the instant in its
+       total.
+     - Sampler bench (``sample_delay_ps``) at tt, ss and ff, offset bench at ss.
