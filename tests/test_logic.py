@@ -1,3 +1,4 @@
+import os
 import subprocess
 
 import pytest
@@ -206,3 +207,17 @@ def test_reset_bench_sees_a_register_without_reset(tmp_path):
         (rtl / path.name).write_text(text)
     unknowns = logic_bench.reset_test(tmp_path, sorted(rtl.glob("*.sv")))
     assert unknowns >= 5
+
+
+# Yosys front end
+
+def test_yosys_reads_rtl_without_warning(tmp_path):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    run = subprocess.run(["yosys", "-p", f"read_slang {' '.join(sources)}; hierarchy -check -top sisal_logic"],
+                         capture_output=True, text=True, env={**os.environ, "TMPDIR": "/tmp"},
+                         cwd=tmp_path)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert "Build succeeded: 0 errors, 0 warnings" in run.stdout
+    warnings = [line for line in run.stdout.splitlines()
+                if "warning" in line.lower() and not line.startswith("Build succeeded")]
+    assert not warnings, warnings
