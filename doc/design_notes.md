@@ -789,3 +789,40 @@ schematic).
 The probes measure the ring from the counter's fourth edge, while REF starts at the third, and
 the held samples are still settling from the counter's power-up edges in between. Starting REF at
 the fourth edge, where the probes measure, is the likely fix; it costs one reference cycle.
+
+## Proportional path through the ring's control leg (not in the design yet)
+
+The changed plan drives the proportional path through a replica of the ring's control leg, so
+that the trim's count difference sees both gains (review case S3, finding L3). It was built twice
+beside the main design, and neither closed loop met lock_tt, so the main design keeps the
+transconductor and the case stays open in `signoff/pending`.
+
+The leg became 83 fins of lvt at l = 57 nm: 20 fins always on VPROP and six binary units that TRIM
+switches between VPROP and VCTRL, so the proportional gain follows 20 + TRIM like the integral
+input, and the ring at rest does not depend on TRIM. A capacitor Cp from a bottom plate to VPROP is
+reset at the start of each PH1 (bottom plate to VCMR, VPROP to VCTRL) and then takes the held
+sample for the rest of PH1, which answers review finding C1 since the window no longer follows N.
+
+| Attempt | Design | Run that judged it | lock_ps | CPU |
+|---|---|---|---|---|
+| 1 | Cp 100 fF, 8-fin reset switches, a PMOS on VPROP only, reset of about 40 ps | loop bench, tt, schematic | 24.6 ps | 34 min 55 s |
+| 2 | Cp 30 fF, 16-fin NMOS and PMOS reset switches on both plates, reset of about 60 ps, 2-fin dummy on the transfer switch, 2-fin sampler gate onto XP | loop bench, tt, schematic | 9.61 ps | 40 min 54 s |
+
+The first reset removed only about 5% of an error of Cp's charge in a cycle, because Cp through
+two 8-fin switches in series had a time constant of about 180 ps against a 40 ps reset, and the
+island of Cp and the leg's gates (about 110 fF, with 11 to 13 fF of gate for 52 fins against the
+3.6 fF the review assumed) shares its charge with VCTRL's 26 fF hold at every reset. Each integral
+step then reached the VPROP fins over some 20 cycles, and the proportional gain fell away at low
+frequency (block deck of prop alone and a 20-cycle probe of the loop at tt, schematic). Attempt 2
+made the reset complete and cancelled the transfer switch's charge and the plates' unequal
+release, which left VPROP within 2 to 3 mV of VCTRL (block deck, tt, ss and ff). Its ring bench met
+every range row and the ratio of proportional gain to the ring's gain at the same point, 0.538,
+0.528 and 0.538 at tt, ss and ff (ring bench, schematic).
+
+What is left is the loop bench's start. The starting VCTRL comes from runs with PRESET high, where
+VPROP is held on VCTRL, while in operation VPROP floats, follows the ring's virtual ground by about
+±5 mV and carries the reset's offset. In attempt 2 that was about 20 MHz of frequency error before
+the step, and the error was still returning at 0.5 ps a cycle when the run ended. The loop also
+took 41 CPU-minutes at tt with 346 transistors, over the 30 minutes a corner of the one-run form,
+and the ring bench 9 to 13 CPU-minutes a corner. A start measured with the path running, and
+fewer switch fins, are the next steps.
