@@ -27,51 +27,67 @@ and a programmable counter.
 
 ## Results
 
-Every figure below is from the schematic (pre-layout transistors, ideal R and C, 0.15 fF on each
-local net), simulated by one whole `signoff run signoff/sisal.toml` of this design (the run that CI
-repeats) in ngspice with the kit's BSIM-CMG cards.
-The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C,
-passives -20%).
+Every figure below comes from one whole `signoff run signoff/sisal.toml` of this design (the run
+that CI repeats), in ngspice with the kit's BSIM-CMG cards. Figures marked schematic are from the
+pre-layout transistors with ideal R and C and 0.15 fF on each local net. Figures marked model are
+from the Python model with its parameters measured on the schematic at the same corner, and with
+the control logic's RTL choosing the band and the trim in co-simulation. The corners are tt
+(0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Lowest band at VCTRL 0.20 V (range_low) | at most 3.0 GHz | 2.31 | 1.82 | 2.84 | ring bench, schematic |
+| Lowest band at VCTRL 0.20 V (range_low) | at most 3.0 GHz | 2.31 | 1.83 | 2.84 | ring bench, schematic |
 | Highest band at VCTRL 0.45 V (range_high) | at least 6.0 GHz | 8.36 | 6.24 | 11.04 | ring bench, schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 10% of a span | 59.2 | 57.8 | 56.4 | ring bench, schematic |
-| Worst step between adjacent bands | at most 5% of f (plan) | 4.43 | 4.32 | 4.68 | ring bench, schematic |
-| Divider miscounts, N = 12, 13, 23, 24 at 3, 6 GHz and the ring's top (divider_count) | 0 | 0 | 0 | 0 | divider bench, schematic |
-| Divider miscounts at 1.2 times the ring's top | 0 (plan) | 0 | 0 | 0 | divider bench, schematic |
-| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 0.37 | 5.37 (unmet) | 1.11 | loop bench, schematic |
-| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.7 | -61.6 | -43.2 | loop bench, schematic |
-| Supply power at 6 GHz (power) | at most 12 mW at tt | 0.63 mW | 0.51 mW | 0.84 mW | loop bench, schematic |
-| Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0013 | 0.0017 | 0.0006 | ring bench, schematic |
+| Worst step between adjacent bands | at most 5% of f (plan) | 4.43 | 4.23 | 4.68 | ring bench, schematic |
+| Divider miscounts, N = 12, 13, 23, 24 at 3, 6 GHz, the ring's top and 1.2 times it (divider_count) | 0 | 0 | 0 | 0 | divider bench, schematic |
+| Divider miscounts at ff, 125 °C, 0.665 V (divider_hot_low_supply) | 0 | | | 0 | divider bench, schematic |
+| Cold start to lock, worst of N = 12, 18, 24 (cold_start) | at most 10 µs | 7.74 | 7.76 | 7.72 | model bench, model |
+| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 9.81 | 12.72 | 8.59 | model bench, model |
+| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.47 | 14.61 (unmet) | 11.69 | model bench, model |
+| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.93 | 1.24 | 2.007 (unmet) | model bench, model |
+| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 1.21 | 0.11 | 4.63 | loop bench, schematic |
+| Largest model error after the phase step (model_agreement) | at most 20% of the step | 13.0 | 9.2 | 26.6 (unmet) | loop bench, schematic against model |
+| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -47.8 | -54.6 | -40.9 | loop bench, schematic |
+| Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.49 mW | 0.81 mW | loop bench, schematic |
+| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 5.99 | | offset bench, schematic |
+| Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
+| Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
+| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.00897 to 0.00991 (tt ±5%) | 0.00945 | 0.00914 | 0.00967 | integrator bench, schematic |
+| Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0013 | 0.0017 | 0.0005 | ring bench, schematic |
 
-The loop bench searches the band at the middle preset as the control logic will, starts VCTRL at
-a value interpolated between the presets, aligns the reference to the first samples, settles
-eight reference cycles and then steps REF's phase by 10° behind its 50 Ω. At ss the start left
-VCTRL about 8 mV from lock, and the integral path was still removing that frequency error at the
-end of the run, so the lock row stays open there. The mean phase error over the last 16 cycles
-was -14.6, -29.2 and -21.8 ps at tt, ss and ff (sampling ahead of REF's zero crossing); the
-static phase error row is judged later by the offset bench with mismatch.
+The jitter estimate and the logic's flow rows have no bench yet. Every row that is not met or
+not built stands in `signoff/pending` with its reason and best figure.
+
+The loop bench searches the band at the middle preset as the control logic does, refines the
+starting VCTRL with two short probes of the whole loop, starts REF at a rising zero crossing,
+settles until the last eight phase errors span less than 4 ps, and then steps REF's phase by 10°
+behind its 50 Ω. It then measures the ring around the chosen band, the update instants and the
+gains at TRIM 32, and runs the model from the loop's state at the step. The mean phase error in
+lock over the last 16 cycles was -2.3, -5.8 and -3.9 ps at tt, ss and ff (loop bench,
+schematic). The static phase error row is judged by the offset bench, which finds for each
+mismatch seed the reference phase at which VCTRL stops moving; its part with no mismatch is
++2.80 ps at ss (offset bench, schematic).
+
+The model bench shows where the loop stands against its plan. At tt and N = 24 the loop runs with
+K·Gp near 0.15 and K·Gi near 0.0098 against the plan's 0.185 and 0.0072, so it is less damped than
+planned, and peaking sits near 2 dB at tt and ff. At ss the trim sets the loop gain from the
+ring's Kvco, which the count difference measures, but the transconductor's gain is 37% higher
+there at the same trim, so the bandwidth reaches 14.6 MHz (review case S3).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 ![Ring tuning at tt](doc/tuning_curves.png)
 
 The ring bench also gives the ring's gain and the proportional path's gain in the band nearest
-6 GHz, which size the loop:
+6 GHz:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band nearest 6 GHz at the middle preset | 24 | 31 | 17 |
 | Kvco, GHz/V | 2.47 | 2.12 | 2.69 |
 | Proportional gain, GHz per volt of XP at TRIM 32 | 1.40 | 1.50 | 1.17 |
-| Proportional gain, TRIM 63 over TRIM 0 | 4.01 | 3.45 | 4.24 |
-| Proportional gain with PRESET high, GHz/V (row preset_holds_prop, within ±0.05) | 0.0013 | 0.0017 | 0.0006 |
-
-Rows that are not yet met or not yet built stand in `signoff/pending`, with their reasons. The
-model rows (cold start, bandwidth, peaking), the jitter estimate, the static phase error and the
-logic's rows have no bench yet.
+| Proportional gain, TRIM 63 over TRIM 0 | 4.01 | 3.45 | 4.25 |
 
 ## Blocks
 
