@@ -3,6 +3,28 @@
 Failures met while designing SISAL, each with its cause and the fix, and the run-time facts of the
 long runs. Figures name the run that gave them.
 
+## Run time of the sign-off run
+
+The table gives each bench's CPU time in the whole sign-off run of the merged design
+(`signoff run signoff/sisal.toml` on a clean clone, eight cores shared with other runs, one
+ngspice thread a run), where the bench reports it, and otherwise from the named design run of the
+same bench. CPU times under load read up to a quarter high.
+
+| Bench | Runs in one sign-off | CPU a run | Source |
+|---|---|---|---|
+| loop (transistor loop, block runs and the model) | tt, ss, ff | 24.8, 22.8, 25.3 min | sign-off run, `cpu_s` |
+| model | tt, ss, ff, and again at each for the circuit fault | 8.2, 8.8, 7.8 min | sign-off run, `cpu_s` |
+| offset | ss | 12.1 min | offset bench at ss after the merge, design run |
+| integrator | tt, ss, ff | 2.3, 2.4, 2.1 min | sign-off run, ngspice's elapsed time of one thread |
+| divider | tt, ss, ff, ff at 125 °C and 0.665 V | 8 to 11 min | divider bench design runs (notes of the divider) |
+| ring | tt, ss, ff | about 6 min at tt | ring bench at tt, design run |
+| logic | once, and again for the logic fault | about 1 min | logic bench, design run |
+
+The sum is about 200 CPU-minutes, over the 150 that one whole CI run may take, so the key ci_cpu
+stands in `signoff/pending`. The loop, the divider bench and the model bench's second pass for
+the circuit fault are the large parts. The user time of the whole CI run is written below it when
+the run is timed.
+
 ## Run time of the closed loop
 
 The loop bench at tt holds 322 transistors in the PLL and 24 in the bench's code drivers. Its
