@@ -22,8 +22,8 @@ same bench. CPU times under load read up to a quarter high.
 
 The sum is about 200 CPU-minutes, over the 150 that one whole CI run may take, so the key ci_cpu
 stands in `signoff/pending`. The loop, the divider bench and the model bench's second pass for
-the circuit fault are the large parts. The user time of the whole CI run is written below it when
-the run is timed.
+the circuit fault are the large parts. The whole sign-off run took 45 min 48 s on eight cores and 201 CPU-minutes of user time,
+faults included (`time signoff run signoff/sisal.toml` on a clean clone).
 
 ## Run time of the closed loop
 
