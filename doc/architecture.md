@@ -83,59 +83,122 @@ and a weaker TRACKB inverter brought it back by under 1 ps.
 
 ## Proportional path through a replica of the ring's control leg
 
-The ring's frequency follows VCTRL through one NMOS leg (64 fins, lvt, l = 40 nm) on its virtual
-ground. The first proportional path was a weak-inversion transconductor whose current was
-injected into that virtual ground. Its gain followed the bias resistor, the temperature through
-the thermal voltage, and the ring's sensitivity to injected current, none of which the trim's
-count difference D sees, so a trim that corrects Kvco can leave the proportional gain 25% high at
-ss.
+This path is built and measured beside the main design, which keeps the transconductor until a
+closed loop with the new path meets lock_tt. Two attempts reached 24.6 and 9.61 ps at tt (design
+notes). The sizes below are those of the second attempt.
 
-The control leg is split in two devices of the same flavour and length. One, of Wc fins, keeps
-its gate on VCTRL. The other, of Wp fins, has its gate on VPROP, which rests at VCTRL. With the
-proportional path at rest the ring is unchanged, since Wc + Wp = 64, so Kvco and the bands stay
-as they are. The proportional path moves VPROP away from VCTRL by a capacitor ratio of the held
-sample's excess over VREFH, and the ring's frequency then moves by Kvco·(Wp/64)·ΔVPROP. The
-proportional gain over Kvco is a ratio of fins and capacitors, so D measures both paths and one
-trim code holds both.
+The ring's frequency follows VCTRL through one NMOS leg on its virtual ground. The first
+proportional path was a weak-inversion transconductor whose current was injected into that virtual
+ground. Its gain followed the bias resistor, the temperature through the thermal voltage, and the
+ring's sensitivity to injected current, none of which the trim's count difference D sees, so a trim
+that corrects Kvco could leave the proportional gain 25% high at ss.
 
-The proportional network is switched-capacitor. A capacitor Cp, built from the same 0.2 fF units
-and trim code as the integrator's input capacitor (a fixed part and 63 trimmed units), sits
-between XP and VPROP, with a hold on VPROP. While TRACK is high (the last prescaler cycle before
-the sampling instant), VPROP is reset to VCTRL and XP to VREFH. At PH1 the sample moves onto XP
-and VPROP steps by Cp/(Cp + Chold + Cgate) of it, and holds until the next TRACK. While PRESET is
-high the reset stays closed, so the proportional path rests during the band search and the trim.
+The control leg becomes 83 fins of lvt at l = 57 nm in seven devices: a fixed part of 20 fins
+whose gate is always on VPROP, and six binary units of 1 to 32 fins whose gates TRIM steers to
+VPROP when its bit is set and to VCTRL when it is clear. VPROP rests at VCTRL, so at rest the ring
+sees one leg of 83 fins whatever the code, and Kvco and the bands do not depend on TRIM. The
+proportional path moves VPROP by the held sample's excess over VCMR, and the ring's frequency then
+moves by (20 + TRIM)/83 of its gain to VCTRL. That is the integrator's law of 20 fixed and 63
+trimmed units, so one code scales both paths, and D, which counts the whole leg, measures both.
+The earlier leg was 64 fins at 40 nm. With 20 + 63 one-fin units it had to grow, and 83 fins at
+57 nm carry its current within 1% at 0.325 V at every corner, with 3 to 7% more slope (DC runs of
+the two legs alone, schematic).
 
-Two limits bound the sizes. The trim must scale the proportional gain in proportion, as it does
-the integral gain (a fixed part and 63 units), but VPROP's step is Cp/(Cp + Chold + Cgate), which
-is linear in Cp only while Cp is small against the rest, and a small ratio costs gain that the
-first path had (1.40 GHz per volt of XP at tt, 0.57 of Kvco). Where the capacitor ratio cannot
-give both, the trim moves to the leg instead: Wp is split in binary units whose gates are switched
-between VPROP and VCTRL by TRIM, so the proportional gain follows the units while the width at rest
-stays Wc + Wp, and Cp with its hold stay fixed and can be sized for gain. The hold must then be
-large against the gate capacitance that TRIM switches onto VPROP.
+The network in `prop` is switched-capacitor. A 30 fF capacitor Cp sits between a bottom plate
+and VPROP. Each PH1 opens with a reset of about 60 ps, timed by four inverters on PH1, which puts
+the bottom plate on VCMR and VPROP on VCTRL. The bottom plate then joins XP for the rest of PH1,
+and VPROP steps by about 0.86 of XP's excess over VCMR and holds it until the next PH1. The
+proportional step therefore lasts the whole reference period less the reset at every N, as the
+first path's did, and no part of the window follows TRACK or the count. While PRESET is high the
+reset stays closed and the transfer stays open, so VPROP sits on VCTRL during the band search and
+the trim.
 
-The proportional update is therefore applied from PH1 to the next rise of TRACK, about 80% of the
-reference period at N = 24 and less at N = 12, where TRACK is a larger share of the period. The
-model takes the update instant and the reset instant from the counter's phases at each N.
+The reset must set Cp's charge completely in each cycle, or the path keeps a memory. Cp's charge
+passes the two reset switches in series, so Cp times their resistance must be a few times shorter
+than the reset, and both plates are released on the same edges, since a plate released while the
+other is held changes Cp's charge. The island of Cp and the leg's gates (about 41 fF, of which the
+52 gates at TRIM 32 are 11 to 13 fF) then shares with VCTRL's hold of about 26 fF, and the
+integrator restores VCTRL in PH2 but not VPROP. An integral step therefore reaches the fins on
+VPROP with a lag of 0.6 a cycle, while the fins on VCTRL take it at once. A larger Cp raises the
+share of the step on VPROP but lengthens that lag, which is why Cp is not larger.
+
+| Part | Size | Reason |
+|---|---|---|
+| Cp | 30 fF | VPROP takes about 0.86 of the step, and an integral step reaches VPROP with a lag of 0.6 a cycle (block deck, tt, schematic) |
+| Reset switches | 16 fins slvt NMOS and PMOS on each plate | Cp's charge settles within the reset; the PMOS switches carry the top of the window and open together |
+| Transfer switch | 4 fins lvt and a 2-fin dummy on the plate | low leakage of the floating plate while it holds; the dummy takes back its charge |
+| Delay | four one-fin inverters, 1 fF on two nodes | a reset of about 60 ps at tt leaves most of PH1 for the transfer |
+| Sampler's gate onto XP | 2 fins lvt, NMOS and PMOS | the plate loads XP by about 9 fF and must settle after the reset |
+| Leg units | 20 + 1, 2, 4, 8, 16, 32 fins, lvt, l = 57 nm | 83 equal fins, so the gain follows 20 + TRIM; one-fin steering switches, two for the 32-fin unit |
+
+The reset was first placed on TRACK. That made the window end at TRACK, a share of the period that
+doubles from N = 24 to N = 12, and left only TRACK's 0.3 ns for Cp's two plates, which settled to
+82% there (scratch ring runs, tt, schematic). Resetting at the start of PH1 fixes both. A Cp of
+100 fF with 8-fin switches then removed only about 5% of an error of its charge each cycle, and
+the first closed loop with this path did not lock (design notes).
+
+The ring's tuning curve is not straight. Over the interval that VPROP covers in the bench's
+proportional pass, about 0.28 to 0.37 V, the ring's gain to VCTRL is 3.12 GHz/V at tt, 1.41 times
+the Kvco of the band ends (0.20 to 0.45 V) that the ring bench prints and that D sees between the
+presets, 1.21 times at ss and 1.56 times at ff (ring bench, schematic). The first ring's leg shows the
+same, 3.44 against 2.47 GHz/V (scratch runs of the first ring at tt, schematic). Both paths drive
+the same leg, so both see the local slope, and the ratio of the two gains is set by fins and
+capacitors. The ring bench therefore compares the proportional gain with the ring's gain to VCTRL
+over the same interval (kvco_mid_ghz_per_v), and prints the bend itself as kvco_mid_over_band.
+The bend is common to both paths, so it does not move their ratio, but it moves both loop gains
+against D. The trim's budget holds 5% for it, and the bench shows 21 to 56% over the corners, so
+that line of the budget must be rewritten, or D taken over a narrower interval about the lock
+point.
+
+The ring bench gives these figures in the band nearest 6 GHz at TRIM 32 (ring bench, schematic,
+the sign-off runs named in the design notes).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band nearest 6 GHz | 23 | 30 | 17 |
+| Kvco between the band ends, GHz/V | 2.21 | 1.86 | 2.67 |
+| Ring gain over the proportional step's interval, GHz/V | 3.12 | 2.24 | 4.17 |
+| Proportional gain, GHz per volt of XP | 1.68 | 1.18 | 2.24 |
+| Share of the XP step on VPROP | 0.849 | 0.843 | 0.833 |
+| Proportional gain over the ring's gain at the same point (prop_over_kvco) | 0.538 | 0.528 | 0.538 |
+| Proportional gain, TRIM 63 over TRIM 0 | 3.23 | 2.91 | 2.93 |
+| Step from TRIM 31 to 32 | 4.1% | 5.2% | 4.5% |
+| Proportional gain with PRESET high, GHz/V | -0.0001 | 0.0000 | 0.0000 |
+
+The ratio is 1.8% low at ss and on tt's value at ff, inside the row's 5%. With the smaller Cp the
+share on VPROP falls about 4% from tt to ff with the capacitors, and this now offsets the ring's own
+spread. The 20 + TRIM law gives 4.15 between the trim's ends and 1.9% from code 31 to 32, and the
+bench reads less and more. A probe traced most of the difference to the bench's PH1, which is not
+locked to the ring, so each transfer ends at a different point of the ripple that the ring's
+virtual ground puts on the bottom plate. The bench's readings of the trim are good to about 2%
+until its phases come from the counter, and the row of the trim's steps stays open until then.
+
+The bottom plate loads XP by about 9 fF in series through Cp, mostly the leg's gates, against
+about 2 fF for the first path's input pair, so the hold's share that reaches XP and XI falls (block
+deck, tt). Its reset also puts about 9 fF times XP's excess onto VCMR once a cycle. VCMR is 12 pF and takes it,
+but a reference of about 10 fF would move by half the sample, so `prop` keeps its reference on
+VCMR. Its own offset only moves VCTRL, which the integrator removes, so it needs no replica.
 
 | Block | Ports | Change |
 |---|---|---|
-| prop | VDD VSS XP VREFH VCTRL TRACK PH1 PRESET TRIM[5:0] VPROP | switched-capacitor network of Cp and the VPROP hold; the transconductor and IBPROP are gone |
-| ring | VDD VSS EN VCTRL VPROP BAND[4:0] OUT | control leg split into Wc fins on VCTRL and Wp fins on VPROP |
-| bias | IBPROP unused | left unconnected, or removed with its mirror |
+| prop | VDD VSS XP VCMR VCTRL PH1 PRESET VPROP | switched-capacitor network of Cp with its reset, transfer and delay; the transconductor, TRIM and IBPROP are gone |
+| ring | VDD VSS EN VCTRL VPROP TRIM[5:0] BAND[4:0] OUT | control leg split into 20 fixed fins on VPROP and 63 fins in binary units steered by TRIM |
+| bias | IBPROP unused | left unconnected at the top level |
 
-The project holds the ratio with a row of its own, read from the ring bench: the proportional gain
-over Kvco within ±5% of its value at tt, at every corner.
+Once the path is adopted, the project holds the ratio with a row of its own, prop_over_kvco, read
+from the ring bench: the proportional gain over the ring's gain at the same point, within ±5% of
+its value at tt, at every corner.
 
 ## Integral gain as a capacitor ratio
 
 The integral step per cycle, gi, is the share of the held sample that reaches the integral input
-times Cin/Cint. The integrator bench gives 0.0094, 0.0081 and 0.0106 at tt, ss and ff (-15% and
-+12%), which is more than the ratio of capacitors that scale together. The shares that do not
-scale are found at their cause (device and wire capacitance on the hold, XI and the summing node,
-the OTA's settling in PH2 at ss, its finite gain and leak) and removed until gi at ss and ff is
-within ±5% of tt's. The project holds this with a row of its own, read from the integrator bench,
-which then runs in CI at every corner.
+times Cin/Cint. The first integrator bench read 0.0094, 0.0081 and 0.0106 at tt, ss and ff, but
+part of that spread was the bench, which read VCMR's motion as gain. The circuit's own spread was
+-8% and +7%, from the OTA's gain of 13 at ss, slow switch settling at ss and the tracking PMOS's
+charge on the hold. A cross-coupled load doubles the OTA's gain, the reset and transfer switches
+are faster, the tracking PMOS is half the NMOS, and Cint is 456 fF, which gives 0.00945, 0.00914
+and 0.00967 (integrator bench, schematic). The row integral_gain holds gi within ±5% of tt's at
+every corner.
 
 ## Bandwidth budget after trim
 
