@@ -202,7 +202,12 @@ every corner.
 
 ## Bandwidth budget after trim
 
-With both gains a ratio of the same Kvco, the trim's residual error is D's count error (2.3%), the
+Once both gains are a ratio of the same Kvco, the trim's residual error is D's count error (2.3%), the
 presets' ±5% with VDD, the trim step (1.5%), the ring's curvature between the presets (5%), and
 what remains of the corner spread of the two ratios (±5% each). The worst sum is within the ±17%
 that keeps the bandwidth between 8.4 and 11.7 MHz.
+
+Until then the transconductor's gain follows the corner apart from Kvco, and the model bench reads
+14.6 MHz at ss, past the row (model bench, model). The ring's bend between the presets is also
+larger than the 5% above, 21 to 56% over the corners in the replica-leg ring bench, so that line
+must be rewritten, or D taken over a narrower interval about the lock point.
