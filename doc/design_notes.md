@@ -277,7 +277,9 @@ about 8 mV off, so the loop held a frequency error of about 18 MHz on its propor
 -54 ps of phase error before the step, and the integral path removed it over some 60 cycles
 afterwards. The last 16 cycles then still moved by 5.4 ps (loop bench, ss, schematic), against
 0.37 ps at tt, where the start was closer. Measuring the presets later in longer runs, or
-settling longer before the step, should close ss; the row stays open until a run shows it.
+settling longer before the step, should close ss. The refined start of the loop bench (two probes
+of the whole loop, REF started at a zero crossing, settling by drift) closed it: 0.11 ps at ss in
+the whole sign-off run of the merged design (loop bench, ss, schematic).
 
 ## Control logic
 
