@@ -41,17 +41,21 @@ the part stands in ``signoff/pending``.
      - serious
      - 10° step, run about 290 ns after it, netlist held near 300 devices, two-run form at any
        corner over 30 minutes.
-     - Loop bench at tt, timed; rows ``lock_tt`` and ``lock``. CPU time and device count are in
-       the design notes.
+     - Loop bench at tt, ss and ff at a 3.3 ps step, 23 to 25 CPU-minutes a corner with the
+       model comparison; rows ``lock_tt`` and ``lock`` (1.21, 0.11 and 4.63 ps). The 3.3 ps step
+       was checked against 2 ps at tt (0.62 against 0.19 ps, spur and power within 0.3 dB and
+       0.1%).
    * - R4
      - A loop run that starts with the filter memory undefined gives two readings of the same
        deck 76% of the step apart.
      - serious
-     - The loop bench starts near lock from a searched band and an interpolated control
-       voltage, aligns the reference to the first samples, settles eight cycles, and then
-       steps the REF source's phase behind its 50 Ω.
-     - Loop bench. The run with the step after a different number of settled cycles is not
-       built yet. At ss the interpolated start still leaves VCTRL about 8 mV from lock.
+     - The loop bench searches the band, refines the starting VCTRL with two probes of the whole
+       loop with REF at its common mode (a Newton and a secant step), starts REF at a rising
+       zero crossing, settles until the last eight phase errors span less than 4 ps, and then
+       steps the REF source's phase behind its 50 Ω. The model starts from the loop's state at
+       the step.
+     - Loop bench, ``model_error_pct`` (13.0, 9.2 and 26.6% at tt, ss and ff). The run with the
+       step after a different number of settled cycles is not built yet.
    * - R5
      - Each 512-cycle trim count is off by up to one and the presets follow VDD, so the trim
        is off by ±11.5% before curvature.
