@@ -69,11 +69,12 @@ schematic). The static phase error row is judged by the offset bench, which find
 mismatch seed the reference phase at which VCTRL stops moving; its part with no mismatch is
 +2.80 ps at ss (offset bench, schematic).
 
-The model bench shows where the loop stands against its plan. At tt and N = 24 the loop runs with
-K·Gp near 0.15 and K·Gi near 0.0098 against the plan's 0.185 and 0.0072, so it is less damped than
-planned, and peaking sits near 2 dB at tt and ff. At ss the trim sets the loop gain from the
-ring's Kvco, which the count difference measures, but the transconductor's gain is 37% higher
-there at the same trim, so the bandwidth reaches 14.6 MHz (review case S3).
+The model bench shows where the loop stands against its plan. A model bench run at tt before the
+integral gain's repair measured K·Gp near 0.15 and K·Gi near 0.0098 at N = 24 against the plan's
+0.185 and 0.0072, so the loop is less damped than planned, and peaking sits near 2 dB at tt and
+ff. At ss the trim sets the loop gain from the ring's Kvco, which the count difference measures,
+but the transconductor's gain was 37% higher there at the same trim in that run, so the bandwidth
+reaches 14.6 MHz (review case S3).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
