@@ -23,7 +23,10 @@ same bench. CPU times under load read up to a quarter high.
 The sum is about 200 CPU-minutes, over the 150 that one whole CI run may take, so the key ci_cpu
 stands in `signoff/pending`. The loop, the divider bench and the model bench's second pass for
 the circuit fault are the large parts. The whole sign-off run took 45 min 48 s on eight cores and 201 CPU-minutes of user time,
-faults included (`time signoff run signoff/sisal.toml` on a clean clone).
+faults included (`time signoff run signoff/sisal.toml` on a clean clone). The whole CI run that
+followed (`time bash .ci/run` on a clean clone beside the shared folder, empty HOME) took
+48 min 14 s and 223 CPU-minutes of user time, pytest (228 tests) and the sign-off included, and
+ended in SIGNOFF OPEN.
 
 ## Run time of the closed loop
 
