@@ -853,3 +853,20 @@ the step, and the error was still returning at 0.5 ps a cycle when the run ended
 took 41 CPU-minutes at tt with 346 transistors, over the 30 minutes a corner of the one-run form,
 and the ring bench 9 to 13 CPU-minutes a corner. A start measured with the path running, and
 fewer switch fins, are the next steps.
+
+## Model bench on the merged design
+
+### Bench stopped on its own advice
+After the integral gain's repair, the model bench at ss stopped with an error before printing any
+row: the search for the trim numerator that centres the bandwidth tried every trim at code 0, where
+the linearised loop is unstable at N = 12 (model bench, ss, model). That search only advises the
+RTL's constant and judges nothing, so the bench now prints the rows' figures first and logs a
+numerator it cannot find instead of stopping. A loop that is unstable at the trims the logic
+actually chose still stops the bench.
+
+### Circuit fault that the sign-off cannot count yet
+The half-width proportional mirror (tests/faults/prop_mirror_half.patch) raised peaking to 3.32 dB
+at tt against 1.93 dB without it (model bench, tt, model with schematic parameters). The fault
+check of the whole CI run refused it, because the peaking row already misses at ff (2.007 dB), so
+the fault stands in `signoff/pending` until that row is met.
+
