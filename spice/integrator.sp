@@ -46,7 +46,7 @@ Ndup TOP PH2B TOP VDD pmos_slvt l=20n nfin=7  $ nulls Ntr charge
 
 * offset storage and integrating capacitor
 Coff TOP INN {20f*cscale}
-Cint LEFT OUT {456f*cscale}  $ integral step 0.0094 at tt
+Cint LEFT OUT {600f*cscale}  $ damping: peaking under 2 dB at ff
 
 * output hold, closed in PH2 unless PRESET
 Nh2p PH2B PH2 VDD VDD pmos_slvt l=20n nfin=1  $ NOR and dummies only
