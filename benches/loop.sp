@@ -21,8 +21,8 @@ Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
 * Reference behind 50 ohm. It rests at its common mode until ton, a rising zero crossing that
-* phase0 puts at the third sampling instant, so that the loop leaves its power-up transient in
-* the same state as the probes below. Vstep set to 1 in the control block steps its phase.
+* phase0 puts at the fourth sampling instant, the last before the probes below count the ring,
+* so that the loop leaves its power-up transient in the state that they measured. Vstep set to 1 in the control block steps its phase.
 .param ton=0
 Vstep stepped 0 0
 Bref refsrc 0 V = refcm + (time > ton ? refpk*sin(2*pi*fref*time + phase0*pi/180 + v(stepped)*phstep*pi/180) : 0)
@@ -226,8 +226,8 @@ while probe <= 2
   tran 3.3p 14.5n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=56
   meas tran edge_b when v(xdut.ringout)=0.35 rise=80
-  meas tran third when v(xdut.track)=0.35 fall=3
-  let crossing = third
+  meas tran fourth when v(xdut.track)=0.35 fall=4
+  let crossing = fourth
   let f_run = (80 - 56)/(edge_b - edge_a)
   echo "probe $&probe: $&f_run Hz from $&start V"
   if probe > 1
@@ -244,7 +244,7 @@ echo "starting control voltage $&start V"
 alterparam vctrl0 = $&start
 alterparam refpk = 0.3
 
-* REF starts at the third sampling instant, which the last probe gave. The first fall of
+* REF starts at the fourth sampling instant, which the last probe gave. The first fall of
 * TRACK comes from the counter's power-up state.
 let align = -360*250e6*crossing
 alterparam phase0 = $&align
@@ -253,19 +253,19 @@ let half = supply/2
 
 * closed loop: settle at least eight reference cycles, and four more at a time, up to 24,
 * until the last eight phase errors span less than 4 ps
-let check = 11
-let t_check = crossing + (check - 3)*period + 1e-9
-let t_end = t_check + 4*4*period + 300e-9
+let check = 12
+let t_check = crossing + (check - 4)*period + 1e-9
+let t_end = t_check + 4*4*period + 210e-9
 reset
 stop when time > $&t_check
 tran 3.3p $&t_end uic
-while check <= 11 + 4*4
+while check <= 12 + 4*4
   let lowest = 1
   let highest = -1
   let fall = check - 7
   while fall <= check
     meas tran instant when v(xdut.track)=$&half fall=$&fall
-    let error = instant - crossing - (fall - 3)*period
+    let error = instant - crossing - (fall - 4)*period
     if error < lowest
       let lowest = error
     end
@@ -279,11 +279,11 @@ while check <= 11 + 4*4
   if spread < 4e-12
     break
   end
-  if check >= 11 + 4*4
+  if check >= 12 + 4*4
     break
   end
   let check = check + 4
-  let t_check = crossing + (check - 3)*period + 1e-9
+  let t_check = crossing + (check - 4)*period + 1e-9
   delete all
   stop when time > $&t_check
   resume
@@ -291,9 +291,9 @@ end
 
 * step REF's phase 1 ns after a sampling instant, run on
 let step_at = time[length(time) - 1]
-let settle = check - 3
+let settle = check - 4
 alter vstep dc = 1
-let stop_at = step_at + 290e-9
+let stop_at = step_at + 200e-9
 delete all
 stop when time > $&stop_at
 resume
