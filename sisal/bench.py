@@ -173,6 +173,17 @@ def loop_bench():
 
     runner = blocks.Runner(folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
     params = blocks.measure_blocks(runner, [result.n], log=say, bands=[result.band])
+
+    # The paths run reads the drift at zero phase over a few cycles after a preset, which is too
+    # coarse for the lock point, so the phase path's static error is measured at the loop's own
+    # VCTRL as the offset bench does it, and the leak is taken about that level.
+    from sisal import offset
+    static = offset.systematic_at(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder / "blocks" / "offset",
+                                  float(env["SIGNOFF_VDD"]), result.vctrl_at_step, trim=result.trim)
+    params.offset = -params.amplitude * math.sin(2 * math.pi * params.f_ref * static["spe"])
+    params.leak_rest = result.vctrl_at_step
+    say(f"phase path at {result.vctrl_at_step:.4f} V: static error {static['spe'] * 1e12:+.3f} ps, "
+        f"offset {params.offset * 1e3:.3f} mV, {static['cpu']:.1f} s of CPU")
     params.save(folder / "params.json")
 
     times = np.asarray(result.cycle_times, dtype=float)

@@ -535,7 +535,7 @@ def simulate(folder, name, text):
     return data, cpu
 
 
-def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=None):
+def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=None, vctrl0_share=0.325 / 0.7):
     """Every seed's figures, the draws written beside them."""
     top_text = (root / TOP_FILE).read_text()
     chosen = phase_path(top_text)
@@ -558,7 +558,8 @@ def run(header, netlist, folder, vdd, seeds, schedule, root=Path("."), only=None
                 draws_file.write(f"{seed},{cell},{device},{sigma * 1e3:.4f},{value * 1e3:.4f}\n")
             (run_folder / "cells.spice").write_text(text)
             data, cpu = simulate(run_folder, f"seed {seed}",
-                                 deck(Path(header).resolve(), "cells.spice", chosen, schedule, cells))
+                                 deck(Path(header).resolve(), "cells.spice", chosen, schedule, cells,
+                                      vctrl0_share))
             try:
                 waves = read_waveforms(data)
                 if waves["time"][-1] < schedule.stop * (1 - 1e-6):
@@ -581,6 +582,15 @@ def write_results(path, results):
             handle.write(f"{r['seed']},{r['error_a'] * 1e12:.4f},{r['drift_a'] * 1e6:.4f},"
                          f"{r['error_b'] * 1e12:.4f},{r['drift_b'] * 1e6:.4f},"
                          f"{r['spe'] * 1e12:.4f},{r['cpu']:.1f}\n")
+
+
+def systematic_at(header, netlist, folder, vdd, vctrl, trim=TRIM):
+    """Static phase error without mismatch, with VCTRL starting at vctrl volts."""
+    if not 0 < vctrl < vdd:
+        raise BenchError(f"VCTRL of {vctrl:.4g} V lies outside the supply")
+    schedule = Schedule(SETTLE_FIRST, SETTLE_SECOND, MEASURE_CYCLES, SHIFTS, MAX_STEP, OPTIONS, trim)
+    folder.mkdir(parents=True, exist_ok=True)
+    return run(header, netlist, folder, vdd, (0,), schedule, vctrl0_share=vctrl / vdd)[0]
 
 
 def main(argv=None):

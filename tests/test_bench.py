@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -210,6 +211,10 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
     monkeypatch.setitem(sys.modules, "sisal.loop_run", types.SimpleNamespace(run_loop=lambda **_: result))
     monkeypatch.setattr(blocks, "Runner", lambda *arguments: None)
     monkeypatch.setattr(blocks, "measure_blocks", lambda *arguments, **keywords: params)
+    from sisal import offset
+    asked = []
+    monkeypatch.setattr(offset, "systematic_at",
+                        lambda *arguments, **keywords: asked.append((arguments, keywords)) or {"spe": 0.0, "cpu": 1.0})
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -221,11 +226,23 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
     assert float(printed["lock_ps"]) == 0.5
     assert float(printed["model_lock_ps"]) == pytest.approx(np.ptp(after[-16:]) * 1e12, rel=1e-3)
 
+    # the phase path's static error is read at the loop's own VCTRL and trim
+    arguments, keywords = asked[-1]
+    assert arguments[4] == 0.4 and keywords["trim"] == 32
+
     # a transistor run twice as slow to settle is seen
     result.phase_errors = np.concatenate([errors_before, after[0] * np.exp(-np.arange(40) / 16)])
     assert bench.main(["loop"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["model_error_pct"]) > 20
+
+    # a later static error is a negative offset on the sample, worth its phase at REF's slope
+    monkeypatch.setattr(offset, "systematic_at", lambda *arguments, **keywords: {"spe": 20e-12, "cpu": 1.0})
+    assert bench.main(["loop"]) == 0
+    capsys.readouterr()
+    saved = json.loads((tmp_path / "params.json").read_text())
+    assert saved["offset"] == pytest.approx(-params.amplitude * math.sin(2 * math.pi * 250e6 * 20e-12))
+    assert saved["leak_rest"] == 0.4
 
 
 def test_integral_fit_recovers_gains_and_memory():

@@ -332,3 +332,10 @@ def test_draws_can_be_held_to_some_cells():
     assert all(value != 0 for cell, _, _, value in draws if cell == "other")
     _, every = offset.mismatched(cells, ["pair", "other"], seed=4)
     assert [d for d in every if d[0] == "other"] == [d for d in draws if d[0] == "other"]
+
+
+def test_systematic_at_refuses_vctrl_outside_supply(tmp_path):
+    with pytest.raises(offset.BenchError):
+        offset.systematic_at("header.spice", "cells.spice", tmp_path, 0.7, 0.75)
+    with pytest.raises(offset.BenchError):
+        offset.systematic_at("header.spice", "cells.spice", tmp_path, 0.7, -0.01)
