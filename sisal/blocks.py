@@ -23,6 +23,11 @@ EDGE = 20e-12
 GAIN_CODES = (0, 16, 32, 48, 63)
 STEP_PHASE = math.radians(20)
 XP_STEP = 0.05
+RING_STEP = 4e-12
+RING_SETTLE = 0.15e-9
+SETTLED = 2e-4
+MAX_RATIO = 0.8
+BAND_TOLERANCE = 0.003
 
 # The same lines that make sign-off void a run
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -405,31 +410,62 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
 # Ring table
 
 def band_window(band, scale=1.0, estimate=None):
-    """Settling and counting time of one ring point, for about three and a half cycles at the
-    band's measured frequency, or before any is known for 2.6 cycles of a curve that the slow
-    corner's ring beats by about a quarter."""
+    """Settling and counting time of one ring point: before any frequency is known, 2.6 cycles of
+    a curve that the slow corner's ring beats by about a quarter; after, five cycles at 95% of the
+    band's measured frequency, so that five rising edges fall inside."""
     if estimate is None:
-        return 0.35e-9, 2.6 / (1.5e9 * 1.037 ** band) * scale
-    return 0.3e-9, 3.5 / (0.85 * estimate) * scale
+        return RING_SETTLE, 2.6 / (1.5e9 * 1.037 ** band) * scale
+    return RING_SETTLE, 4.8 / (0.95 * estimate) * scale
 
 
-def ring_stimulus(vdd, points, start=3e-9, estimates=None):
+def ring_stimulus(vdd, points, start=3e-9, estimates=None, step=RING_STEP):
     """Points of (band, vctrl, xp, trim), each held for its settling and counting windows."""
     changes, windows = [], []
-    t = start
+    end = start
     for band, vctrl, xp, trim in points:
         estimate = estimates[band] if estimates else None
         settle, count = band_window(band, 1.2 if vctrl < 0.3 else 1.0, estimate)
-        changes.append((t - settle if changes else 0.0, band, vctrl, xp, trim))
-        windows.append((t, t + count))
-        t += count + 0.35e-9
+        if changes:
+            # A carry through several code bits kicks the ring by up to 7% (band 15 to 16, tt), so
+            # each bit that changes adds its own settling time.
+            flips = bin(band ^ changes[-1][1]).count("1") + bin(trim ^ changes[-1][4]).count("1")
+            changes.append((end + EDGE / 2, band, vctrl, xp, trim))
+            begin = end + settle * max(1, flips)
+        else:
+            changes.append((0.0, band, vctrl, xp, trim))
+            begin = start
+        windows.append((begin, begin + count))
+        end = begin + count
     lines = code_sources("band", 5, [(c[0], c[1]) for c in changes], vdd)
     lines += code_sources("trim", 6, [(c[0], c[4]) for c in changes], vdd)
     lines.append(f"Vctrl vctrl 0 {steps([(c[0], c[2]) for c in changes], 10e-12)}")
     lines.append(f"Vxp xp 0 {steps([(c[0], c[3]) for c in changes], 10e-12)}")
     stop = windows[-1][1] + 20e-12
-    lines.append(f".tran 2p {stop:.6g} 0 2p uic")
+    lines.append(f".tran {step:.3g} {stop:.6g} 0 {step:.3g} uic")
     return "\n".join(lines) + "\n", windows
+
+
+def settled_frequency(edges):
+    """Frequency over the last two periods of a window, carried on to where the ring settles.
+
+    The prescaler loads the ring unequally on alternate cycles, so its periods alternate by about
+    0.4% and only pairs of periods are read. After a step the pairs approach their end value
+    geometrically, and three overlapping pairs that shrink by a steady ratio give it (Aitken's
+    extrapolation); pairs that do not shrink that way are taken as they are.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise BenchError(f"{edges.size} rising edges, fewer than the three of a prescaler cycle")
+    pairs = 2 / (edges[2:] - edges[:-2])
+    if not np.all(np.isfinite(pairs) & (pairs > 0)):
+        raise BenchError("the ring's edges are not in time order")
+    last = float(pairs[-1])
+    if pairs.size < 3:
+        return last
+    first, second = pairs[-2] - pairs[-3], pairs[-1] - pairs[-2]
+    if abs(first) < SETTLED * last or not 0 < second / first <= MAX_RATIO:
+        return last
+    return last - second * second / (second - first)
 
 
 def ring_frequencies(data, vdd, windows):
@@ -440,7 +476,7 @@ def ring_frequencies(data, vdd, windows):
         inside = edges[(edges >= low) & (edges <= high)]
         if inside.size < 3:
             raise BenchError(f"the ring gave {inside.size} edges between {low * 1e9:.4g} and {high * 1e9:.4g} ns")
-        result.append(float((inside.size - 1) / (inside[-1] - inside[0])))
+        result.append(settled_frequency(inside))
     return result
 
 
@@ -476,6 +512,13 @@ def search_candidates(mid, target, window=64):
 
 
 # Whole measurement
+
+def every_other(bands, keep):
+    """Every other band of a sorted list, with both ends and the band to keep."""
+    if not bands:
+        raise BenchError("no ring bands to measure")
+    return sorted(set(bands[::2]) | {bands[0], bands[-1], keep})
+
 
 def interpolate_codes(measured):
     codes = sorted(measured)
@@ -516,13 +559,14 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
         stimulus, windows = ring_stimulus(vdd, points)
         work = runner.run("ring_bands", stimulus, template="ring")
         mid = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
-        log("ring bands: " + " ".join(f"{f / 1e9:.3f}" for f in mid))
+        log("ring bands: " + " ".join(f"{f / 1e9:.4f}" for f in mid))
         if any(b <= a for a, b in zip(mid, mid[1:])):
             raise BenchError("the ring's bands do not rise with the code at the middle preset")
 
-        # curves of the bands in use, and the proportional gain in each
+        # The candidates also allow for the sweep's own error, a few hundredths of a percent.
         chosen = {n: search_band(mid, n * F_REF) for n in ndivs}
-        bands = sorted({band for n in ndivs for band in search_candidates(mid, n * F_REF)})
+        bands = sorted({band for n in ndivs for scale in (1 - BAND_TOLERANCE, 1, 1 + BAND_TOLERANCE)
+                        for band in search_candidates(mid, n * F_REF * scale)})
         reference = chosen[max(ndivs)]
     else:
         mid = None
@@ -530,14 +574,23 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
         chosen = {n: bands[0] for n in ndivs}
         reference = bands[0]
 
-    # Each curve is read at the presets, which also bound the lock points, and the proportional
-    # gain from a step of XP either way, all in one run, since two runs differ by a few tenths of
-    # a percent at the same point and that is a large share of the step's effect.
+    # Curves at every other band in use and the XP gain at every other of those, both ends and
+    # the reference band always, the rest by interpolation over the band code; the shape and the
+    # gain change by under 1% from one band to the next. Each band's points run from one preset
+    # to the other and the next band starts where the last one ended, to keep every step small.
+    measured = every_other(bands, reference)
+    with_gain = every_other(measured, reference)
+    low, high = presets["low"], presets["high"]
     points = []
-    for band in bands:
-        points += [(band, v, REF_CM, 32) for v in (presets["low"], presets["mid"], presets["high"])]
-        points += [(band, presets["mid"], REF_CM + XP_STEP, 32), (band, presets["mid"], REF_CM - XP_STEP, 32)]
-    for code in GAIN_CODES:
+    for index, band in enumerate(measured):
+        run = [(band, low, REF_CM, 32)]
+        if mid is None:
+            run.append((band, presets["mid"], REF_CM, 32))
+        if band in with_gain:
+            run += [(band, presets["mid"], REF_CM - XP_STEP, 32), (band, presets["mid"], REF_CM + XP_STEP, 32)]
+        run.append((band, high, REF_CM, 32))
+        points += run[::-1] if index % 2 else run
+    for code in GAIN_CODES[::-1]:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
                        (reference, presets["mid"], REF_CM - XP_STEP, code)]
@@ -545,26 +598,34 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
     work = runner.run("ring_curves", stimulus, template="ring")
     frequencies = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
     table = dict(zip(points, frequencies))
+    if mid is not None:
+        for band in range(BAND_CODES):
+            table[(band, presets["mid"], REF_CM, 32)] = mid[band]
 
+    def at_mid(band, xp=REF_CM, code=32):
+        return table[(band, presets["mid"], xp, code)]
+
+    def gain(band, code=32):
+        return (at_mid(band, REF_CM + XP_STEP, code) - at_mid(band, REF_CM - XP_STEP, code)) / (2 * XP_STEP)
+
+    shape = {band: (table[(band, low, REF_CM, 32)] / at_mid(band), table[(band, high, REF_CM, 32)] / at_mid(band))
+             for band in measured}
+    measured_gain = {band: gain(band) for band in with_gain}
     curves = {band: ([presets["mid"]], [mid[band]]) for band in range(BAND_CODES)} if mid else {}
     per_volt = {}
     for band in bands:
-        grid = [presets["low"], presets["mid"], presets["high"]]
-        curves[band] = (grid, [table[(band, v, REF_CM, 32)] for v in grid])
-        per_volt[band] = (table[(band, presets["mid"], REF_CM + XP_STEP, 32)]
-                          - table[(band, presets["mid"], REF_CM - XP_STEP, 32)]) / (2 * XP_STEP)
-    kp_codes = {32: per_volt[reference] * paths["xp_share"]}
-    for code in GAIN_CODES:
-        if code != 32:
-            kp_codes[code] = (table[(reference, presets["mid"], REF_CM + XP_STEP, code)]
-                              - table[(reference, presets["mid"], REF_CM - XP_STEP, code)]) / (2 * XP_STEP) * paths["xp_share"]
-    log(f"ring curves: bands {bands}, XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}")
+        below = np.interp(band, measured, [shape[b][0] for b in measured])
+        above = np.interp(band, measured, [shape[b][1] for b in measured])
+        curves[band] = ([low, presets["mid"], high], [below * at_mid(band), at_mid(band), above * at_mid(band)])
+        per_volt[band] = float(np.interp(band, with_gain, [measured_gain[b] for b in with_gain]))
+    kp_codes = {code: gain(reference, code) * paths["xp_share"] for code in GAIN_CODES if code != 32}
+    kp_codes[32] = per_volt[reference] * paths["xp_share"]
+    log(f"ring curves: bands {bands}, measured {measured}, XP gain in {with_gain}, "
+        f"XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}")
 
     # The transconductor's rest current follows the trim, so the ring at rest moves with TRIM.
-    at_rest = {code: 0.5 * (table[(reference, presets["mid"], REF_CM + XP_STEP, code)]
-                            + table[(reference, presets["mid"], REF_CM - XP_STEP, code)])
-               for code in GAIN_CODES if code != 32}
-    at_rest[32] = table[(reference, presets["mid"], REF_CM, 32)]
+    at_rest = {code: 0.5 * (at_mid(reference, REF_CM + XP_STEP, code) + at_mid(reference, REF_CM - XP_STEP, code))
+               for code in GAIN_CODES}
     shift = {code: f / at_rest[32] - 1 for code, f in sorted(at_rest.items())}
     log("ring at rest against trim 32, band " + str(reference) + ": "
         + ", ".join(f"trim {code} {100 * value:+.2f}%" for code, value in shift.items()))
@@ -587,5 +648,6 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
                   "kp_codes": {str(k): v for k, v in kp_codes.items()},
                   "xp_gain_hz_per_v": {str(b): v for b, v in per_volt.items()},
                   "search": {str(n): b for n, b in chosen.items()}, "kp_reference_band": reference,
+                  "curve_bands_measured": measured, "xp_bands_measured": with_gain,
                   "rest_shift_by_trim": {str(k): v for k, v in shift.items()}})
     return params

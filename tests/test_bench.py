@@ -121,6 +121,59 @@ def test_ring_frequency_of_a_known_clock():
         blocks.ring_frequencies({"time": time, "v(clk)": clock}, VDD, [(0.5e-9, 0.7e-9)])
 
 
+def settling_edges(final, step, ratio, wobble=0.004, count=7, start=1e-9):
+    """Rising edges of a ring whose periods alternate by the wobble and settle geometrically."""
+    periods = [(1 + wobble * (-1) ** k) / final * (1 - step * ratio ** k) for k in range(count)]
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_settled_frequency_reads_whole_prescaler_cycles():
+    edges = settling_edges(5e9, 0.0, 0.0, count=4)
+    assert blocks.settled_frequency(edges) == pytest.approx(5e9, rel=1e-9)
+    # an odd count of alternating periods is 0.13% off; a pair is not
+    assert 3 / (edges[3] - edges[0]) == pytest.approx(5e9 * (1 - 0.004 / 3), rel=1e-5)
+    assert blocks.settled_frequency(edges[:3]) == pytest.approx(5e9, rel=1e-9)
+
+
+def test_settled_frequency_carries_a_step_on_to_its_end():
+    for step in (0.05, -0.05):
+        edges = settling_edges(4e9, step, 0.3, count=5)
+        last_pair = 2 / (edges[-1] - edges[-3])
+        assert abs(last_pair / 4e9 - 1) > 5e-4
+        assert blocks.settled_frequency(edges) == pytest.approx(4e9, rel=1e-4)
+
+
+def test_settled_frequency_leaves_a_settled_or_growing_record_alone():
+    edges = settling_edges(4e9, 0.0, 0.0, count=6)
+    edges[3] += 0.01e-12
+    assert blocks.settled_frequency(edges) == pytest.approx(2 / (edges[-1] - edges[-3]))
+    growing = settling_edges(4e9, 0.01, 1.5, count=5)
+    assert blocks.settled_frequency(growing) == pytest.approx(2 / (growing[-1] - growing[-3]))
+
+
+def test_settled_frequency_rejects_short_or_disordered_edges():
+    with pytest.raises(blocks.BenchError, match="fewer than"):
+        blocks.settled_frequency([1e-9, 1.2e-9])
+    with pytest.raises(blocks.BenchError, match="order"):
+        blocks.settled_frequency([1.4e-9, 1.2e-9, 1.0e-9])
+
+
+def test_ring_windows_settle_longer_for_each_code_bit_that_changes():
+    points = [(14, 0.3, 0.35, 32), (15, 0.3, 0.35, 32), (16, 0.3, 0.35, 32)]
+    text, windows = blocks.ring_stimulus(VDD, points, estimates=[4e9] * 32)
+    gaps = [later[0] - earlier[1] for earlier, later in zip(windows, windows[1:])]
+    assert gaps == pytest.approx([blocks.RING_SETTLE, 5 * blocks.RING_SETTLE])
+    assert all(high - low == pytest.approx(4.8 / (0.95 * 4e9)) for low, high in windows)
+    assert ".tran 4e-12" in text
+
+
+def test_every_other_band_keeps_the_ends_and_the_reference():
+    assert blocks.every_other([4, 6, 8, 10, 12, 13, 14], 13) == [4, 8, 12, 13, 14]
+    assert blocks.every_other([7], 7) == [7]
+    with pytest.raises(blocks.BenchError, match="no ring bands"):
+        blocks.every_other([], 3)
+
+
 def test_band_search_keeps_the_nearer_band_and_the_lower_on_a_tie():
     mid = [3e9 * 1.04 ** band for band in range(32)]
     target = mid[10] * 1.01

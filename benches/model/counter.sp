@@ -32,6 +32,7 @@ Cdivclk divclk 0 2f
 * Gear with a 2 ps step: longer steps lose convergence on the first TSPC clock edges at ff.
 .option method=gear rshunt=1e12
 
+.save v(ck) v(track) v(ph1) v(ph2) v(divclk)
 .control
 set wr_singlescale
 set wr_vecnames

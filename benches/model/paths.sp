@@ -49,6 +49,7 @@ Crefclk refclk 0 2f
 + v(xsampler.hold)=0.35 v(vpl)={vdd*0.22/0.7} v(vpm)={vdd*0.325/0.7} v(vph)={vdd*0.43/0.7}
 .option method=trap rshunt=1e12
 
+.save v(ref) v(vcmr) v(track) v(ph1) v(ph2) v(xsampler.hold) v(xp) v(vctrl) v(refclk) v(vpl) v(vpm) v(vph)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,6 +43,7 @@ Cdiv divout 0 {cwire}
 
 .ic v(vpl)={vdd*0.22/0.7} v(vpm)={vdd*0.325/0.7} v(vph)={vdd*0.43/0.7}
 .option method=trap rshunt=1e12
+.save v(clk)
 
 .control
 set wr_singlescale
