@@ -870,3 +870,74 @@ at tt against 1.93 dB without it (model bench, tt, model with schematic paramete
 check of the whole CI run refused it, because the peaking row already misses at ff (2.007 dB), so
 the fault stands in `signoff/pending` until that row is met.
 
+
+## Model bench run time
+
+### What changed
+The model bench took about 8.5 CPU-minutes a corner, of which the ring took 350 to 420 s. We now
+read the ring more carefully and in fewer, shorter points.
+
+The prescaler loads the ring unequally on alternate cycles, so successive periods alternate by
+about 0.4%. The old reading counted an odd number of periods in most windows and was off by up to
+±0.15% a point. On the ±50 mV XP step, whose two points lie only 1.4 to 2.4% apart, that made the
+XP gain at trim 16 read 0.82 GHz/V against 1.00 GHz/V when the same waveform of the last CI run at
+tt is read over whole prescaler cycles, and it scattered the per-band gain by up to 8%. Each point
+is now read over pairs of periods. After a step the pairs approach their end value geometrically,
+with a time constant of about 0.2 ns in band 8 and 0.05 ns in band 24 at tt, and the last three
+overlapping pairs give that end value by Aitken's extrapolation. Against 9-period windows with a
+2 ps step, this agreed within 0.015% from 0.15 ns after the change, including a jump from band 24
+to band 8 (ring experiment, tt, schematic). A carry through several band bits kicks the ring by up
+to 7% (band 15 to 16), so every code bit that changes adds 0.15 ns of settling.
+
+The other changes are these.
+
+| Change | Comparison behind it |
+|---|---|
+| Ring runs at a 4 ps step instead of 2 ps | frequencies 0.02 to 0.09% lower, XP gain within 0.2% (bands 8, 16 and 24, tt, schematic) |
+| Curves keep the band sweep's middle point instead of measuring it again | both runs now read the same point within a few hundredths of a percent |
+| Low and high presets at every other band in use, XP gain at every other of those, both ends and the reference band always | linear interpolation over the band code misses the curve's span by at most 0.9% and the XP gain by 1.4% (old run's waveforms at tt, read over whole cycles; 0.15% and 0.6% at ss) |
+| Each band's points run from one preset to the other, the next band starting where the last ended | steps of 1.4 to 7% instead of up to 45% |
+| Only the vectors written out are saved | |
+
+KLU was slower than the default solver on the ring deck (62 s against 51 s, tt), and a 6 ps
+step moved the frequencies by 0.05 to 0.28% with 0.1% of scatter, so neither is used. A 10 ps
+step in the paths run moved the integral gain by 2 to 4%, so that run keeps its 5 ps step.
+
+### Figures before and after
+The old figures come from the last CI run (model bench, commit 5157fda); the new ones from
+`signoff sim` runs of this change. All are model figures with schematic parameters.
+
+| Figure | tt old | tt new | ss old | ss new |
+|---|---|---|---|---|
+| lock_time_us | 7.736 | 7.688 | 7.764 | 7.740 |
+| bw_min_mhz | 9.805 | 11.06 | 12.72 | 13.07 |
+| bw_max_mhz | 11.47 | 11.77 | 14.61 | 14.62 |
+| peaking_db | 1.930 | 1.488 | 1.241 | 1.086 |
+| hold_in_margin_pct | 5.99 | 5.96 | 4.55 | 4.45 |
+| XP gain at trim 32, reference band (GHz/V) | 1.436 | 1.434 | 1.594 | 1.677 |
+
+The counter, OTA and paths figures are unchanged, since those runs are the same. The band table
+moved by at most 0.1% at tt, except where the old reading was off by its odd count. The bandwidth
+and peaking moved because the logic trims to codes 17 to 28, between the gains measured at codes
+16 and 32, and the old gain at code 16 was 18% low. The narrower bandwidth spread and lower peaking
+are the ring's, not a new margin.
+
+### CPU time
+
+| Run | Block measurement | Whole bench |
+|---|---|---|
+| model bench, tt, last CI run | 465.6 s | 503.5 s |
+| model bench, ss, last CI run | 487.5 s | 525.9 s |
+| model bench, tt, this change | 179.8 s | 214.2 s |
+| model bench, ss, this change | 210.9 s | 242.9 s |
+
+The ss run is 3 s over four minutes. It was made while other benches shared the machine, which
+raised the paths run from 61 s in CI to 70 s, so the same code should take about 234 s in CI. The loop bench measures its one
+band through the same code and was not rerun here.
+
+### Offset bench
+The offset bench is unchanged. Its steps are 86% at 1 ps around the phase edges. A 2 ps fine step
+took the 17 runs from 720 s to 394 s of CPU, but moved the figures: worst seed 6.42 ps against
+5.99, systematic part 2.44 ps against 2.80, sigma 3.85 ps against 1.92 (offset bench, ss,
+schematic). A fine window of -5 to 20 ps stopped on a singular matrix. Fewer settling cycles are no cheaper route,
+because the first phase's drift still moves by about 25 µV a cycle after its five cycles.
