@@ -20,12 +20,13 @@
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
-* Reference behind 50 ohm. It rests at its common mode until ton, a rising zero crossing that
-* phase0 puts at the fourth sampling instant, the last before the probes below count the ring,
-* so that the loop leaves its power-up transient in the state that they measured. Vstep set to 1 in the control block steps its phase.
+* Reference behind 50 ohm. It rests at its common mode until ton, reaches its full swing 20 ps
+* later, and has a rising zero crossing that phase0 puts at the fourth sampling instant, the last
+* before the probes below count the ring, so that the loop leaves its power-up transient in the
+* state that they measured. Vstep set to 1 in the control block steps its phase.
 .param ton=0
 Vstep stepped 0 0
-Bref refsrc 0 V = refcm + (time > ton ? refpk*sin(2*pi*fref*time + phase0*pi/180 + v(stepped)*phstep*pi/180) : 0)
+Bref refsrc 0 V = refcm + (time > ton ? refpk*min(1, (time - ton)/20p)*sin(2*pi*fref*time + phase0*pi/180 + v(stepped)*phstep*pi/180) : 0)
 Rref refsrc ref 50
 
 * codes from inverters, each set by a parameter
@@ -106,6 +107,7 @@ let estimate = 0
 let f_estimate = 0
 let probe = 0
 let crossing = 0
+let trough = 0
 let align = 0
 let check = 0
 let spread = 0
@@ -244,11 +246,17 @@ echo "starting control voltage $&start V"
 alterparam vctrl0 = $&start
 alterparam refpk = 0.3
 
-* REF starts at the fourth sampling instant, which the last probe gave. The first fall of
-* TRACK comes from the counter's power-up state.
+* REF crosses zero at the fourth sampling instant. The last probe gave that instant for its own
+* VCTRL, and the counter's edges come earlier in proportion as the final start runs the ring
+* faster. The first fall of TRACK comes from the counter's power-up state.
+* REF starts at its trough a quarter period before the crossing. Started at the crossing, its
+* first half cycle stepped VCMR's filter by about 16 mV, which reached VCTRL through the
+* integrator and held the ring some 18 MHz fast for several cycles at ff.
+let crossing = crossing*f_estimate/target
 let align = -360*250e6*crossing
+let trough = crossing - period/4
 alterparam phase0 = $&align
-alterparam ton = $&crossing
+alterparam ton = $&trough
 let half = supply/2
 
 * closed loop: settle at least eight reference cycles, and four more at a time, up to 24,

@@ -2,7 +2,7 @@
 // the lock by phase and holds the register block. Everything runs on REFCLK except the divided
 // edge counter and the reference watchdog, which run on DIVCLK.
 module sisal_logic #(
-    parameter int TRIM_NUMERATOR = 2236
+    parameter int TRIM_NUMERATOR = 2075
 ) (
     input  logic        refclk,
     input  logic        divclk,
