@@ -262,7 +262,7 @@ let half = supply/2
 * closed loop: settle at least eight reference cycles, and four more at a time, up to 24,
 * until the last eight phase errors span less than 4 ps
 let check = 12
-let t_check = crossing + (check - 4)*period + 1e-9
+let t_check = crossing + (check - 4)*period + 2e-9
 let t_end = t_check + 4*4*period + 210e-9
 reset
 stop when time > $&t_check
@@ -291,13 +291,15 @@ while check <= 12 + 4*4
     break
   end
   let check = check + 4
-  let t_check = crossing + (check - 4)*period + 1e-9
+  let t_check = crossing + (check - 4)*period + 2e-9
   delete all
   stop when time > $&t_check
   resume
 end
 
-* step REF's phase 1 ns after a sampling instant, run on
+* Step REF's phase 2 ns after a sampling instant and run on. The old and the new sinusoid differ
+* by a wave that starts there at its trough and so has no mean for VCMR's filter to take. A step a
+* quarter period earlier moved VCMR, and VCTRL with it, for several cycles.
 let step_at = time[length(time) - 1]
 let settle = check - 4
 alter vstep dc = 1

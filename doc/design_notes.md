@@ -508,6 +508,25 @@ phase error of +8.6 ps at tt. A trial run of the closed loop deck at tt (schemat
 The first four cycles after the step agree within 4% of the step, as the split of each period at
 both updates intends, and the largest difference over the run, 18% of the step, comes from the
 offset at the end. The source of the 23 ps between the two nulls is not found yet.
+
+#### The model's lock point in the loop bench
+The whole CI run of the earlier design put the model 14, 9 and 26 ps away from the transistor
+loop at the end of the run at tt, ss and ff, and model_error_pct (13.0, 9.2 and 26.6%) was set
+by that offset, while the first ten cycles after the step agreed within 4, 8 and 7 ps. The paths
+run reads the drift of VCTRL at zero phase over a few cycles after a preset, where each cycle
+moves VCTRL by some tens of microvolts, and its three drifts also gave a leak of 0.0047 a cycle
+at ss against 0.0003 at tt and ff. The offset bench's method is much finer: with the model's
+offset taken from the offset bench without mismatch (+6.10, +2.80 and +3.45 ps) and no leak, the
+same runs' step responses agreed within 7.1, 9.9 and 9.0% (loop bench folders of that CI run,
+model rerun, schematic parameters).
+
+The loop bench now runs the offset bench's deck once without mismatch at the loop's own VCTRL
+and trim, and the model's offset is the sample that this static error gives, with the leak taken
+about the same VCTRL. The model bench keeps the paths run's figures, because its rows do not
+depend on the lock point. The offset deck read +6.02 ps at tt at 0.301 V and +3.44 ps at ff at
+0.333 V, in 43 and 35 s of CPU, and model_error_pct became 6.8 and 9.7% (loop bench, tt and ff,
+schematic). The transistor loop still settles 5 to 8 ps earlier than the offset deck puts it, as
+it did before (Closed loop at tt with the fix).
 ## Integral gain over the corners
 
 The integral step per cycle is the share of the held sample that reaches XI times Cin/Cint, less
@@ -817,6 +836,37 @@ The probes measure the ring from the counter's fourth edge, while REF starts at 
 the held samples are still settling from the counter's power-up edges in between. Starting REF at
 the fourth edge, where the probes measure, is the likely fix; it costs one reference cycle.
 
+REF now crosses zero at the fourth sampling instant. That alone did not close ff: the settling
+still ran its full 24 cycles with spans of 31 to 44 ps, and the first sample after REF's start
+was already 23 ps early (loop bench, ff, schematic, Cint 600 fF). The ring's period-by-period
+frequency in that run showed two causes. In the cycle before REF started, the ring ran 0.6 MHz
+slow, as the last probe had read, but in the first three cycles after it ran 6, 18 and 18 MHz
+fast. REF started at its rising zero crossing, and the first half cycle of a sine started there
+has a mean, which put about 16 mV into the first pole of VCMR's filter (0.3 V over ωRC = 18.8
+for 1 kΩ and 12 pF). VCMR followed over the next few cycles, and VCTRL followed VCMR through the
+integrator. The early first sample came from the final start itself, which ran the ring 0.18%
+faster than the last probe and so brought the counter's fourth edge 17 ps sooner.
+
+REF now starts at its trough a quarter period before the crossing, reaching its full swing in
+20 ps, so the started sine has no mean for the filter to take. The crossing is scaled by the last
+probe's frequency over the target, so that it follows the earlier edge. The settling then ended
+after eight cycles at tt and twelve at ff, with spans of 1.8 and 3.9 ps, and the phase error
+before the step stayed within 1.4 ps of zero at tt and 11 ps at ff (loop bench, tt and ff,
+schematic).
+
+The phase step had the same fault on a smaller scale. It came 1 ns after a sampling instant, at
+REF's peak, where the difference between the old and the new sinusoid, a 52 mV wave, starts at
+its zero crossing and puts about 2.8 mV into the filter's first pole. The step now comes 2 ns
+after the instant, where that wave starts at its trough. With 200 ns after the step, lock_ps at
+ff went from 7.08 to 4.23 ps and at tt from 3.46 to 3.18 ps, and model_error_pct from 9.7 to
+6.6% at ff (loop bench, tt and ff, schematic). The ss run with both changes gave 0.64 ps and
+12.4% (loop bench, ss, schematic).
+
+The post-step run was shortened from 290 to 200 ns to save CPU. The phase error still creeps back
+from the step's undershoot over the last 16 cycles, by about 4 ps at ff, where the model, run on
+from the same state, puts the peak-to-peak at 6.3, 3.4 and 1.6 ps over the last 16 of 50, 60 and
+72 cycles (model, ff parameters of that loop run).
+
 ## Proportional path through the ring's control leg (not in the design yet)
 
 The changed plan drives the proportional path through a replica of the ring's control leg, so
@@ -870,6 +920,50 @@ at tt against 1.93 dB without it (model bench, tt, model with schematic paramete
 check of the whole CI run refused it, because the peaking row already misses at ff (2.007 dB), so
 the fault stands in `signoff/pending` until that row is met.
 
+
+## Damping: Cint and the trim numerator
+
+With Cint at 456 fF the model bench gave 1.93, 1.24 and 2.007 dB of peaking at tt, ss and ff, so
+the loop was less damped than planned. Peaking falls as the integral step shrinks against the
+proportional one, and Cint sets the integral step alone. The bandwidth falls with it, though,
+since the integral path carries part of the loop gain near the crossover. We scaled the integral
+step of the last CI run's model parameters by 456 fF over the new Cint and ran the z-domain loop
+with the trims that the logic had chosen in that run (model, schematic parameters of that run).
+
+| Cint | TRIM_NUMERATOR | tt, MHz and dB | ss | ff |
+|---|---|---|---|---|
+| 456 fF | 2236 | 9.81 to 11.47, 1.93 | 12.72 to 14.61, 1.24 | 8.59 to 11.69, 2.01 |
+| 600 fF | 2236 | 9.32 to 11.01, 1.57 | 12.14 to 13.98, 0.87 | 8.12 to 11.09, 1.63 |
+| 700 fF | 2236 | 9.09 to 10.80, 1.40 | 11.87 to 13.69, 0.70 | 7.90 to 10.80, 1.45 |
+| 950 fF | 2236 | 8.71 to 10.46, 1.12 | 11.42 to 13.22, 0.41 | 7.54 to 10.34, 1.14 |
+
+From 700 fF up the least bandwidth at ff falls under 8 MHz, so Cint is now 600 fF. The logic's
+cold start did not move with it (7.60 to 7.74 µs at N = 12, 18 and 24 in co-simulation with those
+scaled parameters at every corner, model). The integrator bench with 600 fF gives 0.007185,
+0.006975 and 0.007357 at tt, ss and ff, -2.9% and +2.4% about tt (integrator bench, schematic),
+so the integral_gain row is now 5% either side of 0.007185. Cint does not move the static phase
+error, because the switch charge on the summing node and the sample's own step both reach VCTRL
+through Cint.
+
+The ring measurement's correction (below) raised the gains that the model reads at the trims in
+use, and with the numerator of 2350 that the old gains had suggested, the model bench gave 11.99
+MHz at tt and 12.35 MHz at ff (model bench, tt and ff, schematic parameters). The same runs'
+parameters, with the trims recomputed for each numerator, give ff the most margin to both
+bandwidth rows at 2075 (7% above 8 MHz and 4% under 12 MHz).
+
+| TRIM_NUMERATOR | tt, MHz and dB | ss | ff |
+|---|---|---|---|
+| 2000 | 10.04 to 10.65, 1.28 | 11.50 to 13.01, 0.81 | 8.23 to 11.26, 1.64 |
+| 2075 | 10.26 to 11.04, 1.26 | 11.77 to 13.51, 0.85 | 8.57 to 11.48, 1.63 |
+| 2150 | 10.54 to 11.23, 1.25 | 12.30 to 13.96, 0.89 | 8.74 to 11.70, 1.61 |
+| 2350 | 11.25 to 11.99, 1.21 | 13.35 to 15.07, 0.97 | 9.23 to 12.35, 1.56 |
+
+The model bench with 2075 in the RTL gives 10.26 to 11.04 MHz and 1.26 dB at tt, 11.77 to 13.51
+MHz and 0.85 dB at ss, and 8.57 to 11.48 MHz and 1.63 dB at ff (model bench, model with schematic
+parameters, 210 to 216 s of CPU each). Peaking is met at every corner. No numerator brings ss under
+12 MHz while ff stays over 8 MHz, because the transconductor's gain over the ring's rises at ss
+(review case S3). At ff the widest bandwidth is N = 12's, whose band has the highest proportional
+gain over the ring's.
 
 ## Model bench run time
 
