@@ -183,8 +183,10 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        ring about 28 MHz off in the loop's own state.
      - serious
      - Two probes of the whole loop with REF at its common mode refine the start by a Newton and
-       a secant step. REF starts at the third sampling instant, and the loop settles until the
-       last eight phase errors span less than 4 ps.
+       a secant step. REF crosses zero at the fourth sampling instant, starting at its trough a
+       quarter period before so that VCMR's filter takes no mean, and the loop settles until the
+       last eight phase errors span less than 4 ps. The phase step comes 2 ns after a sampling
+       instant for the same reason.
      - Loop bench at tt, ss and ff (rows ``lock_tt`` and ``lock``).
    * - L3
      - The trim's count difference sees only Kvco, while the proportional gain over Kvco was
@@ -201,7 +203,8 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        from the OTA's gain of 13 at ss, slow switch settling and the tracking PMOS's charge.
      - serious
      - OTA gain raised by a cross-coupled load, faster reset and transfer switches, the
-       tracking PMOS halved, and the bench reads VCTRL against VCMR.
+       tracking PMOS halved, and the bench reads VCTRL against VCMR. Cint was later raised from
+       456 to 600 fF for damping (peaking 2.007 dB at ff), and the row moved with it.
      - Row ``integral_gain`` on the integrator bench at tt, ss and ff (within 5% of tt's).
    * - L5
      - The range at ss rests on the top band (range_high 6.24 GHz at ss).
