@@ -941,9 +941,10 @@ From 700 fF up the least bandwidth at ff falls under 8 MHz, so Cint is now 600 f
 cold start did not move with it (7.60 to 7.74 µs at N = 12, 18 and 24 in co-simulation with those
 scaled parameters at every corner, model). The integrator bench with 600 fF gives 0.007185,
 0.006975 and 0.007357 at tt, ss and ff, -2.9% and +2.4% about tt (integrator bench, schematic),
-so the integral_gain row is now 5% either side of 0.007185. Cint does not move the static phase
-error, because the switch charge on the summing node and the sample's own step both reach VCTRL
-through Cint.
+so the integral_gain row is now 5% either side of 0.007185. Cint should not move the static
+phase error, because the switch charge on the summing node and the sample's own step both reach
+VCTRL through Cint. The offset bench at ss gives 6.30 ps for the worst seed and +3.16 ps without
+mismatch, against 5.99 and +2.80 ps with 456 fF (offset bench, ss, schematic, 600 s of CPU).
 
 The ring measurement's correction (below) raised the gains that the model reads at the trims in
 use, and with the numerator of 2350 that the old gains had suggested, the model bench gave 11.99
