@@ -39,6 +39,10 @@ signoff:
 $(BLOCK_BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the divider bench's starting states, from a typical run
+benches/divider_start.sp: benches/divider.sp spice/prescaler.sp spice/counter.sp sisal/divider_start.py
+	$(PYTHON) -m sisal.divider_start
+
 # every block bench at every corner
 blocks:
 	@set -e; for corner in tt ss ff; do for bench in $(BLOCK_BENCHES); do \

@@ -73,9 +73,11 @@ Cph1 ph1 vss 2f
 Cph2 ph2 vss 2f
 Cdivclk divclk vss 2f
 
+* settled state for each N
+.include divider_start.sp
+
 .endif
 
-* Gear with a 2 ps step: longer steps lose convergence on the first clock edges at ff.
 .option method=gear
 
 .control
@@ -100,6 +102,9 @@ let ftop = 0
 if edges ge 4
   let ftop = (edges - 1)/(last - first)
 end
+if ftop eq 0
+  echo "Error: the ring run gave no top frequency"
+end
 let fmargin = 1.2*ftop
 set ftop = "$&ftop"
 set fmargin = "$&fmargin"
@@ -115,12 +120,18 @@ foreach fc 3e9 6e9 $ftop $fmargin
     reset
     let tp = 1/$fc
     let nn = $nd
-    let tstart = 1.2*nn*tp
-    let tend = tstart + 3.1*nn*tp
-    let tstep = 2p
+    let tstart = 1.5*tp
+    let tend = (2*nn + 9)*tp
+    let tstep = 3p
+    if $case eq 7
+      let tstep = 2p
+    end
 
-    * Every case starts from all nodes at zero, a power-up state, since the floating
-    * TSPC nodes stall the operating point at ss.
+    * Each N starts from a settled state four clock periods before a divided edge
+    * (divider_start.sp), so three divided edges and their pulses fit in 2N + 9 periods.
+    * At ff, steps of 4 ps and more stall Newton at the clock's first inverter. The timing
+    * case keeps 2 ps, since 3 ps reads the 6 ps fall of TRACK 0.5 ps long.
+    save vdd vdut vdut#branch ck pout divclk track ph1 ph2
     tran $&tstep $&tend 0 $&tstep uic
 
     * crossings between samples, interpolated
