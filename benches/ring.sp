@@ -55,7 +55,7 @@ Cload clkout 0 {50f*cscale}
 Xprescaler vdd 0 clk low divout prescaler
 Cdiv divout 0 {cwire}
 
-.option method=trap rshunt=1e12
+.option method=trap rshunt=1e12 klu
 .tran 2p 10n uic
 
 .control
@@ -68,10 +68,28 @@ let start = 0.5e-9
 
 * every band, three VCTRL segments a run
 * Segment length follows the slow corner's curve (1.6 GHz, 3.7% a band) with a cycle to spare, since a missed crossing voids the run.
+* From band 1 on, the band below's lowest frequency sets the segment where it is higher, and
+* the maximum step gives 50 steps a cycle at 1.1 of that band's highest frequency, from 2 to 3 ps
+* (3 ps in band 0).
+* At ff, steps over 3 ps stall Newton at the EN inverter.
 * The odd 0.77 ps keeps the VCTRL edges off the 2 ps output grid, where ngspice can stall on a near-coincident breakpoint.
 let code = 0
 while code < 32
-  let segv = settle + 4.2e-9/(1.6*exp(code*ln(1.037))) + 0.77e-12
+  let fbound = 1.6e9*exp(code*ln(1.037))
+  let stepv = 3e-12
+  if code > 0
+    if 1e9*flow[code-1] > fbound
+      let fbound = 1e9*flow[code-1]
+    end
+    let stepv = 1/(55e9*fhigh[code-1])
+    if stepv < 2e-12
+      let stepv = 2e-12
+    end
+    if stepv > 3e-12
+      let stepv = 3e-12
+    end
+  end
+  let segv = settle + 4.2/fbound + 0.77e-12
   let stopv = start + 3*segv
   let bit4 = floor(code/16)
   let bit3 = floor(code/8) - 2*floor(code/16)
@@ -86,7 +104,8 @@ while code < 32
   alterparam seg = $&segv
   alterparam pmode = 0
   reset
-  tran 2p $&stopv uic
+  save vdd clk
+  tran $&stepv $&stopv 0 $&stepv uic
   let vth = 0.5*v(vdd)[length(v(vdd))-1]
   let tda = start + settle
   let tdb = start + segv + settle
@@ -97,6 +116,9 @@ while code < 32
   meas tran tb2 when v(clk)=$&vth rise=4 td=$&tdb
   meas tran tc1 when v(clk)=$&vth rise=1 td=$&tdc
   meas tran tc2 when v(clk)=$&vth rise=4 td=$&tdc
+  if (ta2 gt tdb - settle) or (tb2 gt tdc - settle) or (tc2 gt stopv)
+    echo "Error: band $&code: a count ran past its segment"
+  end
   let flow[code] = 3e-9/(ta2 - ta1)
   let fmid[code] = 3e-9/(tb2 - tb1)
   let fhigh[code] = 3e-9/(tc2 - tc1)
@@ -160,7 +182,8 @@ alterparam b3 = $&bit3
 alterparam b2 = $&bit2
 alterparam b1 = $&bit1
 alterparam b0 = $&bit0
-let segv = settle + 10e-9/(1.6*exp(best*ln(1.037))) + 0.77e-12
+* XP moves this band by a few per cent at most, so 0.95 of its middle frequency bounds the counts
+let segv = settle + 10/(0.95e9*fmid[best]) + 0.77e-12
 alterparam seg = $&segv
 alterparam pmode = 1
 let stopv = start + 2*segv
@@ -189,7 +212,8 @@ while pass < 4
   alterparam tlow = $&tl
   alterparam hold = $&tp
   reset
-  tran 1p $&stopv uic
+  save vdd clk
+  tran 3p $&stopv uic
   let vth = 0.5*v(vdd)[length(v(vdd))-1]
   let tda = start + settle
   let tdb = start + segv + settle
@@ -197,6 +221,9 @@ while pass < 4
   meas tran ta2 when v(clk)=$&vth rise=9 td=$&tda
   meas tran tb1 when v(clk)=$&vth rise=1 td=$&tdb
   meas tran tb2 when v(clk)=$&vth rise=9 td=$&tdb
+  if (ta2 gt tdb - settle) or (tb2 gt stopv)
+    echo "Error: proportional pass $&pass: a count ran past its segment"
+  end
   let gains[pass] = (8e-9/(tb2 - tb1) - 8e-9/(ta2 - ta1))/0.1
   destroy $curplot
   let pass = pass + 1
