@@ -870,3 +870,99 @@ at tt against 1.93 dB without it (model bench, tt, model with schematic paramete
 check of the whole CI run refused it, because the peaking row already misses at ff (2.007 dB), so
 the fault stands in `signoff/pending` until that row is met.
 
+
+## Run time of the divider and ring benches
+
+### Divider bench
+Each case of the divider bench used to start from power-up with every node at zero, idle for
+1.2 N clock periods and then count over 3.1 N more, all with a 2 ps step. The counter needs about
+one count to settle from power-up, so most of each case was idle time or a partial fourth count.
+Each N now starts from a settled state that sisal/divider_start.py takes from a typical run at
+3 GHz (benches/divider_start.sp, generated), four clock periods before a divided edge. The three
+divided edges that are judged then fall near 4.4, N + 4.4 and 2N + 4.4 periods, and the run stops at
+2N + 9 periods, after the last PH1 check of the third edge. Every case, edge and count that the old
+bench judged is still judged. Only the PH2 checks after the third edge are left out, which the old
+bench made only when that edge happened to fall early in its window, and which belong to a fourth
+count that neither bench counts.
+
+The step is 3 ps, with 2 ps kept for the timing case at 6 GHz and N = 24. At ff the clock's first
+inverter stalled Newton ("timestep too small" at node ck1) with steps of 4 and 5 ps at 3 and 6 GHz,
+and a wire load on that node did not help. At 3 ps the timing case read the 6 ps fall of TRACK
+0.5 ps long, so it keeps 2 ps. KLU was not used, since the bench's ring run at ff stopped at 0.2 ns
+with it. The bench saves only the vectors it measures, and the run is now void when its ring run
+finds no top frequency, where before the margin cases ran at 0 Hz and counted nothing.
+
+| Figure (divider bench, schematic) | tt before | tt after | ff before | ff after | ff, 125 °C, 0.665 V before | after | ss before | after |
+|---|---|---|---|---|---|---|---|---|
+| count_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| count_errors_margin | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| f_top_ghz | 8.349 | 8.349 | 11.015 | 11.015 | 8.094 | 8.094 | 6.248 | 6.248 |
+| power_mw | 0.013674 | 0.013678 | 0.016149 | 0.016155 | 0.013817 | 0.013818 | 0.012056 | 0.012058 |
+| track_delay_ps | 52.06 | 52.08 | 40.07 | 40.08 | 51.57 | 51.58 | 70.38 | 70.39 |
+| prescaler_delay_ps | 27.38 | 27.38 | 20.93 | 20.93 | 27.24 | 27.24 | 37.39 | 37.39 |
+| track_fall_ps | 6.04 | 6.04 | 5.00 | 5.00 | 6.16 | 6.16 | 8.34 | 8.34 |
+| ph1_gap_ps | 34.10 | 34.15 | 23.27 | 23.57 | 32.36 | 32.36 | 50.97 | 50.97 |
+| ph2_offset_ps | 2027.1 | 2027.2 | 2020.1 | 2020.2 | 2027.1 | 2027.2 | 2037.8 | 2037.9 |
+
+The figures before are from the last whole CI run, the figures after from one `signoff sim` run of
+the changed bench at each corner. ff at 125 °C and 0.665 V is the crossing with the least margin,
+where the prescaler had failed before its fix. With that old prescaler put back in a scratch copy,
+the changed bench counted 40 errors there (divider bench, ff at 125 °C and 0.665 V, schematic),
+10 in each case at 3 GHz, against 38 from the old bench. The old bench also read 2 in one case at
+1.2 times the top frequency, which the changed bench reads as 0.
+
+### Ring bench
+The ring bench sized every band's three segments for the slow corner's curve and ran them at a
+2 ps step. From band 1 on, a segment now lasts the settling time plus 4.2 periods at the band
+below's lowest frequency, where that is shorter than the old bound. The maximum step gives
+50 steps a cycle at 1.1 of the band below's highest frequency, held between 2 and 3 ps, and band 0
+runs at 3 ps. At ff, steps of 4 to 7 ps stalled Newton at the EN inverter in the first nanosecond
+(ring bench, ff, schematic), and breakpoints every 3 ps over that nanosecond did not help. The
+four passes for the proportional gain size their segments from 0.95 of the chosen band's middle
+frequency and run at 3 ps instead of 1 ps. The bench saves only VDD and the clock, and uses KLU.
+Each count is now checked to end inside its own segment, so a band that runs slower than the one
+below voids the run instead of reading the next segment.
+
+In the first segment of each band the ring starts the same way in both benches, and there the
+frequencies moved by at most 0.035% (ring bench, tt, ss and ff, schematic), except 0.18% in band 24
+at tt. That is the step's own effect. The middle and high segments moved by up to 0.38% either way,
+in runs of neighbouring bands with the same sign. A shorter segment changes the ring's phase at
+the VCTRL step, and 0.35 ns of settling leaves a few tenths of a per cent, so the old figures carry
+the same scatter. Kvco, a difference of two such frequencies over a quarter of a volt, moves by
+several per cent for that reason alone (2.683 and 2.754 GHz/V from two variants of the changed
+bench at ff, schematic), and the least overlap by up to 3.4 points of a per cent at ss.
+
+| Figure (ring bench, schematic) | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 2.3127 | 2.3125 | 1.8252 | 1.8252 | 2.8421 | 2.8420 |
+| f_high_ghz | 8.3630 | 8.3618 | 6.2387 | 6.2553 | 11.038 | 10.998 |
+| overlap_pct | 59.22 | 57.16 | 57.76 | 54.37 | 56.43 | 56.36 |
+| band_step_pct | 4.435 | 4.420 | 4.232 | 4.212 | 4.685 | 4.700 |
+| kvco_ghz_per_v | 2.474 | 2.506 | 2.117 | 2.191 | 2.690 | 2.754 |
+| band_6g | 24 | 24 | 31 | 31 | 17 | 17 |
+| prop_ghz_per_v | 1.403 | 1.402 | 1.503 | 1.514 | 1.169 | 1.168 |
+| prop_trim_ratio | 4.014 | 4.012 | 3.449 | 3.440 | 4.245 | 4.211 |
+| preset_prop_ghz_per_v | 0.00125 | 0.00183 | 0.00167 | 0.00315 | 0.00052 | 0.00180 |
+
+The figures before are from the last whole CI run, the figures after from one `signoff sim` run of
+the changed bench at each corner. ss is the corner with the least margin, on range_high (6.24 GHz
+against at least 6.0 GHz).
+
+### CPU time
+| Run (schematic) | Before | After |
+|---|---|---|
+| divider bench at tt, with tt at 125 °C and 0.665 V | 1311 s | 465 s |
+| divider bench at ff, with ff at 125 °C and 0.665 V | | 449 s |
+| divider bench at ss, with ss at 125 °C and 0.665 V | | 445 s |
+| divider bench at ff, 125 °C and 0.665 V, with the old prescaler | | 244 s |
+| ring bench at tt | 506 s | 205 s and 233 s |
+| ring bench at ss | | 221 s |
+| ring bench at ff | | 203 s |
+
+Each time is the `/usr/bin/time` user time of one `signoff sim` command on the shared machine,
+which runs two ngspice runs at once for the divider (one for the crossing alone), so a divider run
+is half its row. Before and after at tt were run on the same day, and two runs of the same ring
+deck at tt read 205 and 233 s, which is the spread the machine's load gives. A divider run now
+takes about 3.7 to 3.9 CPU-minutes against 10.9, and a ring run 3.4 to 3.9 against 8.4. With
+four divider runs and three ring runs, one whole CI run should take about 43 CPU-minutes less,
+an estimate from these runs.
