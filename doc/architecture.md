@@ -83,9 +83,11 @@ and a weaker TRACKB inverter brought it back by under 1 ps.
 
 ## Proportional path through a replica of the ring's control leg
 
-This path is built and measured beside the main design, which keeps the transconductor until a
-closed loop with the new path meets lock_tt. Two attempts reached 24.6 and 9.61 ps at tt (design
-notes). The sizes below are those of the second attempt.
+This path is not in the design, which keeps the transconductor in `prop`. Two attempts beside the
+design reached 24.6 and 9.61 ps of lock_ps at tt, and the third, built into a copy of the design
+with the loop bench's refined start, met lock_tt with 1.83 ps, but its model missed
+model_agreement and its bandwidth needs a new trim numerator (loop and model benches, schematic;
+design notes). The sizes below are those of the third attempt.
 
 The ring's frequency follows VCTRL through one NMOS leg on its virtual ground. The first
 proportional path was a weak-inversion transconductor whose current was injected into that virtual
@@ -119,13 +121,14 @@ than the reset, and both plates are released on the same edges, since a plate re
 other is held changes Cp's charge. The island of Cp and the leg's gates (about 41 fF, of which the
 52 gates at TRIM 32 are 11 to 13 fF) then shares with VCTRL's hold of about 26 fF, and the
 integrator restores VCTRL in PH2 but not VPROP. An integral step therefore reaches the fins on
-VPROP with a lag of 0.6 a cycle, while the fins on VCTRL take it at once. A larger Cp raises the
-share of the step on VPROP but lengthens that lag, which is why Cp is not larger.
+VPROP only over the following resets, while the fins on VCTRL take it at once. After one reset 0.68
+of it is still missing from VPROP and after two 0.45 (prop bench, tt, schematic). A larger Cp raises
+the share of the step on VPROP but lengthens that lag, which is why Cp is not larger.
 
 | Part | Size | Reason |
 |---|---|---|
-| Cp | 30 fF | VPROP takes about 0.86 of the step, and an integral step reaches VPROP with a lag of 0.6 a cycle (block deck, tt, schematic) |
-| Reset switches | 16 fins slvt NMOS and PMOS on each plate | Cp's charge settles within the reset; the PMOS switches carry the top of the window and open together |
+| Cp | 30 fF | VPROP takes about 0.86 of the step, and an integral step reaches VPROP over the following resets (prop bench, tt, schematic) |
+| Reset switches | 8 fins slvt NMOS and PMOS on each plate | the proportional step is gone after one reset (under 3% of it left at every corner, prop bench); the PMOS switches carry the top of the window and open together |
 | Transfer switch | 4 fins lvt and a 2-fin dummy on the plate | low leakage of the floating plate while it holds; the dummy takes back its charge |
 | Delay | four one-fin inverters, 1 fF on two nodes | a reset of about 60 ps at tt leaves most of PH1 for the transfer |
 | Sampler's gate onto XP | 2 fins lvt, NMOS and PMOS | the plate loads XP by about 9 fF and must settle after the reset |
@@ -140,35 +143,34 @@ the first closed loop with this path did not lock (design notes).
 The ring's tuning curve is not straight. Over the interval that VPROP covers in the bench's
 proportional pass, about 0.28 to 0.37 V, the ring's gain to VCTRL is 3.12 GHz/V at tt, 1.41 times
 the Kvco of the band ends (0.20 to 0.45 V) that the ring bench prints and that D sees between the
-presets, 1.21 times at ss and 1.56 times at ff (ring bench, schematic). The first ring's leg shows the
+presets, 1.22 times at ss and 1.55 times at ff (ring bench, schematic). The first ring's leg shows the
 same, 3.44 against 2.47 GHz/V (scratch runs of the first ring at tt, schematic). Both paths drive
 the same leg, so both see the local slope, and the ratio of the two gains is set by fins and
 capacitors. The ring bench therefore compares the proportional gain with the ring's gain to VCTRL
 over the same interval (kvco_mid_ghz_per_v), and prints the bend itself as kvco_mid_over_band.
 The bend is common to both paths, so it does not move their ratio, but it moves both loop gains
-against D. The trim's budget holds 5% for it, and the bench shows 21 to 56% over the corners, so
+against D. The trim's budget holds 5% for it, and the bench shows 22 to 55% over the corners, so
 that line of the budget must be rewritten, or D taken over a narrower interval about the lock
 point.
 
 The ring bench gives these figures in the band nearest 6 GHz at TRIM 32 (ring bench, schematic,
-the sign-off runs named in the design notes).
+third attempt, `signoff sim signoff/sisal.toml ring` at each corner).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band nearest 6 GHz | 23 | 30 | 17 |
-| Kvco between the band ends, GHz/V | 2.21 | 1.86 | 2.67 |
-| Ring gain over the proportional step's interval, GHz/V | 3.12 | 2.24 | 4.17 |
-| Proportional gain, GHz per volt of XP | 1.68 | 1.18 | 2.24 |
-| Share of the XP step on VPROP | 0.849 | 0.843 | 0.833 |
-| Proportional gain over the ring's gain at the same point (prop_over_kvco) | 0.538 | 0.528 | 0.538 |
-| Proportional gain, TRIM 63 over TRIM 0 | 3.23 | 2.91 | 2.93 |
-| Step from TRIM 31 to 32 | 4.1% | 5.2% | 4.5% |
-| Proportional gain with PRESET high, GHz/V | -0.0001 | 0.0000 | 0.0000 |
+| Kvco between the band ends, GHz/V | 2.21 | 1.85 | 2.67 |
+| Ring gain over the proportional step's interval, GHz/V | 3.12 | 2.26 | 4.15 |
+| Proportional gain, GHz per volt of XP | 1.70 | 1.21 | 2.27 |
+| Share of the XP step on VPROP | 0.860 | 0.858 | 0.848 |
+| Proportional gain over the ring's gain at the same point (prop_over_kvco) | 0.545 | 0.535 | 0.548 |
+| Proportional gain, TRIM 63 over TRIM 0 | 3.23 | 2.96 | 2.90 |
+| Step from TRIM 31 to 32 | 4.1% | 5.0% | 4.4% |
+| Proportional gain with PRESET high, GHz/V | -0.0001 | 0.0000 | 0.0001 |
 
-The ratio is 1.8% low at ss and on tt's value at ff, inside the row's 5%. With the smaller Cp the
-share on VPROP falls about 4% from tt to ff with the capacitors, and this now offsets the ring's own
-spread. The 20 + TRIM law gives 4.15 between the trim's ends and 1.9% from code 31 to 32, and the
-bench reads less and more. A probe traced most of the difference to the bench's PH1, which is not
+The ratio is 1.8% low at ss and 0.6% high at ff, inside the row's 5%. The share on VPROP is nearly
+the same at every corner, so the ratio follows the fins. The 20 + TRIM law gives 4.15 between the
+trim's ends and 1.9% from code 31 to 32, and the bench reads less and more. A probe traced most of the difference to the bench's PH1, which is not
 locked to the ring, so each transfer ends at a different point of the ripple that the ring's
 virtual ground puts on the bottom plate. The bench's readings of the trim are good to about 2%
 until its phases come from the counter, and the row of the trim's steps stays open until then.
@@ -185,9 +187,9 @@ VCMR. Its own offset only moves VCTRL, which the integrator removes, so it needs
 | ring | VDD VSS EN VCTRL VPROP TRIM[5:0] BAND[4:0] OUT | control leg split into 20 fixed fins on VPROP and 63 fins in binary units steered by TRIM |
 | bias | IBPROP unused | left unconnected at the top level |
 
-Once the path is adopted, the project holds the ratio with a row of its own, prop_over_kvco, read
-from the ring bench: the proportional gain over the ring's gain at the same point, within ±5% of
-its value at tt, at every corner.
+With the path, the project would hold the ratio with a row of its own, prop_over_kvco, read from
+the ring bench: the proportional gain over the ring's gain at the same point, within ±5% of its
+value at tt (0.545 in the third attempt's copy), at every corner.
 
 ## Integral gain as a capacitor ratio
 
@@ -207,7 +209,11 @@ presets' ±5% with VDD, the trim step (1.5%), the ring's curvature between the p
 what remains of the corner spread of the two ratios (±5% each). The worst sum is within the ±17%
 that keeps the bandwidth between 8.4 and 11.7 MHz.
 
-Until then the transconductor's gain follows the corner apart from Kvco, and the model bench reads
-14.6 MHz at ss, past the row (model bench, model). The ring's bend between the presets is also
-larger than the 5% above, 21 to 56% over the corners in the replica-leg ring bench, so that line
-must be rewritten, or D taken over a narrower interval about the lock point.
+With the transconductor the model bench read 14.6 MHz at ss, past the row (model bench, model).
+With the replica-leg path it reads 15.26 MHz at ss and 15.86 MHz at tt, at the trim numerator that
+was set for the transconductor, so the bandwidth now misses its row by the gain's level rather than
+by its corner spread (model bench, tt and ss, model with schematic parameters). The loop bench's
+comparison also shows the model's proportional response faster than the transistors', so these
+readings may be high. The ring's bend between the presets is also larger
+than the 5% above, 22 to 55% over the corners in the ring bench, so that line must be rewritten, or
+D taken over a narrower interval about the lock point.

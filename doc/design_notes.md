@@ -867,12 +867,16 @@ from the step's undershoot over the last 16 cycles, by about 4 ps at ff, where t
 from the same state, puts the peak-to-peak at 6.3, 3.4 and 1.6 ps over the last 16 of 50, 60 and
 72 cycles (model, ff parameters of that loop run).
 
-## Proportional path through the ring's control leg (not in the design yet)
+## Proportional path through the ring's control leg (not in the design)
 
 The changed plan drives the proportional path through a replica of the ring's control leg, so
 that the trim's count difference sees both gains (review case S3, finding L3). It was built twice
-beside the main design, and neither closed loop met lock_tt, so the main design keeps the
-transconductor and the case stays open in `signoff/pending`.
+beside the design, and neither closed loop met lock_tt. The third attempt replaced the
+transconductor in `prop` in a copy of the design as it stood before the damping change (Cint
+456 fF), and locked within 5 ps at tt, ss and ff, but the model bench read the bandwidth past its
+row at tt and ss, and the model missed model_agreement at every corner. The design therefore keeps
+the transconductor, and review case S3 and the row bandwidth_high stay open after three recorded
+attempts.
 
 The leg became 83 fins of lvt at l = 57 nm: 20 fins always on VPROP and six binary units that TRIM
 switches between VPROP and VCTRL, so the proportional gain follows 20 + TRIM like the integral
@@ -884,6 +888,7 @@ sample for the rest of PH1, which answers review finding C1 since the window no 
 |---|---|---|---|---|
 | 1 | Cp 100 fF, 8-fin reset switches, a PMOS on VPROP only, reset of about 40 ps | loop bench, tt, schematic | 24.6 ps | 34 min 55 s |
 | 2 | Cp 30 fF, 16-fin NMOS and PMOS reset switches on both plates, reset of about 60 ps, 2-fin dummy on the transfer switch, 2-fin sampler gate onto XP | loop bench, tt, schematic | 9.61 ps | 40 min 54 s |
+| 3 | attempt 2 in the design with 8-fin reset switches, started by the loop bench's probes with the path running | loop bench, tt, schematic | 1.83 ps | 29 min 6 s |
 
 The first reset removed only about 5% of an error of Cp's charge in a cycle, because Cp through
 two 8-fin switches in series had a time constant of about 180 ps against a 40 ps reset, and the
@@ -903,6 +908,117 @@ the step, and the error was still returning at 0.5 ps a cycle when the run ended
 took 41 CPU-minutes at tt with 346 transistors, over the 30 minutes a corner of the one-run form,
 and the ring bench 9 to 13 CPU-minutes a corner. A start measured with the path running, and
 fewer switch fins, are the next steps.
+
+### Attempt 3
+The path was brought into the copy of the design as attempt 2 left it, with the sampler's two-fin
+gate onto XP beside the sampler's and integrator's dummies. The reset switches were then narrowed
+with a block bench of the path in that copy, which drives PH1 and PH2 as the counter makes them, the held sample
+through a copy of the sampler's gate, and VCTRL through a copy of the integrator's hold switch, and
+loads VPROP with the ring in band 23 at TRIM 32. It reads VPROP against VCTRL averaged over the
+ring's ripple, the share of an XP step on VPROP, the part of that step left after the next reset,
+and the part of an integral step on VCTRL still missing from VPROP after one and two resets. The
+runs at 16 and 8 fins at tt went through `signoff sim` (1 min 28 s and 1 min 10 s of CPU), and the
+others are scratch runs of the same deck with the corner's header and the switches edited (schematic).
+
+| Reset switches | Corner | VPROP against VCTRL | Share on VPROP | Step left after a reset | Integral step missing after 1 and 2 resets |
+|---|---|---|---|---|---|
+| 16 fins | tt | 2.96 mV | 0.791 | 0.019 | 0.66, 0.41 |
+| 8 fins | tt | 2.92 mV | 0.824 | 0.027 | 0.68, 0.45 |
+| 8 fins | ss | 2.60 mV | 0.850 | -0.002 | 0.68, 0.46 |
+| 8 fins | ff | 2.39 mV | 0.842 | 0.002 | 0.61, 0.40 |
+| 4 fins | tt | 2.01 mV | 0.847 | -0.014 | 0.71, 0.50 |
+| 4 fins | ss | 2.13 mV | 0.837 | -0.040 | 0.73, 0.50 |
+| 2 fins | tt | 1.59 mV | 0.845 | -0.076 | 0.78, 0.60 |
+
+At 8 fins less than 3% of a step is left at every corner, and at 4 fins 4% at ss, so the switches
+are 8 fins. The integral step's lag hardly depends on them, since it is the island's share with
+VCTRL's hold, which floats in PH1. The ring bench (`signoff sim signoff/sisal.toml ring`, schematic)
+met every range row and gave prop_over_kvco 0.545, 0.535 and 0.548 at tt, ss and ff, in 8 min 7 s,
+8 min 3 s and 7 min 44 s of CPU. In that copy a row of the ring bench, prop_over_kvco, held the ratio within 5% of 0.545.
+
+The loop bench, refining its start with the path running, met lock_tt's 5 ps at each corner
+(`signoff sim signoff/sisal.toml loop`, schematic, 346 transistors in the PLL).
+
+| Corner | lock_ps | model_error_pct | spur_dbc | power_mw | Phase error at the end | CPU of the command | CPU of the loop deck |
+|---|---|---|---|---|---|---|---|
+| tt | 1.83 | 30.0 | -55.3 | 0.576 | -14.9 ps | 29 min 6 s | 26 min 36 s |
+| ss | 2.40 | 42.1 | -53.8 | 0.445 | -18.7 ps | 32 min 51 s | 29 min 40 s |
+| ff | 3.15 | 43.4 | -51.0 | 0.760 | -16.9 ps | 27 min 21 s | 25 min 8 s |
+
+The start is better but not settled. The probes moved the starting VCTRL from the presets' 0.340 V
+to 0.330 V at tt, yet the phase error fell by about 8 ps a cycle once REF started, so the ring was
+still about 12 MHz fast, and at ff about 25 MHz. The settling never got under 4 ps in its 24 cycles
+(16.9 ps at tt, 21.1 ps at ff), so each step came while the loop was still pulling in. After the
+step the error fell by about 0.18 of itself a cycle at tt, overshot to -27 ps and returned slowly,
+and the last 16 cycles moved by 1.83 ps. A corner took 27 to 33 CPU-minutes with the model
+comparison, under the 30 minutes of the one-run form only at tt and ff.
+
+The model misses model_agreement at every corner, and most of the miss is the level that each
+settles to. At tt the model ends at +17.4 ps and the transistors at -14.9 ps, 29% of the step
+apart, against 30% at the largest gap and 21% over the first 20 cycles. At ff they end 40% apart
+(+27.7 and -16.9 ps). With the transconductor the two ended 14 ps apart at tt (+12.1 and -2.4 ps,
+loop bench of the whole CI run). The transistor loop's own level moved by about -13 ps with
+the new path. The offset bench without mismatch reads -5.7 ps at ss, against +2.8 ps with the
+transconductor (scratch run of `python3 -m sisal.offset --seeds 0`, ss, 35 s of CPU), so part of the
+shift is the path's switch charge on XP, which the sampler's gate carries back to the hold and XI at
+every PH1. The rest is seen only in the loop, and the ring's ripple on the plate, which the loop's
+PH1 samples at a fixed phase, is the likely cause. The model takes its level from the paths run,
+where it moved the other way. Its leak at ss grew from 0.0047 to 0.012 a cycle, which alone sets
+the model's level near -65 ps there. The model also leaves out the integral step's lag on VPROP.
+
+The model bench at ss (`signoff sim signoff/sisal.toml model --corner ss`, 13 min 23 s of CPU, model
+with schematic parameters) reads bw_max_mhz 15.26 against 12, and 12.77 MHz at the least, with
+peaking 1.81 dB. The logic counted D of 34 to 38 and chose trims 39 to 46, where the transconductor's
+run gave D of 39 to 49, trims 26 to 37 and 14.61 MHz. The paths run reads the integral step at ss
+as 0.0196 at TRIM 32 against 0.0135 at tt, as it read 0.0181 with the transconductor, while the
+integrator bench reads 0.0091. With the model's integral steps scaled to tt's or to the integrator
+bench's, the same trims still give 14.27 or 13.47 MHz (estimates from the model), so the integral
+reading is only part of it.
+
+The model bench at tt (`signoff sim ... model --corner tt`, 10 min 5 s of CPU, model with schematic
+parameters) shows the larger part. It reads 13.83 to 15.86 MHz there too, against 11.47 MHz at the
+most with the transconductor, so the miss is now the gain's level and no longer its corner spread.
+The logic counted D of 43 to 50 at tt, and the bench's centring numerator is 1328 against the
+RTL's 2236, which was set for the transconductor. With the D and bands that the logic chose,
+numerators of 1400 and 1450 give these bandwidths (estimates from the model on the two runs'
+parameters). The ff corner has not been run.
+
+| TRIM_NUMERATOR | tt | ss |
+|---|---|---|
+| 2236 (RTL) | 13.83 to 15.86 MHz | 12.77 to 15.26 MHz |
+| 1328 | 9.32 to 10.81 MHz | 7.88 to 9.11 MHz |
+| 1400 | 9.67 to 11.12 MHz | 8.31 to 9.65 MHz |
+| 1450 | 9.92 to 11.43 MHz | 8.59 to 10.18 MHz |
+
+The model's gains themselves are in doubt, though. In the loop bench's comparison at tt the model's
+error fell by 58.4 ps over the first three cycles after the step, against 40.1 ps on the
+transistors, so the model bench may read the bandwidth high as well. A new numerator should wait
+until the model follows the transistor loop.
+
+The offset bench at tt stopped with too small a time step on REF at its phase jump with this path
+(scratch run, seed 0). It ran at ss, its row's corner.
+
+### Model bench's ring points overlapped
+The model bench's ring deck needs PH1 for the new path. Its points had waited 0.35 ns, and
+lengthening that wait to 0.55 ns moved each point's change into the last 0.2 ns of the window
+before, since the gap between windows stayed at 0.35 ns. One PH1 also left about a fifth of a large
+VCTRL step off VPROP, because the reset lasts only about 60 ps. A probe of band 23 at tt showed
+VPROP 27 mV above VCTRL at the low preset and 38 mV below at the high one (scratch run, schematic).
+The first loop run at tt gave model_error_pct 27.2% from those readings (27 min 5 s of CPU, the
+same transistor figures), and the first model bench at ss stopped when the logic's calibration
+ended in CAL_FAIL at N = 16. Each point now starts after the window before it,
+holds PRESET for 0.35 ns and then gives one PH1, and its window opens 0.9 ns after the change. The
+probe then read VPROP within 4 mV of VCTRL. The runs in the tables above were made after the fix.
+
+### Where the path stands
+At the same trim numerator the third attempt's widest bandwidth was 15.26 MHz at ss against 15.86
+MHz at tt, a ratio of 0.96, where the transconductor gives 1.27 (14.61 against 11.47 MHz, whole CI
+run with Cint 456 fF). The path therefore removes the corner spread that S3 describes. What it
+still needs is a model that follows the integral step's lag on VPROP, a trim numerator set on
+that model, a loop corner under 30 CPU-minutes (it took 27 to 33) and a ring bench nearer its
+former cost (8 CPU-minutes a corner). Until then bandwidth_high stands in `signoff/pending` with the
+transconductor's figure at ss.
+
 
 ## Model bench on the merged design
 
