@@ -193,8 +193,9 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        0.567, 0.709 and 0.434 at tt, ss and ff, so a trim that corrects Kvco at ss leaves the
        bandwidth at 12.7 MHz.
      - serious
-     - A proportional path through a replica of the ring's control leg was built twice outside
-       the main design and has not yet locked the loop (design notes). The transconductor stays.
+     - A proportional path through a replica of the ring's control leg was built three times
+       outside the main design. The third locked at every corner and removed the spread, but its
+       model missed model_agreement (design notes). The transconductor stays.
      - Open, in ``signoff/pending`` (``review_S3``). The model bench's ``bandwidth_high`` row
        shows the effect at ss.
    * - L4
