@@ -224,10 +224,13 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
    * - L7
      - A whole CI run took 196 CPU-minutes and each loop corner about 40.
      - serious
-     - Loop bench at a 3.3 ps step with six saved vectors, KLU, fewer search runs and a refined
-       start. The divider bench could not be shortened without fewer cases.
-     - CPU times in the design notes. The whole run is still over 150 CPU-minutes
-       (``signoff/pending``).
+     - Loop bench at a 3.3 ps step with six saved vectors, KLU, fewer search runs, a start that
+       leaves little to settle and 200 ns after the step. The model bench reads the ring over
+       pairs of periods in fewer points. The divider bench starts each N from a settled state, so
+       the counter's recovery from power-up is now covered by the loop bench's start alone. The
+       ring bench sizes its segments and steps from the band below.
+     - CPU times in the design notes. The whole CI run took 129.9 CPU-minutes, each loop corner
+       18 to 19.
 
 Review of the changed plan
 --------------------------

@@ -37,44 +37,46 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lowest band at VCTRL 0.20 V (range_low) | at most 3.0 GHz | 2.31 | 1.83 | 2.84 | ring bench, schematic |
-| Highest band at VCTRL 0.45 V (range_high) | at least 6.0 GHz | 8.36 | 6.24 | 11.04 | ring bench, schematic |
-| Least overlap of adjacent bands (band_overlap) | at least 10% of a span | 59.2 | 57.8 | 56.4 | ring bench, schematic |
-| Worst step between adjacent bands | at most 5% of f (plan) | 4.43 | 4.23 | 4.68 | ring bench, schematic |
+| Highest band at VCTRL 0.45 V (range_high) | at least 6.0 GHz | 8.36 | 6.26 | 11.00 | ring bench, schematic |
+| Least overlap of adjacent bands (band_overlap) | at least 10% of a span | 57.2 | 54.4 | 56.4 | ring bench, schematic |
+| Worst step between adjacent bands | at most 5% of f (plan) | 4.42 | 4.21 | 4.70 | ring bench, schematic |
 | Divider miscounts, N = 12, 13, 23, 24 at 3, 6 GHz, the ring's top and 1.2 times it (divider_count) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Divider miscounts at ff, 125 °C, 0.665 V (divider_hot_low_supply) | 0 | | | 0 | divider bench, schematic |
-| Cold start to lock, worst of N = 12, 18, 24 (cold_start) | at most 10 µs | 7.74 | 7.76 | 7.72 | model bench, model |
-| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 9.81 | 12.72 | 8.59 | model bench, model |
-| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.47 | 14.61 (unmet) | 11.69 | model bench, model |
-| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.93 | 1.24 | 2.007 (unmet) | model bench, model |
-| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 1.21 | 0.11 | 4.63 | loop bench, schematic |
-| Largest model error after the phase step (model_agreement) | at most 20% of the step | 13.0 | 9.2 | 26.6 (unmet) | loop bench, schematic against model |
-| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -47.8 | -54.6 | -40.9 | loop bench, schematic |
+| Cold start to lock, worst of N = 12, 18, 24 (cold_start) | at most 10 µs | 7.70 | 7.73 | 7.67 | model bench, model |
+| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 10.26 | 11.77 | 8.57 | model bench, model |
+| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.04 | 13.51 (unmet) | 11.48 | model bench, model |
+| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.26 | 0.85 | 1.63 | model bench, model |
+| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 3.18 | 0.64 | 4.23 | loop bench, schematic |
+| Largest model error after the phase step (model_agreement) | at most 20% of the step | 6.9 | 12.4 | 6.6 | loop bench, schematic against model |
+| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.3 | -41.7 | loop bench, schematic |
 | Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.49 mW | 0.81 mW | loop bench, schematic |
-| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 5.99 | | offset bench, schematic |
+| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 6.30 | | offset bench, schematic |
 | Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
 | Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
-| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.00897 to 0.00991 (tt ±5%) | 0.00945 | 0.00914 | 0.00967 | integrator bench, schematic |
-| Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0013 | 0.0017 | 0.0005 | ring bench, schematic |
+| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007185 | 0.006975 | 0.007357 | integrator bench, schematic |
+| Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0018 | 0.0031 | 0.0018 | ring bench, schematic |
 
 The jitter estimate and the logic's flow rows have no bench yet. Every row that is not met or
 not built stands in `signoff/pending` with its reason and best figure.
 
 The loop bench searches the band at the middle preset as the control logic does, refines the
-starting VCTRL with two short probes of the whole loop, starts REF at a rising zero crossing,
-settles until the last eight phase errors span less than 4 ps, and then steps REF's phase by 10°
-behind its 50 Ω. It then measures the ring around the chosen band, the update instants and the
-gains at TRIM 32, and runs the model from the loop's state at the step. The mean phase error in
-lock over the last 16 cycles was -2.3, -5.8 and -3.9 ps at tt, ss and ff (loop bench,
-schematic). The static phase error row is judged by the offset bench, which finds for each
-mismatch seed the reference phase at which VCTRL stops moving; its part with no mismatch is
-+2.80 ps at ss (offset bench, schematic).
+starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter
+period before a rising zero crossing at the fourth sampling instant. It settles until the last
+eight phase errors span less than 4 ps, steps REF's phase by 10° behind its 50 Ω, 2 ns after a
+sampling instant, and runs 200 ns on. It then measures the ring around the chosen band, the update
+instants and the gains at TRIM 32, runs the offset bench's deck at the loop's VCTRL for the
+model's lock point, and runs the model from the loop's state at the step. The mean phase error
+over the last 16 cycles was -5.4, -7.2 and -9.4 ps at tt, ss and ff, still returning from the
+step's undershoot (loop bench, schematic). The static phase error row is judged by the offset
+bench, which finds for each mismatch seed the reference phase at which VCTRL stops moving; its
+part with no mismatch is +3.16 ps at ss (offset bench, schematic).
 
-The model bench shows where the loop stands against its plan. A model bench run at tt before the
-integral gain's repair measured K·Gp near 0.15 and K·Gi near 0.0098 at N = 24 against the plan's
-0.185 and 0.0072, so the loop is less damped than planned, and peaking sits near 2 dB at tt and
-ff. At ss the trim sets the loop gain from the ring's Kvco, which the count difference measures,
-but the transconductor's gain was 37% higher there at the same trim in that run, so the bandwidth
-reaches 14.6 MHz (review case S3).
+The integrating capacitor is 600 fF and the trim numerator 2075, which hold peaking under 1.7 dB
+at every corner and keep tt and ff inside both bandwidth rows. At ss the trim sets the loop gain
+from the ring's Kvco, which the count difference measures, but the transconductor's gain over
+Kvco is about a quarter higher there than at tt, so the bandwidth reaches 13.5 MHz (review case
+S3). A proportional path through a replica of the ring's control leg removed that spread in its
+third attempt but is not in the design yet (doc/design_notes.md).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -86,9 +88,9 @@ The ring bench also gives the ring's gain and the proportional path's gain in th
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Band nearest 6 GHz at the middle preset | 24 | 31 | 17 |
-| Kvco, GHz/V | 2.47 | 2.12 | 2.69 |
-| Proportional gain, GHz per volt of XP at TRIM 32 | 1.40 | 1.50 | 1.17 |
-| Proportional gain, TRIM 63 over TRIM 0 | 4.01 | 3.45 | 4.25 |
+| Kvco, GHz/V | 2.51 | 2.19 | 2.75 |
+| Proportional gain, GHz per volt of XP at TRIM 32 | 1.40 | 1.51 | 1.17 |
+| Proportional gain, TRIM 63 over TRIM 0 | 4.01 | 3.44 | 4.21 |
 
 ## Blocks
 
@@ -98,7 +100,7 @@ The ring bench also gives the ring's gain and the proportional path's gain in th
 | refbuf | `spice/refbuf.sp` | 8 | AC-coupled self-biased squarer from REF to REFCLK |
 | sampler | `spice/sampler.sp` | 11 | Transmission gate tracking REF onto a 10 fF hold while TRACK is high, with an NMOS dummy that takes back the switch charge; PH1 passes the sample to XI and XP; VCMR from a two-pole RC |
 | ota | `spice/ota.sp` | 12 | Current-mirror OTA with an NMOS pair, 60 µA tail, cross-coupled loads for gain |
-| integrator | `spice/integrator.sp` | 43 + ota | SC integrator with correlated double sampling, 456 fF integrating capacitor, input capacitor of 0.2 fF units trimmed by TRIM, presets selected by PSEL |
+| integrator | `spice/integrator.sp` | 43 + ota | SC integrator with correlated double sampling, 600 fF integrating capacitor, input capacitor of 0.2 fF units trimmed by TRIM, presets selected by PSEL |
 | prop | `spice/prop.sp` | 24 | Weak-inversion transconductor from XP against VCMR into the ring's virtual ground, trimmed by TRIM; PRESET puts VCMR on its input |
 | ring | `spice/ring.sp` | 51 | Three-stage ring starved on both rails, 32 bands of current legs and PMOS varactors, VCTRL leg on the virtual ground |
 | buffer | `spice/buffer.sp` | 8 | Four inverters into 50 fF |

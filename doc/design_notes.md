@@ -5,28 +5,27 @@ long runs. Figures name the run that gave them.
 
 ## Run time of the sign-off run
 
-The table gives each bench's CPU time in the whole sign-off run of the merged design
-(`signoff run signoff/sisal.toml` on a clean clone, eight cores shared with other runs, one
-ngspice thread a run), where the bench reports it, and otherwise from the named design run of the
-same bench. CPU times under load read up to a quarter high.
+The table gives each bench's CPU time in the whole CI run of the design as it now stands
+(`time bash .ci/run` on a clean clone with an empty HOME, eight cores, one ngspice thread a run),
+where the bench reports it, and otherwise from the named design run of the same bench. CPU times
+under load read up to a quarter high.
 
 | Bench | Runs in one sign-off | CPU a run | Source |
 |---|---|---|---|
-| loop (transistor loop, block runs and the model) | tt, ss, ff | 24.8, 22.8, 25.3 min | sign-off run, `cpu_s` |
-| model | tt, ss, ff, and again at each for the circuit fault | 8.2, 8.8, 7.8 min | sign-off run, `cpu_s` |
-| offset | ss | 12.1 min | offset bench at ss after the merge, design run |
-| integrator | tt, ss, ff | 2.3, 2.4, 2.1 min | sign-off run, ngspice's elapsed time of one thread |
-| divider | tt, ss, ff, ff at 125 °C and 0.665 V | 8 to 11 min | divider bench design runs (notes of the divider) |
-| ring | tt, ss, ff | about 6 min at tt | ring bench at tt, design run |
+| loop (transistor loop, block runs, offset deck and the model) | tt, ss, ff | 18.4, 18.6, 19.2 min | CI run, `cpu_s` |
+| model | tt, ss, ff, and again at each for the circuit fault | 4.4, 4.6, 4.1 min | CI run, `cpu_s` |
+| offset | ss | 11.0 min | CI run, the bench's own sum over its 17 runs |
+| integrator | tt, ss, ff | 1.8, 2.4, 2.4 min | CI run, ngspice's elapsed time of one thread |
+| divider | tt, ss, ff, ff at 125 °C and 0.665 V | 3.7 to 3.9 min | divider bench design runs (Run time of the divider and ring benches) |
+| ring | tt, ss, ff | 3.4 to 3.9 min | ring bench design runs (same section) |
 | logic | once, and again for the logic fault | about 1 min | logic bench, design run |
 
-The sum is about 200 CPU-minutes, over the 150 that one whole CI run may take, so the key ci_cpu
-stands in `signoff/pending`. The loop, the divider bench and the model bench's second pass for
-the circuit fault are the large parts. The whole sign-off run took 45 min 48 s on eight cores and 201 CPU-minutes of user time,
-faults included (`time signoff run signoff/sisal.toml` on a clean clone). The whole CI run that
-followed (`time bash .ci/run` on a clean clone beside the shared folder, empty HOME) took
-48 min 14 s and 223 CPU-minutes of user time, pytest (228 tests) and the sign-off included, and
-ended in SIGNOFF OPEN.
+The whole CI run took 28 min 20 s and 129.9 CPU-minutes of user time, pytest (240 tests), the
+sign-off and both faults included, and ended in SIGNOFF OPEN. That is under the 150 CPU-minutes
+that one whole CI run may take, and each loop corner is under 20. The earlier whole CI run of the
+design before the benches were shortened took 48 min 14 s and 223 CPU-minutes. The loop bench
+lost most of its settling, since its start now leaves little frequency error, and 90 ns after the step, the model
+bench most of its ring runs, and the divider and ring benches their idle time and fine steps.
 
 ## Run time of the closed loop
 
