@@ -272,6 +272,13 @@ bench deletes the breakpoints (`delete all`) before each new `stop when`. That a
 
 ## Open observations
 
+### Odd period counts in the ring bench
+The ring bench's band segments count three periods (rising edges 1 to 4). The prescaler loads the
+ring unequally on alternate cycles, and successive periods alternate by about 0.4% (Model bench
+run time), so such a count can read about 0.13% off. range_high at ss has a 4% margin, so no row
+is at risk, but Kvco comes from differences of these counts and carries the same error. The
+proportional passes count eight periods and are not affected.
+
 ### Frequency error left by the start at ss
 The loop bench starts VCTRL at a value interpolated between the ring's frequencies at the three
 presets, each measured over eight ring cycles within 3 ns of power-up. At ss that estimate was
