@@ -229,8 +229,9 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        pairs of periods in fewer points. The divider bench starts each N from a settled state, so
        the counter's recovery from power-up is now covered by the loop bench's start alone. The
        ring bench sizes its segments and steps from the band below.
-     - CPU times in the design notes. The whole CI run took 129.9 CPU-minutes, each loop corner
-       18 to 19.
+     - CPU times in the design notes. Two whole CI runs of the same design took 129.9 and 161.3
+       CPU-minutes, each loop corner 18 to 28, so the budget is not yet held with margin
+       (``signoff/pending``).
 
 Review of the changed plan
 --------------------------

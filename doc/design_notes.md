@@ -21,8 +21,14 @@ under load read up to a quarter high.
 | logic | once, and again for the logic fault | about 1 min | logic bench, design run |
 
 The whole CI run took 28 min 20 s and 129.9 CPU-minutes of user time, pytest (240 tests), the
-sign-off and both faults included, and ended in SIGNOFF OPEN. That is under the 150 CPU-minutes
-that one whole CI run may take, and each loop corner is under 20. The earlier whole CI run of the
+sign-off and both faults included, and ended in SIGNOFF OPEN. A second whole CI run of the same
+design about an hour later, with only documents changed, gave the same figures but took 37 min
+30 s and 161.3 CPU-minutes. Its loop corners took 26.3, 25.7 and 28.2 CPU-minutes, against 18.4,
+18.6 and 19.2, for the same simulated time, and the offset bench 14.1 minutes against 11.0. The
+machine reported next to no stolen time, so the same work simply ran slower. One whole CI run
+therefore lands on either side of the 150 CPU-minutes that it may take, and the key ci_cpu stands
+in `signoff/pending` until the run has a margin of about a third. Each loop corner stayed under
+30 CPU-minutes in both runs. The earlier whole CI run of the
 design before the benches were shortened took 48 min 14 s and 223 CPU-minutes. The loop bench
 lost most of its settling, since its start now leaves little frequency error, and 90 ns after the step, the model
 bench most of its ring runs, and the divider and ring benches their idle time and fine steps.
