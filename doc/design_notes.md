@@ -25,7 +25,8 @@ sign-off and both faults included, and ended in SIGNOFF OPEN. A second whole CI 
 design about an hour later, with only documents changed, gave the same figures but took 37 min
 30 s and 161.3 CPU-minutes. Its loop corners took 26.3, 25.7 and 28.2 CPU-minutes, against 18.4,
 18.6 and 19.2, for the same simulated time, and the offset bench 14.1 minutes against 11.0. The
-machine reported next to no stolen time, so the same work simply ran slower. One whole CI run
+machine's stolen time since boot is under 0.2% of its user time (/proc/stat), so the same work
+simply ran slower, most likely from the host's load. One whole CI run
 therefore lands on either side of the 150 CPU-minutes that it may take, and the key ci_cpu stands
 in `signoff/pending` until the run has a margin of about a third. Each loop corner stayed under
 30 CPU-minutes in both runs. The earlier whole CI run of the
