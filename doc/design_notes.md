@@ -26,13 +26,14 @@ design about an hour later, with only documents changed, gave the same figures b
 30 s and 161.3 CPU-minutes. Its loop corners took 26.3, 25.7 and 28.2 CPU-minutes, against 18.4,
 18.6 and 19.2, for the same simulated time, and the offset bench 14.1 minutes against 11.0. The
 machine's stolen time since boot is under 0.2% of its user time (/proc/stat), so the same work
-simply ran slower, most likely from the host's load. One whole CI run
-therefore lands on either side of the 150 CPU-minutes that it may take, and the key ci_cpu stands
-in `signoff/pending` until the run has a margin of about a third. Each loop corner stayed under
-30 CPU-minutes in both runs. The earlier whole CI run of the
-design before the benches were shortened took 48 min 14 s and 223 CPU-minutes. The loop bench
-lost most of its settling, since its start now leaves little frequency error, and 90 ns after the step, the model
-bench most of its ring runs, and the divider and ring benches their idle time and fine steps.
+simply ran slower, most likely from the host's load. One whole CI run therefore lands on either
+side of the 150 CPU-minutes that it may take, and the key ci_cpu stands in `signoff/pending` until
+the run has a margin of about a third. Each loop corner stayed under 30 CPU-minutes in both runs.
+
+The earlier whole CI run, before the benches were shortened, took 48 min 14 s and 223
+CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
+frequency error, and runs 90 ns less after the step. The model bench makes fewer ring runs, and
+the divider and ring benches have lost their idle time and their finest steps.
 
 ## Run time of the closed loop
 
