@@ -4,7 +4,27 @@ import pytest
 from sisal import divider_start
 from sisal.divider_start import F_CLK, LEAD, VDD, StartError
 
-CASES = "tests/cases"
+SMALL_RAW = """\
+Title: divider start reference
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(divclk)	voltage
+	2	v(xcnt.j0b)	voltage
+Values:
+ 0	0.000000000000000e+00
+	0.000000000000000e+00
+	7.000000000000000e-01
+ 1	1.000000000000000e-12
+	3.500000000000000e-01
+	6.000000000000000e-01
+ 2	2.000000000000000e-12
+	7.000000000000000e-01
+	1.000000000000000e-01
+"""
 
 
 def divided(ndiv, first, stop, nodes=None):
@@ -16,8 +36,10 @@ def divided(ndiv, first, stop, nodes=None):
     return data
 
 
-def test_raw_file():
-    data = divider_start.read_raw(f"{CASES}/divider_start_small.raw")
+def test_raw_file(tmp_path):
+    path = tmp_path / "small.raw"
+    path.write_text(SMALL_RAW)
+    data = divider_start.read_raw(path)
     assert sorted(data) == ["time", "v(divclk)", "v(xcnt.j0b)"]
     assert data["time"][2] == pytest.approx(2e-12)
     assert data["v(divclk)"][1] == pytest.approx(0.35)
@@ -25,7 +47,7 @@ def test_raw_file():
 
 
 def test_garbled_raw_file(tmp_path):
-    text = open(f"{CASES}/divider_start_small.raw").read()
+    text = SMALL_RAW
     short = tmp_path / "short.raw"
     short.write_text(text.rsplit("\n", 3)[0] + "\n")
     with pytest.raises(StartError):
