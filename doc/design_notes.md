@@ -538,8 +538,9 @@ The loop bench now runs the offset bench's deck once without mismatch at the loo
 and trim, and the model's offset is the sample that this static error gives, with the leak taken
 about the same VCTRL. The model bench keeps the paths run's figures, because its rows do not
 depend on the lock point. The offset deck read +6.02 ps at tt at 0.301 V and +3.44 ps at ff at
-0.333 V, in 43 and 35 s of CPU, and model_error_pct became 6.8 and 9.7% (loop bench, tt and ff,
-schematic). The transistor loop still settles 5 to 8 ps earlier than the offset deck puts it, as
+0.333 V, in 43 and 35 s of CPU, and model_error_pct became 6.8 and 9.7% (loop bench design runs,
+`signoff sim signoff/sisal.toml loop`, tt and ff, schematic, REF's phase still stepped 1 ns after
+a sampling instant). The transistor loop still settles 5 to 8 ps earlier than the offset deck puts it, as
 it did before (Closed loop at tt with the fix).
 ## Integral gain over the corners
 
@@ -879,7 +880,14 @@ ff went from 7.08 to 4.23 ps and at tt from 3.46 to 3.18 ps, and model_error_pct
 The post-step run was shortened from 290 to 200 ns to save CPU. The phase error still creeps back
 from the step's undershoot over the last 16 cycles, by about 4 ps at ff, where the model, run on
 from the same state, puts the peak-to-peak at 6.3, 3.4 and 1.6 ps over the last 16 of 50, 60 and
-72 cycles (model, ff parameters of that loop run).
+72 cycles (model, ff parameters of that loop run). The shorter run is harder on lock_ps, but it
+also shortens the model comparison from 72 to 50 cycles, and the difference between the two grows
+towards the end, where each approaches its own lock point. The model settles where the offset
+deck puts the phase path (+6.0, +3.3 and +3.4 ps at tt, ss and ff in these runs), and the
+transistor loop ended at -1.9, -5.8 and -1.5 ps in the longer runs of the whole CI run before
+these changes, so over 72 cycles model_error_pct would be expected near 7, 8 and 5% at the end of
+the run (estimate), under the 12.4% that the ss run reads now. No 72-cycle run of this design was
+made to confirm it.
 
 ## Proportional path through the ring's control leg (not in the design)
 
@@ -1204,7 +1212,10 @@ the changed bench at each corner. ff at 125 °C and 0.665 V is the crossing with
 where the prescaler had failed before its fix. With that old prescaler put back in a scratch copy,
 the changed bench counted 40 errors there (divider bench, ff at 125 °C and 0.665 V, schematic),
 10 in each case at 3 GHz, against 38 from the old bench. The old bench also read 2 in one case at
-1.2 times the top frequency, which the changed bench reads as 0.
+1.2 times the top frequency, which the changed bench reads as 0. The cause of that difference was
+not traced. The margin cases are printed as count_errors_margin and judge no row, but the changed
+bench is that much less sensitive there, and the power-up of each case, which the old bench
+simulated from every node at zero, is no longer part of the divider bench.
 
 ### Ring bench
 The ring bench sized every band's three segments for the slow corner's curve and ran them at a
