@@ -229,8 +229,8 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        pairs of periods in fewer points. The divider bench starts each N from a settled state, so
        the counter's recovery from power-up is now covered by the loop bench's start alone. The
        ring bench sizes its segments and steps from the band below.
-     - CPU times in the design notes. Two whole CI runs of the same design took 129.9 and 161.3
-       CPU-minutes, each loop corner 18 to 28, so the budget is not yet held with margin
+     - CPU times in the design notes. Three whole CI runs of the same design took 129.9, 161.3 and
+       181.7 CPU-minutes, each loop corner 18 to 30, so the budget is not yet held
        (``signoff/pending``).
 
 Review of the changed plan

@@ -28,7 +28,10 @@ design about an hour later, with only documents changed, gave the same figures b
 machine's stolen time since boot is under 0.2% of its user time (/proc/stat), so the same work
 simply ran slower, most likely from the host's load. One whole CI run therefore lands on either
 side of the 150 CPU-minutes that it may take, and the key ci_cpu stands in `signoff/pending` until
-the run has a margin of about a third. Each loop corner stayed under 30 CPU-minutes in both runs.
+the run has a margin of about a third. A third whole CI run, of the final commit with one test
+changed, gave the same figures again in 41 min 36 s and 181.7 CPU-minutes, with loop corners of
+26.7, 27.8 and 29.6 CPU-minutes and the offset bench at 14.3. Each loop corner stayed under 30
+CPU-minutes in all three runs, ff only just in the third.
 
 The earlier whole CI run, before the benches were shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
