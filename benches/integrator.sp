@@ -1,74 +1,8 @@
 SISAL sampler and integrator bench
-.include ../spice/sampler.sp
-.include ../spice/ota.sp
-.include ../spice/integrator.sp
+.include integrator_fixture.sp
 
-* cycle k samples at tmark + (k-1)*tref
-.param tref=4n tmark=1n thalf=333p tgap=20p tedge=15p
-.param fref=250e6 refcm=0.35 refpk=0.3
-
-Vdd vdd 0 {vdd}
-
-* reference behind 50 ohm, phase in radians from the vphase node
-* The phase steps fall 2 ns after a mark, half a period from the sample, where the old and new
-* sinusoids have the same slope. The mean filter then sees no step in REF's mean, and VCMR, which
-* the OTA output follows one to one, stays put.
-Bref refsrc 0 V = refcm + refpk*sin(2*pi*fref*(time - tmark) + v(phase))
-Rref refsrc ref 50
-Vphase phase 0 pwl(0 0 31n 0 31.1n 0.349 55n 0.349 55.1n -0.349 79n -0.349 79.1n 0.349
-+ 103n 0.349 103.1n -0.349 127n -0.349 127.1n 0.349 151n 0.349 151.1n -0.349 177n -0.349)
-
-* bench inverter
-.subckt integrator_bench_inv VDD VSS A Y n=2
-Nbp Y A VDD VDD pmos_rvt l=20n nfin={n}
-Nbn Y A VSS VSS nmos_rvt l=20n nfin={n}
-.ends integrator_bench_inv
-
-* phases of N = 24 at 6 GHz, from inverters
-Vtrack ntrack 0 pulse({vdd} 0 {tmark-thalf} {tedge} {tedge} {thalf-tedge} {tref})
-Vph1 nph1 0 pulse({vdd} 0 {tmark+tgap} {tedge} {tedge} {thalf-2*tgap-tedge} {tref})
-Vph2 nph2 0 pulse({vdd} 0 {tmark+2n} {tedge} {tedge} {thalf-tedge} {tref})
-xdtrack vdd 0 ntrack track integrator_bench_inv n=8
-xdph1 vdd 0 nph1 ph1 integrator_bench_inv n=2
-xdph2 vdd 0 nph2 ph2 integrator_bench_inv n=2
-
-* preset VPM, then release
-Vpreset npreset 0 pwl(0 0 24.5n 0 24.6n {vdd})
-xdpreset vdd 0 npreset preset integrator_bench_inv
-xdpsel1 vdd 0 vdd psel1 integrator_bench_inv
-xdpsel0 vdd 0 vdd psel0 integrator_bench_inv
-
-* trim 32, then 63 and 0, changed after PH2
-Vtrim5 ntrim5 0 pwl(0 0 127.5n 0 127.6n {vdd})
-Vtrimlow ntrimlow 0 pwl(0 {vdd} 79.5n {vdd} 79.6n 0 127.5n 0 127.6n {vdd})
-xdtrim5 vdd 0 ntrim5 trim5 integrator_bench_inv
-xdtrim4 vdd 0 ntrimlow trim4 integrator_bench_inv
-xdtrim3 vdd 0 ntrimlow trim3 integrator_bench_inv
-xdtrim2 vdd 0 ntrimlow trim2 integrator_bench_inv
-xdtrim1 vdd 0 ntrimlow trim1 integrator_bench_inv
-xdtrim0 vdd 0 ntrimlow trim0 integrator_bench_inv
-
-* preset ladder as in the bias block
-Rl1 vdd vph {27k*rscale}
-Rl2 vph vpm {10.5k*rscale}
-Rl3 vpm vpl {10.5k*rscale}
-Rl4 vpl 0 {22k*rscale}
-Cl1 vph 0 {100f*cscale}
-Cl2 vpm 0 {100f*cscale}
-Cl3 vpl 0 {100f*cscale}
-Iota vdd ibota 10u
-
-xsampler vdd 0 ref track ph1 vcmr xi xp sampler
-xintegrator vdd 0 xi vcmr ph1 ph2 preset psel1 psel0 trim5 trim4 trim3 trim2 trim1 trim0
-+ vpl vpm vph ibota vctrl integrator
-
-* next-stage loads: transconductor gate and ring gate
-Cxpload xp 0 2f
-Cring vctrl 0 3f
-
-.ic v(vcmr)=0.35 v(xsampler.cm1)=0.35
-.option method=trap rshunt=1e12
-.tran 1p 177n 0 5p
+* Trim 32 alone. The trim range is read by integrator_trim.sp over the same first 81 ns.
+.tran 1p 81n 0 5p
 
 * preset level against the ladder
 .meas tran preset_vpm find v(vctrl) at=24n
@@ -77,7 +11,7 @@ Cring vctrl 0 3f
 .control
 run
 let half = v(vdd)[0]/2
-let kmax = 45
+let kmax = 21
 let mark = vector(kmax)
 let xs = vector(kmax)
 let xpv = vector(kmax)
@@ -109,12 +43,6 @@ let dm32 = (vrel[20] - vrel[16])/4
 let xp32 = mean(xs[11,14])
 let xm32 = mean(xs[17,20])
 let gi32 = (dp32 - dm32)/(xp32 - xm32)
-let dp63 = (vrel[26] - vrel[22])/4
-let dm63 = (vrel[32] - vrel[28])/4
-let gi63 = (dp63 - dm63)/(mean(xs[23,26]) - mean(xs[29,32]))
-let dp0 = (vrel[38] - vrel[34])/4
-let dm0 = (vrel[44] - vrel[40])/4
-let gi0 = (dp0 - dm0)/(mean(xs[35,38]) - mean(xs[41,44]))
 let xpp = mean(xpv[11,14])
 let xpm = mean(xpv[17,20])
 let xpg = (xpp - xpm)/(xp32 - xm32)
@@ -130,10 +58,6 @@ meas tran vfirst find v(vctrl) at=$&te
 let jump = vfirst - vpreset
 
 echo "gi_per_cycle = $&gi32"
-echo "gi_trim63 = $&gi63"
-echo "gi_trim0 = $&gi0"
-let ratio = gi63/gi0
-echo "trim_ratio = $&ratio"
 echo "xp_gain = $&xpg"
 echo "xp_gain_first = $&xpg1"
 let driftmv = drift*1e3
@@ -153,21 +77,6 @@ meas tran cmin min v(vcmr) from=25e-9 to=32e-9
 let ripple = (cmax - cmin)*1e3
 echo "vcmr_ripple_mv = $&ripple"
 
-* settling of the second trim 63 update, cycle 22
-let t0 = mark[22] + 2e-9
-let t1 = mark[22] + 2.32e-9
-meas tran vbefore find v(vctrl) at=$&t0
-meas tran vfinal find v(vctrl) at=$&t1
-let tol = 1e-3*abs(vfinal - vbefore)
-let hi = vfinal + tol
-let lo = vfinal - tol
-meas tran thi when v(vctrl)=$&hi cross=last from=$&t0 to=$&t1
-meas tran tlo when v(vctrl)=$&lo cross=last from=$&t0 to=$&t1
-let tset = (thi - t0)*1e12
-if tlo > thi
-  let tset = (tlo - t0)*1e12
-end
-echo "step_settle_ps = $&tset"
 let ta = mark[8] + 2.25e-9
 let tb = mark[8] + 3.9e-9
 meas tran vin find v(vctrl) at=$&ta

@@ -136,7 +136,7 @@ while bit >= 1
   alterparam band1 = $&b1
   alterparam band0 = $&b0
   reset
-  tran 3.3p 3n uic
+  tran 4p 3n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=4
   meas tran edge_b when v(xdut.ringout)=0.35 rise=12
   meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
@@ -162,7 +162,7 @@ end
 if code = 0
   alterparam band0 = 0
   reset
-  tran 3.3p 3n uic
+  tran 4p 3n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=4
   meas tran edge_b when v(xdut.ringout)=0.35 rise=12
   meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
@@ -201,7 +201,7 @@ else
 end
 alterparam vctrl0 = $&start
 reset
-tran 3.3p 3n uic
+tran 4p 3n uic
 meas tran edge_a when v(xdut.ringout)=0.35 rise=4
 meas tran edge_b when v(xdut.ringout)=0.35 rise=12
 meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
@@ -225,7 +225,7 @@ let probe = 1
 while probe <= 2
   alterparam vctrl0 = $&start
   reset
-  tran 3.3p 14.5n uic
+  tran 4p 14.5n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=56
   meas tran edge_b when v(xdut.ringout)=0.35 rise=80
   meas tran fourth when v(xdut.track)=0.35 fall=4
@@ -266,7 +266,7 @@ let t_check = crossing + (check - 4)*period + 2e-9
 let t_end = t_check + 4*4*period + 210e-9
 reset
 stop when time > $&t_check
-tran 3.3p $&t_end uic
+tran 4p $&t_end uic
 while check <= 12 + 4*4
   let lowest = 1
   let highest = -1

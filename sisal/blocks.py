@@ -149,7 +149,7 @@ def counter_stimulus(vdd, f_ring=6e9, stop=9.8e-9):
     period = 1 / f_ring
     return "\n".join([
         f"Vck ck0 0 pulse(0 {vdd} 0 {0.2 * period:.6g} {0.2 * period:.6g} {0.3 * period:.6g} {period:.6g})",
-        f".tran 2p {stop:.6g} 0 2p uic", ""])
+        f".tran 3p {stop:.6g} 0 3p uic", ""])
 
 
 def counter_timing(data, vdd, n=24, f_ring=6e9):

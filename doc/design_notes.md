@@ -106,6 +106,65 @@ the eight cores, against 3.2 s in the KLU timing deck. The two runs of deck C at
 figures to every printed digit, and took 21.8 and 28.3 min of CPU as the load on the machine
 changed, so a corner's CPU time here is good to about a quarter.
 
+### A 4 ps step and shorter block runs
+
+Three whole CI runs of one design took 129.9 to 181.7 CPU-minutes, so the work itself was cut
+further. ngspice spends nine tenths of the loop's time loading the BSIM-CMG devices, about four
+Newton iterations a time point, and neither reltol, vntol, abstol nor gear changed the count by more
+than 5% (timing deck, 20 ns of closed loop at tt). So only fewer time points help.
+
+| Maximum step, timing deck at tt | Time points | Newton iterations | Sampling instant after 17 ns against 2 ps |
+|---|---|---|---|
+| 2 ps | 10019 | 34512 | |
+| 3.3 ps | 6079 | 23677 | +6.7 ps |
+| 4 ps | 5019 | 19707 | +11.5 ps |
+| 5 ps | 4019 | 16761 | +20.7 ps |
+| 6.6 ps | 3051 | 13917 | +32.2 ps |
+
+The coarser step runs the ring a little slow, by 0.07% at 4 ps, and that is the drift of the
+sampling instants in the table, since the deck's loop had not locked yet. In lock the integral
+path takes it up like any other frequency error, and the probes of the start run at the same
+step. The loop bench now runs at 4 ps, the ring step of the model bench. TRACK falls in 6 ps, so
+a step of 5 ps would leave its crossing, and with it every phase error, to one or two points.
+
+| Loop bench, schematic | tt, 3.3 ps | tt, 4 ps | ss, 3.3 ps | ss, 4 ps | ff, 3.3 ps | ff, 4 ps |
+|---|---|---|---|---|---|---|
+| Settling cycles before the step | 8 | 8 | 8 | 12 | 12 | 12 |
+| lock_ps | 3.18 | 2.94 | 0.64 | 0.91 | 4.23 | 4.31 |
+| spur_dbc | -48.3 | -48.4 | -55.3 | -55.5 | -41.7 | -41.8 |
+| power_mw | 0.611 | 0.612 | 0.490 | 0.490 | 0.809 | 0.809 |
+| model_error_pct | 6.9 | 6.9 | 12.4 | 11.7 | 6.6 | 9.0 |
+| CPU of the bench, s | 1604 | 1090 | 1666 | 1124 | 1773 | 1206 |
+
+The 3.3 ps columns are the third whole CI run and the 4 ps columns `signoff sim signoff/sisal.toml
+loop --corner X`, run side by side with other design runs, so their CPU times compare only
+roughly. At ss the start left 5.2 ps over the first eight cycles and the bench settled four more.
+
+The integrator bench ran 177 ns to read the trim range and the settling of a trim 63 update
+as well, which no row uses. It now stops at 81 ns, after the last trim 32 cycle, and
+`benches/integrator_trim.sp` keeps the whole sweep for `make blocks`. Both decks include
+`benches/integrator_fixture.sp`, so their first 81 ns are the same run, and the short deck gave
+every figure it still prints to the last digit at tt, in 58 s against 147 s of ngspice's elapsed time.
+
+The counter run of the model and loop benches went from a 2 ps to a 3 ps step, which moved the
+phase instants by at most 0.16 ps (1645 fewer time points of 5654). The model bench at tt gave
+10.265 to 11.041 MHz and 1.264 dB, against 10.259 to 11.036 MHz and 1.263 dB before.
+
+Three other cuts were tried and rejected.
+
+| Tried | Result | Run |
+|---|---|---|
+| Divider bench, 5 ps steps in the 3 GHz cases | ff stopped at 44 ps with "timestep too small" at ck1 and counted 24 errors | divider bench, ff, schematic |
+| Paths run of the model bench, 10 ps maximum step | amplitude -2.3%, integral gain -2.6% at trim 32 | paths deck of the model bench, tt |
+| Paths run, 20 ps maximum step | stopped at 3 ns | same deck |
+| Offset bench, breakpoints 2 ps apart at the phase edges | +2.71 against +3.16 ps without mismatch, +6.80 against +6.30 ps for seed 10 | offset deck, ss |
+| Offset bench, breakpoints 4 ps apart | +0.66 and +3.89 ps | offset deck, ss |
+| Offset bench, no breakpoints in the first three cycles | stopped at 3.03 ns with "timestep too small" on REF | offset deck, ss, no mismatch |
+
+The offset bench's figures depend on the spacing of its breakpoints, since ngspice takes a
+first-order step of a tenth of the spacing after each, so its schedule stays as it was tuned
+against a run at a 1 ps maximum step.
+
 ## Failures and fixes
 
 ### Bias reference current low and supply-dependent
