@@ -41,10 +41,10 @@ the part stands in ``signoff/pending``.
      - serious
      - 10° step, run about 290 ns after it, netlist held near 300 devices, two-run form at any
        corner over 30 minutes.
-     - Loop bench at tt, ss and ff at a 3.3 ps step, 23 to 25 CPU-minutes a corner with the
-       model comparison; rows ``lock_tt`` and ``lock`` (1.21, 0.11 and 4.63 ps). The 3.3 ps step
-       was checked against 2 ps at tt (0.62 against 0.19 ps, spur and power within 0.3 dB and
-       0.1%).
+     - Loop bench at tt, ss and ff at a 4 ps step, 200 ns after the step, 22 to 25 CPU-minutes
+       a corner with the model comparison; rows ``lock_tt`` and ``lock`` (2.94, 0.91 and 4.31 ps
+       in the fourth whole CI run). The 3.3 ps step was checked against 2 ps at tt, and the 4 ps
+       step against 3.3 ps at every corner (design notes).
    * - R4
      - A loop run that starts with the filter memory undefined gives two readings of the same
        deck 76% of the step apart.
@@ -224,14 +224,17 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
    * - L7
      - A whole CI run took 196 CPU-minutes and each loop corner about 40.
      - serious
-     - Loop bench at a 3.3 ps step with six saved vectors, KLU, fewer search runs, a start that
+     - Loop bench at a 4 ps step with six saved vectors, KLU, fewer search runs, a start that
        leaves little to settle and 200 ns after the step. The model bench reads the ring over
-       pairs of periods in fewer points. The divider bench starts each N from a settled state, so
-       the counter's recovery from power-up is now covered by the loop bench's start alone. The
-       ring bench sizes its segments and steps from the band below.
+       pairs of periods in fewer points, and its counter run takes 3 ps steps. The divider bench
+       starts each N from a settled state, so the counter's recovery from power-up is now covered
+       by the loop bench's start alone. The ring bench sizes its segments and steps from the band
+       below. The integrator bench reads its row alone, and the trim sweep runs by ``make
+       blocks``.
      - CPU times in the design notes. Three whole CI runs of the same design took 129.9, 161.3 and
-       181.7 CPU-minutes, each loop corner 18 to 30, so the budget is not yet held
-       (``signoff/pending``).
+       181.7 CPU-minutes, and a fourth, with the cuts, 156.1 on a host that ran the same offset
+       bench 33% slower than in the first. Each loop corner took 18 to 30 CPU-minutes. The budget
+       is not held on a loaded host (``signoff/pending``).
 
 Review of the changed plan
 --------------------------

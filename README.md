@@ -46,9 +46,9 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 10.26 | 11.77 | 8.57 | model bench, model |
 | Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.04 | 13.51 (unmet) | 11.48 | model bench, model |
 | Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.26 | 0.85 | 1.63 | model bench, model |
-| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 3.18 | 0.64 | 4.23 | loop bench, schematic |
-| Largest model error after the phase step (model_agreement) | at most 20% of the step | 6.9 | 12.4 | 6.6 | loop bench, schematic against model |
-| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.3 | -41.7 | loop bench, schematic |
+| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.94 | 0.91 | 4.31 | loop bench, schematic |
+| Largest model error after the phase step (model_agreement) | at most 20% of the step | 6.9 | 11.7 | 9.0 | loop bench, schematic against model |
+| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.4 | -55.5 | -41.8 | loop bench, schematic |
 | Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.49 mW | 0.81 mW | loop bench, schematic |
 | Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 6.30 | | offset bench, schematic |
 | Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
@@ -63,10 +63,10 @@ The loop bench searches the band at the middle preset as the control logic does,
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter
 period before a rising zero crossing at the fourth sampling instant. It settles until the last
 eight phase errors span less than 4 ps, steps REF's phase by 10° behind its 50 Ω, 2 ns after a
-sampling instant, and runs 200 ns on. It then measures the ring around the chosen band, the update
+sampling instant, and runs 200 ns on, all at a 4 ps maximum step. It then measures the ring around the chosen band, the update
 instants and the gains at TRIM 32, runs the offset bench's deck at the loop's VCTRL for the
 model's lock point, and runs the model from the loop's state at the step. The mean phase error
-over the last 16 cycles was -5.4, -7.2 and -9.4 ps at tt, ss and ff, still returning from the
+over the last 16 cycles was -6.5, -7.4 and -10.9 ps at tt, ss and ff, still returning from the
 step's undershoot (loop bench, schematic). The static phase error row is judged by the offset
 bench, which finds for each mismatch seed the reference phase at which VCTRL stops moving; its
 part with no mismatch is +3.16 ps at ss (offset bench, schematic).

@@ -5,38 +5,47 @@ long runs. Figures name the run that gave them.
 
 ## Run time of the sign-off run
 
-The table gives each bench's CPU time in the whole CI run of the design as it now stands
-(`time bash .ci/run` on a clean clone with an empty HOME, eight cores, one ngspice thread a run),
-where the bench reports it, and otherwise from the named design run of the same bench. CPU times
-under load read up to a quarter high.
+The table gives each bench's CPU time in the last whole CI run of the design as it now stands
+(`time bash .ci/run` on a clean clone of e239478 with an empty HOME, eight cores, one ngspice thread
+a run). The loop and model benches report their own CPU time. For the deck benches the table gives
+the wall time of the run folder, which is one ngspice thread's time.
 
-| Bench | Runs in one sign-off | CPU a run | Source |
+| Bench | Runs in one sign-off | Time a run | Source |
 |---|---|---|---|
-| loop (transistor loop, block runs, offset deck and the model) | tt, ss, ff | 18.4, 18.6, 19.2 min | CI run, `cpu_s` |
-| model | tt, ss, ff, and again at each for the circuit fault | 4.4, 4.6, 4.1 min | CI run, `cpu_s` |
-| offset | ss | 11.0 min | CI run, the bench's own sum over its 17 runs |
-| integrator | tt, ss, ff | 1.8, 2.4, 2.4 min | CI run, ngspice's elapsed time of one thread |
-| divider | tt, ss, ff, ff at 125 °C and 0.665 V | 3.7 to 3.9 min | divider bench design runs (Run time of the divider and ring benches) |
-| ring | tt, ss, ff | 3.4 to 3.9 min | ring bench design runs (same section) |
-| logic | once, and again for the logic fault | about 1 min | logic bench, design run |
+| loop (transistor loop, block runs, offset deck and the model) | tt, ss, ff | 21.7, 23.7, 24.7 min | `cpu_s` |
+| model | tt, ss, ff, and again at each for the circuit fault | 4.3 to 5.0 min | `cpu_s` |
+| offset | ss | 14.6 min | the bench's own sum over its 17 runs |
+| divider | tt, ss, ff, ff at 125 °C and 0.665 V | 5.5 to 6.3 min | run folder |
+| ring | tt, ss, ff | 5.1 to 5.5 min | run folder |
+| integrator | tt, ss, ff | 1.2 to 1.3 min | ngspice's elapsed time |
+| logic | once, and again for the logic fault | 0.9 min | run folder |
 
-The whole CI run took 28 min 20 s and 129.9 CPU-minutes of user time, pytest (240 tests), the
-sign-off and both faults included, and ended in SIGNOFF OPEN. A second whole CI run of the same
-design about an hour later, with only documents changed, gave the same figures but took 37 min
-30 s and 161.3 CPU-minutes. Its loop corners took 26.3, 25.7 and 28.2 CPU-minutes, against 18.4,
-18.6 and 19.2, for the same simulated time, and the offset bench 14.1 minutes against 11.0. The
-machine's stolen time since boot is under 0.2% of its user time (/proc/stat), so the same work
-simply ran slower, most likely from the host's load. One whole CI run therefore lands on either
-side of the 150 CPU-minutes that it may take, and the key ci_cpu stands in `signoff/pending` until
-the run has a margin of about a third. A third whole CI run, of the final commit with one test
-changed, gave the same figures again in 41 min 36 s and 181.7 CPU-minutes, with loop corners of
-26.7, 27.8 and 29.6 CPU-minutes and the offset bench at 14.3. Each loop corner stayed under 30
-CPU-minutes in all three runs, ff only just in the third.
+The whole CI run took 35 min 56 s and 156.1 CPU-minutes of user time, pytest (240 tests), the
+sign-off and both faults included, and ended in SIGNOFF OPEN with the same rows met and missed as
+before. The same time is not the same work on this machine. Four whole CI runs gave:
 
-The earlier whole CI run, before the benches were shortened, took 48 min 14 s and 223
+| CI run | Design | Wall | CPU-minutes | Loop corners, CPU-min | Offset bench, CPU-min |
+|---|---|---|---|---|---|
+| 1 | 3d5982e | 28 min 20 s | 129.9 | 18.4, 18.6, 19.2 | 11.0 |
+| 2 | b07ee1a, documents only | 37 min 30 s | 161.3 | 26.3, 25.7, 28.2 | 14.1 |
+| 3 | eaaa4d1, one test | 41 min 36 s | 181.7 | 26.7, 27.8, 29.6 | 14.3 |
+| 4 | e239478, the cuts below | 35 min 56 s | 156.1 | 21.7, 23.7, 24.7 | 14.6 |
+
+The offset bench did the same work in every run, and it took 33% longer in the fourth run than in
+the first. The first three runs differed in documents and one test only. The machine's stolen time
+stays under 0.2% of its user time (/proc/stat), and eight copies of the model bench's counter deck
+side by side took 21 to 28 s of CPU each, against 22 to 27 s for one alone, so the spread comes
+from the host outside this machine, not from the runs sharing its cores. Scaled by the offset
+bench's ratio, the fourth run would have taken about 117 CPU-minutes on the first run's host
+(estimate), against 129.9 for the work before the cuts. The budget of 150 CPU-minutes is therefore met on a quiet host and missed on a loaded one,
+and the key ci_cpu stays in `signoff/pending` with these figures. Each loop corner stayed under 30
+CPU-minutes in every run, ff only just in the third.
+
+The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
-frequency error, and runs 90 ns less after the step. The model bench makes fewer ring runs, and
-the divider and ring benches have lost their idle time and their finest steps.
+frequency error, runs 90 ns less after the step and runs at a 4 ps step. The model bench makes
+fewer ring runs, the divider and ring benches have lost their idle time and their finest steps,
+and the integrator bench reads its row alone (A 4 ps step and shorter block runs, below).
 
 ## Run time of the closed loop
 
