@@ -5,7 +5,7 @@ CONFIG := signoff/sisal.toml
 CORNER ?= tt
 BLOCK_BENCHES := ring divider bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
 
-.PHONY: all loop logic model offset test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop logic model offset jitter test pytest signoff blocks behavioural plots phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -24,6 +24,10 @@ model:
 # static phase error over the mismatch seeds, at ss unless CORNER is given
 offset:
 	signoff sim $(CONFIG) offset --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+# random jitter estimate at one corner, ss unless CORNER is given
+jitter:
+	signoff sim $(CONFIG) jitter --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
 
 test: pytest signoff
 
@@ -59,6 +63,11 @@ behavioural:
 # plots for doc/, from the last whole sign-off run at tt
 plots:
 	$(PYTHON) -m sisal.plots build/signoff/sisal/spec/loop/tt build/signoff/sisal/spec/ring/tt doc
+
+# phase noise by source for doc/, from a jitter run folder (the whole sign-off run's at ss by default)
+JITTER_RUN ?= build/signoff/sisal/spec/jitter/ss
+phase-noise:
+	$(PYTHON) -m sisal.plots phase-noise $(JITTER_RUN) doc/phase_noise.png
 
 clean:
 	rm -rf build

@@ -45,7 +45,8 @@ class BenchError(RuntimeError):
 class Runner:
     """Runs the model bench's decks one at a time in folders of their own, with the corner's header."""
 
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, decks=DECKS):
+        self.decks = Path(decks)
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
@@ -61,7 +62,8 @@ class Runner:
             f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
 
     def run(self, deck, stimulus, minutes=20, template=None):
-        """Runs benches/model/TEMPLATE.sp (DECK.sp by default) with the stimulus and returns its folder."""
+        """Runs TEMPLATE.sp (DECK.sp by default) of the runner's deck folder with the stimulus and
+        returns its run folder."""
         template = template or deck
         work = self.folder / deck
         if work.exists():
@@ -71,7 +73,7 @@ class Runner:
         shutil.copy(self.netlist, work / "cells.spice")
         shutil.copy(ROOT / "spice" / "integrator.sp", work / "integrator.spice")
         (work / "stimulus.spice").write_text(stimulus)
-        shutil.copy(DECKS / f"{template}.sp", work / f"{deck}.sp")
+        shutil.copy(self.decks / f"{template}.sp", work / f"{deck}.sp")
 
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
@@ -221,15 +223,16 @@ def ota_window(data, start=3e-9, stop=23e-9):
 
 # Sampler, integral path and proportional hold
 
-def paths_plan():
-    """Settings of each cycle: preset select (None when released), REF phase, trim and role."""
+def paths_plan(leak=True):
+    """Settings of each cycle: preset select (None when released), REF phase, trim and role.
+    Without leak, the drifts at the high and low presets, which give only the leak, are left out."""
     hold = lambda psel, role: dict(psel=psel, phase=0.0, trim=32, role=role)
     plan = [hold(0, "preset")] * 3 + [hold(None, "release")]
     for code in GAIN_CODES:
         plan.append(dict(psel=None, phase=STEP_PHASE, trim=code, role=f"gain_plus_{code}"))
         plan.append(dict(psel=None, phase=-STEP_PHASE, trim=code, role=f"gain_minus_{code}"))
     plan += [hold(None, "drift_mid")] * 3
-    for name, psel in (("high", 2), ("low", 1)):
+    for name, psel in (("high", 2), ("low", 1)) if leak else ():
         plan += [hold(psel, "preset")] * 2 + [hold(None, "release")] + [hold(None, f"drift_{name}")] * 2
     return plan
 
@@ -362,9 +365,10 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     rows = [k for k in needed if k - 1 in needed and not roles[k - 1].startswith("release")]
     cm_gain, cm_leak = fit_common(hold, common, rows)
 
-    # drift with the reference at zero phase, at three VCTRL levels
+    # drift with the reference at zero phase, at three VCTRL levels, or at the middle one alone
     drifts, levels = [], []
-    for name in ("mid", "high", "low"):
+    names = [name for name in ("mid", "high", "low") if f"drift_{name}" in roles]
+    for name in names:
         cycles = [k for k, role in enumerate(roles) if role == f"drift_{name}"]
         # The integrator is still settling from its release in the first cycle after a preset.
         if roles[cycles[0] - 1] == "release":
@@ -374,7 +378,7 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
         drifts.append(float(np.mean(steps_v - gi[32] * amplitude * sines[cycles]
                                     - gi_memory * hold[[k - 1 for k in cycles]])))
         levels.append(float(np.mean(after[cycles] + common[cycles])))
-    slope = np.polyfit(levels, drifts, 1)[0]
+    slope = np.polyfit(levels, drifts, 1)[0] if len(levels) > 1 else 0.0
     leak = max(0.0, float(-slope))
     rest = levels[0]
     offset = drifts[0] / (gi[32] + gi_memory)
@@ -400,8 +404,8 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
         "amplitude": amplitude, "hold_offset_v": hold_offset, "offset": float(offset),
         "xp_share": float(share), "prop_memory": float(memory), "gi_codes": gi,
         "cm_gain": float(cm_gain), "cm_leak": cm_leak, "gi_memory": gi_memory,
-        "leak": leak, "leak_rest": rest, "drift_v": dict(zip(("mid", "high", "low"), drifts)),
-        "drift_levels": dict(zip(("mid", "high", "low"), levels)),
+        "leak": leak, "leak_rest": rest, "drift_v": dict(zip(names, drifts)),
+        "drift_levels": dict(zip(names, levels)),
         "presets": presets, "update_p": update_p, "update_i": update_i,
         "refclk_delay": float(np.median(delays)),
     }
@@ -525,9 +529,10 @@ def interpolate_codes(measured):
     return [float(np.interp(code, codes, [measured[c] for c in codes])) for code in range(TRIM_CODES)]
 
 
-def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
+def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True):
     """Every parameter of the model at the runner's corner. With bands given, the sweep of every
-    band at the middle preset is left out and only those bands are measured."""
+    band at the middle preset is left out and only those bands are measured. Without leak, the
+    paths run leaves out the drifts at the high and low presets and the leak is taken as zero."""
     vdd = runner.vdd
 
     # counter phases at N = 24
@@ -541,7 +546,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None):
     log(f"ota: half-gain window {clamp[0]:.4f} to {clamp[1]:.4f} V, peak gain {ota_gain:.1f}")
 
     # sampler and both paths
-    plan = paths_plan()
+    plan = paths_plan(leak=leak)
     work = runner.run("paths", paths_stimulus(vdd, timing, plan))
     names = ["v(ref)", "v(vcmr)", "v(track)", "v(ph1)", "v(ph2)", "v(xsampler.hold)", "v(xp)", "v(vctrl)",
              "v(refclk)", "v(vpl)", "v(vpm)", "v(vph)"]

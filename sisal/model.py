@@ -648,8 +648,9 @@ def lock_point(params, n, band, trim):
     }
 
 
-def loop_polynomials(params, point):
-    """Open-loop gain L(z) = num/den from the linearised equations at a lock point.
+def loop_path_polynomials(params, point):
+    """Open-loop gain L(z) = (integral + proportional)/den from the linearised equations at a lock point,
+    with the numerator of each path apart.
 
     With e the phase error, u the integral term and p the proportional term (both in Hz), one
     period gives t(k+1) - t(k) - T = -(1/f) times the integral of the frequency deviation:
@@ -679,11 +680,16 @@ def loop_polynomials(params, point):
     # den = z (z - b)(z - q)(z - c)(z - 1)
     control = np.polyadd(np.polymul([point["gi"], params.gi_memory], [1, -c]),
                          np.multiply(params.cm_gain, [1, -q, 0]))
-    num = scale * np.polyadd(
-        point["kv"] * np.polymul(np.polymul([T - d_i, d_i], control), [1, -b]),
-        point["kp"] * np.polymul(np.polymul(np.polymul([a1, a0], [1, -q]), [1, -c]), [1, 0]))
+    integral = scale * point["kv"] * np.polymul(np.polymul([T - d_i, d_i], control), [1, -b])
+    proportional = scale * point["kp"] * np.polymul(np.polymul(np.polymul([a1, a0], [1, -q]), [1, -c]), [1, 0])
     den = np.polymul(np.polymul(np.polymul(np.polymul([1, 0], [1, -b]), [1, -q]), [1, -c]), [1, -1])
-    return np.trim_zeros(num, "f"), den
+    return integral, proportional, den
+
+
+def loop_polynomials(params, point):
+    """Open-loop gain L(z) = num/den at a lock point, both paths together."""
+    integral, proportional, den = loop_path_polynomials(params, point)
+    return np.trim_zeros(np.polyadd(integral, proportional), "f"), den
 
 
 def closed_loop_poles(params, n, band, trim):

@@ -1,4 +1,4 @@
-"""Lock transient and ring tuning plots from signoff run folders."""
+"""Lock transient, ring tuning and phase noise plots from signoff run folders."""
 
 import csv
 import os
@@ -131,7 +131,69 @@ def tuning_curves(frequencies, corner):
     return figure
 
 
+def read_phase_noise(path):
+    """Offsets (Hz) and each column of a phase_noise.csv table in dBc/Hz, by source name."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        rows = list(reader)
+    if not header or header[0] != "offset_hz" or len(header) < 3:
+        raise PlotError(f"{path} lacks the offset_hz column and at least two sources")
+    if any(not name.endswith("_dbc_hz") for name in header[1:]):
+        raise PlotError(f"{path}: a column is not a density in dBc/Hz")
+    if len(rows) < 2 or any(len(row) != len(header) for row in rows):
+        raise PlotError(f"{path} holds fewer than two rows or a row of the wrong length")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as problem:
+        raise PlotError(f"{path}: a value is not a number ({problem})") from None
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise PlotError(f"{path} holds values that are not finite or offsets that do not rise")
+    return table[:, 0], {name[:-len("_dbc_hz")]: table[:, k + 1] for k, name in enumerate(header[1:])}
+
+
+def phase_noise(offsets, columns, corner):
+    figure, axes = plt.subplots(figsize=(6.4, 4))
+    sources = {name: values for name, values in columns.items() if name != "ring_free"}
+    total = 10 * np.log10(sum(10 ** (values / 10) for values in sources.values()))
+    for name, values in sources.items():
+        if values.max() > total.max() - 60:
+            axes.semilogx(offsets, values, linewidth=1, label=name)
+    axes.semilogx(offsets, total, color="black", linewidth=2, label="total")
+    if "ring_free" in columns:
+        axes.semilogx(offsets, columns["ring_free"], color="grey", linestyle="--", label="ring, free-running")
+    axes.set_xlabel("offset from 6 GHz (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Phase noise of CLKOUT by source, estimate, corner {corner}")
+    axes.set_ylim(total.max() - 60, max(total.max(), columns.get("ring_free", total).max()) + 5)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2)
+    caption(figure)
+    figure.tight_layout()
+    return figure
+
+
+def phase_noise_main(arguments):
+    if len(arguments) != 2:
+        print("usage: python3 -m sisal.plots phase-noise JITTER_RUN_FOLDER OUT_PNG", file=sys.stderr)
+        return 2
+    folder, out = Path(arguments[0]), Path(arguments[1])
+    try:
+        offsets, columns = read_phase_noise(folder / "phase_noise.csv")
+    except PlotError as problem:
+        print(f"plots: {problem}", file=sys.stderr)
+        return 1
+    out.parent.mkdir(parents=True, exist_ok=True)
+    save(phase_noise(offsets, columns, folder.resolve().name), out)
+    return 0
+
+
 def main(arguments):
+    if arguments[:1] == ["phase-noise"]:
+        return phase_noise_main(arguments[1:])
     if len(arguments) != 3:
         print("usage: python3 -m sisal.plots LOOP_RUN_FOLDER RING_RUN_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from sisal import plots
@@ -84,3 +85,36 @@ def test_missing_column_fails(tmp_path):
     table.write_text(table.read_text().replace("phase_error_ps", "error_ps", 1))
     with pytest.raises(plots.PlotError, match="phase_error_ps"):
         plots.read_phase_errors(table)
+
+
+def jitter_folder(base):
+    folder = base / "jitter" / "ss"
+    folder.mkdir(parents=True)
+    offsets = np.geomspace(1e5, 1e8, 50)
+    rows = ["offset_hz,ring_dbc_hz,hold_dbc_hz,ring_free_dbc_hz"]
+    for offset in offsets:
+        ring = -100 - 20 * np.log10(offset / 1e6)
+        rows.append(f"{offset:.6g},{ring - 10:.3f},{-115:.3f},{ring:.3f}")
+    (folder / "phase_noise.csv").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_phase_noise_plot_written(tmp_path):
+    out = tmp_path / "phase_noise.png"
+    result = subprocess.run([sys.executable, "-m", "sisal.plots", "phase-noise", str(jitter_folder(tmp_path)), str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    data = out.read_bytes()
+    assert data.startswith(PNG_SIGNATURE) and len(data) < 100_000
+
+
+def test_phase_noise_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_phase_noise(tmp_path / "phase_noise.csv")
+    table = jitter_folder(tmp_path) / "phase_noise.csv"
+    table.write_text(table.read_text().replace("-115.000", "-115.0x0", 1))
+    with pytest.raises(plots.PlotError, match="not a number"):
+        plots.read_phase_noise(table)
+    table.write_text(table.read_text().replace("hold_dbc_hz", "hold", 1))
+    with pytest.raises(plots.PlotError, match="dBc/Hz"):
+        plots.read_phase_noise(table)
