@@ -64,8 +64,8 @@ behavioural:
 plots:
 	$(PYTHON) -m sisal.plots build/signoff/sisal/spec/loop/tt build/signoff/sisal/spec/ring/tt doc
 
-# phase noise by source for doc/, from a jitter run folder (the whole sign-off run's at ss by default)
-JITTER_RUN ?= build/signoff/sisal/spec/jitter/ss
+# phase noise by source for doc/, from a jitter run folder (the whole sign-off run's at ff by default)
+JITTER_RUN ?= build/signoff/sisal/spec/jitter/ff
 phase-noise:
 	$(PYTHON) -m sisal.plots phase-noise $(JITTER_RUN) doc/phase_noise.png
 

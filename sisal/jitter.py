@@ -23,8 +23,6 @@ TRIM = 32
 KICK_NODES = ("n1", "n2", "n3", "vp", "iprop")
 KICK_CHARGE = 0.25e-15
 KICKS_PER_NODE = 20
-CHECK_CHARGE = 0.5e-15
-CHECK_KICKS = (5, 15)
 KICK_GAP = 1.0
 KICK_HALF_WIDTH = 2e-12
 STEPS_PER_CYCLE = 200
@@ -104,25 +102,17 @@ def logic_trim(params, band, numerator, n=N):
 
 # Kick schedule and the ISF deck
 
-def kick_plan(period, start, nodes=KICK_NODES, per_node=KICKS_PER_NODE, charge=KICK_CHARGE,
-              check_charge=CHECK_CHARGE, checks=CHECK_KICKS, gap=KICK_GAP):
+def kick_plan(period, start, nodes=KICK_NODES, per_node=KICKS_PER_NODE, charge=KICK_CHARGE, gap=KICK_GAP):
     """(time, node, charge) of every kick. The j-th kick falls (j + 1/2)/count of a period after a
     whole number of periods from the start, at least gap periods after the kick before it, and
-    goes to the nodes in turn, so each node's kicks step evenly through the cycle. Each node's
-    kicks numbered in checks are repeated a period later with the larger charge; so close, the
-    ring's own drift from the planned period cannot move the repeat off the kick's phase."""
+    goes to the nodes in turn, so each node's kicks step evenly through the cycle."""
     count = per_node * len(nodes)
-    kicks = []
-    for j in range(count):
-        node, k = nodes[j % len(nodes)], j // len(nodes)
-        kicks.append(((j + 0.5) / count, node, charge))
-        if k in checks:
-            kicks.append(((j + 0.5) / count, node, check_charge))
     plan, last = [], None
-    for phase, node, size in kicks:
+    for j in range(count):
+        phase = (j + 0.5) / count
         cycles = 0 if last is None else math.ceil((last - start) / period + gap - phase - 1e-9)
         time = start + (cycles + phase) * period
-        plan.append((time, node, size))
+        plan.append((time, nodes[j % len(nodes)], charge))
         last = time
     return plan
 
@@ -234,7 +224,7 @@ def kick_shifts(crossings, kicks, period, begin, settle=SHIFT_SETTLE, guard=KICK
 
 
 def isf_table(plan, kicks):
-    """ISF in rad/C at each kick's phase, by node and by charge."""
+    """ISF in rad/C at each kick's phase, by node, with each kick's charge."""
     table = {}
     for (time, node, charge), shift, phase in zip(plan, kicks["shifts"], kicks["phases"]):
         table.setdefault(node, []).append((float(phase), float(shift / charge), charge))
@@ -245,28 +235,6 @@ def periodic(phases, values, at):
     """Linear interpolation of a function of phase with period 2π."""
     order = np.argsort(phases)
     return np.interp(at, np.asarray(phases)[order], np.asarray(values)[order], period=2 * math.pi)
-
-
-def linearity(table):
-    """Largest difference between a check kick's ISF and the smaller kicks' ISF at its phase, as a
-    percentage of the node's rms ISF. The repeat lands a little off its kick's phase, by the kick's
-    own shift and the ring's drift over one period, so the smaller kicks are interpolated there."""
-    worst = 0.0
-    for node, rows in table.items():
-        sizes = sorted(set(rows[:, 2]))
-        if len(sizes) != 2:
-            raise JitterError(f"node {node} was kicked with {len(sizes)} sizes, not two")
-        main, checks = rows[rows[:, 2] == sizes[0]], rows[rows[:, 2] == sizes[1]]
-        scale = math.sqrt(np.mean(main[:, 1] ** 2))
-        if scale == 0:
-            raise JitterError(f"node {node} shows no phase shift at any kick")
-        for phase, value, _ in checks:
-            distance = np.abs(np.angle(np.exp(1j * (main[:, 0] - phase))))
-            if distance.min() > 0.5 * math.pi / len(main):
-                raise JitterError(f"the check kick on {node} at {phase:.3f} rad has no kick at its phase")
-            expected = periodic(main[:, 0], main[:, 1], phase)
-            worst = max(worst, 100 * abs(value - expected) / scale)
-    return worst
 
 
 def snapshot(data, vdd, origin, period, before, instants=INSTANTS):
@@ -657,9 +625,8 @@ def run_bench():
     data = blocks.read_columns(work / "isf.dat", names)
     kicks = kick_shifts(ring_crossings(data, vdd), [time for time, _, _ in plan], period, RING_BEGIN)
     table = isf_table(plan, kicks)
-    linear = linearity(table)
-    say(f"kicks: ring at {1 / kicks['period'] / 1e9:.4f} GHz, crossing residual {kicks['residual'] * 1e15:.2f} fs, "
-        f"linearity {linear:.1f}%; {cpu_seconds() - start:.1f} s of CPU")
+    say(f"kicks: ring at {1 / kicks['period'] / 1e9:.4f} GHz, crossing residual {kicks['residual'] * 1e15:.2f} fs; "
+        f"{cpu_seconds() - start:.1f} s of CPU")
     with open(folder / "isf.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["node", "phase_rad", "isf_rad_per_coulomb", "charge_c"])
@@ -711,7 +678,6 @@ def run_bench():
     for name in SOURCES:
         figure(f"rj_{name}_ps", shares[name] * 1e12)
     figure("ring_free_dbc_1mhz", 10 * math.log10(ring.phase("ring", [1e6])[0] / 2))
-    figure("isf_linearity_pct", linear)
     figure("band", band)
     figure("trim", trim)
     figure("vctrl_v", vctrl)

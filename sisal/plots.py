@@ -164,7 +164,7 @@ def phase_noise(offsets, columns, corner):
             axes.semilogx(offsets, values, linewidth=1, label=name)
     axes.semilogx(offsets, total, color="black", linewidth=2, label="total")
     if "ring_free" in columns:
-        axes.semilogx(offsets, columns["ring_free"], color="grey", linestyle="--", label="ring, free-running")
+        axes.semilogx(offsets, columns["ring_free"], color="grey", linestyle="--", label="ring with prop and bias, free-running")
     axes.set_xlabel("offset from 6 GHz (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.set_title(f"Phase noise of CLKOUT by source, estimate, corner {corner}")

@@ -45,7 +45,7 @@ def test_isf_read_from_a_known_waveform():
     shifts, table = read_isf(plan, data)
     rows = table["n1"]
     expected = np.array([isf(theta) for theta in rows[:, 0]])
-    assert rows.shape == (jitter.KICKS_PER_NODE + len(jitter.CHECK_KICKS), 3)
+    assert rows.shape == (jitter.KICKS_PER_NODE, 3)
     assert np.max(np.abs(rows[:, 1] - expected)) < 0.02 * 5e12
     assert shifts["period"] == pytest.approx(PERIOD, rel=1e-6)
 
@@ -59,36 +59,17 @@ def test_a_kick_that_advances_the_ring_reads_positive():
         assert table["n1"][0, 0] == pytest.approx(2 * math.pi * 0.3, abs=0.01)
 
 
-def test_kicks_cover_the_cycle_and_checks_repeat_their_phases():
+def test_kicks_step_through_the_cycle_on_every_node():
     plan = jitter.kick_plan(PERIOD, 0.0)
     times = np.array([time for time, _, _ in plan])
-    checks = [(time, node) for time, node, size in plan if size == jitter.CHECK_CHARGE]
-    assert len(plan) == len(jitter.KICK_NODES) * (jitter.KICKS_PER_NODE + len(jitter.CHECK_KICKS))
-    assert len(checks) == len(jitter.KICK_NODES) * len(jitter.CHECK_KICKS)
+    assert len(plan) == len(jitter.KICK_NODES) * jitter.KICKS_PER_NODE
     assert np.min(np.diff(times)) >= jitter.KICK_GAP * PERIOD * (1 - 1e-9)
+    assert np.max(np.diff(times)) < (jitter.KICK_GAP + 0.1) * PERIOD
     for node in jitter.KICK_NODES:
-        phases = sorted((time / PERIOD) % 1 for time, kicked, size in plan
-                        if kicked == node and size == jitter.KICK_CHARGE)
+        phases = sorted((time / PERIOD) % 1 for time, kicked, _ in plan if kicked == node)
         assert len(phases) == jitter.KICKS_PER_NODE
         assert phases[0] < 0.05 and phases[-1] > 0.95
-        for time, kicked in checks:
-            if kicked == node:
-                assert min(abs((time / PERIOD) % 1 - phase) for phase in phases) < 1e-6
-
-
-def test_linearity_reports_the_worse_node_in_either_order():
-    phases = np.linspace(0, 2 * math.pi, 20, endpoint=False)
-    main = np.column_stack([phases, 1e12 * np.cos(phases), np.full(20, 1e-15)])
-    checks = np.array([[0.0, 1e12, 2e-15], [math.pi, -1e12, 2e-15]])
-    clean = np.vstack([main, checks])
-    bent = np.vstack([main, checks * [1, 1.3, 1]])
-    first = jitter.linearity({"n1": clean, "n2": bent})
-    second = jitter.linearity({"n2": bent, "n1": clean})
-    assert first == second
-    assert first == pytest.approx(100 * 0.3 / math.sqrt(0.5), rel=1e-6)
-    assert jitter.linearity({"n1": clean}) < 1e-6
-    with pytest.raises(jitter.JitterError, match="no kick at its phase"):
-        jitter.linearity({"n1": np.vstack([main, [[0.12, 1e12, 2e-15]]])})
+        assert np.max(np.diff(phases)) < 1.5 / jitter.KICKS_PER_NODE
 
 
 # Noise through the ISF

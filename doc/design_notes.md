@@ -1334,3 +1334,175 @@ deck at tt read 205 and 233 s, which is the spread the machine's load gives. A d
 takes about 3.7 to 3.9 CPU-minutes against 10.9, and a ring run 3.4 to 3.9 against 8.4. With
 four divider runs and three ring runs, one whole CI run should take about 43 CPU-minutes less,
 an estimate from these runs.
+
+## Random jitter
+
+The jitter bench (`python3 -m sisal.jitter`, `make jitter`) estimates the random jitter of CLKOUT
+at 6 GHz (N = 24), integrated from 100 kHz to 100 MHz, for the rows jitter and jitter_stretch.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
+in this section is an estimate from simulated sensitivities and device noise. The device noise is
+BSIM-CMG's with its default noise parameters, because the kit's cards set none.
+
+### Method
+
+The bench finds its own operating point first. A ring run at the middle preset reads bands 0, 8,
+16, 24 and 31, and the band is the one that the logic's search would keep on the curve
+interpolated geometrically between them. The loop bench's block runs follow for that band alone
+(counter, OTA, paths and the ring's curve), and the trim is the one that the logic's count
+difference gives on that curve with the RTL's numerator. The model's lock point then gives
+VCTRL, Kvco and Kd, and its linearised loop gives the transfers below.
+
+The ring's impulse sensitivity function (ISF) comes from one transient of the ring with its bias,
+transconductor, buffer and prescaler, VCTRL held at its lock value, trap at 200 steps a 6 GHz
+cycle. It carries 100 triangular kicks of 0.25 fC, 4 ps wide, 20 on each of n1, n2, n3, the
+supply-side rail vp and the ground-side rail IPROP. The kicks go to the nodes in turn, one a
+period, and each node's kicks step through the cycle in twentieths. We read the rising and
+falling crossings of the three stage nodes at vdd/2 and fit each as a fixed offset of its kind,
+a whole number of periods, a slow drift and the shift accumulated since the first kick, leaving
+out half a period after each kick. The step of that shift at a kick, over its charge, is the ISF
+in rad/C at the kick's phase.
+
+The device noise comes from `.noise` with the ring frozen at 24 instants of the last cycle before
+the first kick. n1, n2, n3, vp, s1 and IPROP are held by voltage sources at their values there.
+The output is the sum of the held sources' currents with weights 1, 2, 4, 8, 32 and 16, so each
+ring device's drain-source generators reach it with a known factor, the difference of the
+weights at its drain and source. ngspice lists every generator's share, and each share is split
+into A/f + B from 0.1, 1 and 10 MHz. The transconductor's and the bias's generators reach the
+output through IPROP alone.
+
+We combine the two as in Hajimiri and Lee's theory ("A General Theory of Phase Noise in
+Electrical Oscillators", IEEE Journal of Solid-State Circuits, 1998, the sections on the impulse
+sensitivity function, on cyclostationary noise sources and on the upconversion of 1/f noise). A
+device between held nodes a and b sees W = Γa - Γb. Its white part adds W²·B, averaged over the
+cycle, to the density of dφ/dt, and its flicker adds (mean of W·sqrt(A))²/f, since one device's
+slow fluctuation is the same at every instant of the cycle. s1 takes IPROP's ISF, because the
+enable switch ties it to IPROP. The ring's phase noise S_φ is that density over (2πf)², and
+reaches CLKOUT through the loop's high pass 1/(1 + L).
+
+The sampled sources are white, one value a reference period, and go through the jitter transfer
+of the path that they enter. Kd is the slope of the held sample against time, 2π·f_ref·A·cos θ
+at the lock point.
+
+| Source | Variance a period | Path to CLKOUT |
+|---|---|---|
+| hold | kT/C of the 10 fF hold and its wire, over Kd² | both paths, L/(1 + L) |
+| integral | 2kT/Cin of the integral input at the trim (charged in PH1, reset in PH2), taken back to the hold through Cin/Cint over the integral gain | integral path alone |
+| ota | the OTA's output noise from half the reference up, in unity feedback with its PH2 loads, doubled by correlated double sampling and taken back to the hold in the same way | integral path alone |
+| xp | kT/C of XP, whose whole capacitance follows from how PH1 shares the hold with XP's last value (share and memory of the paths run) | proportional path alone |
+| edge | ten stages from the ring's output through the divider to TRACKB, each with kT/C of 1 fF, over TRACK's falling slew | both paths |
+| vctrl | the OTA's noise and the hold switch's own kT/C on the 20 fF VCTRL hold, from half the reference up | a step of VCTRL for one period, Kv/f·((T - d_i) + d_i/z)/((z - 1)(1 + L)) |
+
+The reference buffer has no share. REFCLK clocks only the logic, and the sampler takes REF
+itself. The kT/C figures use the corner's temperature and its cscale and cwire.
+
+### Results
+
+Each column is one run of `signoff sim signoff/sisal.toml jitter --corner X` on the final bench
+(schematic, BSIM-CMG default noise parameters, estimate). The figures are rms jitter of CLKOUT
+in ps over 100 kHz to 100 MHz, each source alone, and rj_ps is their root sum of squares.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, trim (from D), VCTRL at 6 GHz | 24, 23, 0.292 V | 31, 31, 0.335 V | 17, 17, 0.327 V |
+| Kvco, GHz/V | 2.70 | 2.36 | 3.06 |
+| Free-running ring with prop and bias at 1 MHz, dBc/Hz | -84.2 | -81.6 | -86.5 |
+| rj_ring_ps | 1.08 | 1.31 | 0.88 |
+| rj_prop_ps | 0.47 | 0.51 | 0.36 |
+| rj_bias_ps | 0.52 | 0.52 | 0.39 |
+| rj_vctrl_ps | 2.00 | 1.47 | 2.82 |
+| rj_hold_ps | 0.45 | 0.55 | 0.41 |
+| rj_integral_ps | 0.56 | 0.29 | 0.71 |
+| rj_ota_ps | 0.79 | 0.39 | 0.99 |
+| rj_xp_ps | 1.95 | 2.43 | 1.32 |
+| rj_edge_ps | 0.04 | 0.07 | 0.03 |
+| rj_ps (jitter, at most 5; jitter_stretch, at most 4) | 3.26 | 3.30 | 3.52 |
+| CPU of the bench, s | 199 | 199 | 207 |
+
+The worst corner is ff, at 3.52 ps, so both rows are met at every corner, with 1.5 ps to spare
+on the row and 0.5 ps on the stretch row. The noise of the VCTRL hold dominates at tt and ff and
+the kT/C of XP at ss. Both are small holds. VCTRL floats on 20 fF between updates, so the
+switch's kT/C and the OTA's noise (0.62 to 0.70 mV rms) move the ring by Kvco times that for a
+whole period, and the loop only partly takes it back. XP holds the proportional sample on about
+3 fF, 1.1 to 1.3 mV rms. The ring itself gives 0.9 to 1.3 ps, above the plan's estimate of
+0.7 ps at every corner. The plan's budget put the in-band sources at 0.9 ps in all, and left out
+these two holds. A larger VCTRL hold or a larger XP capacitor would pay first: VCTRL's share
+falls as the square root of its capacitance, and four times the hold would bring rj_ps at ff to
+about 2.5 ps (estimate, the VCTRL share halved and the rest as above). More ring power, which
+the plan allows up to 4 mW, would buy at most the ring's share.
+
+![Phase noise of CLKOUT by source at ff](phase_noise.png)
+
+The plot is drawn by `make phase-noise JITTER_RUN=...` (`sisal/plots.py`) from the phase_noise.csv
+of the ff run above. The CPU times are the user and system time of each `signoff sim` command
+(`/usr/bin/time`), with two corners side by side on the shared machine. The bench prints its own
+figure as cpu_s (196, 196 and 204 s).
+
+### Checks of the method
+
+The kicks are small enough to be linear. Two runs of the ISF transient at ff, one with 0.25 fC
+and one with 0.125 fC kicks, gave ISFs whose rms agreed within 1% on every node and whose
+points differed by 2 to 7% of the rms, and rj_ring_ps of 0.882 and 0.878 ps (jitter bench, ff,
+schematic, design runs). A kick of 0.25 fC shifts the ring by up to 30 mrad, against a crossing
+residual of 2 to 3 fs, about 0.1 mrad.
+
+Kicks one period apart leave the ring a little short of settled. A design run at ff with kicks
+two periods apart gave rj_ring_ps of 0.873 ps with half a period left out after each kick and
+0.869 ps with a whole period, against 0.882 ps with kicks one period apart. With kicks a period
+apart, a check kick of twice the charge, repeated a period after its kick at the same phase,
+read up to 23% of the node's rms ISF away from it at ff, and we traced that to the earlier
+kick's unfinished settling, not to the kick's size, since it did not change when both charges
+were halved. The check kicks were left out of the bench.
+
+The generators that the bench does not assign are the gate generators of the ring's devices,
+the band inverters inside the ring and the bench's own code inverters, which stand for the
+logic's outputs. Together they gave 1.5, 2.0 and 0.8% of the weighted output density at tt,
+ss and ff (jitter bench, schematic). Every noise run is also checked to add up its generators
+to its own output density within 2%.
+
+The lean paths run leaves out the drifts at the high and low presets, which only the leak and
+VCMR's path use. At tt that moved VCTRL's VCMR path from a gain of 0.0150 and a leak of 0.32 a
+cycle to 0.0131 and 0.52, and rj_ps from 3.213 to 3.262 ps (the paths run of the loop bench
+against this bench's, same transfers otherwise, estimate). The leak itself, 0.00026 a cycle at
+tt, puts a pole near 10 kHz, below the band.
+
+### Failures and fixes
+
+#### DC operating point of the kick deck
+The ISF transient first started from a DC point with one stage node forced low, to save the
+settling of the bias. The operating point failed with singular varactor nodes and the TSPC
+divider's nodes. The deck now starts with `uic` from a supply ramp and an EN edge, as the ring
+decks do. The ring has settled to 1e-4 of its frequency 0.7 ns after the edge, and the first
+kick comes at 1.2 ns.
+
+#### Noise densities read as their square roots
+ngspice lists each generator's output noise as its square root, like onoise_spectrum. The first
+trial of the noise deck took them as densities, which gave single devices current densities
+near 1e-10 A²/Hz. The bench squares them and checks their sum against the output's own density.
+
+#### An edge counted twice at ss
+At ss a kick on n2 during a slow edge carried the node back over vdd/2 for 2.7 ps, so the ring
+seemed to have an extra edge and the fit refused the run. The crossings now count only once the
+node has left a band of 5% of the supply about vdd/2.
+
+#### Noise operating point at ff
+At ff and -40 °C the operating point of the held ring gave NaN at two of the 24 instants, with
+the shunt of 1 Tohm that the other decks use. A shunt of 1 Gohm on every node lets all 24
+converge. Its noise current is about 1e-29 A²/Hz, against 1e-22 for a ring device.
+
+#### The OTA's noise bandwidth
+The OTA was first run as a follower into the VCTRL hold through its switch, which left its output
+with little more than the wire load. It read 3.5 mV rms from 125 MHz up, and rj_ota_ps 2.93 ps at
+tt. In PH2 the output drives Cint into the summing node, so the deck now also loads it with Cint
+in series with Coff and the integral input, and it reads 0.97 mV and 0.79 ps.
+
+#### A leaner paths run that moved the gains
+The first lean paths run also left out the gain cycles at TRIM 0 and 63. The integral gain at
+TRIM 32 then read 0.00884 against 0.00969, and 0.00521 against 0.00653 at TRIM 16, since the
+first gain cycle after the release then fell on a code in use while the integrator still settled.
+The paths run keeps every gain code.
+
+#### CPU time
+The first whole run at tt had used 279 s of CPU when it reached the OTA's deck, over the 240 s
+that a corner may take. The band sweep went from nine bands to five, the paths run lost its ten
+leak cycles, the kicks came a period apart instead of 1.2 to 1.25, and the first kick moved from
+2 to 1.2 ns. The final runs took 199 to 207 s.
