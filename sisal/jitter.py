@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from sisal import blocks, measure
+from sisal.bench import cpu_seconds, environment, figure, say
 from sisal.model import ModelError, lock_point, loop_path_polynomials
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,23 +54,6 @@ SOURCES = ("ring", "prop", "bias", "vctrl", "hold", "integral", "ota", "xp", "ed
 
 class JitterError(RuntimeError):
     """A run or a reading that gives no usable jitter figure."""
-
-
-def say(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    if not math.isfinite(value):
-        raise JitterError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def cpu_seconds():
-    import resource
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Band at 6 GHz
@@ -218,9 +202,11 @@ def kick_shifts(crossings, kicks, period, begin, settle=SHIFT_SETTLE, guard=KICK
     shifts = -2 * math.pi * np.diff(taus) / fitted_period
 
     origin = origins[reference] + solution[2 + kinds.index(reference)]
-    phases = 2 * math.pi * np.mod((kicks - origin - taus[:-1]) / fitted_period, 1.0)
+    cycles = (kicks - origin) / fitted_period
+    drift = solution[1] * cycles ** 2
+    phases = 2 * math.pi * np.mod((kicks - origin - taus[:-1] - drift) / fitted_period, 1.0)
     return {"period": fitted_period, "shifts": shifts, "phases": phases,
-            "residual": float(np.sqrt(np.mean(residual ** 2))), "origin": float(origin)}
+            "residual": float(np.sqrt(np.mean(residual ** 2)))}
 
 
 def isf_table(plan, kicks):
@@ -237,7 +223,7 @@ def periodic(phases, values, at):
     return np.interp(at, np.asarray(phases)[order], np.asarray(values)[order], period=2 * math.pi)
 
 
-def snapshot(data, vdd, origin, period, before, instants=INSTANTS):
+def snapshot(data, vdd, period, before, instants=INSTANTS):
     """Ring node voltages at evenly spaced instants of the last whole cycle before the first kick,
     the instant 0 at n1's rising crossing."""
     rising = measure.crossing_times(data["time"], data["v(xring.n1)"], vdd / 2, "rising")
@@ -585,7 +571,6 @@ def check_finished(work, deck):
 
 
 def run_bench():
-    from sisal.bench import environment
     from sisal.cosim import rtl_parameter
 
     env = environment()
@@ -604,8 +589,8 @@ def run_bench():
     band = band_for(swept)
     say("band sweep: " + ", ".join(f"{b} {f / 1e9:.4f}" for b, f in swept.items()) + f" GHz; band {band}")
 
-    # loop parameters at the corner, as the loop bench measures them
-    # The leak's pole lies near 10 kHz, below the band that is integrated, so it is not measured.
+    # loop parameters at the corner
+    # The leak is left out, since its pole lies near 10 kHz, below the band that is integrated.
     params = blocks.measure_blocks(runner, [N], log=say, bands=[band], leak=False)
     params.generated_by = "python3 -m sisal.jitter at corner " + os.environ.get("SIGNOFF_CORNER", "unnamed")
     params.save(folder / "params.json")
@@ -635,7 +620,7 @@ def run_bench():
                 writer.writerow([node, f"{phase:.5f}", f"{value:.6e}", f"{charge:.3e}"])
 
     # device noise at instants of the cycle
-    levels = snapshot(data, vdd, kicks["origin"], kicks["period"], plan[0][0])
+    levels = snapshot(data, vdd, kicks["period"], plan[0][0])
     at = 2 * math.pi * np.arange(INSTANTS) / INSTANTS
     isf = {node: periodic(rows[:, 0], rows[:, 1], at) for node, rows in table.items()}
     work = kicker.run("noise", noise_stimulus(band, trim, vctrl, levels))
@@ -673,7 +658,8 @@ def run_bench():
     shares = {name: rms_jitter(offsets, densities[name] / omega ** 2) for name in SOURCES}
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     dominant = max(shares, key=shares.get)
-    say(f"dominant source: {dominant}")
+    say(f"dominant source: {dominant}. Every rj figure is an estimate from simulated sensitivities and "
+        "BSIM-CMG's default noise parameters, since the kit's cards set none.")
     figure("rj_ps", total * 1e12)
     for name in SOURCES:
         figure(f"rj_{name}_ps", shares[name] * 1e12)
@@ -685,7 +671,7 @@ def run_bench():
     return 0
 
 
-def main(argv=None):
+def main():
     try:
         return run_bench()
     except (JitterError, blocks.BenchError, ModelError, measure.MeasurementError, ImportError, RuntimeError,

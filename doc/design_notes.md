@@ -1377,7 +1377,8 @@ device between held nodes a and b sees W = Γa - Γb. Its white part adds W²·B
 cycle, to the density of dφ/dt, and its flicker adds (mean of W·sqrt(A))²/f, since one device's
 slow fluctuation is the same at every instant of the cycle. s1 takes IPROP's ISF, because the
 enable switch ties it to IPROP. The ring's phase noise S_φ is that density over (2πf)², and
-reaches CLKOUT through the loop's high pass 1/(1 + L).
+reaches CLKOUT through the loop's high pass 1/(1 + L). The ring's share is printed apart from the
+transconductor's and the bias's, which come through IPROP.
 
 The sampled sources are white, one value a reference period, and go through the jitter transfer
 of the path that they enter. Kd is the slope of the held sample against time, 2π·f_ref·A·cos θ
@@ -1405,8 +1406,8 @@ in ps over 100 kHz to 100 MHz, each source alone, and rj_ps is their root sum of
 |---|---|---|---|
 | Band, trim (from D), VCTRL at 6 GHz | 24, 23, 0.292 V | 31, 31, 0.335 V | 17, 17, 0.327 V |
 | Kvco, GHz/V | 2.70 | 2.36 | 3.06 |
-| Free-running ring with prop and bias at 1 MHz, dBc/Hz | -84.2 | -81.6 | -86.5 |
-| rj_ring_ps | 1.08 | 1.31 | 0.88 |
+| Free-running ring at 1 MHz, its own devices, dBc/Hz | -84.2 | -81.6 | -86.6 |
+| rj_ring_ps | 1.08 | 1.31 | 0.87 |
 | rj_prop_ps | 0.47 | 0.51 | 0.36 |
 | rj_bias_ps | 0.52 | 0.52 | 0.39 |
 | rj_vctrl_ps | 2.00 | 1.47 | 2.82 |
@@ -1415,8 +1416,8 @@ in ps over 100 kHz to 100 MHz, each source alone, and rj_ps is their root sum of
 | rj_ota_ps | 0.79 | 0.39 | 0.99 |
 | rj_xp_ps | 1.95 | 2.43 | 1.32 |
 | rj_edge_ps | 0.04 | 0.07 | 0.03 |
-| rj_ps (jitter, at most 5; jitter_stretch, at most 4) | 3.26 | 3.30 | 3.52 |
-| CPU of the bench, s | 199 | 199 | 207 |
+| rj_ps (row jitter at most 5, jitter_stretch at most 4) | 3.25 | 3.30 | 3.52 |
+| CPU of the bench, s | 238 | 217 | 213 |
 
 The worst corner is ff, at 3.52 ps, so both rows are met at every corner, with 1.5 ps to spare
 on the row and 0.5 ps on the stretch row. The noise of the VCTRL hold dominates at tt and ff and
@@ -1435,7 +1436,9 @@ the plan allows up to 4 mW, would buy at most the ring's share.
 The plot is drawn by `make phase-noise JITTER_RUN=...` (`sisal/plots.py`) from the phase_noise.csv
 of the ff run above. The CPU times are the user and system time of each `signoff sim` command
 (`/usr/bin/time`), with two corners side by side on the shared machine. The bench prints its own
-figure as cpu_s (196, 196 and 204 s).
+figure as cpu_s (235, 215 and 210 s). tt ran with the machine's load average near 6, and the same
+bench had taken 199 s there in a run shortly before, with less load, so a corner takes 3.3 to 4.0
+CPU-minutes as the load goes.
 
 ### Checks of the method
 
@@ -1505,4 +1508,4 @@ The paths run keeps every gain code.
 The first whole run at tt had used 279 s of CPU when it reached the OTA's deck, over the 240 s
 that a corner may take. The band sweep went from nine bands to five, the paths run lost its ten
 leak cycles, the kicks came a period apart instead of 1.2 to 1.25, and the first kick moved from
-2 to 1.2 ns. The final runs took 199 to 207 s.
+2 to 1.2 ns. The final runs took 213 to 238 s.
