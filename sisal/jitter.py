@@ -155,9 +155,10 @@ def kick_shifts(crossings, kicks, period, begin, settle=SHIFT_SETTLE, guard=KICK
 
     Every crossing of one kind c after begin, the m-th of its kind, in the span after kick j - 1
     is modelled as o_c + m·T + m²·D + tau_j, with tau_0 = 0 before the first kick, and all are
-    solved together by least squares. D takes up the bias's last slow settling. Crossings within settle periods after a kick are left out, since
-    the ring's amplitude is still returning then. A kick that advances the ring moves its
-    crossings earlier, so its phase shift is -2π·(tau_(j+1) - tau_j)/T.
+    solved together by least squares. D takes up the bias's last slow settling. Crossings within
+    settle periods after a kick are left out, since the ring's amplitude is still returning then.
+    A kick that advances the ring moves its crossings earlier, so its phase shift is
+    -2π·(tau_(j+1) - tau_j)/T.
     """
     kicks = measure._array(kicks, "kick times")
     if np.any(np.diff(kicks) <= 0):
