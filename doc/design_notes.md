@@ -1394,7 +1394,8 @@ at the lock point.
 | vctrl | the OTA's noise and the hold switch's own kT/C on the 20 fF VCTRL hold, from half the reference up | a step of VCTRL for one period, Kv/f·((T - d_i) + d_i/z)/((z - 1)(1 + L)) |
 
 The reference buffer has no share. REFCLK clocks only the logic, and the sampler takes REF
-itself. The kT/C figures use the corner's temperature and its cscale and cwire.
+itself. The kT/C figures use the corner's temperature and its cscale and cwire. The ota and vctrl
+rows both take the OTA's noise at the end of PH2, and are added as if they were independent.
 
 ### Results
 
