@@ -109,7 +109,11 @@ the part stands in ``signoff/pending``.
      - serious with the old filter
      - Sizes of R10, and the estimate includes kT/C of the hold and the integral input and
        the OTA noise doubled by CDS.
-     - Jitter bench at 125 °C (not built yet).
+     - Jitter bench (``python3 -m sisal.jitter``) at tt, ss (125 °C) and ff: rj_ps 3.25, 3.30
+       and 3.52 ps (estimate). The hold's kT/C gives 0.45, 0.55 and 0.41 ps, the integral
+       input's 0.56, 0.29 and 0.71 ps and the OTA doubled by CDS 0.79, 0.39 and 0.99 ps. The
+       largest shares come from two holds the finding did not name, VCTRL's 20 fF hold (2.00,
+       1.47 and 2.82 ps) and XP (1.95, 2.43 and 1.32 ps).
    * - S1
      - The proportional path stays closed while PRESET holds VCTRL, so during the band search
        and the trim it pulls the ring by up to 2.9% of f and corrupts the counts; in a centred
