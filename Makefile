@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/sisal.toml
 CORNER ?= tt
-BLOCK_BENCHES := ring divider bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
+BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
 
 .PHONY: all loop logic model offset test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
 

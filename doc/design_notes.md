@@ -1334,3 +1334,173 @@ deck at tt read 205 and 233 s, which is the spread the machine's load gives. A d
 takes about 3.7 to 3.9 CPU-minutes against 10.9, and a ring run 3.4 to 3.9 against 8.4. With
 four divider runs and three ring runs, one whole CI run should take about 43 CPU-minutes less,
 an estimate from these runs.
+
+## Ring drift over supply and temperature
+
+Once the logic has calibrated, BAND stays fixed while the supply and the temperature move, and
+only VCTRL can follow them. The ring runs from VDD through its legs, so a drift that moves the ring
+by more than the control window reaches leaves the loop at the window's edge with LOCK still high
+(review case S2).
+
+### The drift bench
+The drift bench (`python3 -m sisal.drift`, run as `signoff sim signoff/sisal.toml drift --corner
+tt`) calibrates at the corner's own supply and temperature. It searches the band for N = 24
+(6 GHz) at the middle preset by the logic's rule, the highest band at or below the target or the
+next one up where that one is nearer. It then keeps that band and reads the ring at VCTRL of 0.22
+and 0.43 V at supplies of 0.665, 0.6825, 0.70, 0.7175 and 0.735 V at the corner's temperature, and
+at -40, 0, 25, 75 and 125 °C at the corner's supply. The ring carries the proportional path at
+rest (XP on VCMR, PRESET low), the bias block, the buffer into 50 fF and the prescaler, with every
+code driven from an inverter, as in the model bench's ring deck. Each condition is a deck of its
+own (`benches/drift_ring.sp`) that includes a `.temp` and a `.param vdd` after the corner's
+header. Two runs go at once, each on one thread.
+
+A drift is held while the model's lock point (`lock_point` at N = 24 and TRIM 32, with the band's
+curve at that condition) keeps VCTRL 20 mV inside the control window of 0.20 to 0.45 V, which is
+between the trim's presets of 0.22 and 0.43 V, and keeps its phase error under 45°. The first test
+is made on the loop's frequency at the margin's edges against N·f_ref, since that moves in step
+with the drift and can be interpolated between conditions, where VCTRL itself bends with the ring's
+curve. The bench does not measure the paths, so the model takes the plan's path gains with no
+leak and no offset. Its phase error at a lock point inside the window is then zero, and the window
+alone decides. The row `drift_held` takes the least share of the range held, over each direction
+from the calibration point that has a range at all (at ss the supply cannot fall and the
+temperature cannot rise), and asks for 100%.
+
+Each run is checked for the condition it was given. The bench reads back VDD at the end, the
+temperature from a behavioural source on `temper`, and the current of a subthreshold probe
+device (0.1 V on its gate), which must rise with temperature across the runs at one supply. By
+hand, the probe carried 0.22 nA at 25 °C and 4.46 nA once a second `.temp 125` and `.param
+vdd=0.665` followed the first pair (ngspice, tt cards), so the later lines take, and the devices
+see them. A deck bench cannot do the same. signoff appends the corner's parameters after the
+deck's `.endc`, so a `.param vdd` of the deck's own is overwritten, while its `.temp` takes.
+We met this in the probe runs below, where a run at 0.735 V read back 0.665 V.
+
+### Results
+Figures from `signoff sim signoff/sisal.toml drift` at each corner (schematic, judged with the
+model). The frequency change is the mean of the two VCTRL points against the calibration point.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Calibration point | 0.70 V, 25 °C | 0.665 V, 125 °C | 0.735 V, -40 °C |
+| Band kept (band) | 24 | 31 | 17 |
+| VCTRL at lock (vctrl_cal_v) | 0.291 V | 0.334 V | 0.325 V |
+| Supply drift held downwards (supply_down_mv) | 25.0 of 35 mV | no range | 27.1 of 70 mV |
+| Supply drift held upwards (supply_up_mv) | 13.9 of 35 mV | 19.6 of 70 mV | no range |
+| Cooling held (temp_down_c) | 25.2 of 65 °C | 96.9 of 165 °C | no range |
+| Heating held (temp_up_c) | 64.5 of 100 °C | no range | 31.7 of 165 °C |
+| Least share held (held_share_pct) | 38.8% | 28.0% | 19.2% |
+| Frequency change at 0.665 V and 0.735 V | -8.45%, +8.08% | 0, +17.38% | -14.06%, 0 |
+| Frequency change at -40 °C and 125 °C | +10.37%, -7.93% | +14.97%, 0 | 0, -17.55% |
+
+At tt the ring moves by -8.4% and +8.1% over the supply range and by +10.4% and -7.9% over the
+temperature range, close to the one-off run behind review case S2 (band 23 at 0.325 V). From its
+calibration point the loop holds about a third of either range at tt. At ss and ff the
+calibration sits at one end of both ranges, so the whole of each range lies on one side and the
+ring moves by 14 to 17.5% across it. ss keeps the top band, whose lock point sits at 0.334 V, and
+holds 19.6 mV and 97 °C. The loop at tt locks at 0.291 V in band 24, nearer the low edge, because the
+search keeps band 24 (6.09 GHz at the middle preset) over band 23 (5.86 GHz). Its margin is
+therefore smallest for a rising supply and for cooling, the two drifts that speed the ring up.
+
+### Where the drift comes from
+The probe deck `benches/drift_probe.sp` (analysis only, run by `signoff sim signoff/sisal.toml
+drift_probe --corner tt` with `--at` for each condition) holds two copies of the ring, band 23 at
+VCTRL 0.325 V, each with its own proportional path at rest, buffer and prescaler. Ring A has
+ammeters in its legs' rails. Ring B is the same ring with each rail's legs replaced by an ideal
+current source at ring A's mean current at tt, 0.70 V and 25 °C (388 µA to ground and 348 µA
+from the supply), so that ring B drifts only through its stages' swing and loads.
+
+| Condition (tt cards) | Ring A, GHz | Change | Ground legs, µA | Change | Ring B, GHz | Change |
+|---|---|---|---|---|---|---|
+| 0.70 V, 25 °C | 5.855 | | 388.1 | | 5.578 | |
+| 0.665 V, 25 °C | 5.376 | -8.2% | 336.0 | -13.4% | 5.814 | +4.2% |
+| 0.735 V, 25 °C | 6.322 | +8.0% | 442.2 | +13.9% | 5.374 | -3.7% |
+| 0.70 V, -40 °C | 6.398 | +9.3% | 421.6 | +8.6% | 5.707 | +2.3% |
+| 0.70 V, 125 °C | 5.462 | -6.7% | 361.6 | -6.8% | 5.439 | -2.5% |
+
+Ring B runs 4.7% slower than ring A at the same mean current, because a transistor leg gives
+more current while a stage pulls its rail further, and an ideal source does not. The changes are
+what matter here. With the legs held, the ring moves against the supply, by +4.2% and -3.7%, so
+the legs' currents give about one and a half times the whole supply drift and the stages take
+back half of it. With temperature, the legs give about three quarters of the drift when cooling
+(+9.3% against +2.3%) and about two thirds when heating (-6.7% against -2.5%). The rest is the
+stages' own devices and loads.
+
+The legs are not current sources. The virtual ground sits 56 mV above ground and the virtual
+supply 99 mV below VDD on average at tt, against gate drives of about 0.45 V, so every leg works in
+triode, as a conductance that VDD sets through its gate. A 5% rise in VDD raises the legs' current
+by 14%, and both rails move out by about 7 mV with it. Ring B's rails, by contrast, stayed
+542 mV apart at every supply (drift_probe, tt), so once the current is fixed the stages set their
+own swing, and what is left of the drift comes from their devices and loads. The same probe at ss (band 31 at 0.325 V,
+ring B at ring A's 268.7 and 229.4 µA) and at ff (band 17, 570.6 and 530.3 µA), run by hand from
+the bench's own deck with the condition put in, showed the same split over the whole range: ring
+B moved by -13.2% from 0.665 to 0.735 V at ss and by +7.8% from 0.735 to 0.665 V at ff, against
++17.3% and -13.6% for ring A, and by -2.6% from -40 to 125 °C at ff against -15.5%. Ring B at ss
+and -40 °C gave no reading.
+
+A leg current that stays constant therefore over-corrects the supply, and even the temperature
+drift left by the stages alone (about 2.5% each way at tt) takes up most of the window's margin once
+the calibration sits at one end of the range. Holding the whole range from a calibration at ss or ff
+takes a ring whose frequency moves by less than about 3% over either range. That needs a ring
+current that rises with VDD at about half the present rate and carries a small compensating
+temperature slope, from a reference the ring does not have today, or a loop that follows the drift
+by changing band in lock.
+
+### Attempt: resistors for the always-on legs (not in the design)
+The always-on legs (Nnon, 18 fins, and Npon, 20 fins, gates at VDD and at ground) carry about a
+third of the ground current and half of the supply current at band 23. In a copy of the ring we
+replaced them with resistors of the same conductance at tt, 475 Ω from the virtual ground to
+ground and 610 Ω from VDD to the virtual supply (each `{value*rscale}`), so that their current
+follows the voltage across them and no longer the gate drive. Nothing else changed. The copy was
+judged by the drift bench and the ring bench through a scratch configuration that points the ring
+cell at the copy (schematic, every figure below).
+
+| Figure | tt before | tt attempt | ss before | ss attempt | ff before | ff attempt |
+|---|---|---|---|---|---|---|
+| range_low, GHz (at most 3.0) | 2.313 | 2.349 | 1.825 | 2.192 | 2.842 | 2.505 |
+| range_high, GHz (at least 6.0) | 8.362 | 8.344 | 6.255 | 6.485 | 10.998 | 10.714 |
+| band_overlap, % (at least 10) | 57.2 | 58.5 | 54.4 | 54.2 | 56.4 | 59.3 |
+| preset_holds_prop, GHz/V (within ±0.05) | 0.0018 | 0.0010 | 0.0032 | 0.0019 | 0.0018 | -0.0001 |
+| Worst band step, % (at most 5, plan) | 4.42 | 4.17 | 4.21 | 3.64 | 4.70 | 5.23 |
+| Kvco, GHz/V | 2.51 | 2.56 | 2.19 | 2.09 | 2.75 | 3.00 |
+| held_share_pct (drift_held, at least 100) | 38.8 | 52.7 | 28.0 | 29.3 | 19.2 | 21.8 |
+| Supply drift held, mV | 25.0, 13.9 | 27.9, 18.5 | 19.6 | 20.5 | 27.1 | 25.1 |
+| Temperature drift held, °C | 25.2, 64.5 | 38.5, 100 | 96.9 | 125.7 | 31.7 | 36.0 |
+| Change over the supply range | -8.45%, +8.08% | -7.39%, +7.06% | +17.38% | +15.17% | -14.06% | -12.15% |
+| Change over the temperature range | +10.37%, -7.93% | +7.40%, -5.00% | +14.97% | +10.00% | -17.55% | -11.49% |
+
+The figures before are the ring bench's after its run-time change (above) and the drift bench's
+results. The resistors cut the ring's temperature drift by a third and its supply drift by an
+eighth, and they also narrow the ring's spread over the corners, since a resistor loses nothing
+at the slow, hot corner. Every ring row still holds at every corner, but the worst band step at
+ff grows to 5.23%, past the 5% that the band search was planned for (review finding R6), and the
+drift row stays far from its goal at every corner. The ring's gain rises by 9% at ff, which the
+trim would see. The copy therefore stays out of `spice/ring.sp`. Before it could go in, the band
+step at ff would need a look, and the model, loop and divider benches would have to be run again
+with it. The ring bench runs took 217, 232 and 304 s and the drift bench 54, 66 and 69 s of CPU at
+tt, ss and ff (`time` user time of each `signoff sim` on the shared machine).
+
+### Failures and fixes of the drift bench
+The first version read VCTRL at each condition from a curve through 0.20, 0.325 and 0.45 V and
+interpolated it between conditions. VCTRL bends with the ring's curve and with the drift, so the
+held supply drift upwards at tt came out as 11.5 mV with three points and 14.0 mV with two (drift
+bench, tt, schematic). The bench now interpolates the loop's frequency at the margin's edges,
+which are measured at every condition and move almost linearly with the supply (5.312, 5.563,
+5.809, 6.049 and 6.285 GHz at 0.22 V over the five supplies at tt), and gives 13.9 mV.
+
+That first version took 121 s of CPU at tt, with three VCTRL points, a 1.5 ns start and three
+bands in the first search run. Two points at the margin's edges, a 1.0 ns start and two bands in
+the first search run brought it to 76 s. The calibration's middle-preset frequency moved by 0.01%
+with the shorter start (6.0919 against 6.0925 GHz, band 24 at tt).
+
+In the probe deck, ring B with both sources at 400 µA did not oscillate within the run (drift_probe,
+tt). With the sources at ring A's own currents it does.
+
+### CPU time
+| Run (schematic) | `cpu_s` of the bench | `time` user time of `signoff sim` |
+|---|---|---|
+| drift bench, tt | 76.1 s | 78.1 s |
+| drift bench, ss | 71.0 s | 73.2 s |
+| drift bench, ff | 74.0 s | 75.6 s |
+| drift_probe deck, tt, each condition | | about 22 s |
+
+The drift bench makes two search runs and nine condition runs, two at a time, so it finishes in
+about 50 s. Earlier runs of the same code took 64 to 74 s, which is the machine's load.
