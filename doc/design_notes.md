@@ -1473,10 +1473,26 @@ eighth, and they also narrow the ring's spread over the corners, since a resisto
 at the slow, hot corner. Every ring row still holds at every corner, but the worst band step at
 ff grows to 5.23%, past the 5% that the band search was planned for (review finding R6), and the
 drift row stays far from its goal at every corner. The ring's gain rises by 9% at ff, which the
-trim would see. The copy therefore stays out of `spice/ring.sp`. Before it could go in, the band
-step at ff would need a look, and the model, loop and divider benches would have to be run again
-with it. The ring bench runs took 217, 232 and 304 s and the drift bench 54, 66 and 69 s of CPU at
-tt, ss and ff (`time` user time of each `signoff sim` on the shared machine).
+trim sees. The model bench with the copy gave 11.73 to 13.48 MHz and 0.95 dB at ss and 9.09 to
+10.44 MHz and 1.46 dB at ff, against 11.77 to 13.51 MHz and 0.85 dB, and 8.57 to 11.48 MHz and
+1.63 dB for the design in the last whole CI run (model bench, model with schematic parameters,
+293 s of CPU each), so the bandwidth and peaking rows are no worse.
+
+The loop bench with the copy, however, misses the lock row at ff.
+
+| Figure (loop bench, schematic) | tt design | tt attempt | ff design | ff attempt |
+|---|---|---|---|---|
+| lock_ps (at most 5) | 3.18 | 3.00 | 4.23 | 6.08 |
+| model_error_pct (at most 20) | 6.9 | 7.1 | 6.6 | 7.2 |
+| spur_dbc (at most -35 at ss) | -48.3 | -48.1 | -41.7 | -43.3 |
+| power_mw (at most 12 at tt) | 0.61 | 0.61 | 0.81 | 0.80 |
+
+The design's figures are from the last whole CI run. At ff the model, started from the loop's own
+state, also ends at 6.45 ps over the last 16 cycles, so the loop with the copy is still returning
+from the step when the run ends. The copy therefore stays out of `spice/ring.sp`,
+and review case S2 stays open. The ring bench runs took 217, 232 and 304 s, the drift bench 54, 66
+and 69 s, and the loop bench 1223 and 1334 s of CPU at tt and ff (`time` user time of each
+`signoff sim` on the shared machine).
 
 ### Failures and fixes of the drift bench
 The first version read VCTRL at each condition from a curve through 0.20, 0.325 and 0.45 V and
