@@ -1372,7 +1372,8 @@ hand, the probe carried 0.22 nA at 25 °C and 4.46 nA once a second `.temp 125` 
 vdd=0.665` followed the first pair (ngspice, tt cards), so the later lines take, and the devices
 see them. A deck bench cannot do the same. signoff appends the corner's parameters after the
 deck's `.endc`, so a `.param vdd` of the deck's own is overwritten, while its `.temp` takes.
-We met this in the probe runs below, where a run at 0.735 V read back 0.665 V.
+We met this in the hand runs of the probe deck at ss below, where a run meant for 0.735 V read
+back 0.665 V until the appended line was changed too.
 
 ### Results
 Figures from `signoff sim signoff/sisal.toml drift` at each corner (schematic, judged with the
@@ -1480,19 +1481,19 @@ trim sees. The model bench with the copy gave 11.73 to 13.48 MHz and 0.95 dB at 
 
 The loop bench with the copy, however, misses the lock row at ff.
 
-| Figure (loop bench, schematic) | tt design | tt attempt | ff design | ff attempt |
-|---|---|---|---|---|
-| lock_ps (at most 5) | 3.18 | 3.00 | 4.23 | 6.08 |
-| model_error_pct (at most 20) | 6.9 | 7.1 | 6.6 | 7.2 |
-| spur_dbc (at most -35 at ss) | -48.3 | -48.1 | -41.7 | -43.3 |
-| power_mw (at most 12 at tt) | 0.61 | 0.61 | 0.81 | 0.80 |
+| Figure (loop bench, schematic) | tt design | tt attempt | ss design | ss attempt | ff design | ff attempt |
+|---|---|---|---|---|---|---|
+| lock_ps (at most 5) | 3.18 | 3.00 | 0.64 | 1.19 | 4.23 | 6.08 |
+| model_error_pct (at most 20) | 6.9 | 7.1 | 12.4 | 11.3 | 6.6 | 7.2 |
+| spur_dbc (at most -35 at ss) | -48.3 | -48.1 | -55.3 | -56.1 | -41.7 | -43.3 |
+| power_mw (at most 12 at tt) | 0.61 | 0.61 | 0.49 | 0.50 | 0.81 | 0.80 |
 
 The design's figures are from the last whole CI run. At ff the model, started from the loop's own
 state, also ends at 6.45 ps over the last 16 cycles, so the loop with the copy is still returning
 from the step when the run ends. The copy therefore stays out of `spice/ring.sp`,
 and review case S2 stays open. The ring bench runs took 217, 232 and 304 s, the drift bench 54, 66
-and 69 s, and the loop bench 1223 and 1334 s of CPU at tt and ff (`time` user time of each
-`signoff sim` on the shared machine).
+and 69 s, and the loop bench 1223, 1444 and 1334 s of CPU at tt, ss and ff (`time` user time of
+each `signoff sim` on the shared machine).
 
 ### Failures and fixes of the drift bench
 The first version read VCTRL at each condition from a curve through 0.20, 0.325 and 0.45 V and
