@@ -131,12 +131,15 @@ the part stands in ``signoff/pending``.
        runs from VDD through its legs, so its frequency moves about as fast as the supply, and
        VCTRL reaches the window's edge while LOCK stays high.
      - serious
-     - None yet. A one-off run of the ring alone at tt, outside the benches (schematic, band
-       23 at 0.325 V), showed the case: -8.0% and +8.2% for VDD of 0.665 and 0.735 V, and +9.6%
-       and -6.7% at -40 and 125 °C, against a window of about ±5%. A compensated or regulated
-       ring, or wider bands, is needed.
-     - Open, in ``signoff/pending``. A bench that sweeps supply and temperature with BAND fixed
-       is not built yet.
+     - None in the design. The drift bench holds 38.8, 28.0 and 19.2% of the ranges from each
+       corner's own calibration (at tt -25.0/+13.9 mV of supply and -25.2/+64.5 °C). A probe
+       deck shows that the ring's legs, in triode with their gates at the rails, give about 1.5
+       times the supply drift and two thirds to three quarters of the temperature drift, while
+       the stages take back part of it. Resistors for the always-on legs reached 52.7, 29.3 and
+       21.8% and kept every ring row, but the loop then missed ``lock`` at ff (6.08 ps), so they
+       stay out. A ring current from a supply- and temperature-stable reference, or band changes
+       in lock driven by VCTRL's window, is needed, and either changes the architecture.
+     - Row ``drift_held`` (drift bench at tt, ss and ff), in ``signoff/pending``.
    * - S3
      - The trim's count difference D measures only the integral path's ring gain, while the
        proportional path's gain follows the bias resistor and the ring's sensitivity to IPROP,

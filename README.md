@@ -56,6 +56,7 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007185 | 0.006975 | 0.007357 | integrator bench, schematic |
 | Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0018 | 0.0031 | 0.0018 | ring bench, schematic |
+| Share of the supply and temperature ranges held from the corner's calibration (drift_held) | 100% | 38.8 (unmet) | 28.0 (unmet) | 19.2 (unmet) | drift bench, schematic with the model's lock point |
 
 The logic's flow rows have no bench yet. Every row that is not met or not built stands in
 `signoff/pending` with its reason and best figure.
@@ -68,6 +69,14 @@ double sampling, clock edges) through the model's linearised loop at the same co
 holds on VCTRL and XP give the largest shares (design notes, Random jitter).
 
 ![Phase noise by source at ff](doc/phase_noise.png)
+
+The band is chosen at start-up and then stays fixed, so VCTRL alone follows slow changes of supply
+and temperature. From a calibration at 0.70 V and 25 °C the loop holds a supply change of -25 to
++14 mV or a temperature change of -25 to +64 °C at 6 GHz (drift bench, schematic, VCTRL kept 20 mV
+inside its window), far from the whole ranges (review case S2). Past that the first cycle slip
+clears LOCK and sets LOL. With auto relock the sequencer presets VCTRL and closes the loop again in
+the same band and trim, moving at most two bands before it stops with CAL_FAIL. A restart or a
+write of NDIV recalibrates at the new supply and temperature.
 
 The loop bench searches the band at the middle preset as the control logic does, refines the
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter
