@@ -3,9 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/sisal.toml
 CORNER ?= tt
+REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
 
-.PHONY: all loop logic model offset test pytest signoff blocks behavioural plots $(BLOCK_BENCHES) clean
+.PHONY: all loop logic model offset test pytest signoff blocks margins crossings behavioural plots $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -48,6 +49,16 @@ blocks:
 	@set -e; for corner in tt ss ff; do for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner; \
 	done; done
+
+# every row's bench again with the wire loads doubled, set against the last whole sign-off run
+margins:
+	$(PYTHON) -m sisal.margins run --jobs 3
+	$(PYTHON) -m sisal.margins doc $(REPORT)
+
+# each block's shortest bench at ss cold, ff hot at low supply, and passives against transistors
+crossings:
+	$(PYTHON) -m sisal.crossings run --jobs 3
+	$(PYTHON) -m sisal.crossings doc
 
 # the loop on behavioural blocks, in plain ngspice
 behavioural:

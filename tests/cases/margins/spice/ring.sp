@@ -1,0 +1,3 @@
+* stand-in circuit for the report inputs
+.subckt ring VDD VSS
+.ends ring
