@@ -83,12 +83,14 @@ def report_figure(report, row):
 
 
 def report_run(path):
-    """Which run wrote the report, from the commit of the checkout that holds it."""
-    folder = Path(path).resolve().parent
-    head = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode:
+    """Which run wrote the report, from the commit of the checkout that holds it, and the report's
+    path within that checkout."""
+    path = Path(path).resolve()
+    head = subprocess.run(["git", "-C", str(path.parent), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    top = subprocess.run(["git", "-C", str(path.parent), "rev-parse", "--show-toplevel"], capture_output=True, text=True)
+    if head.returncode or top.returncode:
         raise RunError(f"{path} is in no git checkout; name its run with --report-run")
-    return f"the whole sign-off run of commit {head.stdout.strip()}"
+    return f"the whole sign-off run of commit {head.stdout.strip()}", path.relative_to(top.stdout.strip())
 
 
 # Table
@@ -128,7 +130,7 @@ def source(row):
     return "model, schematic parameters" if row.bench == "model" else "schematic"
 
 
-def write(rows, report_path, report_label, folder, output, root=Path(".")):
+def write(rows, report_path, report_label, folder, output, root=Path("."), shown_path=None):
     report, before = read_report(report_path, root)
     made = runs(rows)
     records = {run.name: sim_runs.read_record(folder, run.name) for run in made}
@@ -173,7 +175,7 @@ def write(rows, report_path, report_label, folder, output, root=Path(".")):
 
     text += [
         "", "## Runs", "",
-        f"The figures at 0.15 fF come from {report_label}, whose report is `{report_path}` "
+        f"The figures at 0.15 fF come from {report_label}, whose report is `{shown_path or report_path}` "
         f"(verdict {report['verdict']}). The runs at 0.3 fF are these, each one `signoff sim` command "
         "with its own output folder under `build/margins/`. CPU time is the user and system time of "
         "the command and every process it waited for.",
@@ -209,8 +211,8 @@ def main(argv=None):
             sim_runs.run_all(sim_runs.chosen(runs(margin_rows(rows)), args.only), args.runs, args.jobs)
             return 0
         rows, _ = sim_runs.read_config(args.config)
-        label = args.report_run or report_run(args.report)
-        missed = write(margin_rows(rows), args.report, label, args.runs, args.out)
+        label, shown = (args.report_run, args.report) if args.report_run else report_run(args.report)
+        missed = write(margin_rows(rows), args.report, label, args.runs, args.out, shown_path=shown)
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

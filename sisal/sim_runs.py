@@ -110,10 +110,10 @@ def read_config(path=CONFIG, root=Path(".")):
             table = tomllib.loads(one.read_text())
         except tomllib.TOMLDecodeError as error:
             raise RunError(f"{one}: {error}") from None
-        tables.append(table)
         include = table.get("include")
         for name in [include] if isinstance(include, str) else include or []:
             load(Path(root) / name)
+        tables.append(table)
 
     load(Path(root) / path)
     corners = {corner["name"]: corner for table in tables for corner in table.get("corner", [])}
