@@ -10,7 +10,7 @@ import sys
 import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 CONFIG = Path("signoff/sisal.toml")
@@ -172,7 +172,7 @@ def summaries(output, benches):
     for line in output.splitlines():
         head, colon, tail = line.partition(": ")
         words = head.split()
-        if not colon or len(words) < 2 or words[0] not in benches or words[0] == "row":
+        if not colon or len(words) < 2 or words[0] not in benches:
             continue
         key = (words[0], parse_where(" ".join(word for word in words[1:] if word != "mismatch")))
         figures = {}
@@ -203,7 +203,6 @@ class Run:
     corner: str | None
     at: dict
     defining: tuple = ()
-    notes: list = field(default_factory=list)
 
     def command(self, folder, at=None):
         words = ["signoff", "sim", str(CONFIG), self.bench]
@@ -279,12 +278,21 @@ def chosen(runs, names):
     return [run for run in runs if run.name in names]
 
 
+def finished(folder, name):
+    """Whether a run has a record that a page can use. A refused run is made again."""
+    path = record_path(folder, name)
+    try:
+        return json.loads(path.read_text()).get("exit") in (0, 1, None)
+    except (OSError, json.JSONDecodeError):
+        return False
+
+
 def run_all(runs, folder, jobs=3):
-    """Every run that has no record yet, at most `jobs` at a time, in the order given. An exit code
+    """Every run that has no usable record yet, at most `jobs` at a time, in the order given. An exit code
     of 1 only says that a row missed or a run failed, which the report judges; others stop here."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    waiting = [run for run in runs if not record_path(folder, run.name).is_file()]
+    waiting = [run for run in runs if not finished(folder, run.name)]
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         records = list(pool.map(lambda run: execute(run, folder), waiting))
     broken = [record["name"] for record in records if record["exit"] not in (0, 1, None)]
