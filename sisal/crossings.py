@@ -140,7 +140,8 @@ def write(rows, corners, folder, output, benches=BENCHES):
             text.append("")
         if not figures:
             continue
-        labels = list(dict.fromkeys(label for name in figures for label in results[name][0]))
+        labels = list(dict.fromkeys(label for name in figures for label, value in results[name][0].items()
+                                    if not isinstance(value, tuple)))
         text += ["| Figure | " + " | ".join(name.removeprefix(f"{bench}-") for name in figures) + " |",
                  "|---|" + "---|" * len(figures)]
         for label in labels:
@@ -156,6 +157,8 @@ def write(rows, corners, folder, output, benches=BENCHES):
     text += ["## Runs", "",
              "Each run is one `signoff sim` command with its own output folder under `build/crossings/`. A deck "
              "that never names a parameter is refused it by signoff, and is then run with those it names. "
+             "The block tables leave out the figures that a run prints more than once, which are the steps "
+             "of its measurements. "
              "CPU time is the user and system time of the command and every process it waited for.", "",
              "| Run | Conditions | Left out | Command | Commit | Exit | CPU time, min |",
              "|---|---|---|---|---|---|---|"]

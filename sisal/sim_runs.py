@@ -16,6 +16,7 @@ from pathlib import Path
 CONFIG = Path("signoff/sisal.toml")
 UNUSED = re.compile(r"never uses \{(\w+)\}")
 SUMMARY_CUT = re.compile(r" and \d+ more$")
+SPREAD = re.compile(r"(\S+?)\.\.(\S+)")
 
 
 class RunError(Exception):
@@ -167,7 +168,8 @@ def read_values(path):
 
 def summaries(output, benches):
     """{(bench, point key): {figure: value} or the fault text} from the lines that `signoff sim` prints
-    for each run, such as `bias ss temp=-40 vdd=0.665: i_ota_ua=10.2, power_mw=0.03`."""
+    for each run, such as `bias ss temp=-40 vdd=0.665: i_ota_ua=10.2, power_mw=0.03`. A figure
+    printed more than once in a run comes as its (least, greatest)."""
     found = {}
     for line in output.splitlines():
         head, colon, tail = line.partition(": ")
@@ -187,9 +189,9 @@ def summaries(output, benches):
                 figures[name] = None
                 continue
             try:
-                figures[name] = float(text)
+                figures[name] = tuple(float(part) for part in SPREAD.fullmatch(text).groups()) if SPREAD.fullmatch(text) else float(text)
             except ValueError:
-                raise RunError(f"figure {name} of {head} is not one number: {text!r}") from None
+                raise RunError(f"figure {name} of {head} is neither a number nor a spread: {text!r}") from None
         found[key] = figures
     return found
 

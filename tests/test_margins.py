@@ -209,9 +209,14 @@ def test_summary_cut_short_fails():
         sim_runs.summaries("ring tt: a=1, b=2 and 4 more\n", ("ring",))
 
 
-def test_summary_with_a_spread_fails():
-    with pytest.raises(RunError, match="not one number"):
+def test_summary_with_a_spread_over_samples_fails():
+    with pytest.raises(RunError, match="neither a number nor a spread"):
         sim_runs.summaries("ring tt: a=1..2(sigma 0.1)\n", ("ring",))
+
+
+def test_figure_printed_twice_in_a_run_is_its_spread():
+    found = sim_runs.summaries("ring tt: ta1=8.5272e-10..1.2539e-09, f_low_ghz=2.1581\n", ("ring",))
+    assert found[("ring", ("tt", ()))] == {"ta1": (8.5272e-10, 1.2539e-09), "f_low_ghz": 2.1581}
 
 
 # Crossings
