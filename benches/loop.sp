@@ -122,6 +122,8 @@ let step_at = 0
 let stop_at = 0
 
 * band search at the middle preset, as the control logic does it
+* Each band run lasts 4 ns, so that the twelfth rising edge comes in time down to about 2.9 GHz.
+* In 3 ns it needed about 3.9 GHz, which band 16, the first trial, missed at ss with doubled wire loads.
 alterparam preset = 1
 while bit >= 1
   let trial = code + bit
@@ -136,7 +138,7 @@ while bit >= 1
   alterparam band1 = $&b1
   alterparam band0 = $&b0
   reset
-  tran 4p 3n uic
+  tran 4p 4n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=4
   meas tran edge_b when v(xdut.ringout)=0.35 rise=12
   meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
@@ -162,7 +164,7 @@ end
 if code = 0
   alterparam band0 = 0
   reset
-  tran 4p 3n uic
+  tran 4p 4n uic
   meas tran edge_a when v(xdut.ringout)=0.35 rise=4
   meas tran edge_b when v(xdut.ringout)=0.35 rise=12
   meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
@@ -201,7 +203,7 @@ else
 end
 alterparam vctrl0 = $&start
 reset
-tran 4p 3n uic
+tran 4p 4n uic
 meas tran edge_a when v(xdut.ringout)=0.35 rise=4
 meas tran edge_b when v(xdut.ringout)=0.35 rise=12
 meas tran level avg v(xdut.vctrl) from=$&edge_a to=$&edge_b
