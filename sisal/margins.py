@@ -16,6 +16,7 @@ DOUBLED = {"cwire": 3e-16}
 FOLDER = Path("build/margins")
 OUTPUT = Path("doc/margins.md")
 DESIGN_FILES = ("spice/", "benches/")
+OWN_FILES = ("sisal/margins.py", "sisal/crossings.py", "sisal/sim_runs.py")
 
 
 def margin_rows(rows):
@@ -90,7 +91,16 @@ def report_run(path):
     top = subprocess.run(["git", "-C", str(path.parent), "rev-parse", "--show-toplevel"], capture_output=True, text=True)
     if head.returncode or top.returncode:
         raise RunError(f"{path} is in no git checkout; name its run with --report-run")
-    return f"the whole sign-off run of commit {head.stdout.strip()}", path.relative_to(top.stdout.strip())
+    return f"the whole sign-off run of commit {head.stdout.strip()}", path.relative_to(top.stdout.strip()), head.stdout.strip()
+
+
+def changed_since(commit, later):
+    """Files of the circuits, benches and bench scripts that differ between two commits."""
+    done = subprocess.run(["git", "diff", "--name-only", commit, later, "--", *DESIGN_FILES, "sisal/"],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RunError(f"git diff {commit} {later} failed: {done.stderr.strip()}")
+    return done.stdout.split()
 
 
 # Table
@@ -126,11 +136,25 @@ def figures(rows, report, before, after_by_run):
     return lines
 
 
+def changes(report_commit, records):
+    """Lines that name what changed in the design and its benches between the report's commit and
+    each run's."""
+    if not report_commit:
+        return []
+    lines = []
+    for later in sorted({record["commit"].split()[0] for record in records.values()}):
+        names = [name for name in changed_since(report_commit, later) if not name.startswith(OWN_FILES)]
+        if names:
+            lines.append(f"Between commit {report_commit} and commit {later}, these files changed: "
+                         + ", ".join(f"`{name}`" for name in names) + ".")
+    return [" ".join(lines) or f"No circuit, bench or bench script changed between commit {report_commit} and the runs' commits.", ""]
+
+
 def source(row):
     return "model, schematic parameters" if row.bench == "model" else "schematic"
 
 
-def write(rows, report_path, report_label, folder, output, root=Path("."), shown_path=None):
+def write(rows, report_path, report_label, folder, output, root=Path("."), shown_path=None, report_commit=None):
     report, before = read_report(report_path, root)
     made = runs(rows)
     records = {run.name: sim_runs.read_record(folder, run.name) for run in made}
@@ -180,6 +204,7 @@ def write(rows, report_path, report_label, folder, output, root=Path("."), shown
         "with its own output folder under `build/margins/`. CPU time is the user and system time of "
         "the command and every process it waited for.",
         "",
+        *changes(report_commit, records),
         "| Run | Command | Commit | Exit | CPU time, min |",
         "|---|---|---|---|---|",
     ]
@@ -211,8 +236,8 @@ def main(argv=None):
             sim_runs.run_all(sim_runs.chosen(runs(margin_rows(rows)), args.only), args.runs, args.jobs)
             return 0
         rows, _ = sim_runs.read_config(args.config)
-        label, shown = (args.report_run, args.report) if args.report_run else report_run(args.report)
-        missed = write(margin_rows(rows), args.report, label, args.runs, args.out, shown_path=shown)
+        label, shown, commit = (args.report_run, args.report, None) if args.report_run else report_run(args.report)
+        missed = write(margin_rows(rows), args.report, label, args.runs, args.out, shown_path=shown, report_commit=commit)
     except RunError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
