@@ -2,7 +2,9 @@ SISAL sampler and integrator bench
 .include integrator_fixture.sp
 
 * Trim 32 alone. The trim range is read by integrator_trim.sp over the same first 81 ns.
-.tran 1p 81n 0 5p
+* Start from uic, since the DC operating point can fail on the dummy switches' singular nodes,
+* as it did here at ss at -40 C. The preset runs for 24 ns before the first measured cycle.
+.tran 1p 81n 0 5p uic
 
 * preset level against the ladder
 .meas tran preset_vpm find v(vctrl) at=24n

@@ -62,7 +62,9 @@ Cring vctrl 0 3f
 
 .ic v(vcmr)=0.35 v(xsampler.cm1)=0.35
 .option method=trap rshunt=1e12
-.tran 1p 441n 0 5p
+* Start from uic, since the DC operating point can fail on the dummy switches' singular nodes,
+* as it did here at ff. The first preset runs for 39 ns before its level is read.
+.tran 1p 441n 0 5p uic
 
 * preset levels against the ladder
 .meas tran preset_vpl find v(vctrl) at=39n

@@ -1,7 +1,8 @@
 SISAL sampler and integrator bench over the trim range
 .include integrator_fixture.sp
 
-.tran 1p 177n 0 5p
+* Start from uic, as in integrator.sp, so that both decks run the same first 81 ns.
+.tran 1p 177n 0 5p uic
 
 * preset level against the ladder
 .meas tran preset_vpm find v(vctrl) at=24n
