@@ -15,6 +15,7 @@ BENCHES = ("loop", "model", "offset", "divider", "ring", "integrator")
 DOUBLED = {"cwire": 3e-16}
 FOLDER = Path("build/margins")
 OUTPUT = Path("doc/margins.md")
+CIRCUIT_FILES = ("spice/",)
 DESIGN_FILES = ("spice/", "benches/")
 OWN_FILES = ("sisal/margins.py", "sisal/crossings.py", "sisal/sim_runs.py")
 
@@ -52,7 +53,8 @@ def worst(row, values):
 
 def read_report(path, root=Path(".")):
     """Figures of a whole sign-off run: {(row, point key): [values]} from the spec table beside its
-    report.json, each row's worst checked against the report's own figure."""
+    report.json. The circuits must be this tree's. Benches may have changed since, which the page
+    says from the runs' commits."""
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path} is missing")
@@ -67,7 +69,7 @@ def read_report(path, root=Path(".")):
 
     changed = []
     for name, digest in report["inputs"].items():
-        if name.startswith(DESIGN_FILES):
+        if name.startswith(CIRCUIT_FILES):
             local = Path(root) / name
             if not local.is_file() or hashlib.sha256(local.read_bytes()).hexdigest() != digest:
                 changed.append(name)

@@ -14,7 +14,7 @@ Each block's shortest bench is run once at conditions that no corner holds. The 
 | divider_count | at most 0 | counts | 0 | 0 | 0 | 0 |
 | preset_holds_prop | -0.05 to 0.05 | GHz/V | 0.0033181 | 0.0010034 | 0.0031482 | 0.0017983 |
 | divider_hot_low_supply | at most 0 | counts | 0 | 0 | 0 | 0 |
-| integral_gain | 0.006826 to 0.007544 | V/V | no value | 0.0073194 | 0.0071567 | 0.0071725 |
+| integral_gain | 0.006826 to 0.007544 | V/V | 0.0070249 | 0.0073192 | 0.00716 | 0.0071532 |
 
 ## Blocks
 
@@ -48,28 +48,26 @@ Each block's shortest bench is run once at conditions that no corner holds. The 
 
 ### integrator
 
-The run integrator-ss_cold stopped: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/integrator-ss_cold/spec/integrator/ss_temp_-40.0_vdd_0.665/run.log
-
-| Figure | ss_passives | ff_hot | ff_passives |
-|---|---|---|---|
-| preset_vpm | 0.30841 | 0.30766 | 0.34142 |
-| ladder_vpm | 0.30823 | 0.30767 | 0.34128 |
-| vpreset | 0.30841 | 0.30766 | 0.34142 |
-| vfirst | 0.31102 | 0.30774 | 0.34205 |
-| gi_per_cycle | 0.0071567 | 0.0073194 | 0.0071725 |
-| xp_gain | 0.41158 | 0.41504 | 0.40568 |
-| xp_gain_first | 0.3634 | 0.36813 | 0.36888 |
-| drift_mv_per_cycle | 0.064312 | 0.10094 | -0.014687 |
-| x_at_zero_phase_mv | 3.1601 | 2.4487 | 1.5172 |
-| input_offset_mv | -5.8263 | -11.342 | 3.565 |
-| input_offset_ps | -12.364 | -24.068 | 7.5651 |
-| sample_delay_ps | 7.5102 | 12.54 | 4.3 |
-| cmax | 0.35197 | 0.35197 | 0.35041 |
-| cmin | 0.34818 | 0.34818 | 0.34964 |
-| vcmr_ripple_mv | 3.7951 | 3.7944 | 0.7782 |
-| vin | 0.30856 | 0.30702 | 0.34102 |
-| vout | 0.31112 | 0.30778 | 0.34202 |
-| hold_kick_mv | 2.5613 | 0.7641 | 1.0049 |
+| Figure | ss_cold | ss_passives | ff_hot | ff_passives |
+|---|---|---|---|---|
+| preset_vpm | 0.29332 | 0.30418 | 0.3028 | 0.31072 |
+| ladder_vpm | 0.29736 | 0.30577 | 0.30435 | 0.31568 |
+| vpreset | 0.29332 | 0.30418 | 0.3028 | 0.31072 |
+| vfirst | 0.29386 | 0.30557 | 0.30188 | 0.30798 |
+| gi_per_cycle | 0.0070249 | 0.00716 | 0.0073192 | 0.0071532 |
+| xp_gain | 0.4159 | 0.41156 | 0.41502 | 0.40569 |
+| xp_gain_first | 0.37343 | 0.3634 | 0.36813 | 0.3689 |
+| drift_mv_per_cycle | -0.012087 | 0.065463 | 0.10191 | -0.0121 |
+| x_at_zero_phase_mv | 4.0391 | 3.268 | 2.5467 | 1.8566 |
+| input_offset_mv | 5.7598 | -5.8748 | -11.377 | 3.5482 |
+| input_offset_ps | 12.223 | -12.467 | -24.144 | 7.5295 |
+| sample_delay_ps | -1.0458 | 7.4902 | 12.525 | 4.2803 |
+| cmax | 0.34928 | 0.35156 | 0.3516 | 0.34982 |
+| cmin | 0.34845 | 0.34774 | 0.34778 | 0.34903 |
+| vcmr_ripple_mv | 0.834 | 3.8244 | 3.8207 | 0.7839 |
+| vin | 0.29089 | 0.30317 | 0.30127 | 0.30718 |
+| vout | 0.29399 | 0.30572 | 0.30199 | 0.30797 |
+| hold_kick_mv | 3.1057 | 2.5431 | 0.7166 | 0.7897 |
 
 ### bias
 
@@ -170,17 +168,14 @@ The run integrator-ss_cold stopped: ngspice: Error: Transient op failed, timeste
 
 ### integrator_swing
 
-The run integrator_swing-ff_passives stopped: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/integrator_swing-ff_passives/spec/integrator_swing/ff_cscale_1.2_rscale_1.2_temp_-40.0_vdd_0.735/run.log
-The run integrator_swing-ff stopped: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/integrator_swing-ff/spec/integrator_swing/ff_temp_-40.0_vdd_0.735/run.log
-
-| Figure | ss | ss_cold | ss_passives | ff_hot |
-|---|---|---|---|---|
-| preset_vpl | 0.20776 | 0.20884 | 0.20807 | 0.20747 |
-| preset_vph | 0.35985 | 0.36356 | 0.38589 | 0.39294 |
-| ladder_vpl | 0.20814 | 0.20885 | 0.2083 | 0.20776 |
-| ladder_vph | 0.37963 | 0.3814 | 0.39834 | 0.39962 |
-| vctrl_high | 0.4836 | 0.4968 | 0.51864 | 0.53308 |
-| vctrl_low | 0.14462 | 0.13471 | 0.1065 | 0.092157 |
+| Figure | ss | ss_cold | ss_passives | ff | ff_hot | ff_passives |
+|---|---|---|---|---|---|---|
+| preset_vpl | 0.22027 | 0.21895 | 0.21302 | 0.23208 | 0.21032 | 0.23299 |
+| preset_vph | 0.36388 | 0.36668 | 0.3867 | 0.44133 | 0.39331 | 0.4152 |
+| ladder_vpl | 0.21686 | 0.21638 | 0.21128 | 0.23155 | 0.20974 | 0.23258 |
+| ladder_vph | 0.38223 | 0.38352 | 0.39872 | 0.44494 | 0.39984 | 0.42408 |
+| vctrl_high | 0.48959 | 0.50174 | 0.51983 | 0.58124 | 0.53369 | 0.54851 |
+| vctrl_low | 0.14652 | 0.13627 | 0.10663 | 0.10043 | 0.0922 | 0.14108 |
 
 ## Runs
 
@@ -196,10 +191,10 @@ Each run is one `signoff sim` command with its own output folder under `build/cr
 | divider-ff_hot | ff, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml divider --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/divider-ff_hot` | 9da0aee | 0 | 4.7 |
 | divider-ss_passives | ss, 125 °C, 0.665 V, cscale 0.8 | rscale | `signoff sim signoff/sisal.toml divider --corner ss --at temp=125 --at vdd=0.665 --at cscale=0.8 -j 1 --out build/crossings/divider-ss_passives` | 9da0aee | 0 | 4.4 |
 | divider-ff_passives | ff, -40 °C, 0.735 V, cscale 1.2 | rscale | `signoff sim signoff/sisal.toml divider --corner ff --at temp=-40 --at vdd=0.735 --at cscale=1.2 -j 1 --out build/crossings/divider-ff_passives` | 9da0aee | 0 | 3.9 |
-| integrator-ss_cold | ss, -40 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/integrator-ss_cold` | 9da0aee | 1 | 0.4 |
-| integrator-ff_hot | ff, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/integrator-ff_hot` | 9da0aee | 0 | 0.8 |
-| integrator-ss_passives | ss, 125 °C, 0.665 V, cscale 0.8, rscale 0.8 |  | `signoff sim signoff/sisal.toml integrator --corner ss --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8 -j 1 --out build/crossings/integrator-ss_passives` | 9da0aee | 0 | 0.8 |
-| integrator-ff_passives | ff, -40 °C, 0.735 V, cscale 1.2, rscale 1.2 |  | `signoff sim signoff/sisal.toml integrator --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at cscale=1.2 -j 1 --out build/crossings/integrator-ff_passives` | 9da0aee | 0 | 1.1 |
+| integrator-ss_cold | ss, -40 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/integrator-ss_cold` | 54c731e | 0 | 1.4 |
+| integrator-ff_hot | ff, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/integrator-ff_hot` | 54c731e | 0 | 1.3 |
+| integrator-ss_passives | ss, 125 °C, 0.665 V, cscale 0.8, rscale 0.8 |  | `signoff sim signoff/sisal.toml integrator --corner ss --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8 -j 1 --out build/crossings/integrator-ss_passives` | 54c731e | 0 | 1.5 |
+| integrator-ff_passives | ff, -40 °C, 0.735 V, cscale 1.2, rscale 1.2 |  | `signoff sim signoff/sisal.toml integrator --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at cscale=1.2 -j 1 --out build/crossings/integrator-ff_passives` | 54c731e | 0 | 1.5 |
 | bias-ss_cold | ss, -40 °C, 0.665 V |  | `signoff sim signoff/sisal.toml bias --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/bias-ss_cold` | 9da0aee | 0 | 0.4 |
 | bias-ff_hot | ff, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml bias --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/bias-ff_hot` | 9da0aee | 0 | 0.4 |
 | bias-ss_passives | ss, 125 °C, 0.665 V, cscale 0.8, rscale 0.8 | cscale, rscale (the deck names neither, so the run was not made) |  | 9da0aee |  | 0.1 |
@@ -226,18 +221,13 @@ Each run is one `signoff sim` command with its own output folder under `build/cr
 | sampler-ff_passives | ff, -40 °C, 0.735 V, cscale 1.2, rscale 1.2 | cscale, rscale (the deck names neither, so the run was not made) |  | 9da0aee |  | 0.1 |
 | sampler-ss | ss, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml sampler --corner ss --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/sampler-ss` | 9da0aee | 0 | 0.6 |
 | sampler-ff | ff, -40 °C, 0.735 V |  | `signoff sim signoff/sisal.toml sampler --corner ff --at temp=-40 --at vdd=0.735 -j 1 --out build/crossings/sampler-ff` | 9da0aee | 0 | 0.5 |
-| integrator_swing-ss_cold | ss, -40 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/integrator_swing-ss_cold` | 9da0aee | 0 | 2.8 |
-| integrator_swing-ff_hot | ff, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/integrator_swing-ff_hot` | 9da0aee | 0 | 2.7 |
-| integrator_swing-ss_passives | ss, 125 °C, 0.665 V, cscale 0.8, rscale 0.8 |  | `signoff sim signoff/sisal.toml integrator_swing --corner ss --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8 -j 1 --out build/crossings/integrator_swing-ss_passives` | 9da0aee | 0 | 3.4 |
-| integrator_swing-ff_passives | ff, -40 °C, 0.735 V, cscale 1.2, rscale 1.2 |  | `signoff sim signoff/sisal.toml integrator_swing --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at cscale=1.2 -j 1 --out build/crossings/integrator_swing-ff_passives` | 9da0aee | 1 | 0.1 |
-| integrator_swing-ss | ss, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ss --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/integrator_swing-ss` | 9da0aee | 0 | 3.3 |
-| integrator_swing-ff | ff, -40 °C, 0.735 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ff --at temp=-40 --at vdd=0.735 -j 1 --out build/crossings/integrator_swing-ff` | 9da0aee | 1 | 0.1 |
+| integrator_swing-ss_cold | ss, -40 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ss --at temp=-40 --at vdd=0.665 -j 1 --out build/crossings/integrator_swing-ss_cold` | 54c731e | 0 | 3.7 |
+| integrator_swing-ff_hot | ff, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ff --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/integrator_swing-ff_hot` | 54c731e | 0 | 3.6 |
+| integrator_swing-ss_passives | ss, 125 °C, 0.665 V, cscale 0.8, rscale 0.8 |  | `signoff sim signoff/sisal.toml integrator_swing --corner ss --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8 -j 1 --out build/crossings/integrator_swing-ss_passives` | 54c731e | 0 | 3.7 |
+| integrator_swing-ff_passives | ff, -40 °C, 0.735 V, cscale 1.2, rscale 1.2 |  | `signoff sim signoff/sisal.toml integrator_swing --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at cscale=1.2 -j 1 --out build/crossings/integrator_swing-ff_passives` | 54c731e | 0 | 3.8 |
+| integrator_swing-ss | ss, 125 °C, 0.665 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ss --at temp=125 --at vdd=0.665 -j 1 --out build/crossings/integrator_swing-ss` | 54c731e | 0 | 3.6 |
+| integrator_swing-ff | ff, -40 °C, 0.735 V |  | `signoff sim signoff/sisal.toml integrator_swing --corner ff --at temp=-40 --at vdd=0.735 -j 1 --out build/crossings/integrator_swing-ff` | 54c731e | 0 | 3.7 |
 
 ## Blocks that stopped or missed a row
 
-| Run | What |
-|---|---|
-| integrator-ss_cold | integral_gain has no value |
-| integrator-ss_cold | the run stopped: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 9 more; see build/crossings/integrator-ss_cold/spec/integrator/ss_temp_-40.0_vdd_0.665/run.log |
-| integrator_swing-ff_passives | the run stopped: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/integrator_swing-ff_passives/spec/integrator_swing/ff_cscale_1.2_rscale_1.2_temp_-40.0_vdd_0.735/run.log |
-| integrator_swing-ff | the run stopped: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 2 more; see build/crossings/integrator_swing-ff/spec/integrator_swing/ff_temp_-40.0_vdd_0.735/run.log |
+No block stopped, and no row was missed.

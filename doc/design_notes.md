@@ -1334,3 +1334,117 @@ deck at tt read 205 and 233 s, which is the spread the machine's load gives. A d
 takes about 3.7 to 3.9 CPU-minutes against 10.9, and a ring run 3.4 to 3.9 against 8.4. With
 four divider runs and three ring runs, one whole CI run should take about 43 CPU-minutes less,
 an estimate from these runs.
+
+## Wire loads, crossings and the swallow-order fault
+
+### Doubled wire loads
+Nothing analog is drawn, so every bench that holds a row was run again with every wire load at
+0.3 fF (`make margins`, one `signoff sim` run a bench and corner), and the generated page
+"Wire-load margins" sets each row against the whole CI run of commit e239478 at 0.15 fF. Four rows
+miss with the doubled loads.
+
+| Row | Corner | 0.15 fF | 0.3 fF | Limit | Run at 0.3 fF |
+|---|---|---|---|---|---|
+| lock | ff | 4.31 ps | 7.96 ps | at most 5 ps | loop bench, ff, schematic |
+| bandwidth_low | ff | 8.57 MHz | 7.11 MHz | at least 8 MHz | model bench, ff, model with schematic parameters |
+| bandwidth_high | ss | 13.51 MHz | 13.15 MHz | at most 12 MHz | model bench, ss, model with schematic parameters |
+| static_phase_error | ss | 6.30 ps | 12.38 ps | at most 10 ps | offset bench, ss, schematic |
+
+The ring hardly moves. Its highest frequency at ss falls from 6.255 to 6.216 GHz, which keeps
+range_high, the row with the least margin of the ring, 3.6% above its limit (ring margin run, ss,
+schematic). The divider counts right at every corner and at ff at 125 °C and 0.665 V, while its
+power rises from 0.0137 to 0.0190 mW and its TRACK delay from 52.1 to 63.6 ps at tt (divider margin
+run, schematic).
+
+The model bench's paths run reads the integral step at trim 32 lower by 22% at tt, 8% at ss and 33%
+at ff with the doubled loads (its parameter files, against those of the CI run). That lowers the
+bandwidth and the peaking at every corner, and takes the least bandwidth at ff under 8 MHz. The
+integrator bench, though, moves by under 1% (integral_gain 0.007185 and 0.007192 at tt, schematic),
+so the two benches disagree on how the integral path follows its wire loads, and the cause has not
+been traced. The transistor loop at ff spans 7.96 ps over its last 16 cycles against 4.31 ps, and
+model_agreement at ss rises from 11.7 to 19.1% against its 20%. The offset bench's systematic part
+grows from 3.16 to 9.29 ps (offset bench, ss, schematic), so the sampler's and integrator's charge
+balance depends on the wire loads, and the layout will set it. These rows stand under the key
+wire_loads in the pending list.
+
+### Band search of the loop bench at ss
+The first loop run at ss with doubled loads stopped on its own error check (loop margin run, ss,
+schematic, first run). The band search runs each trial band for 3 ns and counts from the fourth to
+the twelfth rising edge, which needs about 3.9 GHz. Band 16, the first trial, ran at 3.52 GHz and
+its measure failed. The deck then went on as if the band were slow, which it was, but the failed
+measure voided the run. Each band run now lasts 4 ns, which counts down to about 2.9 GHz. The runs
+are made from uic, so the first 3 ns are the same run as before and every band that fitted in 3 ns
+reads the same. The second run at ss read every other band to the last printed digit of the first.
+The loop bench at tt with doubled loads gave the same lock_ps, spur_dbc, power_mw and
+model_error_pct to every printed digit with 4 ns band runs as with 3 ns ones (loop bench, tt,
+schematic, two runs).
+
+### Crossings
+Each block's shortest bench was run once at ss at -40 °C and 0.665 V, at ff at 125 °C and
+0.665 V, and with the passives against the transistors (`make crossings`, generated page
+"Crossings"). Every row met at every crossing where it was measured.
+
+The integrator bench stopped at ss at -40 °C because the DC operating point failed, with singular
+matrices at the internal nodes of the dummy switches, and the integrator swing bench stopped the
+same way at ff, at its own corner as well as with the passives at 1.2. Started from uic, the
+integrator at ss at -40 °C gives an integral step of 0.007025, and at tt, ss and ff 0.007176,
+0.006980 and 0.007353 against 0.007185, 0.006975 and 0.007357 from the operating point (integrator
+bench with uic, scratch copy, schematic). The swing bench at ff then gives 0.100 to 0.581 V. The
+integrator benches now start from uic, and the crossing runs of both benches were made again with
+that start.
+
+The model bench was run once at ss at -40 °C, since the integrator bench had failed there. It gives
+10.52 to 12.60 MHz and 1.18 dB (model bench, ss at -40 °C and 0.665 V, model with schematic
+parameters), so bandwidth_high misses there as it does at ss, by less. The ring bench feeds the
+proportional path from an ideal 10 µA and reads 2.14 GHz/V at ss at -40 °C against 1.51 at ss (ring
+bench, schematic),
+while the bias block gives 6.6 µA there against 10.3 µA at ss and 15.7 µA at ff at 125 °C (bias
+bench, schematic). The model bench, which takes the bias from the block, is the figure to read.
+
+The passives crossing reaches only the decks that name rscale or cscale. The bias, reference buffer
+and sampler decks name neither, so signoff refuses both parameters there, although their blocks
+hold R and C, and those runs were not made. The ring and divider decks name only cscale, on their
+50 fF output loads, which changed no figure. The buffer and the OTA hold no R or C.
+
+REFCLK leads REF by 276.7 ps at ff and by 227.9 ps at ff at 125 °C, against 17.7 ps at ss and a lag
+of 0.8 ps at ss at -40 °C (refbuf bench, schematic). No row holds it, since the sampler takes its
+instant from REF itself, but the logic's reference edge moves by that much over the corners.
+
+### Prescaler with its swallow pull-down in the old order
+The fault tests/faults/prescaler_swallow_order.patch puts the two series devices of the swallow
+pull-down back in the order they had before the fix of review finding L6. On a patched copy,
+`signoff sim signoff/sisal.toml divider --corner ff --at temp=125 --at vdd=0.665` counted 40 errors,
+10 in each of the four cases at 3 GHz and none at 6 GHz or above (divider bench, schematic), so
+divider_hot_low_supply fails. Its [[fault]] entry names that row, whose only point is ff at 125 °C
+and 0.665 V, so the fault costs one divider run, 295 s of CPU here.
+
+### CPU time
+Each time is the user and system time of one `signoff sim` command and the processes it waited
+for, with up to three commands at once beside other runs on the machine.
+
+| Run | Conditions | CPU time, min |
+|---|---|---|
+| loop bench, margin runs | tt, ss, ff at 0.3 fF | 18.6, 21.3, 21.9 |
+| loop bench, first margin run at ss, 3 ns band runs | ss at 0.3 fF | 18.3, stopped |
+| loop bench with 4 ns band runs, check | tt at 0.3 fF | 24.5 |
+| model bench, margin runs | tt, ss, ff at 0.3 fF | 5.1, 4.7, 4.2 |
+| model bench | ss, -40 °C, 0.665 V | 5.2 |
+| offset bench, margin run | ss at 0.3 fF | 13.3 |
+| divider bench, margin run of all four points | tt, ss, ff, ff at 125 °C and 0.665 V, 0.3 fF | 21.0 |
+| ring bench, margin runs | tt, ss, ff at 0.3 fF | 4.5, 5.9, 5.4 |
+| integrator bench, margin runs | tt, ss, ff at 0.3 fF | 1.0, 1.1, 1.4 |
+| ring bench, crossings | four crossings | 4.4 to 4.9 each |
+| divider bench, crossings | four crossings | 3.9 to 5.4 each |
+| integrator bench, crossings from uic | four crossings | 1.3 to 1.5 each |
+| integrator bench, crossings from the operating point | four crossings | 0.4 (stopped) to 1.1 |
+| integrator bench from uic, scratch copy | ss at -40 °C, tt, ss, ff | 1.3, 1.0, 1.0, 1.4 |
+| integrator swing bench, crossings and corners from uic | six runs | 3.6 to 3.8 each |
+| integrator swing bench, from the operating point | six runs | 2.7 to 3.4, and 0.1 for the two that stopped |
+| integrator swing bench from uic, scratch copy | ff | 3.2 |
+| bias, sampler benches, crossings and corners | four runs each | 0.4 to 0.8 each |
+| reference buffer, output buffer and OTA benches, crossings and corners | four runs each | under 0.1 each |
+| passives runs that signoff refused | six | under 0.1 each |
+| divider bench on the patched copy | ff at 125 °C and 0.665 V | 4.9 |
+
+These runs took about 276 CPU-minutes together. The margin runs that the wire-load page uses took
+129 of them and the crossing runs that the crossings page uses 70.
