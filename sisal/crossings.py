@@ -11,10 +11,10 @@ from sisal.sim_runs import Run, RunError, describe_conditions
 FOLDER = Path("build/crossings")
 OUTPUT = Path("doc/crossings.md")
 
-# Block benches in the order of the page; the rows of the first three are judged there
+# Block benches, in the order of the page
 BENCHES = ("ring", "divider", "integrator", "bias", "refbuf", "buffer", "ota", "sampler", "integrator_swing")
 
-# The ring and divider benches hold only their 50 fF output load, the others their blocks' R and C
+# The ring and divider benches hold no R or C but their 50 fF output loads
 PASSIVE_BENCHES = ("ring", "divider", "integrator", "integrator_swing", "bias", "refbuf", "sampler")
 
 

@@ -153,7 +153,9 @@ def changes(report_commit, records):
 
 
 def source(row):
-    return "model, schematic parameters" if row.bench == "model" else "schematic"
+    if row.bench == "model":
+        return "model, schematic parameters"
+    return "schematic against the model" if row.figure.startswith("model_") else "schematic"
 
 
 def write(rows, report_path, report_label, folder, output, root=Path("."), shown_path=None, report_commit=None):

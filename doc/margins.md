@@ -38,9 +38,9 @@ A margin is the distance inside the nearer limit in the row's unit, negative whe
 | lock | tt | at most 5 | ps | 2.9363 | 2.064 | 1.0576 | 3.942 | +1.88 | schematic | loop-tt |
 | lock | ss | at most 5 | ps | 0.90724 | 4.093 | 0.42655 | 4.573 | +0.481 | schematic | loop-ss |
 | lock | ff | at most 5 | ps | 4.3148 | 0.6852 | 7.9581 | -2.958 | -3.64 | schematic | loop-ff |
-| model_agreement | tt | at most 20 | % | 6.9458 | 13.05 | 7.2864 | 12.71 | -0.341 | schematic | loop-tt |
-| model_agreement | ss | at most 20 | % | 11.738 | 8.262 | 19.068 | 0.9322 | -7.33 | schematic | loop-ss |
-| model_agreement | ff | at most 20 | % | 8.9971 | 11 | 5.5766 | 14.42 | +3.42 | schematic | loop-ff |
+| model_agreement | tt | at most 20 | % | 6.9458 | 13.05 | 7.2864 | 12.71 | -0.341 | schematic against the model | loop-tt |
+| model_agreement | ss | at most 20 | % | 11.738 | 8.262 | 19.068 | 0.9322 | -7.33 | schematic against the model | loop-ss |
+| model_agreement | ff | at most 20 | % | 8.9971 | 11 | 5.5766 | 14.42 | +3.42 | schematic against the model | loop-ff |
 | spur | ss | at most -35 | dBc | -55.466 | 20.47 | -55.495 | 20.5 | +0.0296 | schematic | loop-ss |
 | power | tt | at most 12 | mW | 0.61199 | 11.39 | 0.62072 | 11.38 | -0.00873 | schematic | loop-tt |
 | static_phase_error | ss | at most 10 | ps | 6.299 | 3.701 | 12.38 | -2.38 | -6.08 | schematic | offset-ss |
