@@ -242,6 +242,25 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        181.7 CPU-minutes, and a fourth, with the cuts, 156.1 on a host that ran the same offset
        bench 33% slower than in the first. Each loop corner took 18 to 30 CPU-minutes. The budget
        is not held on a loaded host (``signoff/pending``).
+   * - L8
+     - With every wire load doubled, band 16 ran at 3.52 GHz at ss, and the loop bench's 3 ns
+       band runs, which need about 3.9 GHz to reach their twelfth edge, voided the run.
+     - minor
+     - Band runs of 4 ns. A loop run at tt gave every figure the same to the last digit.
+     - Loop bench at ss with 0.3 fF (``make margins``) and the whole CI run.
+   * - L9
+     - The integrator and integrator_swing benches failed their DC operating point at ss and
+       -40 °C and at ff, on the dummy switches' singular nodes.
+     - minor
+     - Both start from ``uic`` after their presets. The integral step moved by under 0.13% at
+       tt, ss and ff.
+     - Integrator crossings (``make crossings``) and the whole CI run.
+   * - L10
+     - With every wire load at 0.3 fF, lock at ff reads 7.96 ps, bandwidth_low at ff 7.11 MHz
+       and static_phase_error at ss 12.38 ps, and model_agreement at ss 19.07% of 20.
+     - serious
+     - None yet.
+     - doc/margins.md, key ``wire_loads`` in ``signoff/pending``.
 
 Review of the changed plan
 --------------------------
