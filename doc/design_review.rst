@@ -261,6 +261,14 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
      - serious
      - None yet.
      - doc/margins.md, key ``wire_loads`` in ``signoff/pending``.
+   * - L11
+     - With the passives 20% low at ss, the sampler's fixed switch charge lands on a smaller
+       hold, and the static phase error reads 12.24 ps against its 10 ps row (offset bench at ss
+       with rscale and cscale at 0.8, -6.77 ps with no mismatch).
+     - serious
+     - None yet.
+     - Offset bench with ``--at rscale=0.8 --at cscale=0.8``, key ``crossings`` in
+       ``signoff/pending``.
 
 Review of the changed plan
 --------------------------

@@ -1,0 +1,89 @@
+"""Passives against transistors on the benches whose decks never name rscale or cscale."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from sisal.blocks import _ERROR
+
+BENCHES = ("bias", "refbuf", "sampler")
+CROSSINGS = (("ss", 0.8), ("ff", 1.2))
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\b", re.M)
+
+
+class PassivesError(RuntimeError):
+    """A run that gives no figures to compare."""
+
+
+def scaled(deck, scale):
+    """The deck with the corner's rscale and cscale replaced by scale wherever it sets them.
+
+    signoff sets the corner's parameters both before the deck and after its .endc, and the later
+    line wins, so every one is replaced.
+    """
+    text = deck
+    for name in ("rscale", "cscale"):
+        pattern = re.compile(rf"^\.param {name}=\S+$", re.M)
+        if not pattern.search(text):
+            raise PassivesError(f"the deck never sets {name}")
+        text = pattern.sub(f".param {name}={scale:g}", text)
+    return text
+
+
+def figures(log):
+    """Every `name = value` a log prints; a name printed more than once keeps its last value."""
+    bad = _ERROR.search(log)
+    if bad:
+        raise PassivesError(f"the log holds an error: {bad.group(0).strip()}")
+    found = {name: float(value) for name, value in FIGURE.findall(log)}
+    if not found:
+        raise PassivesError("the log prints no figure")
+    return found
+
+
+def run_one(bench, corner, scale, folder):
+    out = folder / f"{bench}-{corner}"
+    command = ["signoff", "sim", "signoff/sisal.toml", bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    subprocess.run(command, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    runs = sorted((out / "spec" / bench).glob(f"{corner}*"))
+    if len(runs) != 1:
+        raise PassivesError(f"{bench} at {corner}: expected one run folder, found {len(runs)}")
+    run = runs[0]
+    nominal = figures((run / "run.log").read_text(errors="replace"))
+
+    # The same deck with the passives moved the other way
+    (run / "passives.sp").write_text(scaled((run / "run.sp").read_text(), scale))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(out / "spice")}
+    with open(run / "passives.log", "w") as log:
+        subprocess.run(["ngspice", "-b", "passives.sp"], cwd=run, env=environment, stdout=log,
+                       stderr=subprocess.STDOUT, check=True)
+    crossed = figures((run / "passives.log").read_text(errors="replace"))
+    return nominal, crossed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build/passives")
+    args = parser.parse_args(argv)
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    failed = False
+    for bench in BENCHES:
+        for corner, scale in CROSSINGS:
+            try:
+                nominal, crossed = run_one(bench, corner, scale, folder)
+            except (PassivesError, subprocess.CalledProcessError, OSError) as error:
+                print(f"{bench} {corner} with passives at {scale:g}: {error}", file=sys.stderr)
+                failed = True
+                continue
+            print(f"{bench} {corner}, passives {scale:g} against the corner's:")
+            for name in sorted(set(nominal) & set(crossed)):
+                print(f"  {name} {crossed[name]:.6g} against {nominal[name]:.6g}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1818,3 +1818,29 @@ for, with up to three commands at once beside other runs on the machine.
 
 These runs took about 276 CPU-minutes together. The margin runs that the wire-load page uses took
 129 of them and the crossing runs that the crossings page uses 70.
+
+### Passives against transistors where signoff refuses them
+signoff sim refuses `--at rscale` and `--at cscale` on the bias, refbuf and sampler benches, since
+their decks do not name the parameters, although the blocks that they instantiate hold every R and
+C. `python3 -m sisal.passives` stands in. It runs each of those benches at ss and ff through
+signoff, then runs the same deck again in plain ngspice with rscale and cscale at 0.8 at ss and at
+1.2 at ff, the passives against the transistors. Every figure below is from the schematic
+(`python3 -m sisal.passives --out /work/runs/passives`, one run of each).
+
+| Figure | ss | ss, passives 0.8 | ff | ff, passives 1.2 |
+|---|---|---|---|---|
+| Bias current to the OTA and prop, µA | 10.32 | 14.91 | 10.31 | 6.12 |
+| Preset tap VPM, V | 0.307 | 0.304 | 0.342 | 0.343 |
+| REFCLK against REF's crossing, ps | -17.7 | -177.1 | -276.7 | -87.7 |
+| Sampler pedestal on the hold, mV | 0.13 | 2.30 | 1.08 | -1.74 |
+| Sampler's share of the phase error at the hold, ps | -0.27 | -4.88 | -2.28 | 3.69 |
+
+The bias current follows its resistor, so the proportional and OTA currents move by -41% to +45%
+across this crossing, which is review case S3's spread made larger. The sampler's pedestal moves
+by 2 to 3 mV, since the switch charge is fixed while the hold shrinks or grows. The offset bench
+at ss with both scales at 0.8 (`signoff sim signoff/sisal.toml offset --corner ss --at rscale=0.8
+--at cscale=0.8`, schematic, 583 s of CPU for 17 runs) read spe_ps = 12.24 ps from seed 12, with
+-6.77 ps without mismatch and 2.99 ps rms, against 6.30, +3.16 and 2.03 ps at ss itself. The
+static phase error row therefore misses at this crossing, and the case stands under the key
+crossings in `signoff/pending`. The stand-in's runs took under a minute of CPU each.
+
