@@ -54,7 +54,7 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Random jitter at 6 GHz, 100 kHz to 100 MHz (jitter; jitter_stretch at 4 ps) | at most 5 ps | 3.25 | 3.30 | 3.52 | jitter bench, estimate from the schematic |
 | Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
 | Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
-| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007185 | 0.006975 | 0.007357 | integrator bench, schematic |
+| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007176 | 0.006980 | 0.007353 | integrator bench, schematic |
 | Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0018 | 0.0031 | 0.0018 | ring bench, schematic |
 | Share of the supply and temperature ranges held from the corner's calibration (drift_held) | 100% | 38.8 (unmet) | 28.0 (unmet) | 19.2 (unmet) | drift bench, schematic with the model's lock point |
 

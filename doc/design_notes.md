@@ -6,23 +6,26 @@ long runs. Figures name the run that gave them.
 ## Run time of the sign-off run
 
 The table gives each bench's CPU time in the last whole CI run of the design as it now stands
-(`time bash .ci/run` on a clean clone of e239478 with an empty HOME, eight cores, one ngspice thread
-a run). The loop and model benches report their own CPU time. For the deck benches the table gives
-the wall time of the run folder, which is one ngspice thread's time.
+(`time bash .ci/run` on a clean clone of b938d2d with an empty HOME, eight cores, one ngspice thread
+a run). The loop, model, jitter and drift benches report their own CPU time. For the deck benches
+the table gives the wall time of the run folder, which is one ngspice thread's time.
 
 | Bench | Runs in one sign-off | Time a run | Source |
 |---|---|---|---|
-| loop (transistor loop, block runs, offset deck and the model) | tt, ss, ff | 21.7, 23.7, 24.7 min | `cpu_s` |
-| model | tt, ss, ff, and again at each for the circuit fault | 4.3 to 5.0 min | `cpu_s` |
-| offset | ss | 14.6 min | the bench's own sum over its 17 runs |
-| divider | tt, ss, ff, ff at 125 °C and 0.665 V | 5.5 to 6.3 min | run folder |
-| ring | tt, ss, ff | 5.1 to 5.5 min | run folder |
-| integrator | tt, ss, ff | 1.2 to 1.3 min | ngspice's elapsed time |
-| logic | once, and again for the logic fault | 0.9 min | run folder |
+| loop (transistor loop, block runs, offset deck and the model) | tt, ss, ff | 14.6, 15.4, 15.9 min | `cpu_s` |
+| model | tt, ss, ff, and again at each for the circuit fault | 3.0 to 4.6 min | `cpu_s` |
+| offset | ss | 9.1 min | the bench's own sum over its 17 runs |
+| divider | tt, ss, ff, ff at 125 °C and 0.665 V, and that point again for the swallow-order fault | 4.1 to 6.0 min | run folder |
+| ring | tt, ss, ff | 5.1 to 5.7 min | run folder |
+| jitter | tt, ss, ff | 2.1 to 2.2 min | `cpu_s` |
+| drift | tt, ss, ff | 0.8 to 0.9 min | `cpu_s` |
+| integrator | tt, ss, ff | 0.8 to 1.0 min | ngspice's elapsed time |
+| logic | once, and again for the logic fault | 0.6 min | run folder |
 
-The whole CI run took 35 min 56 s and 156.1 CPU-minutes of user time, pytest (240 tests), the
-sign-off and both faults included, and ended in SIGNOFF OPEN with the same rows met and missed as
-before. The same time is not the same work on this machine. Four whole CI runs gave:
+The whole CI run took 30 min 58 s and 129.8 CPU-minutes of user time, pytest (318 tests), the
+sign-off and the three faults included, and ended in SIGNOFF OPEN with only the rows of
+`signoff/pending` missed. The same time is not the same work on this machine. Five whole CI runs
+gave:
 
 | CI run | Design | Wall | CPU-minutes | Loop corners, CPU-min | Offset bench, CPU-min |
 |---|---|---|---|---|---|
@@ -30,16 +33,17 @@ before. The same time is not the same work on this machine. Four whole CI runs g
 | 2 | b07ee1a, documents only | 37 min 30 s | 161.3 | 26.3, 25.7, 28.2 | 14.1 |
 | 3 | eaaa4d1, one test | 41 min 36 s | 181.7 | 26.7, 27.8, 29.6 | 14.3 |
 | 4 | e239478, the cuts below | 35 min 56 s | 156.1 | 21.7, 23.7, 24.7 | 14.6 |
+| 5 | b938d2d, with the jitter and drift benches and a third fault | 30 min 58 s | 129.8 | 14.6, 15.4, 15.9 | 9.1 |
 
-The offset bench did the same work in every run, and it took 33% longer in the fourth run than in
-the first. The first three runs differed in documents and one test only. The machine's stolen time
-stays under 0.2% of its user time (/proc/stat), and eight copies of the model bench's counter deck
-side by side took 21 to 28 s of CPU each, against 22 to 27 s for one alone, so the spread comes
-from the host outside this machine, not from the runs sharing its cores. Scaled by the offset
-bench's ratio, the fourth run would have taken about 117 CPU-minutes on the first run's host
-(estimate), against 129.9 for the work before the cuts. The budget of 150 CPU-minutes is therefore met on a quiet host and missed on a loaded one,
-and the key ci_cpu stays in `signoff/pending` with these figures. Each loop corner stayed under 30
-CPU-minutes in every run, ff only just in the third.
+The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6 and 9.1
+minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat), and eight
+copies of the model bench's counter deck side by side took 21 to 28 s of CPU each, against 22 to
+27 s for one alone, so the spread comes from the host outside this machine, not from the runs
+sharing its cores. The fifth run, with about 20 CPU-minutes of new benches and faults (the jitter
+and drift benches at three corners and the divider fault, an estimate from their own times),
+stayed under the 150 CPU-minutes of the budget, but on a host as loaded as in the third run the
+same work would take about 200 (estimate, by the offset bench's ratio). Each loop corner stayed
+under 30 CPU-minutes in every run, ff only just in the third.
 
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
