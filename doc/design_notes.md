@@ -24,7 +24,7 @@ the table gives the wall time of the run folder, which is one ngspice thread's t
 
 The whole CI run took 30 min 58 s and 129.8 CPU-minutes of user time, pytest (318 tests), the
 sign-off and the three faults included, and ended in SIGNOFF OPEN with only the rows of
-`signoff/pending` missed. The same time is not the same work on this machine. Five whole CI runs
+`signoff/pending` missed. The same time is not the same work on this machine. Six whole CI runs
 gave:
 
 | CI run | Design | Wall | CPU-minutes | Loop corners, CPU-min | Offset bench, CPU-min |
@@ -34,15 +34,17 @@ gave:
 | 3 | eaaa4d1, one test | 41 min 36 s | 181.7 | 26.7, 27.8, 29.6 | 14.3 |
 | 4 | e239478, the cuts below | 35 min 56 s | 156.1 | 21.7, 23.7, 24.7 | 14.6 |
 | 5 | b938d2d, with the jitter and drift benches and a third fault | 30 min 58 s | 129.8 | 14.6, 15.4, 15.9 | 9.1 |
+| 6 | c0cd7a2, the passives stand-in and documents | 34 min 19 s | 158.4 | 17.8, 19.2, 19.2 | 12.4 |
 
-The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6 and 9.1
+The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1 and 12.4
 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat), and eight
 copies of the model bench's counter deck side by side took 21 to 28 s of CPU each, against 22 to
 27 s for one alone, so the spread comes from the host outside this machine, not from the runs
 sharing its cores. The fifth run, with about 20 CPU-minutes of new benches and faults (the jitter
 and drift benches at three corners and the divider fault, an estimate from their own times),
-stayed under the 150 CPU-minutes of the budget, but on a host as loaded as in the third run the
-same work would take about 200 (estimate, by the offset bench's ratio). Each loop corner stayed
+stayed under the 150 CPU-minutes of the budget. The sixth run, the same work an hour later with
+one small Python module more, took 158.4, and on a host as loaded as in the third run it would
+take about 200 (estimate, by the offset bench's ratio). Each loop corner stayed
 under 30 CPU-minutes in every run, ff only just in the third.
 
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
