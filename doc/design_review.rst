@@ -240,7 +240,8 @@ divider runs at the crossings were read for faults. Each finding is kept here wi
        blocks``.
      - CPU times in the design notes. Three whole CI runs of the same design took 129.9, 161.3 and
        181.7 CPU-minutes, and a fourth, with the cuts, 156.1 on a host that ran the same offset
-       bench 33% slower than in the first. Each loop corner took 18 to 30 CPU-minutes. The budget
+       bench 33% slower than in the first. With the jitter and drift benches and three faults,
+       two more runs took 129.8 and 158.4. Each loop corner took 15 to 30 CPU-minutes. The budget
        is not held on a loaded host (``signoff/pending``).
    * - L8
      - With every wire load doubled, band 16 ran at 3.52 GHz at ss, and the loop bench's 3 ns
