@@ -78,12 +78,14 @@ clears LOCK and sets LOL. With auto relock the sequencer presets VCTRL and close
 the same band and trim, moving at most two bands before it stops with CAL_FAIL. A restart or a
 write of NDIV recalibrates at the new supply and temperature.
 
-Nothing analog is drawn, so the margins are read with every local wire load doubled to 0.3 fF
-(doc/margins.md, `make margins`). There lock at ff reads 7.96 ps, bandwidth_low at ff 7.11 MHz and
-the static phase error at ss 12.38 ps, all past their rows, and the range at ss holds at 6.22 GHz.
-At the crossings of the ranges (doc/crossings.md, `make crossings`) every row held where it was
-measured, except the static phase error at ss with the passives 20% low, 12.24 ps (offset bench).
-Both stand in `signoff/pending`.
+Nothing analog is drawn, so the margins are read with every local wire load doubled to 0.3 fF,
+in runs of their own outside the sign-off (doc/margins.md, `make margins`, which names each run).
+There lock at ff reads 7.96 ps (loop bench, schematic), bandwidth_low at ff 7.11 MHz (model bench,
+model) and the static phase error at ss 12.38 ps (offset bench, schematic), all past their rows,
+and the range at ss holds at 6.22 GHz (ring bench, schematic). At the crossings of the ranges
+(doc/crossings.md, `make crossings`) every row held where it was measured, except the static phase
+error at ss with the passives 20% low, 12.24 ps (offset bench at ss with rscale and cscale at 0.8,
+schematic). Both stand in `signoff/pending`.
 
 The loop bench searches the band at the middle preset as the control logic does, refines the
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter

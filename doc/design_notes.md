@@ -5,9 +5,10 @@ long runs. Figures name the run that gave them.
 
 ## Run time of the sign-off run
 
-The table gives each bench's CPU time in the last whole CI run of the design as it now stands
-(`time bash .ci/run` on a clean clone of b938d2d with an empty HOME, eight cores, one ngspice thread
-a run). The loop, model, jitter and drift benches report their own CPU time. For the deck benches
+The table gives each bench's CPU time in the fifth whole CI run (`time bash .ci/run` on a clean
+clone of b938d2d with an empty HOME, eight cores, one ngspice thread a run), which ran the benches
+and faults that the design now has. The sixth run, of the final code commit c0cd7a2, ran the same
+benches and is in the second table with its loop corners. The loop, model, jitter and drift benches report their own CPU time. For the deck benches
 the table gives the wall time of the run folder, which is one ngspice thread's time.
 
 | Bench | Runs in one sign-off | Time a run | Source |
@@ -22,7 +23,7 @@ the table gives the wall time of the run folder, which is one ngspice thread's t
 | integrator | tt, ss, ff | 0.8 to 1.0 min | ngspice's elapsed time |
 | logic | once, and again for the logic fault | 0.6 min | run folder |
 
-The whole CI run took 30 min 58 s and 129.8 CPU-minutes of user time, pytest (318 tests), the
+The fifth CI run took 30 min 58 s and 129.8 CPU-minutes of user time, pytest (318 tests), the
 sign-off and the three faults included, and ended in SIGNOFF OPEN with only the rows of
 `signoff/pending` missed. The same time is not the same work on this machine. Six whole CI runs
 gave:
