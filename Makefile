@@ -6,7 +6,7 @@ CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
 
-.PHONY: all loop logic model offset jitter test pytest signoff blocks margins crossings behavioural plots phase-noise $(BLOCK_BENCHES) clean
+.PHONY: all loop logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -17,6 +17,10 @@ loop:
 # the control logic's reset test and co-simulated cases
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the stock OpenROAD flow, placed, routed and timed, in build/flow
+flow:
+	bash flow/run.sh
 
 # model bench at one corner: block runs, the logic against the model, bandwidth over N
 model:
@@ -74,6 +78,7 @@ behavioural:
 # plots for doc/, from the last whole sign-off run at tt
 plots:
 	$(PYTHON) -m sisal.plots build/signoff/sisal/spec/loop/tt build/signoff/sisal/spec/ring/tt doc
+	$(PYTHON) -m sisal.plots layout build/signoff/sisal/spec/flow/tt doc/logic_layout.png
 
 # phase noise by source for doc/, from a jitter run folder (the whole sign-off run's at ff by default)
 JITTER_RUN ?= build/signoff/sisal/spec/jitter/ff

@@ -1,4 +1,4 @@
-"""Lock transient, ring tuning and phase noise plots from signoff run folders."""
+"""Lock transient, ring tuning, phase noise and logic layout plots from signoff run folders."""
 
 import csv
 import os
@@ -17,6 +17,7 @@ GENERATOR = "sisal/plots.py"
 PHASE_COLUMNS = ("cycle", "time_s", "phase_error_ps")
 BANDS = 32
 VCTRL = ("0.20", "0.325", "0.45")
+LAYOUT_IMAGE = "reports/asap7/sisal_logic/base/final_routing.webp.png"
 
 
 class PlotError(Exception):
@@ -87,12 +88,20 @@ def caption(figure):
                 fontsize=7, color="grey")
 
 
-def save(figure, path):
+def save(figure, path, colors=None):
     # Written beside the target and renamed, so a failure leaves no partial PNG.
     path = Path(path)
     partial = path.with_name(path.name + ".partial")
     try:
         figure.savefig(partial, format="png", dpi=100, metadata={"Software": GENERATOR})
+        if colors:
+            # A layout's fine detail compresses badly, so it is stored with a small palette.
+            from PIL import Image, PngImagePlugin
+            info = PngImagePlugin.PngInfo()
+            info.add_text("Software", GENERATOR)
+            with Image.open(partial) as picture:
+                reduced = picture.convert("RGB").quantize(colors=colors)
+            reduced.save(partial, format="PNG", pnginfo=info, optimize=True)
         os.replace(partial, path)
     finally:
         plt.close(figure)
@@ -176,24 +185,64 @@ def phase_noise(offsets, columns, corner):
     return figure
 
 
-def phase_noise_main(arguments):
+def single_plot(arguments, usage, draw, colors=None):
+    """One plot from one run folder: draw(folder) reads the folder and returns the figure."""
     if len(arguments) != 2:
-        print("usage: python3 -m sisal.plots phase-noise JITTER_RUN_FOLDER OUT_PNG", file=sys.stderr)
+        print(f"usage: python3 -m sisal.plots {usage} OUT_PNG", file=sys.stderr)
         return 2
     folder, out = Path(arguments[0]), Path(arguments[1])
     try:
-        offsets, columns = read_phase_noise(folder / "phase_noise.csv")
+        figure = draw(folder)
     except PlotError as problem:
         print(f"plots: {problem}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    save(phase_noise(offsets, columns, folder.resolve().name), out)
+    save(figure, out, colors=colors)
     return 0
+
+
+def phase_noise_main(arguments):
+    def draw(folder):
+        offsets, columns = read_phase_noise(folder / "phase_noise.csv")
+        return phase_noise(offsets, columns, folder.resolve().name)
+    return single_plot(arguments, "phase-noise JITTER_RUN_FOLDER", draw)
+
+
+def read_layout_image(folder):
+    """The routed logic as OpenROAD draws it at the end of the flow (an RGB or RGBA array)."""
+    path = Path(folder) / LAYOUT_IMAGE
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    if not path.read_bytes().startswith(b"\x89PNG\r\n\x1a\n"):
+        raise PlotError(f"{path} is not a PNG image")
+    image = plt.imread(path)
+    if image.ndim != 3 or image.shape[0] < 100 or image.shape[1] < 100:
+        raise PlotError(f"{path} is not a whole picture of the layout")
+    return image
+
+
+def logic_layout(image, title):
+    figure, axes = plt.subplots(figsize=(4, 4.2))
+    # Every fourth pixel is enough for a picture of the placement and routing density.
+    axes.imshow(image[::4, ::4, :3], interpolation="antialiased")
+    axes.set_axis_off()
+    axes.set_title(title, fontsize=10)
+    caption(figure)
+    figure.tight_layout()
+    return figure
+
+
+def layout_main(arguments):
+    def draw(folder):
+        return logic_layout(read_layout_image(folder), "sisal_logic routed on asap7, stock OpenROAD flow")
+    return single_plot(arguments, "layout FLOW_RUN_FOLDER", draw, colors=32)
 
 
 def main(arguments):
     if arguments[:1] == ["phase-noise"]:
         return phase_noise_main(arguments[1:])
+    if arguments[:1] == ["layout"]:
+        return layout_main(arguments[1:])
     if len(arguments) != 3:
         print("usage: python3 -m sisal.plots LOOP_RUN_FOLDER RING_RUN_FOLDER OUT_FOLDER", file=sys.stderr)
         return 2

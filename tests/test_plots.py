@@ -118,3 +118,31 @@ def test_phase_noise_table_missing_or_garbled_fails(tmp_path):
     table.write_text(table.read_text().replace("hold_dbc_hz", "hold", 1))
     with pytest.raises(plots.PlotError, match="dBc/Hz"):
         plots.read_phase_noise(table)
+
+
+def flow_folder(base):
+    image = base / "flow" / plots.LAYOUT_IMAGE
+    image.parent.mkdir(parents=True)
+    picture = np.zeros((400, 400, 4))
+    picture[100:300, 100:300] = (0.2, 0.8, 0.2, 1.0)
+    import matplotlib.pyplot as pyplot
+    pyplot.imsave(image, picture)
+    return base / "flow"
+
+
+def test_layout_plot_written(tmp_path):
+    out = tmp_path / "logic_layout.png"
+    assert plots.main(["layout", str(flow_folder(tmp_path)), str(out)]) == 0
+    data = out.read_bytes()
+    assert data.startswith(PNG_SIGNATURE) and b"sisal/plots.py" in data and len(data) < 100_000
+    assert plots.main(["layout", str(tmp_path / "nowhere"), str(tmp_path / "other.png")]) == 1
+    assert not (tmp_path / "other.png").exists()
+
+
+def test_layout_image_missing_or_not_png_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_layout_image(tmp_path)
+    image = flow_folder(tmp_path) / plots.LAYOUT_IMAGE
+    image.write_bytes(b"RIFF....WEBPVP8 ")
+    with pytest.raises(plots.PlotError, match="not a PNG"):
+        plots.read_layout_image(tmp_path / "flow")

@@ -58,8 +58,22 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0018 | 0.0031 | 0.0018 | ring bench, schematic |
 | Share of the supply and temperature ranges held from the corner's calibration (drift_held) | 100% | 38.8 (unmet) | 28.0 (unmet) | 19.2 (unmet) | drift bench, schematic with the model's lock point |
 
-The logic's flow rows have no bench yet. Every row that is not met or not built stands in
-`signoff/pending` with its reason and best figure.
+Every row that is not met or not built stands in `signoff/pending` with its reason and best
+figure.
+
+The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
+routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner
+loaded at a time. These rows come from the routed layout, not from the schematic corners above.
+
+| Row | Limit | Slow | Fast | Run |
+|---|---|---|---|---|
+| Worst setup slack, 5% derate (setup_slack_slow, setup_slack_fast) | at least 0 ps | +590.7 | +795.4 | flow bench, routed layout |
+| Worst hold slack, 5% derate (hold_slack_slow, hold_slack_fast) | at least 0 ps | +63.3 | +19.5 | flow bench, routed layout |
+| Derate read back from the timer (flow_derate) | at least 5% | 5.00 | 5.00 | flow bench, routed layout |
+| REFCLK and DIVCLK periods in the SDC (ref_clock_period, div_clock_period) | at most 4000 and 1000 ps | 4000, 1000 | 4000, 1000 | flow bench, routed layout |
+| Violations left by the detailed router (route_violations) | 0 | 0 | | flow bench, routed layout |
+
+![The control logic routed on asap7](doc/logic_layout.png)
 
 The jitter is an estimate, since ngspice's devices are silent in a transient. The jitter bench
 reads the ring's impulse sensitivity from small charge kicks on its nodes and the device noise
@@ -135,7 +149,7 @@ The ring bench also gives the ring's gain and the proportional path's gain in th
 | prescaler | `spice/prescaler.sp` | 26 | TSPC 2/3 prescaler, MC high divides by 3 |
 | counter | `spice/counter.sp` | 130 | Twisted-ring counter of TSPC flops with pulse swallowing; TRACK, PH1, PH2 and DIVCLK decoded from it |
 | sisal | `spice/sisal.sp` | 0 | Top level, wiring only |
-| logic | `rtl/*.sv` | about 1550 cells | Start-up sequencer, band search, trim, lock detection and register block (doc/control_logic.md) |
+| logic | `rtl/*.sv` | 1773 cells | Start-up sequencer, band search, trim, lock detection and register block (doc/control_logic.md) |
 
 The loop locks at the rising zero crossing of REF. The sampling instant is the falling edge of
 TRACK, which ends the last prescaler cycle of each count. PH1 follows it and passes the held
@@ -173,7 +187,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 `make ring`, `make divider`, `make model` and the other block targets run one bench at one
 corner (`CORNER=ss make ring`), `make offset` runs the mismatch seeds at ss, `make jitter` the
 jitter estimate at ss, `make phase-noise` redraws its plot from a jitter run, `make logic` runs
-the logic bench, `make blocks` runs every block bench at every corner, `make behavioural` closes
+the logic bench, `make flow` takes the logic through the OpenROAD flow into `build/flow`,
+`make blocks` runs every block bench at every corner, `make behavioural` closes
 the loop on ideal blocks in plain ngspice, `make margins` and `make crossings` run the benches
 with doubled wire loads and at the crossings of the ranges and write doc/margins.md and
 doc/crossings.md, and `make plots` redraws the plots in `doc/` from the
@@ -182,7 +197,10 @@ in `build/signoff/`, with each bench's deck and log. The CPU time of each bench 
 doc/design_notes.md.
 
 The logic bench needs Icarus Verilog (`iverilog`, version 13) and cocotb, which
-`requirements.txt` installs. The Yosys test needs `yosys` with its built-in `read_slang`.
+`requirements.txt` installs. The Yosys test needs `yosys` with its built-in `read_slang`. The flow
+bench needs OpenROAD and the OpenROAD flow scripts with their asap7 platform under `$FLOW_HOME`,
+and KLayout for the flow's GDS. The flow's own `make lvs` fails as installed, so the flow stops
+at `make finish`.
 
 ## Layout of the repository
 
@@ -190,6 +208,7 @@ The logic bench needs Icarus Verilog (`iverilog`, version 13) and cocotb, which
 |---|---|
 | `spice/` | One subcircuit a block |
 | `rtl/` | Control logic, one SystemVerilog module a file |
+| `flow/` | The logic's flow script, its configuration for the stock flow, the SDC and the timing script |
 | `benches/` | ngspice decks (ring, divider, loop template, block benches, the model bench's block decks) and the logic's reset test |
 | `sisal/` | The loop model (`model.py`), block measurements (`blocks.py`), the model and loop benches (`bench.py`), the loop runner, the offset bench, the co-simulation of the logic, measurements and the plot generator |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |

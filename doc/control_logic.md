@@ -240,3 +240,20 @@ it.
 returns the lock time and the band, trim and D that the logic chose, and
 `sisal.cosim.calibrate(params_path, ndiv, workdir)` stops once the trim is written. Both build the
 Icarus binary once in `workdir` and raise when the run does not reach lock or the trim.
+
+## Layout
+
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (`flow/run.sh`), with
+synthesis at the slow corner and repair at the slow and fast corners. The SDC (`flow/constraint.sdc`,
+in ps) clocks REFCLK at 4 ns and DIVCLK at 1 ns, since the divided clock reaches 750 MHz during
+the band search, and applies a 5% derate either way with 20 ps of clock uncertainty. The two
+clocks are asynchronous to each other, because the count crosses as a Gray code and the watchdog
+by a two-flop handshake. The register bus and the codes to the macro get 800 ps of input and
+output budget against REFCLK, and the reset input is a false path, since reset_sync releases it in
+each domain.
+
+The flow bench times the routed layout on its extracted parasitics with one corner's Liberty loaded
+at a time and prints the worst setup and hold slack at each, the derate as the timer applies it,
+both periods and the detailed router's count of violations. Its figures are in the README and the
+run notes in doc/design_notes.md.
+

@@ -427,6 +427,53 @@ band.
 `synth` in Yosys prints "The network is combinational" from ABC. It comes from ABC's sequential
 pass and shows on a four-flip-flop accumulator as well, so it is not a warning about this RTL;
 read_slang itself reads the RTL with no warning.
+## Logic through the stock flow
+
+`flow/run.sh` takes the RTL through the kit's stock OpenROAD flow for asap7 to `make finish`, with
+`flow/config.mk` and the SDC `flow/constraint.sdc`, and then times the routed layout with
+`flow/timing.tcl`, once with the slow Liberty loaded and once with the fast one, on the flow's
+extracted parasitics (6_final.spef). The derate is read back from the timer, as the worst path's
+arrival with the SDC's derates over its arrival with none. The router's count comes from its own
+report, 5_route_drc.rpt. The flow's `make lvs` fails as installed, so the flow stops at `finish`.
+
+The logic maps to 1773 cells, 253 of them flip-flops with asynchronous reset, in 237 µm² (synthesis
+at the slow corner), placed at 40% utilization in a 28.4 µm square die. Both clocks have wide
+margins. In the bench's run the worst setup slack was +590.7 ps at the slow corner and +795.4 ps
+at the fast one, both on the reference watchdog's count in the DIVCLK domain, and the worst hold slack +63.3 and +19.5 ps (run
+folder build/signoff/sisal/spec/flow of `signoff sim signoff/sisal.toml flow`, routed layout).
+
+| Flow run | Setting | Router violations, first iteration | CPU time | Wall time |
+|---|---|---|---|---|
+| 1 | 40% utilization, density 0.60, 4 threads | 442 | 19.3 min | 9 min 45 s |
+| 2 | 30% utilization, density 0.50, 1 thread | 418 | 17.6 min | 18 min 30 s |
+| 3 | as run 1, 1 thread | 442 | 17.7 min | 18 min 28 s |
+| 4 | as run 1, area mapping, no timing-driven passes after placement, 4 threads | 381 | 18.8 min | 10 min 9 s |
+| 5 | as run 4, top routing layer M5, 2 threads | 386 | 18.3 min | 13 min 29 s |
+| 6 | as run 4, 55% utilization, density 0.70, 2 threads | 353 | 18.6 min | 13 min 34 s |
+
+Every run ended with no violation and the same slacks within 3 ps. The detailed router takes about
+ten of the eighteen CPU-minutes and pin access another three (it runs once for global routing and
+again for detailed routing), whatever the density, the layers or the threads, so the flow costs
+about 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two threads. Under
+`signoff sim signoff/sisal.toml flow` the script saw one processor, so the flow ran on one thread,
+in 17.5 CPU-minutes and 17 min 55 s, with the figures of run 4 to the last digit.
+
+### Checks of the routed layout outside the flow
+Two checks were run once by hand on run 1's layout and are not in CI. OpenROAD's `drt::check_drc`
+on 5_2_route.odb and on 6_final.odb, with the router's own rules, gave 28 markers each where the
+router had reported none:
+five M2 wire ends at y = 3.96 µm and one M3 end at x = 3.96 µm (spacing and end-of-line keep-out),
+and one M3 minimum-width marker. The cause was not traced. KLayout's deck of the platform
+(`make drc`, 11 CPU-minutes) gave 79 markers on the GDS, most of them inside the kit's own cells
+(LIG, LISD, GATE, V0 and M1 rules) and 16 of M4 spacing. The route_violations row holds the
+router's count, which is what the specification's row names, and neither of these counts is judged.
+
+### Die too small
+The planted layout fault (`tests/faults/die_too_small.patch`) pastes the die of the flow's
+smoke-test example (16.2 µm square) in place of the utilization. Global placement stops with the
+cells at 134% of the core (GPL-0301) after 1.3 CPU-minutes, so no router count is left to read and
+the route_violations row fails.
+
 ## Divider on a fast, hot die at low supply
 
 ### Prescaler dividing by three with MC low
