@@ -10,6 +10,31 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "flow"
 FLOW_HOME = os.environ.get("FLOW_HOME", "")
 LIBRARY = Path(FLOW_HOME) / "platforms" / "asap7" / "lib" / "NLDM"
+# The tiny netlist's parasitics: one net of 1 fF, the rest none
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "tiny"
+*DATE "none"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 PS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET inverted 1.0
+*CONN
+*I invert:Y O
+*I capture:D I
+*I divided:D I
+*CAP
+1 inverted 1.0
+*END
+"""
 LIBS = " ".join(str(LIBRARY / name) for name in (
     "asap7sc7p5t_INVBUF_RVT_SS_nldm_220122.lib.gz", "asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib"))
 
@@ -27,7 +52,7 @@ def results(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tiny")
     made = openroad(CASE / "make_db.tcl", CASE=str(CASE), RESULTS=str(folder))
     assert made.returncode == 0, made.stdout + made.stderr
-    shutil.copy(CASE / "tiny.spef", folder / "6_final.spef")
+    (folder / "6_final.spef").write_text(SPEF)
     return folder
 
 

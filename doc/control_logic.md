@@ -257,3 +257,7 @@ at a time and prints the worst setup and hold slack at each, the derate as the t
 both periods and the detailed router's count of violations. Its figures are in the README and the
 run notes in doc/design_notes.md.
 
+A planted fault (`tests/faults/divclk_period_copied.patch`) copies the DIVCLK clock from the
+REFCLK line with its 4 ns period. The flow closes on the easier constraint, and the
+div_clock_period row catches the 4000 ps that the timer holds.
+

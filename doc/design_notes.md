@@ -22,6 +22,7 @@ the table gives the wall time of the run folder, which is one ngspice thread's t
 | drift | tt, ss, ff | 0.8 to 0.9 min | `cpu_s` |
 | integrator | tt, ss, ff | 0.8 to 1.0 min | ngspice's elapsed time |
 | logic | once, and again for the logic fault | 0.6 min | run folder |
+| flow | once, and again for the layout fault | 17.8 min | the sum of the flow's own step times, in the seventh CI run |
 
 The fifth CI run took 30 min 58 s and 129.8 CPU-minutes of user time, pytest (318 tests), the
 sign-off and the three faults included, and ended in SIGNOFF OPEN with only the rows of
@@ -36,6 +37,7 @@ gave:
 | 4 | e239478, the cuts below | 35 min 56 s | 156.1 | 21.7, 23.7, 24.7 | 14.6 |
 | 5 | b938d2d, with the jitter and drift benches and a third fault | 30 min 58 s | 129.8 | 14.6, 15.4, 15.9 | 9.1 |
 | 6 | c0cd7a2, the passives stand-in and documents | 34 min 19 s | 158.4 | 17.8, 19.2, 19.2 | 12.4 |
+| 7 | 5c12771, with the flow bench and its first fault | 42 min 59 s | 197.2 | 22.2, 23.1, 24.1 | 14.6 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1 and 12.4
 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat), and eight
@@ -439,8 +441,9 @@ report, 5_route_drc.rpt. The flow's `make lvs` fails as installed, so the flow s
 The logic maps to 1773 cells, 253 of them flip-flops with asynchronous reset, in 237 µm² (synthesis
 at the slow corner), placed at 40% utilization in a 28.4 µm square die. Both clocks have wide
 margins. In the bench's run the worst setup slack was +590.7 ps at the slow corner and +795.4 ps
-at the fast one, both on the reference watchdog's count in the DIVCLK domain, and the worst hold slack +63.3 and +19.5 ps (run
-folder build/signoff/sisal/spec/flow of `signoff sim signoff/sisal.toml flow`, routed layout).
+at the fast one, both on the reference watchdog's count in the DIVCLK domain, and the worst hold
+slack +63.3 and +19.5 ps (`signoff sim signoff/sisal.toml flow`, run folder
+build/signoff/sisal.sim.flow/spec/flow/tt, routed layout).
 
 | Flow run | Setting | Router violations, first iteration | CPU time | Wall time |
 |---|---|---|---|---|
@@ -452,27 +455,35 @@ folder build/signoff/sisal/spec/flow of `signoff sim signoff/sisal.toml flow`, r
 | 6 | as run 4, 55% utilization, density 0.70, 2 threads | 353 | 18.6 min | 13 min 34 s |
 
 Every run ended with no violation and the same slacks within 3 ps. The detailed router takes about
-ten of the eighteen CPU-minutes and pin access another three (it runs once for global routing and
-again for detailed routing), whatever the density, the layers or the threads, so the flow costs
-about 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two threads. Under
+ten of the eighteen CPU-minutes with its own pin access, and global routing's pin access two more,
+whatever the density, the layers or the threads, so the flow costs about 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two threads. Under
 `signoff sim signoff/sisal.toml flow` the script saw one processor, so the flow ran on one thread,
 in 17.5 CPU-minutes and 17 min 55 s, with the figures of run 4 to the last digit.
 
 ### Checks of the routed layout outside the flow
 Two checks were run once by hand on run 1's layout and are not in CI. OpenROAD's `drt::check_drc`
 on 5_2_route.odb and on 6_final.odb, with the router's own rules, gave 28 markers each where the
-router had reported none:
-five M2 wire ends at y = 3.96 µm and one M3 end at x = 3.96 µm (spacing and end-of-line keep-out),
-and one M3 minimum-width marker. The cause was not traced. KLayout's deck of the platform
+router had reported none: five M2 wire ends at y = 3.96 µm and one M3 end at x = 3.96 µm
+(spacing and end-of-line keep-out), and one M3 minimum-width marker. The cause was not traced. KLayout's deck of the platform
 (`make drc`, 11 CPU-minutes) gave 79 markers on the GDS, most of them inside the kit's own cells
 (LIG, LISD, GATE, V0 and M1 rules) and 16 of M4 spacing. The route_violations row holds the
 router's count, which is what the specification's row names, and neither of these counts is judged.
 
-### Die too small
-The planted layout fault (`tests/faults/die_too_small.patch`) pastes the die of the flow's
-smoke-test example (16.2 µm square) in place of the utilization. Global placement stops with the
-cells at 134% of the core (GPL-0301) after 1.3 CPU-minutes, so no router count is left to read and
-the route_violations row fails.
+### The layout fault
+The planted fault (`tests/faults/divclk_period_copied.patch`) copies the DIVCLK clock from the
+REFCLK line of the SDC with its 4 ns period left in, so the divided-clock domain is timed at
+250 MHz. The flow still closes, and the flow bench reads the period back from the timer as
+4000 ps, so the div_clock_period row fails.
+
+The first fault pasted the die of the flow's smoke-test example (16.2 µm square) in place of the
+utilization. Global placement stopped with the cells at 134% of the core (GPL-0301) after 1.3
+CPU-minutes, so the bench ended with no figure. The sign-off's fault check counts a row that
+gives no value as an error, not as a row that went from pass to fail, and refused the fault in the
+seventh whole CI run. A die that places but does not route needs the density raised with it, and
+dies of 19.5 and 21 µm at densities of 0.90 and 0.80 (86% and 73% of the core) still routed
+globally without overflow (flow runs to `make grt` by hand, 5.5 and 5.2 CPU-minutes), so such a
+fault would leave its mark only in the detailed router, at many times the flow's own CPU time.
+The period fault costs one more run of the flow.
 
 ## Divider on a fast, hot die at low supply
 
