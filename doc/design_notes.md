@@ -22,11 +22,11 @@ the table gives the wall time of the run folder, which is one ngspice thread's t
 | drift | tt, ss, ff | 0.8 to 0.9 min | `cpu_s` |
 | integrator | tt, ss, ff | 0.8 to 1.0 min | ngspice's elapsed time |
 | logic | once, and again for the logic fault | 0.6 min | run folder |
-| flow | once, and again for the layout fault | 17.8 min | the sum of the flow's own step times, in the seventh CI run |
+| flow | once, and again for the layout fault | 16.1 to 17.8 min | the sum of the flow's own step times, in the seventh and eighth CI runs |
 
 The fifth CI run took 30 min 58 s and 129.8 CPU-minutes of user time, pytest (318 tests), the
 sign-off and the three faults included, and ended in SIGNOFF OPEN with only the rows of
-`signoff/pending` missed. The same time is not the same work on this machine. Six whole CI runs
+`signoff/pending` missed. The same time is not the same work on this machine. Eight whole CI runs
 gave:
 
 | CI run | Design | Wall | CPU-minutes | Loop corners, CPU-min | Offset bench, CPU-min |
@@ -38,9 +38,10 @@ gave:
 | 5 | b938d2d, with the jitter and drift benches and a third fault | 30 min 58 s | 129.8 | 14.6, 15.4, 15.9 | 9.1 |
 | 6 | c0cd7a2, the passives stand-in and documents | 34 min 19 s | 158.4 | 17.8, 19.2, 19.2 | 12.4 |
 | 7 | 5c12771, with the flow bench and its first fault | 42 min 59 s | 197.2 | 22.2, 23.1, 24.1 | 14.6 |
+| 8 | 2e917cb, with the flow bench and the period fault | 44 min 17 s | 192.6 | 20.0, 20.5, 21.2 | 13.2 |
 
-The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1 and 12.4
-minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat), and eight
+The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
+14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat), and eight
 copies of the model bench's counter deck side by side took 21 to 28 s of CPU each, against 22 to
 27 s for one alone, so the spread comes from the host outside this machine, not from the runs
 sharing its cores. The fifth run, with about 20 CPU-minutes of new benches and faults (the jitter
@@ -49,6 +50,13 @@ stayed under the 150 CPU-minutes of the budget. The sixth run, the same work an 
 one small Python module more, took 158.4, and on a host as loaded as in the third run it would
 take about 200 (estimate, by the offset bench's ratio). Each loop corner stayed
 under 30 CPU-minutes in every run, ff only just in the third.
+
+The logic's flow bench added 16.1 CPU-minutes in the eighth run, and its layout fault reruns the
+whole flow for another 16.1, since the fault's row is read from the routed layout. The eighth run,
+with every bench and fault that the design now has, took 192.6
+CPU-minutes and 44 min 17 s, and ended in SIGNOFF OPEN with only bandwidth_high and drift_held of
+`signoff/pending` missed and all four faults caught. The three loop corners (61.7 CPU-minutes) and
+the flow with its fault (32.2) are half of it.
 
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
