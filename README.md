@@ -63,7 +63,8 @@ figure.
 
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
 routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner
-loaded at a time. These rows come from the routed layout, not from the schematic corners above.
+loaded at a time. These rows come from the routed layout of the same whole sign-off run, not from
+the schematic corners above.
 
 | Row | Limit | Slow | Fast | Run |
 |---|---|---|---|---|
@@ -149,7 +150,7 @@ The ring bench also gives the ring's gain and the proportional path's gain in th
 | prescaler | `spice/prescaler.sp` | 26 | TSPC 2/3 prescaler, MC high divides by 3 |
 | counter | `spice/counter.sp` | 130 | Twisted-ring counter of TSPC flops with pulse swallowing; TRACK, PH1, PH2 and DIVCLK decoded from it |
 | sisal | `spice/sisal.sp` | 0 | Top level, wiring only |
-| logic | `rtl/*.sv` | 1773 cells | Start-up sequencer, band search, trim, lock detection and register block (doc/control_logic.md) |
+| logic | `rtl/*.sv` | 1773 cells (flow bench, synthesis) | Start-up sequencer, band search, trim, lock detection and register block (doc/control_logic.md) |
 
 The loop locks at the rising zero crossing of REF. The sampling instant is the falling edge of
 TRACK, which ends the last prescaler cycle of each count. PH1 follows it and passes the held

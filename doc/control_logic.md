@@ -260,4 +260,3 @@ run notes in doc/design_notes.md.
 A planted fault (`tests/faults/divclk_period_copied.patch`) copies the DIVCLK clock from the
 REFCLK line with its 4 ns period. The flow closes on the easier constraint, and the
 div_clock_period row catches the 4000 ps that the timer holds.
-

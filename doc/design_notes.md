@@ -41,9 +41,9 @@ gave:
 | 8 | 2e917cb, with the flow bench and the period fault | 44 min 17 s | 192.6 | 20.0, 20.5, 21.2 | 13.2 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
-14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat), and eight
-copies of the model bench's counter deck side by side took 21 to 28 s of CPU each, against 22 to
-27 s for one alone, so the spread comes from the host outside this machine, not from the runs
+14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
+and eight copies of the model bench's counter deck side by side took 21 to 28 s of CPU each,
+against 22 to 27 s for one alone, so the spread comes from the host outside this machine, not from the runs
 sharing its cores. The fifth run, with about 20 CPU-minutes of new benches and faults (the jitter
 and drift benches at three corners and the divider fault, an estimate from their own times),
 stayed under the 150 CPU-minutes of the budget. The sixth run, the same work an hour later with
@@ -53,8 +53,7 @@ under 30 CPU-minutes in every run, ff only just in the third.
 
 The logic's flow bench added 16.1 CPU-minutes in the eighth run, and its layout fault reruns the
 whole flow for another 16.1, since the fault's row is read from the routed layout. The eighth run,
-with every bench and fault that the design now has, took 192.6
-CPU-minutes and 44 min 17 s, and ended in SIGNOFF OPEN with only bandwidth_high and drift_held of
+with every bench and fault that the design now has, took 192.6 CPU-minutes and 44 min 17 s, and ended in SIGNOFF OPEN with only bandwidth_high and drift_held of
 `signoff/pending` missed and all four faults caught. The three loop corners (61.7 CPU-minutes) and
 the flow with its fault (32.2) are half of it.
 
@@ -462,9 +461,12 @@ build/signoff/sisal.sim.flow/spec/flow/tt, routed layout).
 | 5 | as run 4, top routing layer M5, 2 threads | 386 | 18.3 min | 13 min 29 s |
 | 6 | as run 4, 55% utilization, density 0.70, 2 threads | 353 | 18.6 min | 13 min 34 s |
 
-Every run ended with no violation and the same slacks within 3 ps. The detailed router takes about
-ten of the eighteen CPU-minutes with its own pin access, and global routing's pin access two more,
-whatever the density, the layers or the threads, so the flow costs about 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two threads. Under
+Runs 1 to 3 were the stock flow's `make finish` by hand and runs 4 to 6 `flow/run.sh`, each in a
+folder of its own, timed by `/usr/bin/time`. Every run ended with no violation and the same slacks
+within 3 ps. The detailed router takes about ten of the eighteen CPU-minutes with its own pin
+access, and global routing's pin access two more, whatever the density, the layers or the threads,
+so the flow costs 16 to 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two
+threads. Under
 `signoff sim signoff/sisal.toml flow` the script saw one processor, so the flow ran on one thread,
 in 17.5 CPU-minutes and 17 min 55 s, with the figures of run 4 to the last digit.
 
@@ -472,8 +474,8 @@ in 17.5 CPU-minutes and 17 min 55 s, with the figures of run 4 to the last digit
 Two checks were run once by hand on run 1's layout and are not in CI. OpenROAD's `drt::check_drc`
 on 5_2_route.odb and on 6_final.odb, with the router's own rules, gave 28 markers each where the
 router had reported none: five M2 wire ends at y = 3.96 µm and one M3 end at x = 3.96 µm
-(spacing and end-of-line keep-out), and one M3 minimum-width marker. The cause was not traced. KLayout's deck of the platform
-(`make drc`, 11 CPU-minutes) gave 79 markers on the GDS, most of them inside the kit's own cells
+(spacing and end-of-line keep-out), and one M3 minimum-width marker. The cause was not traced.
+KLayout's deck of the platform (`make drc`, 11 CPU-minutes) gave 79 markers on the GDS, most of them inside the kit's own cells
 (LIG, LISD, GATE, V0 and M1 rules) and 16 of M4 spacing. The route_violations row holds the
 router's count, which is what the specification's row names, and neither of these counts is judged.
 
@@ -481,7 +483,8 @@ router's count, which is what the specification's row names, and neither of thes
 The planted fault (`tests/faults/divclk_period_copied.patch`) copies the DIVCLK clock from the
 REFCLK line of the SDC with its 4 ns period left in, so the divided-clock domain is timed at
 250 MHz. The flow still closes, and the flow bench reads the period back from the timer as
-4000 ps, so the div_clock_period row fails.
+4000 ps, so the div_clock_period row fails (`flow/run.sh` on a patched copy by hand, 18.2
+CPU-minutes, and the fault stage of the eighth CI run).
 
 The first fault pasted the die of the flow's smoke-test example (16.2 µm square) in place of the
 utilization. Global placement stopped with the cells at 134% of the core (GPL-0301) after 1.3
@@ -490,7 +493,8 @@ gives no value as an error, not as a row that went from pass to fail, and refuse
 seventh whole CI run. A die that places but does not route needs the density raised with it, and
 dies of 19.5 and 21 µm at densities of 0.90 and 0.80 (86% and 73% of the core) still routed
 globally without overflow (flow runs to `make grt` by hand, 5.5 and 5.2 CPU-minutes), so such a
-fault would leave its mark only in the detailed router, at many times the flow's own CPU time.
+fault would show only in the detailed router, which takes ten of the flow's eighteen CPU-minutes
+on the clean layout already.
 The period fault costs one more run of the flow.
 
 ## Divider on a fast, hot die at low supply
