@@ -6,7 +6,7 @@ SISAL ring tuning bench
 .include ../spice/prescaler.sp
 
 * run settings, set from the control loop
-.param b4=0 b3=0 b2=0 b1=0 b0=0 t5=1 tlow=0 seg=2n pmode=0 hold=0
+.param b4=0 b3=0 b2=0 b1=0 b0=0 t5=1 tlow=0 seg=2n pmode=0 vmode=0 hold=0
 .param tstart=0.5n
 
 * code drivers
@@ -41,10 +41,11 @@ Xtl vdd 0 tlb trimlow bench_inverter
 Vhold holdb 0 {vdd*(1-hold)}
 Xhold vdd 0 holdb preset bench_inverter
 
-* control voltages: three segments of VCTRL, or XP stepped at mid window
-Vctrl vctrl 0 pwl(0 {0.2+0.125*pmode} {tstart+seg} {0.2+0.125*pmode} {tstart+seg+10p} 0.325 {tstart+2*seg} 0.325 {tstart+2*seg+10p} {0.45-0.125*pmode})
+* control voltages: three segments of VCTRL; XP stepped at mid window; or VCTRL stepped over
+* 85 mV about the middle, for the ring's local gain where the loop locks
+Vctrl vctrl 0 pwl(0 {0.2+0.125*pmode-0.0425*vmode} {tstart+seg} {0.2+0.125*pmode-0.0425*vmode} {tstart+seg+10p} {0.325+0.0425*vmode} {tstart+2*seg} {0.325+0.0425*vmode} {tstart+2*seg+10p} {0.45-0.125*pmode})
 Vcmr vcmr 0 0.35
-Vxp xp 0 pwl(0 {0.35-0.05*pmode} {tstart+seg} {0.35-0.05*pmode} {tstart+seg+10p} {0.35+0.05*pmode})
+Vxp xp 0 pwl(0 {0.35-0.05*pmode*(1-vmode)} {tstart+seg} {0.35-0.05*pmode*(1-vmode)} {tstart+seg+10p} {0.35+0.05*pmode*(1-vmode)})
 Ibprop 0 ibprop 10u
 
 * device under test and its loads
@@ -171,7 +172,8 @@ while k < 32
 end
 let kvco = (fhigh[best] - flow[best])/0.25
 
-* proportional gain at that band: TRIM 32, 63 and 0, then TRIM 32 with PRESET high
+* proportional gain at that band: TRIM 32, 63 and 0, TRIM 32 with PRESET high, and the ring's
+* own gain to VCTRL about the middle of the window
 let bit4 = floor(best/16)
 let bit3 = floor(best/8) - 2*floor(best/16)
 let bit2 = floor(best/4) - 2*floor(best/8)
@@ -187,50 +189,72 @@ let segv = settle + 10/(0.95e9*fmid[best]) + 0.77e-12
 alterparam seg = $&segv
 alterparam pmode = 1
 let stopv = start + 2*segv
-let gains = vector(4)
-let tsethigh = vector(4)
-let tsetlow = vector(4)
-let tsethold = vector(4)
+let wait = 0
+let gains = vector(5)
+let tsethigh = vector(5)
+let tsetlow = vector(5)
+let tsethold = vector(5)
+let tsetv = vector(5)
+let steps = vector(5)
 let tsethigh[0] = 1
-let tsetlow[0] = 0
 let tsethigh[1] = 1
-let tsetlow[1] = 1
 let tsethigh[2] = 0
+let tsethigh[3] = 1
+let tsethigh[4] = 1
+let tsetlow[0] = 0
+let tsetlow[1] = 1
 let tsetlow[2] = 0
+let tsetlow[3] = 0
+let tsetlow[4] = 0
 let tsethold[0] = 0
 let tsethold[1] = 0
 let tsethold[2] = 0
-let tsethigh[3] = 1
-let tsetlow[3] = 0
 let tsethold[3] = 1
+let tsethold[4] = 0
+let tsetv[0] = 0
+let tsetv[1] = 0
+let tsetv[2] = 0
+let tsetv[3] = 0
+let tsetv[4] = 1
+let steps[0] = 0.1
+let steps[1] = 0.1
+let steps[2] = 0.1
+let steps[3] = 0.1
+let steps[4] = 0.085
 let pass = 0
-while pass < 4
+while pass < 5
   let th = tsethigh[pass]
   let tl = tsetlow[pass]
   let tp = tsethold[pass]
+  let tv = tsetv[pass]
   alterparam t5 = $&th
   alterparam tlow = $&tl
   alterparam hold = $&tp
+  alterparam vmode = $&tv
   reset
   save vdd clk
   tran 3p $&stopv uic
   let vth = 0.5*v(vdd)[length(v(vdd))-1]
   let tda = start + settle
-  let tdb = start + segv + settle
+  let tdb = start + segv + settle + wait
   meas tran ta1 when v(clk)=$&vth rise=1 td=$&tda
   meas tran ta2 when v(clk)=$&vth rise=9 td=$&tda
   meas tran tb1 when v(clk)=$&vth rise=1 td=$&tdb
   meas tran tb2 when v(clk)=$&vth rise=9 td=$&tdb
-  if (ta2 gt tdb - settle) or (tb2 gt stopv)
+  if (ta2 gt tdb - settle - wait) or (tb2 gt stopv)
     echo "Error: proportional pass $&pass: a count ran past its segment"
   end
-  let gains[pass] = (8e-9/(tb2 - tb1) - 8e-9/(ta2 - ta1))/0.1
+  let stepsize = steps[pass]
+  let gains[pass] = (8e-9/(tb2 - tb1) - 8e-9/(ta2 - ta1))/stepsize
   destroy $curplot
   let pass = pass + 1
 end
 let prop_gain = gains[0]
 let trim_ratio = gains[1]/gains[2]
 let preset_gain = gains[3]
+let kvco_mid = gains[4]
+let prop_over_kvco = prop_gain/kvco_mid
+let mid_over_band = kvco_mid/kvco
 
 echo f_low_ghz = $&f_low_ghz
 echo f_high_ghz = $&f_high_ghz
@@ -241,6 +265,9 @@ echo band_6g = $&best
 echo prop_ghz_per_v = $&prop_gain
 echo prop_trim_ratio = $&trim_ratio
 echo preset_prop_ghz_per_v = $&preset_gain
+echo kvco_mid_ghz_per_v = $&kvco_mid
+echo prop_over_kvco = $&prop_over_kvco
+echo kvco_mid_over_band = $&mid_over_band
 .endc
 
 .end

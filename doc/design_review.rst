@@ -311,3 +311,138 @@ in them and got only the specification, the first plan and the change page.
        3.1 ps ahead at ss after the PMOS was halved. The offset bench counts the instant in its
        total.
      - Sampler bench (``sample_delay_ps``) at tt, ss and ff, offset bench at ss.
+
+Review of the calibrated loop
+-----------------------------
+
+The netlists under ``spice/`` and the figures and waveforms of a whole sign-off run of the
+calibrated loop on a clean clone, with the crossing and fit runs named below, were read for
+faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The trim counts one of the loop's two gains. The transconductor's gain over Kvco was
+       0.559, 0.691 and 0.424 at tt, ss and ff (ring bench of the whole CI run), and the model
+       bench read bandwidth_high 13.51 MHz at ss, 12.60 MHz at ss and -40 °C, and 13.09 MHz at
+       ff, 125 °C and 0.665 V, so the spread follows temperature as much as process.
+     - serious
+     - A fourth attempt at the path through the ring's control leg made the leg linear (83 slvt
+       fins at 60 nm, local gain within 13% of the chord that D counts, against 26 to 74% for
+       the lvt leg) and gave the model the island as a state. Its ring bench met every range
+       row, but the ratio read 8.5% high at ss, the model bench read 3.70 dB of peaking at tt
+       and 2.77 dB at ss, and the calibration failed at ff at N = 12 (design notes). The
+       transconductor stays. The ring bench now reads the proportional gain over the ring's
+       local gain and the bend as figures.
+     - Rows ``prop_over_kvco`` (ring bench) and ``bandwidth_high`` (model bench), both in
+       ``signoff/pending`` with four recorded attempts.
+
+Review of the fourth attempt's plan
+-----------------------------------
+
+The fourth attempt's change page was reviewed before it was built by a reviewer who had no part
+in it and got only the specification, the first plan and the change page. The attempt is not in
+the design, so each fix below says what was done in the attempt or what a fifth one needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The bandwidth budget does not close: the bend still spreads 16% from ss to ff, one count
+       of D is 3.2% at ss, and with the presets, the trim step and the ratio the worst sum is
+       22 to 25% against 17%.
+     - serious
+     - Not built. A map from D and N to TRIM with a fitted bend, or a leg without the bend.
+     - Model bench at ss and ff (the attempt read 7.43 to 10.57 MHz at tt).
+   * - P2
+     - VPROP's load grows with the code, so its share of XP falls from about 0.9 at TRIM 0 to
+       0.7 at TRIM 63 and the proportional gain does not follow 20 + TRIM.
+     - serious
+     - Measured in the attempt: 0.93 to 0.76 at tt (paths run), 3.40 times over the codes
+       against 4.15 (ring bench). A dummy gate steered opposite each unit would hold the load.
+     - Ring bench's ``prop_trim_ratio``, model bench's paths run.
+   * - P3
+     - The transfer switch's charge on XP, the plate's reset and the wider XP gate reach the
+       sample, and the static phase error at TRIM 0 is already 0.5 ps inside its row.
+     - serious
+     - Dummies on both sides of the transfer switch in the attempt. Not run through the offset
+       bench with the attempt's prop.
+     - Offset bench at ss.
+   * - P4
+     - No break before make between the reset and the transfer; at ss and low supply the reset
+       may leave 10 to 20% of the step; PH1 leaves little time for the plate at N = 12.
+     - serious
+     - Two more inverters before the transfer: a gap of 18, 26 and 13 ps and a reset of 58, 96
+       and 35 ps at tt, ss and ff (scratch deck of prop). The slow, cold crossing was not run.
+     - Block deck of prop at the corners.
+   * - P5
+     - The lag needs more than one state: VCTRL itself dips until PH2, the lag follows the code,
+       and far from lock the slvt fins leave triode.
+     - moderate
+     - The attempt's model carries the dip and a lag per code read from the paths run (0.60 to
+       0.44 at tt). The paths run then read the integral step at about twice the integrator
+       bench's, and peaking at 3.70 dB.
+     - Model bench, loop bench.
+   * - P6
+     - The island's reset charge reaches the floating VCTRL hold at every PH1.
+     - moderate
+     - Not built. A VCTRL hold several times the island, with an OTA that settles it in PH2.
+     - Loop bench's spur.
+   * - P7
+     - The plate loads the sampler's hold in PH1, which moves both paths' share of the sample.
+     - moderate
+     - Measured in the attempt's paths run (XP share 0.31 against 0.36).
+     - Integrator and model benches.
+   * - P8
+     - The slvt reset switch on VPROP leaks at 125 °C across the proportional step.
+     - moderate
+     - Not built. lvt or longer switches on VPROP.
+     - Hold test of prop at ff and 125 °C.
+   * - P9
+     - The slvt leg moves the range: the top band at ff reaches 11.3 GHz and the lowest band at
+       ss only just clears 6 GHz.
+     - moderate
+     - Seen in the attempt's model bench at ff, where band 0 at the middle preset ran at
+       3.25 GHz and the calibration failed at N = 12.
+     - Model bench at ff, ring bench.
+   * - P10
+     - The plate's reset returns its charge into VCMR.
+     - moderate
+     - Not built. A separate low-impedance tap, or a larger last capacitor on VCMR.
+     - Sampler and offset benches.
+   * - P11
+     - A ratio bench that steps XP from a source skips the sampler, the counter's phases and
+       the chord that D counts.
+     - moderate
+     - The attempt's ring bench drove PH1 after each step and printed the bend as well. REF
+       through the sampler was not built into it.
+     - Ring bench.
+   * - P12
+     - A TRIM write while running, a PRESET release against PH1, the ring stopped with PRESET
+       low, and REF lost leave VPROP off VCTRL.
+     - moderate
+     - Not built. TRIM and NDIV only with PRESET high, the reset forced while EN is low.
+     - Logic bench cases.
+   * - P13
+     - The kT/C of Cp's reset and the leg's own noise are missing from the noise budget.
+     - minor
+     - Not built in the jitter bench of the design, whose path is the transconductor.
+     - Jitter bench.
+   * - P14
+     - The loop's CPU time grows with the path's devices and its short reset.
+     - minor
+     - Not run on the attempt.
+     - Loop bench's CPU time.

@@ -56,6 +56,7 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007176 | 0.006980 | 0.007353 | integrator bench, schematic |
 | Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0018 | 0.0031 | 0.0018 | ring bench, schematic |
+| Proportional gain over the ring's local gain, TRIM 32 (prop_over_kvco) | 0.382 to 0.422 (tt ±5%) | 0.402 | 0.564 (unmet) | 0.275 (unmet) | ring bench, schematic, `signoff sim` of the ring bench |
 | Share of the supply and temperature ranges held from the corner's calibration (drift_held) | 100% | 38.8 (unmet) | 28.0 (unmet) | 19.2 (unmet) | drift bench, schematic with the model's lock point |
 
 Every row that is not met or not built stands in `signoff/pending` with its reason and best

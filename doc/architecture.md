@@ -87,7 +87,9 @@ This path is not in the design, which keeps the transconductor in `prop`. Two at
 design reached 24.6 and 9.61 ps of lock_ps at tt, and the third, built into a copy of the design
 with the loop bench's refined start, met lock_tt with 1.83 ps, but its model missed
 model_agreement and its bandwidth needs a new trim numerator (loop and model benches, schematic;
-design notes). The sizes below are those of the third attempt.
+design notes). A fourth made the leg linear (83 slvt fins at 60 nm) and gave the model the island
+as a state, and missed peaking at tt and ss and the calibration at ff (below). The sizes below are
+those of the third attempt.
 
 The ring's frequency follows VCTRL through one NMOS leg on its virtual ground. The first
 proportional path was a weak-inversion transconductor whose current was injected into that virtual
@@ -191,6 +193,21 @@ With the path, the project would hold the ratio with a row of its own, prop_over
 the ring bench: the proportional gain over the ring's gain at the same point, within ±5% of its
 value at tt (0.545 in the third attempt's copy), at every corner.
 
+### The fourth attempt
+
+The lvt leg bends. Its local gain in the 6 GHz bands is 1.50, 1.26 and 1.74 times the chord
+between VCTRL = 0.20 and 0.45 V at tt, ss and ff, so D, which counts the chord, misjudges both
+loop gains by a factor that follows the corner. An slvt leg of 83 fins at 60 nm stays in triode
+over the window and gives 1.04, 0.99 and 1.13 (ring runs of the leg alone, schematic). The fourth
+attempt used that leg with the network above, a dummy on each side of the transfer switch and a
+break before make between the reset and the transfer. Its ring bench met every range row and read
+prop_over_kvco 0.470, 0.510 and 0.452, 8.5% high at ss, because Cp follows the passives while the
+units' gates follow the transistors. The model bench read 7.43 to 10.57 MHz and 3.70 dB at tt and
+8.11 to 10.04 MHz and 2.77 dB at ss, and the calibration failed at ff, where band 0 ran at 3.25 GHz
+at the middle preset (design notes). A path of this kind needs Cp made of the leg's own device, a
+load on VPROP that does not follow the code, a VCTRL hold several times the island, and the ring's
+lowest band moved down at ff.
+
 ## Integral gain as a capacitor ratio
 
 The integral step per cycle, gi, is the share of the held sample that reaches the integral input
@@ -216,4 +233,5 @@ by its corner spread (model bench, tt and ss, model with schematic parameters). 
 comparison also shows the model's proportional response faster than the transistors', so these
 readings may be high. The ring's bend between the presets is also larger
 than the 5% above, 22 to 55% over the corners in the ring bench, so that line must be rewritten, or
-D taken over a narrower interval about the lock point.
+D taken over a narrower interval about the lock point. The ring bench now prints the bend as
+kvco_mid_over_band with the transconductor too, and an slvt leg would bring it to within 13%.

@@ -1180,15 +1180,78 @@ ended in CAL_FAIL at N = 16. Each point now starts after the window before it,
 holds PRESET for 0.35 ns and then gives one PH1, and its window opens 0.9 ns after the change. The
 probe then read VPROP within 4 mV of VCTRL. The runs in the tables above were made after the fix.
 
+### Attempt 4: a linear slvt leg and a model of the island
+The fourth attempt rebuilt the third's path on the present design and changed two things. The
+lvt leg bends across the window, so D, which counts the chord between the presets, and the loop,
+which acts through the local gain, disagree by a factor that follows the corner. Ring runs of the
+leg alone with every band at tt, ss and ff (scratch decks, schematic, XP legs on a separate gate)
+put the local gain at 1.50, 1.26 and 1.74 times the chord in the 6 GHz bands for the lvt leg of
+64 fins at 40 nm, and 1.04, 0.99 and 1.13 for 83 slvt fins at 60 nm, whose fins stay in triode
+over the whole window. With 52 fins on a gate stepped alone beside a leg of 100, the ring moved by
+0.504 to 0.511 of the leg's local gain at every corner and band. The transconductor, run the same way
+with the bias block, reads 0.45, 0.62 and 0.32 of the local gain at tt, ss and ff, and a linear
+leg does not help it (0.48, 0.68 and 0.32). The leg of the attempt was therefore slvt at 60 nm,
+split into 20 fixed fins on VPROP and binary units steered by TRIM, with the switched-capacitor
+network of the third attempt, a dummy on each side of the transfer switch and a break before make
+of 13 to 26 ps between the reset and the transfer (scratch deck of prop at tt, ss and ff). The
+model gained the island as a state. At each reset it moves toward VCTRL by a lag read from the
+paths run, all of the leg sees it until PH2, and the linearised loop carries it as a pole. A
+pytest case checks the state against its closed form, and the plant against the z-domain transfer.
+
+The ring bench of the attempt (`signoff sim signoff/sisal.toml ring`, schematic, with PH1 driven
+after each XP step) met every range and overlap row.
+
+| Ring bench, band nearest 6 GHz | tt | ss | ff |
+|---|---|---|---|
+| Lowest band at 0.20 V, highest at 0.45 V | 2.44, 8.55 GHz | 1.97, 6.42 GHz | 2.94, 11.33 GHz |
+| Least overlap | 52.4% | 30.4% | 57.9% |
+| Local gain over the chord (kvco_mid_over_band) | 1.04 | 1.00 | 1.13 |
+| Proportional gain over the local gain (prop_over_kvco) | 0.470 | 0.510 | 0.452 |
+| Proportional gain, TRIM 63 over TRIM 0 | 3.40 | 3.56 | 3.18 |
+
+The ratio missed its 5% at ss (+8.5%). VPROP takes Cp/(Cp + Cg) of the plate's step, and Cp
+follows the passives while the gates of the units follow the transistors, so the share is 0.81
+at ss and 0.72 at ff against 0.75 at tt. The same share falls from 0.93 at TRIM 0 to 0.76 at TRIM 63 (paths run
+at tt), since each code moves more gates onto VPROP, so the proportional gain grows 3.4 times over
+the codes where the integral gain grows 4.15 times.
+
+The model bench (`signoff sim signoff/sisal.toml model`, model with schematic parameters, the
+RTL's numerator of 2075) missed its rows.
+
+| Model bench | tt | ss | ff |
+|---|---|---|---|
+| Bandwidth over N = 12 to 24 | 7.43 to 10.57 MHz | 8.11 to 10.04 MHz | calibration failed at N = 12 |
+| Peaking | 3.70 dB | 2.77 dB | |
+| Integral step at TRIM 32 from the paths run | 0.0130 | 0.0169 | 0.0152 |
+| VPROP's share of XP, TRIM 0 to 63 | 0.93 to 0.76 | 0.95 to 0.83 | 0.91 to 0.66 |
+| Island's lag per reset, TRIM 0 to 63 | 0.60 to 0.44 | 0.67 to 0.44 | 0.41 to 0.49 |
+| CPU | 353 s | 355 s | |
+
+Three faults showed. At ff the slvt leg's current at the middle preset put band 0 at 3.25 GHz,
+so no band reached 3 GHz there and the logic's calibration failed at N = 12, though the ring bench
+met range_low at 0.20 V (2.94 GHz). Peaking rose to 3.7 dB, because the paths run read an integral
+step near twice the integrator bench's 0.0072. The island shares its charge with VCTRL's hold at
+every reset while VCTRL floats, and the integrator restores VCTRL in PH2, so the run's VCTRL steps
+carry the island's history and the fit of the integral step no longer separates them. Whether the
+transistor loop sees the larger step too was not run. The bandwidth also spread by 1.42 over N at
+tt, with its peaks at N = 16 and 22, where the lock point sits where the slvt curve flattens.
+
+What the attempt leaves for a fifth: Cp as a MOS capacitor of the leg's own device, so VPROP's
+share follows the gates; a dummy gate load steered opposite each unit, so that share and the lag no
+longer follow the code; a VCTRL hold several times the island, which needs an OTA that settles it
+in PH2; and a ring whose lowest band at the middle preset stays under 3 GHz at ff. A design review
+of the attempt's plan (design review, review of the fourth attempt) found the same faults before
+the runs and adds the reset switch's leakage at 125 °C and the code changes while running. The
+attempt is not in the design. The ring bench took 7.3 minutes of one thread at tt and the model
+bench 5.9 CPU-minutes at tt and ss, on a machine shared with four other benches.
+
 ### Where the path stands
 At the same trim numerator the third attempt's widest bandwidth was 15.26 MHz at ss against 15.86
 MHz at tt, a ratio of 0.96, where the transconductor gives 1.27 (14.61 against 11.47 MHz, whole CI
-run with Cint 456 fF). The path therefore removes the corner spread that S3 describes. What it
-still needs is a model that follows the integral step's lag on VPROP, a trim numerator set on
-that model, a loop corner under 30 CPU-minutes (it took 27 to 33) and a ring bench nearer its
-former cost (8 CPU-minutes a corner). Until then bandwidth_high stands in `signoff/pending` with the
-transconductor's figure at ss.
-
+run with Cint 456 fF). The path therefore removes the corner spread that S3 describes, but neither
+the third nor the fourth attempt met the rows that the transconductor meets. bandwidth_high and
+the ratio row prop_over_kvco stand in `signoff/pending` with the transconductor's figures and four
+recorded attempts.
 
 ## Model bench on the merged design
 
@@ -1401,6 +1464,14 @@ bench at ff, schematic), and the least overlap by up to 3.4 points of a per cent
 The figures before are from the last whole CI run, the figures after from one `signoff sim` run of
 the changed bench at each corner. ss is the corner with the least margin, on range_high (6.24 GHz
 against at least 6.0 GHz).
+
+A fifth pass now steps VCTRL by 85 mV about the middle of the window in the chosen band, which
+gives the ring's local gain (kvco_mid_ghz_per_v), the proportional gain over it (row
+prop_over_kvco) and the bend against the band-end chord (kvco_mid_over_band). With the
+transconductor they read 3.486, 2.685 and 4.243 GHz/V, 0.402, 0.564 and 0.275, and 1.391, 1.225
+and 1.541 at tt, ss and ff, every other figure the same to the printed digit (`signoff sim
+signoff/sisal.toml ring` at each corner, schematic). The three runs took 467, 480 and 445 s of one
+thread, beside seven other runs on the eight cores.
 
 ### CPU time
 | Run (schematic) | Before | After |
