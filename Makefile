@@ -6,7 +6,7 @@ CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
 
-.PHONY: all loop logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots phase-noise $(BLOCK_BENCHES) clean
+.PHONY: all loop logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots cold-start phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -76,9 +76,14 @@ behavioural:
 	SIGNOFF_DIR=build/behavioural $(PYTHON) -m sisal.loop_report
 
 # plots for doc/, from the last whole sign-off run at tt
-plots:
+plots: cold-start
 	$(PYTHON) -m sisal.plots build/signoff/sisal/spec/loop/tt build/signoff/sisal/spec/ring/tt doc
 	$(PYTHON) -m sisal.plots layout build/signoff/sisal/spec/flow/tt doc/logic_layout.png
+
+# cold start for doc/, from a model run folder (the whole sign-off run's at tt by default)
+MODEL_RUN ?= build/signoff/sisal/spec/model/tt
+cold-start:
+	$(PYTHON) -m sisal.plots cold-start $(MODEL_RUN) doc/cold_start.png
 
 # phase noise by source for doc/, from a jitter run folder (the whole sign-off run's at ff by default)
 JITTER_RUN ?= build/signoff/sisal/spec/jitter/ff

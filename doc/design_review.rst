@@ -311,3 +311,34 @@ in them and got only the specification, the first plan and the change page.
        3.1 ps ahead at ss after the PMOS was halved. The offset bench counts the instant in its
        total.
      - Sampler bench (``sample_delay_ps``) at tt, ss and ff, offset bench at ss.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop, with the trim, the co-simulated logic and the documents that describe it, was
+read for faults that a user of the macro would meet. Each finding is kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M6
+     - The only lock transient in the documents (``doc/lock_transient.png``) is the transistor
+       loop's answer to a 10° step of REF from lock. A reader of the datasheet expects
+       acquisition from power-up, through the band search and the trim, which the cold_start
+       row judges but no figure showed.
+     - minor
+     - The co-simulated cold start writes a row at each REFCLK edge (the ring's mean frequency
+       over the cycle, VCTRL, BAND, TRIM, the sequencer state and LOCK), and ``make
+       cold-start`` draws N = 12, 18 and 24 beside the step response as
+       ``doc/cold_start.png``. At tt LOCK rises 7.62 to 7.69 µs after EN, and the trim takes
+       4.3 µs of it.
+     - Model bench at tt (``signoff sim signoff/sisal.toml model --corner tt``, model with
+       parameters from the schematic), every figure as in the whole CI run. pytest cases read
+       and draw a made-up trace, fail on a missing or garbled one, and hold a co-simulated
+       trace to the model's ring table.

@@ -62,14 +62,17 @@ def build(workdir):
     return runner, build_dir
 
 
-def run_case(case, workdir, params_path=None, label=None, **arguments):
-    """Runs one case of sisal.cosim_cases in its own simulator process and returns its result."""
+def run_case(case, workdir, params_path=None, label=None, trace=False, **arguments):
+    """Runs one case of sisal.cosim_cases in its own simulator process and returns its result.
+    With trace, the case also writes LABEL_trace.csv, a row for each REFCLK edge."""
     workdir = Path(workdir).resolve()
     runner, build_dir = build(workdir)
     label = label or case
     result_path = workdir / f"{label}.json"
     log_path = workdir / f"{label}.log"
+    trace_path = workdir / f"{label}_trace.csv"
     result_path.unlink(missing_ok=True)
+    trace_path.unlink(missing_ok=True)
     if params_path is not None and not Path(params_path).is_file():
         raise CosimError(f"parameter file {params_path} is missing")
     environment = {
@@ -77,6 +80,7 @@ def run_case(case, workdir, params_path=None, label=None, **arguments):
         "SISAL_CASE_ARGUMENTS": json.dumps(arguments),
         "SISAL_PARAMS": "" if params_path is None else str(Path(params_path).resolve()),
         "SISAL_RESULT": str(result_path),
+        "SISAL_TRACE": str(trace_path) if trace else "",
         "SISAL_TRIM_NUMERATOR": str(rtl_parameter("TRIM_NUMERATOR")),
         "COCOTB_LOG_LEVEL": os.environ.get("COCOTB_LOG_LEVEL", "WARNING"),
     }
@@ -88,6 +92,8 @@ def run_case(case, workdir, params_path=None, label=None, **arguments):
         raise CosimError(f"simulation of {label} failed, see {log_path}: {error}") from None
     if not result_path.is_file():
         raise CosimError(f"simulation of {label} left no result, see {log_path}")
+    if trace and not trace_path.is_file():
+        raise CosimError(f"simulation of {label} left no trace, see {log_path}")
     return json.loads(result_path.read_text())
 
 
@@ -103,8 +109,8 @@ def _reached(result, label, check):
 
 
 def cold_start(params_path, ndiv, workdir):
-    """Reset to LOCK at one N; returns the lock time and the codes that the logic chose."""
-    result = run_case("cold_start", workdir, params_path, label=f"cold_start_{ndiv}", ndiv=int(ndiv))
+    """Reset to LOCK at one N, traced; returns the lock time and the codes that the logic chose."""
+    result = run_case("cold_start", workdir, params_path, label=f"cold_start_{ndiv}", trace=True, ndiv=int(ndiv))
     figures = _reached(result, f"cold start at N = {ndiv}", "locked")
     return {name: figures[name] for name in ("lock_time_us", "band", "trim", "count_difference")}
 

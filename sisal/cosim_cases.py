@@ -32,6 +32,8 @@ LOOP_GAINS = ("gi", "kp", "gi_memory", "cm_gain")
 
 CONTROLS = ("en", "preset", "psel", "band", "trim", "ndiv")
 WATCHED = ("lock", "lol", "cal_fail")
+TRACE_COLUMNS = ("time_s", "ring_hz", "vctrl_v", "en", "preset", "band", "trim", "ndiv", "state", "lock", "lol",
+                 "cal_fail")
 
 
 class CosimError(RuntimeError):
@@ -68,6 +70,8 @@ class Loop:
         self.state = {name: 0 for name in WATCHED}
         self.read_only = False
         self.enable_delay = divclk_phase * params.period
+        self.trace = []
+        self.traced = (0.0, 0.0)
 
     # Events and clocks
 
@@ -138,6 +142,24 @@ class Loop:
             self.active["done"] = True
             self.active["time"] = self.t
             self.active["read"] = level(self.dut.read_data)
+        self.record()
+
+    def record(self):
+        """One row of the trace at each REFCLK edge, with the ring's mean frequency over the cycle before."""
+        plant = self.plant
+        since, phase = self.traced
+        elapsed = plant.t - since
+        frequency = (plant.phase - phase) / elapsed if elapsed > 0 else 0.0
+        self.traced = (plant.t, plant.phase)
+        enable, preset, _, band, trim, ndiv = self.controls
+        self.trace.append((self.t, frequency, plant.vctrl, enable, preset, band, trim, ndiv, level(self.dut.state),
+                           self.state["lock"], self.state["lol"], self.state["cal_fail"]))
+
+    def save_trace(self, path):
+        with open(path, "w") as file:
+            file.write(",".join(TRACE_COLUMNS) + "\n")
+            for t, frequency, vctrl, *codes in self.trace:
+                file.write(f"{t:.9e},{frequency:.7e},{vctrl:.6f}," + ",".join(str(code) for code in codes) + "\n")
 
     async def watch(self, name):
         handle = getattr(self.dut, name)
@@ -646,11 +668,13 @@ async def case(dut):
     arguments = json.loads(os.environ.get("SISAL_CASE_ARGUMENTS", "{}"))
     params_path = os.environ.get("SISAL_PARAMS", "")
     result_path = os.environ["SISAL_RESULT"]
+    trace_path = os.environ.get("SISAL_TRACE", "")
     ref_phase = float(arguments.pop("ref_phase", 0.0))
     divclk_phase = float(arguments.pop("divclk_phase", 0.0))
 
     check = Checks()
     error = None
+    loop = None
     try:
         params = LoopParams.load(params_path) if params_path else LoopParams.nominal()
         loop = Loop(dut, params, ref_phase=ref_phase, divclk_phase=divclk_phase)
@@ -658,6 +682,8 @@ async def case(dut):
         check.figures["simulated_us"] = us(loop.t)
     except Exception:
         error = traceback.format_exc()
+    if trace_path and loop is not None:
+        loop.save_trace(trace_path)
 
     result = {"case": name, "arguments": arguments, "passed": check.passed and error is None,
               "checks": check.items, "figures": check.figures, "notes": check.notes, "error": error}

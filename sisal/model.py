@@ -410,6 +410,11 @@ class Plant:
         return self._t
 
     @property
+    def phase(self):
+        """Ring cycles since the start."""
+        return self._phase
+
+    @property
     def vctrl(self):
         if self.preset:
             return self.params.preset_level(self.psel)

@@ -1,4 +1,4 @@
-"""Lock transient, ring tuning, phase noise and logic layout plots from signoff run folders."""
+"""Lock transient, cold start, ring tuning, phase noise and logic layout plots from signoff run folders."""
 
 import csv
 import os
@@ -18,6 +18,13 @@ PHASE_COLUMNS = ("cycle", "time_s", "phase_error_ps")
 BANDS = 32
 VCTRL = ("0.20", "0.325", "0.45")
 LAYOUT_IMAGE = "reports/asap7/sisal_logic/base/final_routing.webp.png"
+TRACE_COLUMNS = ("time_s", "ring_hz", "vctrl_v", "en", "preset", "band", "trim", "ndiv", "state", "lock", "lol",
+                 "cal_fail")
+TRACE_CODES = TRACE_COLUMNS[3:]
+TRACE_PATTERN = "cosim/cold_start_*_trace.csv"
+# Steps of the sequence by state code
+PHASES = {1: "bias", 2: "band search", 3: "band search", 4: "band search", 5: "trim", 6: "trim", 7: "trim",
+          8: "acquisition", 9: "lock", 10: "hold", 11: "fail"}
 
 
 class PlotError(Exception):
@@ -81,6 +88,128 @@ def read_bands(path):
         missing = sorted(set(range(BANDS)) - set(bands))
         raise PlotError(f"{path} holds {len(bands)} of {BANDS} bands; missing {missing}")
     return np.array([bands[code] for code in range(BANDS)])
+
+
+def read_cold_start(path):
+    """Columns of a cold-start trace by name, times in s, ring frequency in Hz, VCTRL in V, codes as integers."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        rows = list(reader)
+    if header is None or tuple(header) != TRACE_COLUMNS:
+        raise PlotError(f"{path} does not have the columns {', '.join(TRACE_COLUMNS)}")
+    if len(rows) < 2:
+        raise PlotError(f"{path} holds fewer than two reference cycles")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(TRACE_COLUMNS):
+            raise PlotError(f"{path}:{number}: the row has {len(row)} columns, not {len(TRACE_COLUMNS)}")
+
+    try:
+        columns = {name: np.array([float(row[k]) for row in rows]) for k, name in enumerate(TRACE_COLUMNS[:3])}
+        columns.update({name: np.array([int(row[k + 3]) for row in rows]) for k, name in enumerate(TRACE_CODES)})
+    except ValueError as problem:
+        raise PlotError(f"{path}: a value is not a number or a code ({problem})") from None
+    if not all(np.all(np.isfinite(columns[name])) for name in TRACE_COLUMNS[:3]):
+        raise PlotError(f"{path} holds NaN or infinite values")
+    if np.any(np.diff(columns["time_s"]) <= 0):
+        raise PlotError(f"{path}: the times do not rise")
+    if np.any(columns["ring_hz"] < 0):
+        raise PlotError(f"{path}: a ring frequency is negative")
+    for name in ("en", "preset", "lock", "lol", "cal_fail"):
+        if np.any((columns[name] != 0) & (columns[name] != 1)):
+            raise PlotError(f"{path}: {name} is not 0 or 1 throughout")
+    if np.any((columns["band"] < 0) | (columns["band"] >= BANDS)):
+        raise PlotError(f"{path}: a band code lies outside 0..{BANDS - 1}")
+    if not np.any(columns["en"]):
+        raise PlotError(f"{path}: EN never rises")
+    return columns
+
+
+def read_cold_starts(folder):
+    """Every cold-start trace of a model run folder, by N."""
+    folder = Path(folder)
+    paths = sorted(folder.glob(TRACE_PATTERN))
+    if not paths:
+        raise PlotError(f"{folder} holds no {TRACE_PATTERN}")
+    traces = {}
+    for path in paths:
+        trace = read_cold_start(path)
+        n = int(trace["ndiv"][-1])
+        if n in traces:
+            raise PlotError(f"{path}: N = {n} is traced twice")
+        traces[n] = trace
+    return dict(sorted(traces.items()))
+
+
+def phase_spans(trace, start):
+    """(name, from, to) in µs after start for each step of the sequence, LOCK high counted as lock."""
+    time = (trace["time_s"] - start) * 1e6
+    names = [None if not enable else "lock" if lock else PHASES.get(int(state))
+             for enable, lock, state in zip(trace["en"], trace["lock"], trace["state"])]
+    spans = []
+    for k, name in enumerate(names):
+        if name is None:
+            continue
+        if spans and spans[-1][0] == name and spans[-1][3] == k - 1:
+            spans[-1][2:] = [time[min(k + 1, len(time) - 1)], k]
+        else:
+            spans.append([name, time[k], time[min(k + 1, len(time) - 1)], k])
+    return [(name, low, high) for name, low, high, _ in spans]
+
+
+def cold_start(traces, corner):
+    figure, axes = plt.subplots(4, 1, figsize=(8, 7.5), sharex=True,
+                                gridspec_kw={"height_ratios": [3, 2, 2, 1.2]})
+    frequency_axes, vctrl_axes, band_axes, lock_axes = axes
+    colors = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+
+    # Sequence steps of the largest N
+    largest = max(traces)
+    trace = traces[largest]
+    start = trace["time_s"][np.argmax(trace["en"] > 0)]
+    shades = {}
+    for name, low, high in phase_spans(trace, start):
+        shade = shades.setdefault(name, "0.93" if len(shades) % 2 else "0.86")
+        for axis in axes:
+            axis.axvspan(low, high, color=shade, linewidth=0, zorder=0)
+        frequency_axes.text(0.5 * (low + high), 1.02, name, transform=frequency_axes.get_xaxis_transform(),
+                            ha="center", va="bottom", fontsize=7)
+
+    for row, (n, trace) in enumerate(traces.items()):
+        color = colors[row % len(colors)]
+        start = trace["time_s"][np.argmax(trace["en"] > 0)]
+        # The trace has a row at each REFCLK edge, so the reference comes from its spacing.
+        f_ref = 1 / np.median(np.diff(trace["time_s"]))
+        time = (trace["time_s"] - start) * 1e6
+        locked = np.flatnonzero(trace["lock"] > 0)
+        when = f"LOCK at {time[locked[0]]:.2f} µs" if locked.size else "no LOCK"
+        label = f"N = {n}, band {trace['band'][-1]}, TRIM {trace['trim'][-1]}, {when}"
+        frequency_axes.plot(time, trace["ring_hz"] / 1e9, color=color, linewidth=1, label=label)
+        frequency_axes.axhline(n * f_ref / 1e9, color=color, linestyle=":", linewidth=0.8)
+        vctrl_axes.plot(time, trace["vctrl_v"], color=color, linewidth=1)
+        band_axes.step(time, trace["band"], where="post", color=color, linewidth=1)
+        lock_axes.step(time, row + 0.7 * trace["lock"], where="post", color=color, linewidth=1)
+
+    running = np.concatenate([trace["ring_hz"][trace["ring_hz"] > 0] for trace in traces.values()])
+    if running.size:
+        frequency_axes.set_ylim(0.9 * running.min() / 1e9, 1.05 * running.max() / 1e9)
+    frequency_axes.set_ylabel("ring frequency (GHz)")
+    vctrl_axes.set_ylabel("VCTRL (V)")
+    vctrl_axes.legend(*frequency_axes.get_legend_handles_labels(), fontsize=7, loc="lower right")
+    band_axes.set_ylabel("BAND")
+    lock_axes.set_ylabel("LOCK")
+    lock_axes.set_yticks(range(len(traces)), [f"N = {n}" for n in traces], fontsize=7)
+    lock_axes.set_ylim(-0.3, len(traces) - 0.1)
+    lock_axes.set_xlabel(f"time from EN (µs), steps shaded for N = {largest}")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"Cold start, control logic RTL against the model, corner {corner}", fontsize=11)
+    caption(figure)
+    figure.tight_layout()
+    return figure
 
 
 def caption(figure):
@@ -238,9 +367,17 @@ def layout_main(arguments):
     return single_plot(arguments, "layout FLOW_RUN_FOLDER", draw, colors=32)
 
 
+def cold_start_main(arguments):
+    def draw(folder):
+        return cold_start(read_cold_starts(folder), folder.resolve().name)
+    return single_plot(arguments, "cold-start MODEL_RUN_FOLDER", draw)
+
+
 def main(arguments):
     if arguments[:1] == ["phase-noise"]:
         return phase_noise_main(arguments[1:])
+    if arguments[:1] == ["cold-start"]:
+        return cold_start_main(arguments[1:])
     if arguments[:1] == ["layout"]:
         return layout_main(arguments[1:])
     if len(arguments) != 3:

@@ -1,6 +1,7 @@
 import os
 import subprocess
 
+import numpy as np
 import pytest
 
 from sisal import cosim, cosim_cases, logic_bench, model
@@ -221,3 +222,31 @@ def test_yosys_reads_rtl_without_warning(tmp_path):
     warnings = [line for line in run.stdout.splitlines()
                 if "warning" in line.lower() and not line.startswith("Build succeeded")]
     assert not warnings, warnings
+
+
+# Cold-start trace
+
+def test_cold_start_trace_follows_the_model(tmp_path):
+    from sisal import plots
+    params = LoopParams.nominal()
+    result = cosim.cold_start(None, 24, tmp_path)
+    trace = plots.read_cold_start(tmp_path / "cold_start_24_trace.csv")
+    period = 1 / params.f_ref
+    assert np.diff(trace["time_s"]) == pytest.approx(period, rel=1e-6)
+
+    # The codes that the logic reports, and LOCK at the lock time after the CTRL write, which EN follows
+    assert (trace["band"][-1], trace["trim"][-1], trace["ndiv"][-1]) == (result["band"], result["trim"], 24)
+    enabled = trace["time_s"][np.argmax(trace["en"] > 0)]
+    locked = trace["time_s"][np.argmax(trace["lock"] > 0)]
+    assert 0 < result["lock_time_us"] * 1e-6 - (locked - enabled) <= 3 * period
+    assert trace["ring_hz"][-1] == pytest.approx(24 * params.f_ref, rel=1e-3)
+
+    # Under PRESET each cycle's mean frequency is the band's at the preset level
+    held = [k for k in range(1, len(trace["time_s"])) if trace["en"][k - 1] and trace["preset"][k - 1]
+            and trace["preset"][k] and trace["band"][k] == trace["band"][k - 1]
+            and trace["vctrl_v"][k] == trace["vctrl_v"][k - 1]]
+    assert len(held) > 1500
+    for k in held:
+        assert trace["ring_hz"][k] == pytest.approx(params.ring_frequency(trace["band"][k], trace["vctrl_v"][k]),
+                                                    rel=1e-5)
+    assert set(trace["state"][trace["en"] > 0]) >= {1, 2, 3, 4, 5, 6, 7, 8}

@@ -123,6 +123,19 @@ reference edges. LOCK rises once the difference has held for 256 reference cycle
 stored then. The acquisition window lasts 750 reference cycles (3 µs) from the loop closing, and
 the sequencer enters LOCKED at its end if LOCK is high.
 
+The plot below shows a whole cold start at N = 12, 18 and 24, from the model bench's co-simulation
+at tt (`signoff sim signoff/sisal.toml model --corner tt`, model with parameters from the
+schematic). The bias wait takes 0.3 µs, the band search 2.0 µs and the trim 4.3 µs, so the two
+512-cycle counts are more than half of the time to lock. Once PRESET falls the ring is within 0.1%
+of N·f_ref in 90 to 140 ns, and LOCK follows 256 cycles after the loop closed, 7.62 to 7.69 µs
+after EN. The time axis starts at EN, which rises two reference cycles after the write to CTRL from
+which the model bench counts its cold_start figure (7.63 to 7.70 µs in the same run). VCTRL is
+drawn at its preset level while PRESET is high. The plot was drawn by `make cold-start
+MODEL_RUN=build/signoff/sisal.sim.model/spec/model/tt` (`sisal/plots.py`), and `make plots` draws it
+from the last whole sign-off run.
+
+![Cold start at tt from the model bench](cold_start.png)
+
 ## Lock detection
 
 In lock the divided and reference edges follow the same zero crossing of REF, so a count taken at
@@ -239,7 +252,18 @@ it.
 `sisal.cosim.cold_start(params_path, ndiv, workdir)` runs the cold start for the model bench and
 returns the lock time and the band, trim and D that the logic chose, and
 `sisal.cosim.calibrate(params_path, ndiv, workdir)` stops once the trim is written. Both build the
-Icarus binary once in `workdir` and raise when the run does not reach lock or the trim.
+Icarus binary once in `workdir` and raise when the run does not reach lock or the trim. The cold
+start also writes `cold_start_N_trace.csv` in `workdir`, a row at each rising edge of REFCLK, and
+raises when the file is missing.
+
+| Column | Unit | Value at the edge |
+|---|---|---|
+| time_s | s | Time of the edge |
+| ring_hz | Hz | The ring's mean frequency over the reference cycle that ends at the edge |
+| vctrl_v | V | VCTRL in the model, the preset level while PRESET is high |
+| en, preset, band, trim, ndiv | | Controls to the macro, as the model takes them at the edge |
+| state | | Sequencer state code |
+| lock, lol, cal_fail | | Status outputs |
 
 ## Layout
 

@@ -622,6 +622,16 @@ a ratio of fins and capacitors against Kvco, is what removes this. The ring curv
 the CPU time, each of 17 to 20 candidate bands being read at the three presets and at two XP
 steps.
 
+The cold starts also write a row for each reference cycle, which the cold-start plot draws
+(Control logic, Sequence). With the trace the bench at tt (`signoff sim signoff/sisal.toml model
+--corner tt`) printed every figure as in the eighth whole CI run and took 302 s of CPU by its own
+cpu_s (302.1 s user and 2.9 s system by `/usr/bin/time`, 309 s wall), against 261 s there. The
+block runs, which the trace does not touch, took 247.8 s against 213.5 s, and the co-simulation
+54 s against 47.5 s, so both grew by about the same share on a machine that ran three loop benches
+beside it. A single cold start at N = 24 on the parameter set in `tests/cases` took 3.0 to 4.9 s
+of CPU in five runs with the trace and 3.5 to 4.1 s in five without, so its cost is lost in the
+spread between runs.
+
 ### Failures and fixes
 
 #### Time step at a jump of REF's phase
