@@ -63,13 +63,14 @@ figure.
 
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
 routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner
-loaded at a time. These rows come from the routed layout of the same whole sign-off run, not from
-the schematic corners above.
+loaded at a time. These rows come from the routed layout of one flow bench run
+(`signoff sim signoff/sisal.toml flow`) after its cells were padded by a site, not from the
+schematic corners above.
 
 | Row | Limit | Slow | Fast | Run |
 |---|---|---|---|---|
-| Worst setup slack, 5% derate (setup_slack_slow, setup_slack_fast) | at least 0 ps | +590.7 | +795.4 | flow bench, routed layout |
-| Worst hold slack, 5% derate (hold_slack_slow, hold_slack_fast) | at least 0 ps | +63.3 | +19.5 | flow bench, routed layout |
+| Worst setup slack, 5% derate (setup_slack_slow, setup_slack_fast) | at least 0 ps | +597.2 | +798.5 | flow bench, routed layout |
+| Worst hold slack, 5% derate (hold_slack_slow, hold_slack_fast) | at least 0 ps | +63.7 | +19.7 | flow bench, routed layout |
 | Derate read back from the timer (flow_derate) | at least 5% | 5.00 | 5.00 | flow bench, routed layout |
 | REFCLK and DIVCLK periods in the SDC (ref_clock_period, div_clock_period) | at most 4000 and 1000 ps | 4000, 1000 | 4000, 1000 | flow bench, routed layout |
 | Violations left by the detailed router (route_violations) | 0 | 0 | | flow bench, routed layout |
