@@ -252,11 +252,15 @@ by a two-flop handshake. The register bus and the codes to the macro get 800 ps 
 output budget against REFCLK, and the reset input is a false path, since reset_sync releases it in
 each domain.
 
+Each cell is padded by a site either side, and the detailed router takes its pin access points
+from global routing instead of searching again. Both only shorten the flow (design notes, run time
+of the sign-off run).
+
 The flow bench times the routed layout on its extracted parasitics with one corner's Liberty loaded
 at a time and prints the worst setup and hold slack at each, the derate as the timer applies it,
 both periods and the detailed router's count of violations. Its figures are in the README and the
 run notes in doc/design_notes.md.
 
-A planted fault (`tests/faults/divclk_period_copied.patch`) copies the DIVCLK clock from the
-REFCLK line with its 4 ns period. The flow closes on the easier constraint, and the
-div_clock_period row catches the 4000 ps that the timer holds.
+A planted fault (`tests/faults/router_one_pass.patch`) leaves the detailed router's last iteration
+at 0, as set to look at its first pass. The router stops with 384 violations, the flow still
+times the layout, and the route_violations row catches it.
