@@ -311,3 +311,38 @@ in them and got only the specification, the first plan and the change page.
        3.1 ps ahead at ss after the PMOS was halved. The offset bench counts the instant in its
        total.
      - Sampler bench (``sample_delay_ps``) at tt, ss and ff, offset bench at ss.
+
+Review of the calibrated loop
+-----------------------------
+
+Findings on the calibrated loop and its sign-off run as built, each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M5
+     - One whole CI run on a clean clone took 44 min 17 s and 192.6 CPU-minutes of user time
+       (eighth CI run), against the specification's aim of 30 minutes and the 150 CPU-minutes
+       that a 2-core machine affords within CI's 120 minutes. Each loop corner took 20 to 21
+       CPU-minutes. The flow bench took 16.1, its layout fault reran the whole flow for 16.1
+       more, and the circuit fault reran the model bench at every corner for 13.1.
+     - serious
+     - The detailed router reads the pin access that global routing has found instead of
+       searching again, and a site of padding either side of each cell makes global routing's
+       own search three times faster. The flow bench now takes 13.3 CPU-minutes. The layout
+       fault leaves the router's last iteration at 0 and is caught by ``route_violations`` after
+       one pass of the router, in 8.5 CPU-minutes, in place of the copied DIVCLK period, whose
+       fault ran the whole flow. The block runs that the model, loop and jitter benches repeat
+       at one corner cannot be shared, since each bench runs in its own folder beside the
+       others. A trim divider that shifts its remainder would save a third of that module's
+       cells and is proposed, not made. The whole run is estimated at 180.9 CPU-minutes and
+       about 37 minutes.
+     - Flow bench and the layout fault on a patched copy (``signoff sim``), with the CPU times in
+       the design notes. Only a whole CI run can show the budget met, so key ``ci_cpu`` stays in
+       ``signoff/pending`` with the estimate.

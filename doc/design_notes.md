@@ -51,8 +51,9 @@ one small Python module more, took 158.4, and on a host as loaded as in the thir
 take about 200 (estimate, by the offset bench's ratio). Each loop corner stayed
 under 30 CPU-minutes in every run, ff only just in the third.
 
-The logic's flow bench added 16.1 CPU-minutes in the eighth run, and its layout fault reruns the
-whole flow for another 16.1, since the fault's row is read from the routed layout. The eighth run,
+The logic's flow bench added 16.1 CPU-minutes in the eighth run, and its layout fault of that
+time, a copied DIVCLK period, reran the whole flow for another 16.1, since the fault's row was read
+from the routed layout. Both are shorter since (The flow and its layout fault, below). The eighth run,
 with every bench and fault that the design now has, took 192.6 CPU-minutes and 44 min 17 s, and ended in SIGNOFF OPEN with only bandwidth_high and drift_held of
 `signoff/pending` missed and all four faults caught. The three loop corners (61.7 CPU-minutes) and
 the flow with its fault (32.2) are half of it.
@@ -62,6 +63,115 @@ CPU-minutes. Since then the loop bench settles for fewer cycles, because its sta
 frequency error, runs 90 ns less after the step and runs at a 4 ps step. The model bench makes
 fewer ring runs, the divider and ring benches have lost their idle time and their finest steps,
 and the integrator bench reads its row alone (A 4 ps step and shorter block runs, below).
+
+### Where the eighth run's time went
+
+| Bench | Runs | CPU-minutes | Source |
+|---|---|---|---|
+| loop | tt, ss, ff | 61.7 | `cpu_s` |
+| flow | once, and again for the layout fault | 32.2 | the flow's own step times |
+| model | tt, ss, ff, and again at each for the circuit fault | 26.8 | `cpu_s` (13.7 and 13.1) |
+| divider | tt, ss, ff, ff at 125 °C and 0.665 V, and that point again for the swallow-order fault | 24.6 | run folders |
+| ring | tt, ss, ff | 13.3 | run folders |
+| offset | ss | 13.2 | the bench's own sum |
+| jitter | tt, ss, ff | 10.6 | `cpu_s` |
+| drift | tt, ss, ff | 3.3 | `cpu_s` |
+| integrator | tt, ss, ff | 2.9 | run folders |
+| logic | once, and again for the logic fault | 1.2 | run folders |
+| pytest | 332 tests | 0.6 | 35.4 s of user time here, the slowest test 2.3 s |
+| Sum | | 190.4 | |
+
+The rest of the 192.6 CPU-minutes is the sign-off's own work and the faults' copies of the
+project. The run's row stage took 26.3 minutes and its fault stage 17.3 (report.json). The
+sign-off starts the benches in the order of the rows, so the loop corners started 4.8 to 5.0
+minutes in, after the ring, divider and model runs, and ended at 25.0 to 26.3. The flow started at
+7.8 minutes and ended at 25.4. The faults run side by side with two cores each, so the fault stage
+lasts as long as its longest fault, which was the whole flow of the period fault.
+
+### The flow and its layout fault
+
+The detailed router's time follows the size of the logic, not a setting. The stock gcd example of
+the asap7 platform, run here on one thread, needs the same four passes of the router, and both
+designs take about a tenth of a second a placed instance for each pass.
+
+| Design (`make finish`, one thread) | Instances | Pin access | First pass | Second pass | Whole flow |
+|---|---|---|---|---|---|
+| gcd, the stock example | 430 | 32 s | 28 s, 63 violations | 39 s, 9 violations | 300.6 s |
+| sisal_logic | 2315 | 104 s | 229 s, 381 violations | 241 s, 24 violations | 986.5 s |
+
+Two cuts leave the router's work as it was. Global routing searches every pin's access points
+(109 s) and the detailed router searched them again on the same placement (104 s). It now reads
+them from the database, with `-no_pin_access` among the stock detailed-routing arguments, and the
+routed DEF is the same byte for byte. This holds only while no cell changes between the two steps,
+which is so with the incremental repair skipped and no antenna diode in the kit. A site of padding
+on either side of every cell keeps the cells from abutting, so the pin access checks no pairs of
+neighbours and takes 35 s. The padding moves the slacks by a few picoseconds, each to the better.
+
+| Flow run (`signoff sim signoff/sisal.toml flow`, one thread) | Pin access in global routing | Detailed router | Violations after each pass | User CPU | Wall | Rows |
+|---|---|---|---|---|---|---|
+| Before | 109 s | 675 s | 381, 24, 16, 0 | 1029.3 s | 17 min 55 s | met |
+| Pin access taken from global routing | 102 s | 586 s | 381, 24, 16, 0 | 928.3 s | 16 min 10 s | met, the same routed layout |
+| And a site of padding (committed) | 35 s | 520 s | 384, 28, 25, 0 | 799.2 s | 14 min 10 s | met |
+| Layout fault, on a patched copy | 31 s | 239 s | 384 | 512.4 s | 9 min 18 s | route_violations missed, the rest met |
+
+The layout fault now stops the router after one pass instead of copying a clock period, whose
+fault ran the whole flow (The layout fault, under Logic through the stock flow). Together the flow
+bench and its fault take 1311.6 s of user CPU time against 2058.6 s for two whole flows, 36% less.
+
+The machine was shared with other benches during these runs, at a load of 5 to 11 on its eight
+cores, so each time is good to about a tenth. Four more settings were rerun by hand from the step
+that they change, each with the pin access taken from global routing.
+
+| Setting tried | Violations after each pass | Detailed router | Result |
+|---|---|---|---|
+| Place density 0.45 instead of 0.60 | 351, 18, 7, 0 | 598 s | no gain |
+| Global routing's layer adjustment 0.5 instead of the platform's 0.25 | 324, 37, 7, 0 | 576 s | no gain |
+| No metrics reports (`SKIP_REPORT_METRICS`) | 381, 24, 16, 0 | 593 s | the other steps within 11 s, no gain |
+| A site of padding | 384, 28, 25, 0 | 602 s | pin access in global routing 38 s, kept |
+
+### Other candidates
+
+The model, loop and jitter benches each measure blocks at their corner. At tt in the eighth run
+the model bench's block runs took 213 s, the loop bench's counter, OTA, paths and one band's
+curves about 116 s, and the jitter bench's band sweep and block runs 106 s, so nearly four
+CPU-minutes a corner repeat the model bench's work. They stay repeated.
+The sign-off runs every bench in a folder of its own and side by side in the order of the rows,
+and a fault reruns one bench in a fresh copy of the project, so a bench that read another bench's
+results would read nothing or a stale run.
+
+The model bench's co-simulation starts Icarus and Python afresh for each of its 16 cases. A case
+takes 2.5 to 3 s, of which cocotb counts 0.7 to 1.4 s for the test, so about 25 s of each model
+run and 2.5 CPU-minutes of a CI run are start-up. One simulator for every case would change how
+the cases are isolated from each other, and the logic bench shares the code, so it is not made.
+
+The logic is somewhat larger than it needs to be. Synthesis of each module on its own gives the
+sequencer 729 cells, the trim divider 352, the lock detector 205, the register block 147, the
+divided counter 70 and the edge tracker 63. Each of the 253 flip-flops needs a tie cell for its
+unused set input (255 TIEHI cells in the layout), since the kit's only flip-flop with an
+asynchronous reset has a set as well. The trim divider keeps a 21-bit divisor that it shifts right.
+A divider that shifts its remainder left past a fixed 2D, with D taken from the sequencer's
+count_difference, which holds still during the division, gave the same done, valid and trim for
+every D from -2048 to 2047 (Icarus, both modules side by side at TRIM_NUMERATOR 2075) in 231
+cells with 35 flip-flops, against 352 cells with 59. With their tie cells that is about 145
+placed instances, 6% of the layout, and about 40 s of each flow run (estimate, at a tenth of a
+second an instance for each pass). The change is proposed and not made, since the logic is shared.
+
+### Estimate for the next whole run
+
+| Part | Eighth CI run, CPU-minutes | With these changes, estimate |
+|---|---|---|
+| flow bench | 16.1 | 12.5 |
+| layout fault | 16.1 | 8.0 |
+| everything else | 160.4 | 160.4 |
+| whole CI run | 192.6 | 180.9 |
+
+The estimate scales the eighth run's flow and fault by the ratios of the `signoff sim` runs above.
+The fault stage should then last about as long as the model fault's three corners on two cores, 9
+to 10 minutes instead of 17.3, so the whole run about 37 minutes on eight cores (estimate). On a
+host as quick as in the fifth run, the same work would take about 125 CPU-minutes (estimate, by
+the offset bench's ratio of 9.1 to 13.2 minutes), and on one as loaded as in the eighth it misses
+the 150 CPU-minutes by about 30. The loop corners are a third of it, and the model bench with its
+circuit fault another seventh.
 
 ## Run time of the closed loop
 
@@ -447,10 +557,11 @@ report, 5_route_drc.rpt. The flow's `make lvs` fails as installed, so the flow s
 
 The logic maps to 1773 cells, 253 of them flip-flops with asynchronous reset, in 237 µm² (synthesis
 at the slow corner), placed at 40% utilization in a 28.4 µm square die. Both clocks have wide
-margins. In the bench's run the worst setup slack was +590.7 ps at the slow corner and +795.4 ps
+margins. In the bench's run the worst setup slack was +597.2 ps at the slow corner and +798.5 ps
 at the fast one, both on the reference watchdog's count in the DIVCLK domain, and the worst hold
-slack +63.3 and +19.5 ps (`signoff sim signoff/sisal.toml flow`, run folder
-build/signoff/sisal.sim.flow/spec/flow/tt, routed layout).
+slack +63.7 and +19.7 ps (`signoff sim signoff/sisal.toml flow`, run folder
+build/signoff/sisal.sim.flow/spec/flow/tt, routed layout, with the cells padded by a site). Before
+the padding the same bench read +590.7, +795.4, +63.3 and +19.5 ps.
 
 | Flow run | Setting | Router violations, first iteration | CPU time | Wall time |
 |---|---|---|---|---|
@@ -465,10 +576,12 @@ Runs 1 to 3 were the stock flow's `make finish` by hand and runs 4 to 6 `flow/ru
 folder of its own, timed by `/usr/bin/time`. Every run ended with no violation and the same slacks
 within 3 ps. The detailed router takes about ten of the eighteen CPU-minutes with its own pin
 access, and global routing's pin access two more, whatever the density, the layers or the threads,
-so the flow costs 16 to 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two
+so the flow cost 16 to 18 CPU-minutes of CI. The bench keeps run 4's settings with at most two
 threads. Under
 `signoff sim signoff/sisal.toml flow` the script saw one processor, so the flow ran on one thread,
-in 17.5 CPU-minutes and 17 min 55 s, with the figures of run 4 to the last digit.
+in 17.5 CPU-minutes and 17 min 55 s, with the figures of run 4 to the last digit. Since then the
+detailed router takes its pin access from global routing and the cells are padded by a site, and
+the same command takes 13.3 CPU-minutes (Run time of the sign-off run, above).
 
 ### Checks of the routed layout outside the flow
 Two checks were run once by hand on run 1's layout and are not in CI. OpenROAD's `drt::check_drc`
@@ -480,11 +593,16 @@ KLayout's deck of the platform (`make drc`, 11 CPU-minutes) gave 79 markers on t
 router's count, which is what the specification's row names, and neither of these counts is judged.
 
 ### The layout fault
-The planted fault (`tests/faults/divclk_period_copied.patch`) copies the DIVCLK clock from the
-REFCLK line of the SDC with its 4 ns period left in, so the divided-clock domain is timed at
-250 MHz. The flow still closes, and the flow bench reads the period back from the timer as
-4000 ps, so the div_clock_period row fails (`flow/run.sh` on a patched copy by hand, 18.2
-CPU-minutes, and the fault stage of the eighth CI run).
+The planted fault (`tests/faults/router_one_pass.patch`) leaves the detailed router's last
+iteration at 0 in `flow/config.mk`, the setting that shows the violations of the router's first
+pass. The router stops after that pass with 384 violations, the flow still finishes and times the
+layout with every other row met, and the route_violations row fails. On a patched copy,
+`signoff sim signoff/sisal.toml flow` took 512.4 s of user CPU time and 9 min 18 s.
+
+It replaced a fault that copied the DIVCLK clock from the REFCLK line of the SDC with its 4 ns
+period left in. That fault was caught by the div_clock_period row, which read 4000 ps from the
+timer, but it ran the whole flow again (16.1 CPU-minutes in the eighth CI run), and its run was
+the longest of the fault stage. The period row is still judged in every run of the flow bench.
 
 The first fault pasted the die of the flow's smoke-test example (16.2 µm square) in place of the
 utilization. Global placement stopped with the cells at 134% of the core (GPL-0301) after 1.3
@@ -493,9 +611,12 @@ gives no value as an error, not as a row that went from pass to fail, and refuse
 seventh whole CI run. A die that places but does not route needs the density raised with it, and
 dies of 19.5 and 21 µm at densities of 0.90 and 0.80 (86% and 73% of the core) still routed
 globally without overflow (flow runs to `make grt` by hand, 5.5 and 5.2 CPU-minutes), so such a
-fault would show only in the detailed router, which takes ten of the flow's eighteen CPU-minutes
-on the clean layout already.
-The period fault costs one more run of the flow.
+fault would show only in the detailed router, at the cost of a whole flow or more.
+
+A router limit of 1 was tried first. The router counts its passes from 0 and stops only after
+the pass past the limit, so it made two passes and left 24 violations, which saved only the last
+two passes (558.3 s of user CPU time from the detailed router on, against 288.1 s with 0, both
+rerun by hand from global routing's result).
 
 ## Divider on a fast, hot die at low supply
 
