@@ -253,8 +253,8 @@ output budget against REFCLK, and the reset input is a false path, since reset_s
 each domain.
 
 Each cell is padded by a site either side, and the detailed router takes its pin access points
-from global routing instead of searching again. Both only shorten the flow (design notes, run time
-of the sign-off run).
+from global routing instead of searching again. Both are there to shorten the flow (design notes,
+run time of the sign-off run).
 
 The flow bench times the routed layout on its extracted parasitics with one corner's Liberty loaded
 at a time and prints the worst setup and hold slack at each, the derate as the timer applies it,
