@@ -6,13 +6,18 @@ CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
 
-.PHONY: all loop logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots phase-noise $(BLOCK_BENCHES) clean
+.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
 # closed loop on transistors at one corner
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the loop bench twice at one corner, with the step after at least 8 and 16 settled cycles;
+# delete build/loop-twice to run again
+loop-twice:
+	$(PYTHON) -m sisal.loop_twice --corner $(CORNER)
 
 # the control logic's reset test and co-simulated cases
 logic:

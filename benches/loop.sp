@@ -16,7 +16,7 @@
 .param phase0=0 phstep=10
 .param vctrl0=0.325
 
-* supplies; bench drivers have their own
+* supplies; the enable's driver has its own
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
 
@@ -29,32 +29,35 @@ Vstep stepped 0 0
 Bref refsrc 0 V = refcm + (time > ton ? refpk*min(1, (time - ton)/20p)*sin(2*pi*fref*time + phase0*pi/180 + v(stepped)*phstep*pi/180) : 0)
 Rref refsrc ref 50
 
-* codes from inverters, each set by a parameter
+* Codes from sources behind 3.5 kOhm, the output resistance of the inverters that drove them
+* before. Their 20 devices cost about 6% of the run's time, and the codes never change while the
+* loop runs. EN keeps its inverter for the shape of its edge.
 .subckt loop_drive VDD VSS A Y
 Nmp Y A VDD VDD pmos_rvt l=20n nfin=2
 Nmn Y A VSS VSS nmos_rvt l=20n nfin=2
 .ends loop_drive
-.param preset=0 psel1=0 psel0=0 band4=1 band3=0 band2=0 band1=0 band0=0
-Vpreset npreset 0 {vdd*(1-preset)}
-Vpsel1 npsel1 0 {vdd*(1-psel1)}
-Vpsel0 npsel0 0 {vdd*(1-psel0)}
-Vband4 nband4 0 {vdd*(1-band4)}
-Vband3 nband3 0 {vdd*(1-band3)}
-Vband2 nband2 0 {vdd*(1-band2)}
-Vband1 nband1 0 {vdd*(1-band1)}
-Vband0 nband0 0 {vdd*(1-band0)}
-xpreset vdrv 0 npreset preset_in loop_drive
-xpsel1 vdrv 0 npsel1 psel1_in loop_drive
-xpsel0 vdrv 0 npsel0 psel0_in loop_drive
-xband4 vdrv 0 nband4 band4_in loop_drive
-xband3 vdrv 0 nband3 band3_in loop_drive
-xband2 vdrv 0 nband2 band2_in loop_drive
-xband1 vdrv 0 nband1 band1_in loop_drive
-xband0 vdrv 0 nband0 band0_in loop_drive
-xhigh vdrv 0 0 hi loop_drive
+.param preset=0 psel1=0 psel0=0 band4=1 band3=0 band2=0 band1=0 band0=0 rdrive=3.5k
+Vpreset npreset 0 {vdd*preset}
+Vpsel1 npsel1 0 {vdd*psel1}
+Vpsel0 npsel0 0 {vdd*psel0}
+Vband4 nband4 0 {vdd*band4}
+Vband3 nband3 0 {vdd*band3}
+Vband2 nband2 0 {vdd*band2}
+Vband1 nband1 0 {vdd*band1}
+Vband0 nband0 0 {vdd*band0}
+Rpreset npreset preset_in {rdrive}
+Rpsel1 npsel1 psel1_in {rdrive}
+Rpsel0 npsel0 psel0_in {rdrive}
+Rband4 nband4 band4_in {rdrive}
+Rband3 nband3 band3_in {rdrive}
+Rband2 nband2 band2_in {rdrive}
+Rband1 nband1 band1_in {rdrive}
+Rband0 nband0 band0_in {rdrive}
+Vhigh nhigh 0 {vdd}
+Rhigh nhigh hi {rdrive}
 Ven nen 0 pwl(0 {vdd} 20p {vdd} 40p 0)
 xen vdrv 0 nen en_in loop_drive
-xlow vdrv 0 vdrv lo loop_drive
+Rlow lo 0 {rdrive}
 
 * EN rises after 40 ps, TRIM 32, NDIV 24
 xdut vdd 0 ref clkout refclk divclk en_in preset_in psel1_in psel0_in
@@ -261,15 +264,16 @@ alterparam phase0 = $&align
 alterparam ton = $&trough
 let half = supply/2
 
-* closed loop: settle at least eight reference cycles, and four more at a time, up to 24,
-* until the last eight phase errors span less than 4 ps
-let check = 12
+* closed loop: settle at least the given number of reference cycles, and four more at a time, up
+* to 16 more, until the last eight phase errors span less than 4 ps
+let least = $SETTLE_CYCLES
+let check = 4 + least
 let t_check = crossing + (check - 4)*period + 2e-9
-let t_end = t_check + 4*4*period + 210e-9
+let t_end = t_check + 4*4*period + 1e-6
 reset
 stop when time > $&t_check
 tran 4p $&t_end uic
-while check <= 12 + 4*4
+while check <= 4 + least + 4*4
   let lowest = 1
   let highest = -1
   let fall = check - 7
@@ -289,7 +293,7 @@ while check <= 12 + 4*4
   if spread < 4e-12
     break
   end
-  if check >= 12 + 4*4
+  if check >= 4 + least + 4*4
     break
   end
   let check = check + 4
@@ -299,17 +303,10 @@ while check <= 12 + 4*4
   resume
 end
 
-* Step REF's phase 2 ns after a sampling instant and run on. The old and the new sinusoid differ
-* by a wave that starts there at its trough and so has no mean for VCMR's filter to take. A step a
-* quarter period earlier moved VCMR, and VCTRL with it, for several cycles.
+* state at the step
 let step_at = time[length(time) - 1]
 let settle = check - 4
-alter vstep dc = 1
-let stop_at = step_at + 200e-9
-delete all
-stop when time > $&stop_at
-resume
-meas tran vctrl_step find v(xdut.vctrl) at=$&step_at
+let vctrl_step = v(xdut.vctrl)[length(time) - 1]
 echo "vdd $&supply" > loop.params
 echo "f_ref 250e6" >> loop.params
 echo "n 24" >> loop.params
@@ -328,6 +325,28 @@ echo "f_side $&f_side" >> loop.params
 echo "v_side $&v_side" >> loop.params
 echo "f_probe $&f_estimate" >> loop.params
 echo "v_probe $&estimate" >> loop.params
+wrdata before_step.dat v(ref) v(xdut.track) v(clkout) i(vdd)
+
+* The model, started from this state, gives the number of cycles to run after the step. It
+* measures the blocks and the offset with decks of its own while this run waits, logs to
+* after_step.log, and on a failure writes no count, so that this run stops here.
+let after = 0
+shell env PYTHONPATH=$ROOT python3 -m sisal.bench after-step
+let after = `cat after_step.txt`
+if after < 16
+  echo "error: no count of cycles after the step; see after_step.log"
+  quit
+end
+
+* Step REF's phase 2 ns after a sampling instant and run on. The old and the new sinusoid differ
+* by a wave that starts there at its trough and so has no mean for VCMR's filter to take. A step a
+* quarter period earlier moved VCMR, and VCTRL with it, for several cycles.
+alter vstep dc = 1
+let stop_at = step_at + after*period
+delete all
+stop when time > $&stop_at
+resume
+echo "cycles_after_step $&after" >> loop.params
 wrdata loop.dat v(ref) v(xdut.track) v(clkout) i(vdd)
 shell python3 $ROOT/sisal/cpu_time.py cpu.txt
 echo "loop deck finished"

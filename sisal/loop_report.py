@@ -94,6 +94,25 @@ def read_cpu_seconds(path):
     return seconds
 
 
+def phase_error_table(params, waves):
+    """Sampling instants and their phase errors (s) of a record, from REF's first swing on."""
+    # A record ends 2 ns after its last sampling instant, before REF's next crossing, so an instant
+    # that comes after its own crossing is still counted.
+    period = 1 / params["f_ref"]
+    instants, errors = measure.phase_errors(
+        waves["time"], waves["ref"], waves["gate"], period,
+        ref_level=params["ref_cm"], gate_level=params["vdd"] / 2, reach=period / 2)
+
+    # REF rests at its common mode until t_ref_on, and the line fitted to its first crossing
+    # takes in the flat part, so the sample at that crossing is left out.
+    if "t_ref_on" in params:
+        keep = instants > params["t_ref_on"] + 0.5 / params["f_ref"]
+        instants, errors = instants[keep], errors[keep]
+        if instants.size == 0:
+            raise ReportError(f"no sampling instant follows t_ref_on = {params['t_ref_on']:.4g} s")
+    return instants, errors
+
+
 def loop_figures(folder):
     """The loop figures and the per-cycle phase error table of one run folder."""
     folder = Path(folder)
@@ -105,17 +124,7 @@ def loop_figures(folder):
         raise ReportError(
             f"t_step = {t_step:.4g} s lies outside the record, {time[0]:.4g} to {time[-1]:.4g} s")
 
-    instants, errors = measure.phase_errors(
-        time, waves["ref"], waves["gate"], 1 / params["f_ref"],
-        ref_level=params["ref_cm"], gate_level=params["vdd"] / 2)
-
-    # REF rests at its common mode until t_ref_on, and the line fitted to its first crossing
-    # takes in the flat part, so the sample at that crossing is left out.
-    if "t_ref_on" in params:
-        keep = instants > params["t_ref_on"] + 0.5 / params["f_ref"]
-        instants, errors = instants[keep], errors[keep]
-        if instants.size == 0:
-            raise ReportError(f"no sampling instant follows t_ref_on = {params['t_ref_on']:.4g} s")
+    instants, errors = phase_error_table(params, waves)
     table = list(zip(range(instants.size), instants, errors * 1e12))
 
     settled = errors[instants > t_step]

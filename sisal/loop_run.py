@@ -22,6 +22,7 @@ SPICEINIT = (
     f"osdi {OSDI}",
 )
 FINISHED = "loop deck finished"
+SETTLE_CYCLES = 8
 
 # ASAP7 runs can end with exit code 0 after an abort, so the log is read for these as well.
 ABORTS = re.compile(
@@ -55,6 +56,7 @@ class LoopResult:
     power_mw: float
     cpu_seconds: float
     settle_cycles: int
+    after_step: int
     presets: dict = field(default_factory=dict)
 
 
@@ -68,8 +70,9 @@ def subcircuits(path):
     return names
 
 
-def write_deck(header, netlist, workdir, template=TEMPLATE):
-    """The loop deck for a run folder, with the corner's header and the netlist's cells.
+def write_deck(header, netlist, workdir, template=TEMPLATE, settle_cycles=SETTLE_CYCLES):
+    """The loop deck for a run folder, with the corner's header and the netlist's cells, settling
+    at least settle_cycles reference cycles before the step.
 
     Each cell include of the template is dropped when the netlist defines that cell
     and is otherwise kept, pointing at the project's own file.
@@ -78,10 +81,13 @@ def write_deck(header, netlist, workdir, template=TEMPLATE):
     for path in (header, netlist, template, OSDI):
         if not path.is_file():
             raise LoopRunError(f"{path} is missing")
+    if isinstance(settle_cycles, bool) or not isinstance(settle_cycles, int) or not 8 <= settle_cycles <= 64:
+        raise LoopRunError(f"the loop settles 8 to 64 cycles before the step, not {settle_cycles!r}")
     defined = subcircuits(netlist)
 
     # $ROOT is what the sign-off command puts in a deck for the project's root.
-    lines = template.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    text = template.read_text().replace("$ROOT", str(ROOT)).replace("$SETTLE_CYCLES", str(settle_cycles))
+    lines = text.splitlines()
     deck = [lines[0], f".include {header.resolve()}", f".include {netlist.resolve()}"]
     for line in lines[1:]:
         match = INCLUDE.match(line)
@@ -121,8 +127,8 @@ def result_of(folder, cpu_seconds):
     if shortfall:
         raise LoopRunError(shortfall)
     params = loop_report.read_params(folder / "loop.params")
-    missing = [name for name in ("band", "trim", "vctrl_start", "vctrl_step", "step_deg", "settle_cycles")
-               if name not in params]
+    missing = [name for name in ("band", "trim", "vctrl_start", "vctrl_step", "step_deg", "settle_cycles",
+                                 "cycles_after_step") if name not in params]
     if missing:
         raise LoopRunError(f"{folder / 'loop.params'} lacks {', '.join(missing)}")
 
@@ -139,14 +145,16 @@ def result_of(folder, cpu_seconds):
         cycle_times=times, phase_errors=errors,
         vctrl_at_step=params["vctrl_step"], phase_error_at_step=float(errors[before[-1]]),
         lock_ps=figures["lock_ps"], spur_dbc=figures["spur_dbc"], power_mw=figures["power_mw"],
-        cpu_seconds=cpu_seconds, settle_cycles=int(params["settle_cycles"]), presets=presets)
+        cpu_seconds=cpu_seconds, settle_cycles=int(params["settle_cycles"]),
+        after_step=int(params["cycles_after_step"]), presets=presets)
 
 
-def run_loop(header, netlist, workdir, ngspice="ngspice", template=TEMPLATE):
+def run_loop(header, netlist, workdir, ngspice="ngspice", template=TEMPLATE, settle_cycles=SETTLE_CYCLES):
     """Run the loop deck at the header's corner in workdir and return its figures."""
     workdir = Path(workdir)
-    deck = write_deck(header, netlist, workdir, template)
-    for stale in ("loop.params", "loop.dat", "cpu.txt", "phase_error.csv"):
+    deck = write_deck(header, netlist, workdir, template, settle_cycles)
+    for stale in ("loop.params", "loop.dat", "cpu.txt", "phase_error.csv", "before_step.dat", "after_step.txt",
+                  "after_step.json", "after_step.log", "params.json"):
         (workdir / stale).unlink(missing_ok=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -122,14 +122,14 @@ def fitted_crossings(time, values, level, rough, half_window, name="waveform"):
 
 
 def phase_errors(time, ref, gate, period, ref_level, gate_level,
-                 ref_hysteresis=0.02, gate_hysteresis=0.05, ref_fit=150e-12):
+                 ref_hysteresis=0.02, gate_hysteresis=0.05, ref_fit=150e-12, reach=0.0):
     """Sampling instants and their phase errors against REF, in seconds.
 
     Each instant is a falling crossing of the sampler's gate through gate_level.
     Its error is the time from the nearest rising crossing of REF through
     ref_level, positive when the sample comes after the crossing. REF's crossing
-    is that of a line fitted over ref_fit either side of it. Instants
-    outside the span of REF's crossings are left out.
+    is that of a line fitted over ref_fit either side of it. Instants more than
+    reach outside the span of REF's crossings are left out.
     """
     period = _number(period, "period")
 
@@ -152,7 +152,9 @@ def phase_errors(time, ref, gate, period, ref_level, gate_level,
         raise MeasurementError(f"the gate never falls through {gate_level} V")
 
     # Nearest REF crossing
-    instants = instants[(instants >= zeros[0]) & (instants <= zeros[-1])]
+    if not 0 <= reach <= period / 2:
+        raise MeasurementError(f"reach must be 0 to half the period, not {reach:.4g} s")
+    instants = instants[(instants >= zeros[0] - reach) & (instants <= zeros[-1] + reach)]
     if instants.size == 0:
         raise MeasurementError("no sampling instant falls within REF's crossings")
     later = np.clip(np.searchsorted(zeros, instants, side="left"), 1, zeros.size - 1)

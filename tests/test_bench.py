@@ -230,6 +230,168 @@ def test_band_candidates_cover_a_near_tie_only():
     assert blocks.search_candidates(mid, mid[31] * 1.01) == [31]
 
 
+# Loop bench
+
+def test_settling_count_of_a_known_decay():
+    from sisal.bench import settling_cycles
+
+    # 16 cycles of 100·exp(-k/10) ps move by 77.7·exp(-k/10) ps, under 1 ps from k = 44 on
+    decay = 100 * np.exp(-np.arange(200) / 10) * PS
+    assert settling_cycles(decay, 1 * PS) == 44 + 16
+    assert settling_cycles(decay, 1000 * PS) == 16
+
+
+def test_settling_count_looks_past_a_turning_point():
+    from sisal.bench import settling_cycles
+
+    # a response that rests between its first swing and a later bump is counted past the bump
+    response = np.zeros(200)
+    response[:10] = np.linspace(100, 0, 10)
+    response[40:60] = 5 * np.sin(np.linspace(0, np.pi, 20))
+    response *= PS
+    spans = [np.ptp(response[k - 16:k]) for k in range(16, 201)]
+    assert spans[26 - 16] < 1 * PS
+    count = settling_cycles(response, 1 * PS)
+    assert all(span < 1 * PS for span in spans[count - 16:])
+    assert spans[count - 17] >= 1 * PS and count > 60
+
+    # a response still moving at its end has no count
+    assert settling_cycles(np.linspace(0, 50, 100) * PS, 1 * PS) is None
+    with pytest.raises(ComparisonError):
+        settling_cycles(np.zeros(10), 1 * PS)
+
+
+def test_lock_limit_comes_from_the_lock_row(tmp_path):
+    from sisal.bench import lock_limit_ps
+
+    assert lock_limit_ps() == 5.0
+    other = tmp_path / "limits.toml"
+    other.write_text('[[spec]]\nname = "lock_tt"\nfigure = "loop.lock_ps"\nmax = 5\nunit = "ps"\n')
+    with pytest.raises(blocks.BenchError, match="no single lock row"):
+        lock_limit_ps(other)
+    with pytest.raises(blocks.BenchError):
+        lock_limit_ps(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("text, cycles", [(None, 8), ("16", 16), ("16.0", 16), ("16.5", None), ("many", None)])
+def test_settling_before_the_step_as_signoff_sets_it(monkeypatch, text, cycles):
+    from sisal import bench
+
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_SETTLE_CYCLES", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SETTLE_CYCLES", text)
+    if cycles is None:
+        with pytest.raises(blocks.BenchError):
+            bench.settle_cycles_asked()
+    else:
+        assert bench.settle_cycles_asked() == cycles
+
+
+def fake_model(monkeypatch, params, spe=0.0):
+    import os
+    from pathlib import Path
+
+    from sisal import offset
+
+    asked = []
+
+    def systematic_at(*arguments, **keywords):
+        asked.append((arguments, keywords, Path(os.getcwd())))
+        return {"spe": spe, "cpu": 1.0}
+
+    monkeypatch.setattr(blocks, "Runner", lambda *arguments: None)
+    monkeypatch.setattr(blocks, "measure_blocks", lambda *arguments, **keywords: params)
+    monkeypatch.setattr(offset, "systematic_at", systematic_at)
+    return asked
+
+
+def signoff_environment(monkeypatch, folder):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(folder / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.delenv("SIGNOFF_SETTLE_CYCLES", raising=False)
+
+
+def test_after_step_runs_until_the_model_has_settled(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    from sisal import bench
+    from sisal.model import LoopParams, phase_step_response
+    from tests.test_model import linear_params
+    from tests.test_measure import write_run
+
+    params = linear_params(update_p=0.1 * 4e-9, update_i=0.5 * 4e-9)
+    offsets = np.array([3.0, 2.0, 1.5, 1.0, 1.0, 1.0]) * PS
+    write_run(tmp_path, offsets, step_cycle=5)
+    (tmp_path / "loop.dat").rename(tmp_path / "before_step.dat")
+    extra = {"step_deg": 10, "trim": 32, "band": 10, "vctrl_step": 0.4, "t_ref_on": 0.5 * 4e-9}
+    with open(tmp_path / "loop.params", "a") as handle:
+        handle.write("".join(f"{name} {value}\n" for name, value in extra.items()))
+    asked = fake_model(monkeypatch, params)
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.chdir(tmp_path)
+
+    assert bench.main(["after-step"]) == 0
+    plan = json.loads((tmp_path / "after_step.json").read_text())
+    assert int((tmp_path / "after_step.txt").read_text()) == plan["planned"] == plan["needed"] < bench.MOST_AFTER_STEP
+    assert plan["moves_ps"] == pytest.approx(1.0)
+    assert plan["phase_error_at_step"] == pytest.approx(1.0 * PS, abs=0.05 * PS)
+    assert plan["frequency_at_step"] == pytest.approx(24 / 4e-9, rel=1e-4)
+
+    # the count is the model's own, from the state at the step and the saved parameters
+    saved = LoopParams.load(tmp_path / "params.json")
+    response = phase_step_response(saved, 24, 10, 32, 0.4, plan["phase_error_at_step"], step_deg=10.0,
+                                   cycles=2 * bench.MOST_AFTER_STEP, frequency0=plan["frequency_at_step"])
+    assert plan["needed"] == bench.settling_cycles(response, 1 * PS)
+    assert np.ptp(response[plan["needed"] - 16:plan["needed"]]) < 1 * PS
+    assert np.ptp(response[plan["needed"] - 17:plan["needed"] - 1]) >= 1 * PS
+
+    # the phase path's static error is read at the loop's own VCTRL and trim, and a later static
+    # error is a negative offset on the sample, worth its phase at REF's slope
+    # from the project's root, where the offset bench finds the circuits
+    arguments, keywords, folder = asked[-1]
+    assert arguments[4] == 0.4 and keywords["trim"] == 32
+    assert folder == Path(bench.__file__).resolve().parents[1]
+    monkeypatch.chdir(tmp_path)
+    fake_model(monkeypatch, params, spe=20e-12)
+    assert bench.main(["after-step"]) == 0
+    saved = LoopParams.load(tmp_path / "params.json")
+    assert saved.offset == pytest.approx(-params.amplitude * math.sin(2 * math.pi * 250e6 * 20e-12))
+    assert saved.leak_rest == 0.4
+
+
+def test_after_step_caps_the_run_and_writes_no_count_on_a_failure(tmp_path, monkeypatch):
+    from sisal import bench
+    from tests.test_model import linear_params
+    from tests.test_measure import write_run
+
+    params = linear_params(update_p=0.1 * 4e-9, update_i=0.5 * 4e-9)
+    write_run(tmp_path, np.ones(6) * PS, step_cycle=5)
+    (tmp_path / "loop.dat").rename(tmp_path / "before_step.dat")
+    with open(tmp_path / "loop.params", "a") as handle:
+        handle.write("step_deg 10\ntrim 32\nband 10\nvctrl_step 0.4\n")
+    fake_model(monkeypatch, params)
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.chdir(tmp_path)
+
+    monkeypatch.setattr(bench, "SETTLED_SHARE", 1e-6)
+    assert bench.main(["after-step"]) == 0
+    monkeypatch.chdir(tmp_path)
+    plan = json.loads((tmp_path / "after_step.json").read_text())
+    assert plan["needed"] is None or plan["needed"] > bench.MOST_AFTER_STEP
+    assert int((tmp_path / "after_step.txt").read_text()) == plan["planned"] == bench.MOST_AFTER_STEP
+
+    for name in ("after_step.txt", "after_step.json"):
+        (tmp_path / name).unlink()
+    (tmp_path / "before_step.dat").unlink()
+    monkeypatch.chdir(tmp_path)
+    assert bench.main(["after-step"]) == 1
+    assert not (tmp_path / "after_step.txt").exists()
+    assert "before_step.dat is missing" in (tmp_path / "after_step.log").read_text()
+
+
 def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypatch, capsys):
     import sys
     import types
@@ -256,32 +418,40 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
         lock_ps: float = 0.5
         spur_dbc: float = -50.0
         power_mw: float = 0.6
+        settle_cycles: int = 8
+        after_step: int = 40
         cycle_times: np.ndarray = None
         phase_errors: np.ndarray = None
 
     result = Result(cycle_times=np.arange(48) * 4e-9 + 1e-12,
                     phase_errors=np.concatenate([errors_before, after]))
-    monkeypatch.setitem(sys.modules, "sisal.loop_run", types.SimpleNamespace(run_loop=lambda **_: result))
-    monkeypatch.setattr(blocks, "Runner", lambda *arguments: None)
-    monkeypatch.setattr(blocks, "measure_blocks", lambda *arguments, **keywords: params)
-    from sisal import offset
+    plan = {"needed": 40, "planned": 40, "most": 88, "moves_ps": 1.0}
     asked = []
-    monkeypatch.setattr(offset, "systematic_at",
-                        lambda *arguments, **keywords: asked.append((arguments, keywords)) or {"spe": 0.0, "cpu": 1.0})
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        monkeypatch.setenv(name, str(tmp_path / name))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+
+    def run_loop(**keywords):
+        asked.append(keywords["settle_cycles"])
+        params.save(tmp_path / "params.json")
+        (tmp_path / "after_step.json").write_text(json.dumps(plan))
+        (tmp_path / "after_step.log").write_text("after the step: 40 cycles\n")
+        return result
+
+    monkeypatch.setitem(sys.modules, "sisal.loop_run", types.SimpleNamespace(run_loop=run_loop, SETTLE_CYCLES=8))
+    signoff_environment(monkeypatch, tmp_path)
 
     assert bench.main(["loop"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines())
     assert float(printed["model_error_pct"]) < 0.01
     assert float(printed["lock_ps"]) == 0.5
     assert float(printed["model_lock_ps"]) == pytest.approx(np.ptp(after[-16:]) * 1e12, rel=1e-3)
+    assert int(printed["cycles_after_step"]) == 40 and int(printed["settle_cycles"]) == 8
+    assert asked == [8] and "after the step: 40 cycles" in output.err
 
-    # the phase path's static error is read at the loop's own VCTRL and trim
-    arguments, keywords = asked[-1]
-    assert arguments[4] == 0.4 and keywords["trim"] == 32
+    # the settling before the step comes from signoff's --at
+    monkeypatch.setenv("SIGNOFF_SETTLE_CYCLES", "16")
+    assert bench.main(["loop"]) == 0
+    capsys.readouterr()
+    assert asked[-1] == 16
 
     # a transistor run twice as slow to settle is seen
     result.phase_errors = np.concatenate([errors_before, after[0] * np.exp(-np.arange(40) / 16)])
@@ -289,13 +459,17 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["model_error_pct"]) > 20
 
-    # a later static error is a negative offset on the sample, worth its phase at REF's slope
-    monkeypatch.setattr(offset, "systematic_at", lambda *arguments, **keywords: {"spe": 20e-12, "cpu": 1.0})
-    assert bench.main(["loop"]) == 0
-    capsys.readouterr()
-    saved = json.loads((tmp_path / "params.json").read_text())
-    assert saved["offset"] == pytest.approx(-params.amplitude * math.sin(2 * math.pi * 250e6 * 20e-12))
-    assert saved["leak_rest"] == 0.4
+    # a run of another length than planned fails
+    plan.update(needed=41, planned=41)
+    assert bench.main(["loop"]) == 1
+    assert "where the run was to take 41" in capsys.readouterr().err
+
+    # a run stopped at the cap prints its figures and fails
+    plan.update(needed=120, planned=40, most=40)
+    assert bench.main(["loop"]) == 1
+    output = capsys.readouterr()
+    assert "lock_ps = 0.5" in output.out
+    assert "needs 120 cycles" in output.err and "cap of 40" in output.err
 
 
 def test_integral_fit_recovers_gains_and_memory():

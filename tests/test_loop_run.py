@@ -13,7 +13,7 @@ FAKE = ROOT / "tests" / "cases" / "fake_ngspice.py"
 CLEAN_LOG = "band 24: 5.9e9 Hz at 0.32 V\nsimulation interrupted\nloop deck finished\n"
 EXTRA = {"step_deg": 10, "trim": 32, "band": 24, "vctrl_start": 0.331, "vctrl_step": 0.333,
          "settle_cycles": 8, "f_mid": 5.9e9, "v_mid": 0.325, "f_side": 6.8e9,
-         "v_side": 0.43, "f_probe": 6.001e9, "v_probe": 0.332}
+         "v_side": 0.43, "f_probe": 6.001e9, "v_probe": 0.332, "cycles_after_step": 19}
 
 
 def corner_files(base):
@@ -65,6 +65,18 @@ def test_deck_takes_the_netlists_cells_and_keeps_the_others(tmp_path):
     assert "set num_threads=1" in spiceinit and "osdi " in spiceinit
 
 
+def test_deck_settles_the_cycles_asked_before_the_step(tmp_path):
+    header, netlist = corner_files(tmp_path)
+    deck = loop_run.write_deck(header, netlist, tmp_path / "work").read_text()
+    assert "$SETTLE_CYCLES" not in deck and "let least = 8\n" in deck
+    deck = loop_run.write_deck(header, netlist, tmp_path / "work", settle_cycles=16).read_text()
+    assert "let least = 16\n" in deck
+    assert f"shell env PYTHONPATH={ROOT} python3 -m sisal.bench after-step" in deck
+    for wrong in (4, 8.5, True, 100):
+        with pytest.raises(loop_run.LoopRunError, match="8 to 64 cycles"):
+            loop_run.write_deck(header, netlist, tmp_path / "work", settle_cycles=wrong)
+
+
 def test_deck_refuses_a_missing_netlist(tmp_path):
     header, netlist = corner_files(tmp_path)
     netlist.unlink()
@@ -100,12 +112,12 @@ def test_run_returns_the_sequence_and_the_state_at_the_step(tmp_path, monkeypatc
     result = run_fake(monkeypatch, tmp_path, run)
 
     assert result.n == 24 and result.trim == 32 and result.band == 24
-    assert result.step_deg == 10 and result.settle_cycles == 8
+    assert result.step_deg == 10 and result.settle_cycles == 8 and result.after_step == 19
     assert result.t_step == pytest.approx(4.5 * PERIOD)
-    # The first instant comes before REF's first crossing and is left out.
-    assert result.cycle_times.size == result.phase_errors.size == 23
-    assert result.cycle_times == pytest.approx((np.arange(1, 24) + 1) * PERIOD + offsets[1:], abs=0.05 * PS)
-    assert result.phase_errors == pytest.approx(offsets[1:], abs=0.05 * PS)
+    # The first instant comes 3 ps before REF's first crossing and is counted.
+    assert result.cycle_times.size == result.phase_errors.size == 24
+    assert result.cycle_times == pytest.approx((np.arange(24) + 1) * PERIOD + offsets, abs=0.05 * PS)
+    assert result.phase_errors == pytest.approx(offsets, abs=0.05 * PS)
     assert result.phase_error_at_step == pytest.approx(2 * PS, abs=0.05 * PS)
     assert result.vctrl_at_step == 0.333 and result.vctrl_start == 0.331
     assert result.lock_ps == pytest.approx(np.ptp(offsets[-16:]) / PS, abs=0.05)

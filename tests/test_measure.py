@@ -116,6 +116,21 @@ def test_phase_error_sign_edge_and_wrap():
     assert errors == pytest.approx(expected, abs=0.05 * PS)
 
 
+def test_phase_error_reaches_an_instant_past_the_last_crossing():
+    offsets = np.array([3, -2, 4, 5]) * PS
+    falls = (np.arange(offsets.size) + 1) * PERIOD + offsets
+    # the record ends 2 ns after the last fall, before REF's next crossing
+    time = uneven_grid(falls[-1] + 2e-9, 3 * PS)
+    gate = gate_falling_at(time, falls)
+    instants, _ = measure.phase_errors(time, reference(time), gate, PERIOD, CM, VDD / 2)
+    assert instants == pytest.approx(falls[:-1], abs=0.01 * PS)
+    instants, errors = measure.phase_errors(time, reference(time), gate, PERIOD, CM, VDD / 2, reach=PERIOD / 2)
+    assert instants == pytest.approx(falls, abs=0.01 * PS)
+    assert errors == pytest.approx(offsets, abs=0.05 * PS)
+    with pytest.raises(MeasurementError, match="reach"):
+        measure.phase_errors(time, reference(time), gate, PERIOD, CM, VDD / 2, reach=PERIOD)
+
+
 def test_phase_error_ignores_a_kick_on_ref_at_the_crossing():
     offsets = np.array([4, -3, 6, -5, 2]) * PS
     falls = (np.arange(offsets.size) + 1) * PERIOD + offsets
