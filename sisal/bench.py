@@ -24,10 +24,12 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sisal.limits.toml"
 
 # The transistor loop runs after its step until the model, started from the loop's own state
-# there, moves by less than SETTLED_SHARE of the lock row over every later 16 cycles. The count is
-# capped so that a corner stays under 30 CPU-minutes, and a loop that needs more fails.
+# there, moves by less than SETTLED_SHARE of the lock row over every later 16 cycles. The settling
+# before the step and the run after it together take at most MOST_CLOSED_CYCLES reference cycles,
+# which keeps a corner under 30 CPU-minutes, and a loop that needs more fails.
 SETTLED_SHARE = 0.2
-MOST_AFTER_STEP = 88
+MOST_CLOSED_CYCLES = 96
+HORIZON = 2 * MOST_CLOSED_CYCLES
 
 
 class ComparisonError(ValueError):
@@ -231,15 +233,17 @@ def model_at(env, folder, n, band, trim, vctrl):
     return params
 
 
-def after_step_plan(params, state, frequency0, limit_ps):
-    """How many cycles the transistor loop runs after its step, from the model's response to it
-    over twice the cap."""
-    response = phase_step_response(params, *state, step_deg=STEP_DEG, cycles=2 * MOST_AFTER_STEP,
-                                   frequency0=frequency0)
+def after_step_plan(params, state, frequency0, limit_ps, settled_before):
+    """How many cycles the transistor loop runs after its step, from the model's response to it."""
+    response = phase_step_response(params, *state, step_deg=STEP_DEG, cycles=HORIZON, frequency0=frequency0)
     moves = SETTLED_SHARE * limit_ps * 1e-12
     needed = settling_cycles(response, moves)
-    planned = MOST_AFTER_STEP if needed is None or needed > MOST_AFTER_STEP else needed
-    return {"needed": needed, "planned": planned, "most": MOST_AFTER_STEP, "moves_ps": moves * 1e12,
+    most = MOST_CLOSED_CYCLES - settled_before
+    if most < measure.LOCK_CYCLES:
+        raise blocks.BenchError(f"{settled_before} cycles of settling leave fewer than {measure.LOCK_CYCLES} "
+                                f"of the {MOST_CLOSED_CYCLES} for the run after the step")
+    planned = most if needed is None or needed > most else needed
+    return {"needed": needed, "planned": planned, "most": most, "moves_ps": moves * 1e12,
             "model_ps": [round(value * 1e12, 4) for value in response]}
 
 
@@ -253,7 +257,7 @@ def after_step():
     # The offset bench reads the circuits by paths from the project's root, as signoff runs it.
     os.chdir(ROOT)
     loop = loop_report.read_params(folder / "loop.params")
-    missing = [name for name in ("band", "trim", "vctrl_step", "step_deg") if name not in loop]
+    missing = [name for name in ("band", "trim", "vctrl_step", "step_deg", "settle_cycles") if name not in loop]
     if missing:
         raise blocks.BenchError(f"loop.params lacks {', '.join(missing)}")
     if loop["step_deg"] != STEP_DEG:
@@ -265,7 +269,7 @@ def after_step():
     params = model_at(env, folder, n, band, trim, loop["vctrl_step"])
     params.save(folder / "params.json")
     state = (n, band, trim, loop["vctrl_step"], error0)
-    plan = after_step_plan(params, state, frequency0, lock_limit_ps())
+    plan = after_step_plan(params, state, frequency0, lock_limit_ps(), int(loop["settle_cycles"]))
     plan.update(phase_error_at_step=error0, frequency_at_step=frequency0, cpu_s=round(cpu_seconds() - start, 1))
     say(f"after the step: the model needs {plan['needed']} cycles to move by less than {plan['moves_ps']:.2f} ps "
         f"over 16, and the run takes {plan['planned']} ({plan['cpu_s']:.1f} s of CPU here)")

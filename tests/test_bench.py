@@ -326,7 +326,7 @@ def test_after_step_runs_until_the_model_has_settled(tmp_path, monkeypatch):
     offsets = np.array([3.0, 2.0, 1.5, 1.0, 1.0, 1.0]) * PS
     write_run(tmp_path, offsets, step_cycle=5)
     (tmp_path / "loop.dat").rename(tmp_path / "before_step.dat")
-    extra = {"step_deg": 10, "trim": 32, "band": 10, "vctrl_step": 0.4, "t_ref_on": 0.5 * 4e-9}
+    extra = {"step_deg": 10, "trim": 32, "band": 10, "vctrl_step": 0.4, "t_ref_on": 0.5 * 4e-9, "settle_cycles": 8}
     with open(tmp_path / "loop.params", "a") as handle:
         handle.write("".join(f"{name} {value}\n" for name, value in extra.items()))
     asked = fake_model(monkeypatch, params)
@@ -335,7 +335,8 @@ def test_after_step_runs_until_the_model_has_settled(tmp_path, monkeypatch):
 
     assert bench.main(["after-step"]) == 0
     plan = json.loads((tmp_path / "after_step.json").read_text())
-    assert int((tmp_path / "after_step.txt").read_text()) == plan["planned"] == plan["needed"] < bench.MOST_AFTER_STEP
+    assert int((tmp_path / "after_step.txt").read_text()) == plan["planned"] == plan["needed"] < plan["most"]
+    assert plan["most"] == bench.MOST_CLOSED_CYCLES - 8
     assert plan["moves_ps"] == pytest.approx(1.0)
     assert plan["phase_error_at_step"] == pytest.approx(1.0 * PS, abs=0.05 * PS)
     assert plan["frequency_at_step"] == pytest.approx(24 / 4e-9, rel=1e-4)
@@ -343,7 +344,7 @@ def test_after_step_runs_until_the_model_has_settled(tmp_path, monkeypatch):
     # the count is the model's own, from the state at the step and the saved parameters
     saved = LoopParams.load(tmp_path / "params.json")
     response = phase_step_response(saved, 24, 10, 32, 0.4, plan["phase_error_at_step"], step_deg=10.0,
-                                   cycles=2 * bench.MOST_AFTER_STEP, frequency0=plan["frequency_at_step"])
+                                   cycles=bench.HORIZON, frequency0=plan["frequency_at_step"])
     assert plan["needed"] == bench.settling_cycles(response, 1 * PS)
     assert np.ptp(response[plan["needed"] - 16:plan["needed"]]) < 1 * PS
     assert np.ptp(response[plan["needed"] - 17:plan["needed"] - 1]) >= 1 * PS
@@ -371,7 +372,7 @@ def test_after_step_caps_the_run_and_writes_no_count_on_a_failure(tmp_path, monk
     write_run(tmp_path, np.ones(6) * PS, step_cycle=5)
     (tmp_path / "loop.dat").rename(tmp_path / "before_step.dat")
     with open(tmp_path / "loop.params", "a") as handle:
-        handle.write("step_deg 10\ntrim 32\nband 10\nvctrl_step 0.4\n")
+        handle.write("step_deg 10\ntrim 32\nband 10\nvctrl_step 0.4\nsettle_cycles 20\n")
     fake_model(monkeypatch, params)
     signoff_environment(monkeypatch, tmp_path)
     monkeypatch.chdir(tmp_path)
@@ -380,8 +381,8 @@ def test_after_step_caps_the_run_and_writes_no_count_on_a_failure(tmp_path, monk
     assert bench.main(["after-step"]) == 0
     monkeypatch.chdir(tmp_path)
     plan = json.loads((tmp_path / "after_step.json").read_text())
-    assert plan["needed"] is None or plan["needed"] > bench.MOST_AFTER_STEP
-    assert int((tmp_path / "after_step.txt").read_text()) == plan["planned"] == bench.MOST_AFTER_STEP
+    assert plan["needed"] is None or plan["needed"] > plan["most"]
+    assert int((tmp_path / "after_step.txt").read_text()) == plan["planned"] == plan["most"] == bench.MOST_CLOSED_CYCLES - 20
 
     for name in ("after_step.txt", "after_step.json"):
         (tmp_path / name).unlink()
