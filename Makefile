@@ -14,8 +14,8 @@ all: loop
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# the loop bench twice at one corner, with the step after at least 8 and 16 settled cycles;
-# delete build/loop-twice to run again
+# the loop bench twice at one corner, with the step after at least 8 and 16 settled cycles
+# (delete build/loop-twice to run it again)
 loop-twice:
 	$(PYTHON) -m sisal.loop_twice --corner $(CORNER)
 

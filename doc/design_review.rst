@@ -41,10 +41,10 @@ the part stands in ``signoff/pending``.
      - serious
      - 10° step, run about 290 ns after it, netlist held near 300 devices, two-run form at any
        corner over 30 minutes.
-     - Loop bench at tt, ss and ff at a 4 ps step, 200 ns after the step, 22 to 25 CPU-minutes
-       a corner with the model comparison; rows ``lock_tt`` and ``lock`` (2.94, 0.91 and 4.31 ps
-       in the fourth whole CI run). The 3.3 ps step was checked against 2 ps at tt, and the 4 ps
-       step against 3.3 ps at every corner (design notes).
+     - Loop bench at tt, ss and ff at a 4 ps step, run after the step for as long as M4 sets
+       (78, 74 and 78 cycles), 23.6 to 27.5 CPU-minutes a corner with the model comparison; rows
+       ``lock_tt`` and ``lock`` (2.51, 0.15 and 4.60 ps). The 3.3 ps step was checked against
+       2 ps at tt, and the 4 ps step against 3.3 ps at every corner (design notes).
    * - R4
      - A loop run that starts with the filter memory undefined gives two readings of the same
        deck 76% of the step apart.
@@ -54,8 +54,10 @@ the part stands in ``signoff/pending``.
        zero crossing, settles until the last eight phase errors span less than 4 ps, and then
        steps the REF source's phase behind its 50 Ω. The model starts from the loop's state at
        the step.
-     - Loop bench, ``model_error_pct`` (13.0, 9.2 and 26.6% at tt, ss and ff). The run with the
-       step after a different number of settled cycles is not built yet.
+     - Loop bench, ``model_error_pct`` (7.7, 13.1 and 9.1% at tt, ss and ff). ``make loop-twice``
+       runs the bench at tt with the step after at least 8 and at least 16 settled cycles:
+       lock_ps 2.51 and 2.85 ps and ``model_error_pct`` 7.72 and 7.90%, within the margins of
+       1 ps and 5 points (design notes, Loop started twice).
    * - R5
      - Each 512-cycle trim count is off by up to one and the presets follow VDD, so the trim
        is off by ±11.5% before curvature.
@@ -311,3 +313,34 @@ in them and got only the specification, the first plan and the change page.
        3.1 ps ahead at ss after the PMOS was halved. The offset bench counts the instant in its
        total.
      - Sampler bench (``sample_delay_ps``) at tt, ss and ff, offset bench at ss.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated design's whole CI run (loop bench waveforms and logs at tt, ss and ff, with the
+margin runs at 0.3 fF) was read for faults. Each finding is kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4
+     - At ff the last 16 cycles after the step moved by 4.31 ps against the lock row's 5 ps, and
+       by 7.96 ps with every wire load at 0.3 fF, while the model started from the loop's state
+       at the step put 5.87 ps on the same cycles. The 200 ns run ended inside the slow return of
+       the step's undershoot, the doublet of an integral gain about a thirtieth of the
+       proportional one, so the row read the tail and not the held loop.
+     - serious
+     - The bench runs the model from the loop's state at the step and runs the transistor loop on
+       until every later 16 cycles of the model move by less than a fifth of the lock row (1 ps).
+       Settling and the run after the step take at most 96 cycles together, and a loop that
+       needs more fails. The bench's code drivers became sources behind the inverters' 3.5 kΩ.
+     - Loop bench at tt, ss and ff (rows ``lock_tt``, ``lock``, ``model_agreement``, ``spur`` and
+       ``power``): 78, 74 and 78 cycles after the step, the model's last 16 cycles within 0.99,
+       0.96 and 0.94 ps, lock_ps 2.51, 0.15 and 4.60 ps, ``model_error_pct`` 7.7, 13.1 and 9.1%,
+       24.7, 23.6 and 27.5 CPU-minutes (design notes, Run length after the step).

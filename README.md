@@ -33,6 +33,9 @@ pre-layout transistors with ideal R and C and 0.15 fF on each local net. Figures
 from the Python model with its parameters measured on the schematic at the same corner, and with
 the control logic's RTL choosing the band and the trim in co-simulation. The corners are tt
 (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%).
+The loop bench's rows marked "run of its own" come from `signoff sim signoff/sisal.toml loop` at
+each corner, made after its run length after the step changed (doc/design_notes.md, Run length
+after the step).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,10 +49,10 @@ the control logic's RTL choosing the band and the trim in co-simulation. The cor
 | Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 10.26 | 11.77 | 8.57 | model bench, model |
 | Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.04 | 13.51 (unmet) | 11.48 | model bench, model |
 | Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.26 | 0.85 | 1.63 | model bench, model |
-| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.94 | 0.91 | 4.31 | loop bench, schematic |
-| Largest model error after the phase step (model_agreement) | at most 20% of the step | 6.9 | 11.7 | 9.0 | loop bench, schematic against model |
-| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.4 | -55.5 | -41.8 | loop bench, schematic |
-| Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.49 mW | 0.81 mW | loop bench, schematic |
+| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.51 | 0.15 | 4.60 | loop bench, schematic, run of its own |
+| Largest model error after the phase step (model_agreement) | at most 20% of the step | 7.7 | 13.1 | 9.1 | loop bench, schematic against model, run of its own |
+| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.0 | -41.5 | loop bench, schematic, run of its own |
+| Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.49 mW | 0.81 mW | loop bench, schematic, run of its own |
 | Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 6.30 | | offset bench, schematic |
 | Random jitter at 6 GHz, 100 kHz to 100 MHz (jitter; jitter_stretch at 4 ps) | at most 5 ps | 3.25 | 3.30 | 3.52 | jitter bench, estimate from the schematic |
 | Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
@@ -105,14 +108,16 @@ schematic). Both stand in `signoff/pending`.
 The loop bench searches the band at the middle preset as the control logic does, refines the
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter
 period before a rising zero crossing at the fourth sampling instant. It settles until the last
-eight phase errors span less than 4 ps, steps REF's phase by 10° behind its 50 Ω, 2 ns after a
-sampling instant, and runs 200 ns on, all at a 4 ps maximum step. It then measures the ring around the chosen band, the update
-instants and the gains at TRIM 32, runs the offset bench's deck at the loop's VCTRL for the
-model's lock point, and runs the model from the loop's state at the step. The mean phase error
-over the last 16 cycles was -6.5, -7.4 and -10.9 ps at tt, ss and ff, still returning from the
-step's undershoot (loop bench, schematic). The static phase error row is judged by the offset
-bench, which finds for each mismatch seed the reference phase at which VCTRL stops moving; its
-part with no mismatch is +3.16 ps at ss (offset bench, schematic).
+eight phase errors span less than 4 ps, all at a 4 ps maximum step. At the step the transistor
+run waits while the bench measures the ring around the chosen band, the update instants and the
+gains at TRIM 32, runs the offset bench's deck at the loop's VCTRL for the model's lock point, and
+runs the model from the loop's state. The transistor loop then steps REF's phase by 10° behind
+its 50 Ω, 2 ns after a sampling instant, and runs on until every later 16 cycles of the model move
+by less than a fifth of the lock row (1 ps), with the settling and the run after the step at most
+96 cycles together. That took 78, 74 and 78 cycles at tt, ss and ff, and the mean phase error over
+the last 16 cycles was -2.7, -6.5 and -4.9 ps (loop bench, schematic). The static phase error row
+is judged by the offset bench, which finds for each mismatch seed the reference phase at
+which VCTRL stops moving; its part with no mismatch is +3.16 ps at ss (offset bench, schematic).
 
 The integrating capacitor is 600 fF and the trim numerator 2075, which hold peaking under 1.7 dB
 at every corner and keep tt and ff inside both bandwidth rows. At ss the trim sets the loop gain
@@ -189,7 +194,8 @@ make test     # pytest, then signoff run on every configuration in signoff/
 corner (`CORNER=ss make ring`), `make offset` runs the mismatch seeds at ss, `make jitter` the
 jitter estimate at ss, `make phase-noise` redraws its plot from a jitter run, `make logic` runs
 the logic bench, `make flow` takes the logic through the OpenROAD flow into `build/flow`,
-`make blocks` runs every block bench at every corner, `make behavioural` closes
+`make blocks` runs every block bench at every corner, `make loop-twice` runs the loop bench twice
+at one corner with the step after different numbers of settled cycles, `make behavioural` closes
 the loop on ideal blocks in plain ngspice, `make margins` and `make crossings` run the benches
 with doubled wire loads and at the crossings of the ranges and write doc/margins.md and
 doc/crossings.md, and `make plots` redraws the plots in `doc/` from the

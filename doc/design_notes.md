@@ -57,6 +57,11 @@ with every bench and fault that the design now has, took 192.6 CPU-minutes and 4
 `signoff/pending` missed and all four faults caught. The three loop corners (61.7 CPU-minutes) and
 the flow with its fault (32.2) are half of it.
 
+The loop bench now runs after its step until the model has settled (Run length after the step).
+In runs of their own its corners took 24.7, 23.6 and 27.5 CPU-minutes, against 20.0, 20.5 and 21.2
+in the eighth run, which would add about 14 CPU-minutes to a whole CI run on a host like that
+run's (estimate).
+
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
 frequency error, runs 90 ns less after the step and runs at a 4 ps step. The model bench makes
@@ -65,7 +70,8 @@ and the integrator bench reads its row alone (A 4 ps step and shorter block runs
 
 ## Run time of the closed loop
 
-The loop bench at tt holds 322 transistors in the PLL and 24 in the bench's code drivers. Its
+The loop bench at tt holds 322 transistors in the PLL and 24 in the bench's code drivers (two
+since the codes come from sources, Run length after the step). Its
 first timed run (`signoff sim signoff/sisal.toml loop --corner tt`, one ngspice thread, 2 ps
 maximum step), with 317 transistors in the PLL before the proportional path's input multiplexer,
 took 23 min 47 s of CPU time for the whole deck: eight 3 ns runs for the band
@@ -189,6 +195,178 @@ Three other cuts were tried and rejected.
 The offset bench's figures depend on the spacing of its breakpoints, since ngspice takes a
 first-order step of a tenth of the spacing after each, so its schedule stays as it was tuned
 against a run at a 1 ps maximum step.
+
+## Run length after the step
+
+The loop bench used to run 200 ns, 50 reference cycles, after its 10° step at every corner, and
+that was too short at ff. In the eighth whole CI run the last 16 cycles moved by 4.31 ps at ff
+against the lock row's 5 ps, and by 7.96 ps with every wire load at 0.3 fF (doc/margins.md),
+while the model started from the loop's own state at the step put 5.87 ps on the same 16 cycles
+(model_lock_ps). So the row passed on a run that had not settled. The step response at tt shows
+why. The proportional path takes back 110 ps within ten cycles, and the undershoot of about
+-10 ps then returns over some 40 cycles, which is the doublet of an integral gain about a
+thirtieth of the proportional one. Its slow return was still in the last 16 cycles at every
+corner.
+
+### The rule
+
+Every corner now settles by one rule, which the bench states beside its constants. At the step
+the deck writes the loop's state and its record so far, and runs `python3 -m sisal.bench
+after-step` by `shell` while the transistor run waits. That step measures the blocks and the
+phase path's static error at the corner, as the model comparison did before, saves the model's
+parameters and runs the model from the loop's state at the step (the phase error of the last
+sample and the ring frequency over the period that ended there) for 192 cycles. The run after the
+step is the least number of cycles from which every later 16 cycles of the model's phase error
+move by less than a fifth of the lock row, which is 1 ps. The deck reads that count back and runs
+the transistor loop for exactly that many cycles after the step.
+
+Every later window is checked, not only the first quiet one, because a window at the bottom of the
+undershoot can move little while the return after it moves more. A fifth of the row leaves four
+fifths of it to the held loop's own scatter, and the tail can then move lock_ps by at most 1 ps,
+which is also the margin for lock_ps when the loop is started twice (below). Note that the model's
+tail also holds its relaxation towards its own lock point, which lay 7 to 14 ps above the
+transistor loop's in the runs below, so the rule runs somewhat longer than the transistor loop
+needs.
+
+The settling before the step and the run after it together take at most 96 reference cycles, so
+the run after the step is capped at 88 cycles when the settling ends at its first check. Where the
+model needs more, the run stops at the cap, prints its figures, and the bench fails with the count
+that the model asked for. At ff's rate below, a corner at the cap would take 29.8 CPU-minutes
+(estimate from the ff run's rate per simulated ns).
+
+### Results
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Settling before the step, cycles | 8 | 8 | 8 |
+| Run after the step, cycles (the model's count) | 78 | 74 | 78 |
+| lock_ps (rows lock_tt and lock, at most 5) | 2.51 | 0.15 | 4.60 |
+| The model's peak-to-peak over the same 16 cycles (model_lock_ps) | 0.99 | 0.96 | 0.94 |
+| Mean phase error over the last 16 cycles, ps | -2.74 | -6.48 | -4.92 |
+| model_error_pct (at most 20) | 7.72 | 13.06 | 9.11 |
+| spur_dbc (at most -35 at ss) | -48.3 | -55.0 | -41.5 |
+| power_mw (at most 12 at tt) | 0.612 | 0.490 | 0.808 |
+| CPU of the deck, s | 1330 | 1258 | 1455 |
+| CPU of the block runs, offset deck and model, s | 150 | 154 | 191 |
+| CPU of the bench (`cpu_s`), min | 24.7 | 23.6 | 27.5 |
+
+The ss and ff columns are `signoff sim signoff/sisal.toml loop --corner ss` and `--corner ff`,
+and tt is the first run of `make loop-twice CORNER=tt` (`--at settle_cycles=8`, the bench's
+default), all on the schematic with three runs side by side and other simulations on the machine.
+tt and ss ran at commit 9f7034a. ff ran before the fix of the state at the step (Failures and fixes
+of the run length), which leaves its run unchanged, and the comparison of 9f7034a gives its figures
+to the last digit from its folder. Those runs capped the run after the step at 88 cycles, which
+none reached, and the cap on settling and run together gives the same counts.
+
+At every corner the model's last 16 cycles now move by less than 1 ps, so lock_ps reads the
+transistor loop itself. At ss the loop holds within 0.15 ps. At ff the phase error wanders by 1 to
+1.5 ps a cycle around -5 ps over the last 25 cycles, and lock_ps reads 4.60 ps against 4.31 ps
+over the last 16 of 50 cycles in the eighth CI run, so it was not the tail that held ff near the
+row. At tt lock_ps reads a late move of the phase error (below). model_error_pct at ss grew from
+11.7 to 13.1% with the longer run, because its largest difference now comes in the last cycle,
+where the model approaches its own lock point, about 14 ps above the transistor loop's. The margin
+run with every wire load at 0.3 fF (lock at ff 7.96 ps) was made with the 200 ns run and has not
+been repeated.
+
+### A late move of the phase error at tt
+
+In both runs of the loop started twice, the phase error creeps from -5.9 to -5.1 ps and then moves
+to -2.4 ps within six cycles, about 60 cycles after the step, and holds there within 0.1 ps to the
+end. The eighth CI run showed the same move 37 cycles after its step, and the model has no such
+move. Its cause is not traced.
+
+### Where the time goes
+
+The loop deck spends its time in proportion to the simulated time, since nine tenths of it goes
+into loading the devices at each time point. The table splits the deck's CPU time by simulated
+time at the run's own average rate (estimate) and takes the rest from the bench's own figures.
+
+| Part of the loop bench at ff | Eighth whole CI run | This bench |
+|---|---|---|
+| Band search and preset run, six runs of 4 ns | 24 ns, 85 s | 24 ns, 86 s |
+| Two probes of 14.5 ns | 29 ns, 103 s | 29 ns, 103 s |
+| Closed run up to the step | 59.4 ns (12 settling cycles), 211 s | 43.4 ns (8 settling cycles), 155 s |
+| Run after the step | 200 ns (50 cycles), 711 s | 312 ns (78 cycles), 1112 s |
+| Block runs, offset deck and model | 160 s | 191 s |
+| Whole bench (`cpu_s`) | 1270 s | 1649 s |
+
+The run after the step is now two thirds of a corner. Its extra 28 cycles cost about 6.6
+CPU-minutes at ff, and the settling, which ended at its first check this time, gave back about
+one. Against that, the bench's ten code inverters were replaced by sources behind 3.5 kΩ, which is
+their output resistance at tt (4.0 kΩ high and 2.9 kΩ low with 1 µA drawn, in a scratch deck). EN
+keeps its inverter for the shape of its edge. Their 20 devices were about 6% of the deck's
+devices, and the device loads set the deck's time, so we expected about 6% (estimate). The deck
+ran at 3.19 to 3.56 s of CPU per simulated ns against 3.47 to 3.55 in the eighth CI run, on a
+machine loaded by other runs, so the saving is within the host's spread and is not shown by these
+runs. The band search read the same frequencies to 0.01% (band 16 at tt at 4.60077 GHz against
+4.60086).
+
+Other cuts were weighed and not taken.
+
+| Cut | Saving, estimate | Why not |
+|---|---|---|
+| Block runs at TRIM 32 alone | about 45 s of the 191 | the other trims enter the fit of the integral gain and its memory, so the model would change |
+| Shorter band runs | about 20 s | band 16 at ss with doubled wire loads needs the 4 ns (L8) |
+| One probe | about 50 s | the first probe leaves the ring 11 MHz off at tt, which the settling would then take up |
+| A coarser time step | | at 5 ps TRACK's 6 ps fall is left to one or two points (A 4 ps step and shorter block runs) |
+
+
+### Loop started twice
+
+`make loop-twice CORNER=tt` runs the loop bench twice at one corner, side by side, with the step
+after at least 8 and at least 16 settled cycles (`signoff sim ... --at settle_cycles=N`, which the
+bench hands to the deck), and prints both runs' figures and whether they agree. The margins are
+1 ps on lock_ps, the share of the lock row that the rule leaves to the model's tail, and 5 points
+on model_error_pct, a quarter of its row. That figure is set near the end of the run by the few ps
+between the model's lock point and the transistor loop's, and the state at the step moves it a
+little. The target is outside CI, and it keeps its records in `build/loop-twice`, so the folder
+must be deleted to run it again.
+
+| Figure | At least 8 cycles | At least 16 cycles | Difference | Margin |
+|---|---|---|---|---|
+| Settling before the step, cycles | 8 | 16 | | |
+| Phase error at the step, ps | 1.80 | 1.84 | | |
+| Run after the step, cycles | 78 | 78 | | |
+| lock_ps | 2.51 | 2.85 | 0.34 | 1 |
+| model_error_pct | 7.72 | 7.90 | 0.18 | 5 |
+| model_lock_ps | 0.99 | 0.99 | | |
+| spur_dbc | -48.3 | -48.5 | | |
+| power_mw | 0.612 | 0.612 | | |
+| CPU of the bench, min | 24.7 | 26.5 | | |
+
+The two runs agree within both margins (`make loop-twice CORNER=tt`, schematic, commit 9f7034a).
+The second stepped 32 ns later and its settling took 1.8 CPU-minutes more.
+
+### Failures and fixes of the run length
+
+#### A redirection on a shell line
+A scratch deck ran its helper by `shell ... > after_step.log 2>&1`. ngspice took the redirection as
+its own, printed "ambiguous output redirect" and ran nothing. The helper now opens its own log.
+
+#### A command file read back by source
+A scratch deck read the count from a file of control lines through `source`. ngspice loaded that
+file as a new, empty circuit, and the `resume` that followed ran nothing. The deck now reads the
+count by backquote substitution (`` let after = `cat after_step.txt` ``).
+
+#### The state at the step taken one sample early
+The first whole runs at tt and ss started the model from the sample before the last one. The
+helper read a record that ends 2 ns after the last sampling instant, and the phase error leaves
+out an instant that comes after REF's last crossing, so a last sample with a positive phase error
+(+1.8 ps at tt, +4.5 ps at ss) was dropped. The model then asked for 79 and 73 cycles where the
+right state gives 78 and 74, and the comparison's model, which started from the right state, read
+1.008 ps over the last 16 cycles at ss. The same rule would have dropped the last sample after
+the step of a loop that settles at a positive phase error, and the bench would have failed on the
+count. The loop report now takes instants up to half a period past REF's crossings. The ff run
+was not touched, since its samples at both ends came before their crossings, and its figures are
+the same with the fix (its folder run through the bench's comparison again). The two runs took
+26.1 and 24.8 CPU-minutes and are not used.
+
+#### The offset deck run from the loop's folder
+The first runs of the new bench at tt, ss and ff stopped at the step, since the offset bench reads
+the circuits by paths from the project's root (`spice/sisal.sp`) while the helper ran in the
+deck's folder. The deck logged "no count of cycles after the step" and the bench failed. The
+helper now changes to the project's root once it has taken its folder. Each of those runs was
+lost after its block runs, about 15 minutes of wall time on a loaded machine.
 
 ## Failures and fixes
 
