@@ -22,7 +22,7 @@ Nlprop dprop dprop vss vss nmos_rvt l=20n nfin=2
 Nswl vpl vss vout vss nmos_rvt l=20n nfin=2
 Nswm vpm vss vout vss nmos_rvt l=20n nfin=2
 Nswh vph vss vout vss nmos_rvt l=20n nfin=2
-Cout vout vss 50f
+Cout vout vss {50f*cscale}
 
 .option method=trap
 

@@ -9,11 +9,11 @@ Vdrv vdd_drv 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 0 15p 15p 68.33p 166.67p)
 Ndp in clk vdd_drv vdd_drv pmos_rvt l=20n nfin=2
 Ndn in clk vss vss nmos_rvt l=20n nfin=2
-Cring in vss 1f
+Cring in vss {1f*cscale}
 
 Xdut vdd vss in out buffer
 
-Cload out vss 50f
+Cload out vss {50f*cscale}
 
 * The operating point fails at the slow cold corner without a starting guess.
 .nodeset v(in)={vdd} v(out)={vdd}

@@ -65,13 +65,13 @@ Xpre vdut vss ck mc pout prescaler
 Xcnt vdut vss pout ndiv4 ndiv3 ndiv2 ndiv1 ndiv0 mc divclk track ph1 ph2 counter
 
 * sampler, integrator and logic loads
-Ctrack track vss 1f
+Ctrack track vss {1f*cscale}
 Ntkp trackb track vdd vdd pmos_rvt l=20n nfin=2
 Ntkn trackb track vss vss nmos_rvt l=20n nfin=2
-Ctrackb trackb vss 0.5f
-Cph1 ph1 vss 2f
-Cph2 ph2 vss 2f
-Cdivclk divclk vss 2f
+Ctrackb trackb vss {0.5f*cscale}
+Cph1 ph1 vss {2f*cscale}
+Cph2 ph2 vss {2f*cscale}
+Cdivclk divclk vss {2f*cscale}
 
 * settled state for each N
 .include divider_start.sp

@@ -63,8 +63,8 @@ xintegrator vdd 0 xi vcmr ph1 ph2 preset psel1 psel0 trim5 trim4 trim3 trim2 tri
 + vpl vpm vph ibota vctrl integrator
 
 * next-stage loads: transconductor gate and ring gate
-Cxpload xp 0 2f
-Cring vctrl 0 3f
+Cxpload xp 0 {2f*cscale}
+Cring vctrl 0 {3f*cscale}
 
 .ic v(vcmr)=0.35 v(xsampler.cm1)=0.35
 .option method=trap rshunt=1e12

@@ -63,9 +63,9 @@ xdut vdd 0 ref clkout refclk divclk en_in preset_in psel1_in psel0_in
 + hi hi lo lo lo sisal
 
 * loads: core clock and logic inputs
-Cclk clkout 0 50f
-Crefclk refclk 0 2f
-Cdivclk divclk 0 2f
+Cclk clkout 0 {50f*cscale}
+Crefclk refclk 0 {2f*cscale}
+Cdivclk divclk 0 {2f*cscale}
 
 * preset voltages: the loop filter at the starting control voltage, every sample at VCMR
 .ic v(xdut.vctrl)={vctrl0} v(xdut.xintegrator.out)={vctrl0}

@@ -6,7 +6,7 @@ Vinp inp 0 0.35
 Vinn inn 0 0.35
 Iota vdd ib 10u
 xota vdd 0 inp inn out ib ota
-Cload out 0 20f
+Cload out 0 {20f*cscale}
 
 .option rshunt=1e12
 

@@ -7,13 +7,13 @@ Vss vss 0 0
 * reference through its 50 ohm source, with the sampler's hold on REF
 Vsrc src 0 sin(0.35 0.3 250meg)
 Rsrc src ref 50
-Chold ref vss 20f
+Chold ref vss {20f*cscale}
 
 Vsense ref ref_in 0
 Xdut vdd vss ref_in refclk refbuf
 
 * logic clock load
-Cload refclk vss 5f
+Cload refclk vss {5f*cscale}
 
 * start from a discharged coupling node to show the self-bias settling
 .ic v(xdut.in)=0

@@ -34,11 +34,11 @@ xdph2 vdd 0 nph2 ph2 sampler_bench_inv n=2
 xsampler vdd 0 ref track ph1 vcmr xi xp sampler
 
 * next-stage loads: the integral input at TRIM 32 with its PH2 reset and dummy, the proportional input
-Cxi xi vcmr 16.6f
+Cxi xi vcmr {16.6f*cscale}
 Nxr xi ph2 vcmr 0 nmos_slvt l=20n nfin=8
 Nxd xi ph2b xi 0 nmos_slvt l=20n nfin=4
 xdph2b vdd 0 ph2 ph2b sampler_bench_inv n=1
-Cxpload xp 0 2f
+Cxpload xp 0 {2f*cscale}
 
 .ic v(vcmr)=0.35 v(xsampler.cm1)=0.35 v(xsampler.hold)=0.35 v(xi)=0.35 v(xp)=0.35
 .option method=trap rshunt=1e12

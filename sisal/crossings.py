@@ -11,11 +11,15 @@ from sisal.sim_runs import Run, RunError, describe_conditions
 FOLDER = Path("build/crossings")
 OUTPUT = Path("doc/crossings.md")
 
-# Block benches, in the order of the page
-BENCHES = ("ring", "divider", "integrator", "bias", "refbuf", "buffer", "ota", "sampler", "integrator_swing")
+# Block benches, in the order of the page, and the offset bench for the static phase error
+BENCHES = ("ring", "divider", "integrator", "bias", "refbuf", "buffer", "ota", "sampler", "integrator_swing", "offset")
 
 # The ring and divider benches hold no R or C but their 50 fF output loads
-PASSIVE_BENCHES = ("ring", "divider", "integrator", "integrator_swing", "bias", "refbuf", "sampler")
+PASSIVE_BENCHES = ("ring", "divider", "integrator", "integrator_swing", "bias", "refbuf", "sampler", "offset")
+
+# The static phase error's row holds at the slow corner alone, and the offset bench is the longest
+# of these, so it runs at the slow crossings only.
+SLOW_ONLY = ("offset",)
 
 
 COLUMN_ORDER = ("ss", "ss_cold", "ss_passives", "ff", "ff_hot", "ff_passives")
@@ -59,6 +63,8 @@ def runs(rows, corners, benches=BENCHES):
         for crossing in chosen:
             if crossing.passives and bench not in PASSIVE_BENCHES:
                 continue
+            if bench in SLOW_ONLY and crossing.corner != "ss":
+                continue
             defining = ("rscale", "cscale") if crossing.passives else ()
             found.append(Run(f"{bench}-{crossing.name}", bench, crossing.corner, dict(crossing.conditions), defining))
     return found
@@ -96,7 +102,8 @@ def write(rows, corners, folder, output, benches=BENCHES):
         "passives are set against the transistors, with the ideal resistors and capacitors at 0.8 of "
         "their value on the slow process and at 1.2 on the fast one, each at its corner's own supply "
         "and temperature. The benches that hold no row are also run at the plain ss and ff corners, "
-        "so that their figures can be read against them. Every figure is from the schematic.",
+        "so that their figures can be read against them. The offset bench, whose row holds at the slow "
+        "corner alone, is run at the two slow crossings. Every figure is from the schematic.",
         "",
         "## Rows",
         "",

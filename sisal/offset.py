@@ -81,9 +81,9 @@ STAND_INS = {
     "vpl": "Rl3 vpm vpl {10.5k*rscale}\nRl4 vpl 0 {22k*rscale}\nCl3 vpl 0 {100f*cscale}",
     "ibota": "Iota vdd ibota 10u",
     "ibprop": "Iprop vdd ibprop 10u",
-    "vctrl": "Cring vctrl 0 3f",
+    "vctrl": "Cring vctrl 0 {3f*cscale}",
     "iprop": "Nringleg iprop vctrl 0 0 nmos_lvt l=40n nfin=64",
-    "vprop": "Cringprop vprop 0 3f",
+    "vprop": "Cringprop vprop 0 {3f*cscale}",
 }
 
 # Starting voltages, since the loop filter's operating point does not converge

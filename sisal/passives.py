@@ -1,4 +1,4 @@
-"""Passives against transistors on the benches whose decks never name rscale or cscale."""
+"""Resistors against transistors on the benches whose decks hold no resistor of the chip."""
 
 import argparse
 import os
@@ -9,6 +9,8 @@ from pathlib import Path
 
 from sisal.blocks import _ERROR
 
+# signoff sim takes --at cscale on these decks, since their next-stage loads follow the corner, but
+# refuses --at rscale, since the only resistors they hold are inside the blocks they instantiate.
 BENCHES = ("bias", "refbuf", "sampler")
 CROSSINGS = (("ss", 0.8), ("ff", 1.2))
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?\d+)?)\b", re.M)
@@ -19,18 +21,15 @@ class PassivesError(RuntimeError):
 
 
 def scaled(deck, scale):
-    """The deck with the corner's rscale and cscale replaced by scale wherever it sets them.
+    """The deck with the corner's rscale replaced by scale wherever it sets it.
 
     signoff sets the corner's parameters both before the deck and after its .endc, and the later
     line wins, so every one is replaced.
     """
-    text = deck
-    for name in ("rscale", "cscale"):
-        pattern = re.compile(rf"^\.param {name}=\S+$", re.M)
-        if not pattern.search(text):
-            raise PassivesError(f"the deck never sets {name}")
-        text = pattern.sub(f".param {name}={scale:g}", text)
-    return text
+    pattern = re.compile(r"^\.param rscale=\S+$", re.M)
+    if not pattern.search(deck):
+        raise PassivesError("the deck never sets rscale")
+    return pattern.sub(f".param rscale={scale:g}", deck)
 
 
 def figures(log):
@@ -45,23 +44,24 @@ def figures(log):
 
 
 def run_one(bench, corner, scale, folder):
+    """Figures with the capacitors moved through signoff, and then with the resistors moved too."""
     out = folder / f"{bench}-{corner}"
-    command = ["signoff", "sim", "signoff/sisal.toml", bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", "signoff/sisal.toml", bench, "--corner", corner, "--at", f"cscale={scale:g}",
+               "-j", "1", "--out", str(out)]
     subprocess.run(command, check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     runs = sorted((out / "spec" / bench).glob(f"{corner}*"))
     if len(runs) != 1:
         raise PassivesError(f"{bench} at {corner}: expected one run folder, found {len(runs)}")
     run = runs[0]
-    nominal = figures((run / "run.log").read_text(errors="replace"))
+    capacitors = figures((run / "run.log").read_text(errors="replace"))
 
-    # The same deck with the passives moved the other way
     (run / "passives.sp").write_text(scaled((run / "run.sp").read_text(), scale))
     environment = os.environ | {"SPICE_USERINIT_DIR": str(out / "spice")}
     with open(run / "passives.log", "w") as log:
         subprocess.run(["ngspice", "-b", "passives.sp"], cwd=run, env=environment, stdout=log,
                        stderr=subprocess.STDOUT, check=True)
-    crossed = figures((run / "passives.log").read_text(errors="replace"))
-    return nominal, crossed
+    both = figures((run / "passives.log").read_text(errors="replace"))
+    return capacitors, both
 
 
 def main(argv=None):
@@ -74,14 +74,14 @@ def main(argv=None):
     for bench in BENCHES:
         for corner, scale in CROSSINGS:
             try:
-                nominal, crossed = run_one(bench, corner, scale, folder)
+                capacitors, both = run_one(bench, corner, scale, folder)
             except (PassivesError, subprocess.CalledProcessError, OSError) as error:
                 print(f"{bench} {corner} with passives at {scale:g}: {error}", file=sys.stderr)
                 failed = True
                 continue
-            print(f"{bench} {corner}, passives {scale:g} against the corner's:")
-            for name in sorted(set(nominal) & set(crossed)):
-                print(f"  {name} {crossed[name]:.6g} against {nominal[name]:.6g}")
+            print(f"{bench} {corner}, passives {scale:g}, against the capacitors alone at {scale:g}:")
+            for name in sorted(set(capacitors) & set(both)):
+                print(f"  {name} {both[name]:.6g} against {capacitors[name]:.6g}")
     return 1 if failed else 0
 
 

@@ -236,6 +236,13 @@ def test_crossing_runs():
     assert made["ring-ss_cold"].corner == "ss" and made["ring-ss_cold"].at == {"temp": -40, "vdd": 0.665}
 
 
+def test_offset_bench_runs_at_the_slow_crossings_only():
+    rows, corners = crossing_rows()
+    made = {run.name: run for run in crossings.runs(rows, corners, ("offset",))}
+    assert set(made) == {"offset-ss_cold", "offset-ss_passives", "offset-ss"}
+    assert made["offset-ss_passives"].at == {"temp": 125, "vdd": 0.665, "rscale": 0.8, "cscale": 0.8}
+
+
 def test_crossing_page_from_known_runs(tmp_path):
     rows, corners = crossing_rows()
     output = tmp_path / "crossings.md"

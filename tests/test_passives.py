@@ -11,21 +11,21 @@ R1 a b {10k*rscale}
 """
 
 
-def test_scaled_replaces_both_and_nothing_else():
+def test_scaled_replaces_rscale_and_nothing_else():
     text = scaled(DECK, 0.8)
-    assert ".param rscale=0.8\n" in text and ".param cscale=0.8\n" in text
+    assert ".param rscale=0.8\n" in text and ".param cscale=1.2\n" in text
     assert ".param cwire=1.5e-16" in text and "{10k*rscale}" in text
 
 
 def test_scaled_replaces_the_later_setting_too():
-    text = scaled(DECK + ".endc\n.param rscale=1.2\n.param cscale=1.2\n", 0.8)
-    assert "=1.2" not in text
-    assert text.count(".param rscale=0.8") == 2 and text.count(".param cscale=0.8") == 2
+    text = scaled(DECK + ".endc\n.param rscale=1.2\n", 0.8)
+    assert "rscale=1.2" not in text
+    assert text.count(".param rscale=0.8") == 2
 
 
 def test_scaled_refuses_a_deck_without_the_parameter():
     with pytest.raises(PassivesError):
-        scaled(DECK.replace(".param cscale=1.2\n", ""), 0.8)
+        scaled(DECK.replace(".param rscale=1.2\n", ""), 0.8)
 
 
 def test_figures_read_values_and_keep_the_last():

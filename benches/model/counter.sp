@@ -21,13 +21,13 @@ Xprescaler vdd 0 ck mc prescaled prescaler
 Xcounter vdd 0 prescaled hi hi low low low mc divclk track ph1 ph2 counter
 
 * sampler, integrator and logic loads
-Ctrack track 0 1f
-Ntkp trackb track vdd vdd pmos_slvt l=20n nfin=6
-Ntkn trackb track 0 0 nmos_slvt l=20n nfin=4
-Ctrackb trackb 0 4f
-Cph1 ph1 0 2f
-Cph2 ph2 0 2f
-Cdivclk divclk 0 2f
+Ctrack track 0 {1f*cscale}
+Ntkp trackb track vdd vdd pmos_slvt l=20n nfin=12
+Ntkn trackb track 0 0 nmos_slvt l=20n nfin=8
+Ctrackb trackb 0 {4f*cscale}
+Cph1 ph1 0 {2f*cscale}
+Cph2 ph2 0 {2f*cscale}
+Cdivclk divclk 0 {2f*cscale}
 
 * Gear with a 2 ps step: longer steps lose convergence on the first TSPC clock edges at ff.
 .option method=gear rshunt=1e12

@@ -42,7 +42,7 @@ Xprop vdd 0 xp vcmr preset trim5 trim4 trim3 trim2 trim1 trim0 ibprop iprop prop
 Nleg ringvg vctrl 0 0 nmos_lvt l=40n nfin=64
 Vvg ringvg 0 0.1
 Viprop iprop 0 0.1
-Crefclk refclk 0 2f
+Crefclk refclk 0 {2f*cscale}
 
 .ic v(vcmr)=0.35 v(xsampler.cm1)=0.35 v(vctrl)={vdd*0.325/0.7} v(xintegrator.out)={vdd*0.325/0.7}
 + v(xintegrator.inn)=0.35 v(xintegrator.left)=0.35 v(xintegrator.top)=0.35 v(xi)=0.35 v(xp)=0.35
