@@ -56,7 +56,8 @@ def run_one(bench, corner, scale, folder):
     capacitors = figures((run / "run.log").read_text(errors="replace"))
 
     (run / "passives.sp").write_text(scaled((run / "run.sp").read_text(), scale))
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(out / "spice")}
+    # ngspice runs inside the run folder, so the folder of signoff's .spiceinit must be absolute
+    environment = os.environ | {"SPICE_USERINIT_DIR": str((out / "spice").resolve())}
     with open(run / "passives.log", "w") as log:
         subprocess.run(["ngspice", "-b", "passives.sp"], cwd=run, env=environment, stdout=log,
                        stderr=subprocess.STDOUT, check=True)

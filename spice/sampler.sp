@@ -2,10 +2,8 @@
 .subckt sampler VDD VSS REF TRACK PH1 VCMR XI XP
 
 * track complements
-* The NMOS's charge lands while the PMOS still conducts, and the share that leaks back to REF in
-* that gap follows the hold's size. A strong inverter keeps the gap short.
-Ntkp TRACKB TRACK VDD VDD pmos_slvt l=20n nfin=12  $ short gap between the two openings
-Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=8  $ fall is not the sampling edge
+Ntkp TRACKB TRACK VDD VDD pmos_slvt l=20n nfin=6  $ fast edge into the big PMOS gate
+Ntkn TRACKB TRACK VSS VSS nmos_slvt l=20n nfin=4  $ fall is not the sampling edge
 
 * tracking switch onto the hold node
 * The PMOS opens an inverter delay after the NMOS, which offsets the NMOS opening ahead of the
@@ -30,13 +28,11 @@ Cxp XP VSS {1f*cscale}
 
 * reference mean
 * VCMR takes the integrator's reset charge every cycle and the OTA output follows it, so each
-* kilohm here pumps about 0.7% of the sample into VCTRL. The resistors stay at 1 kohm for that
-* reason, and the capacitors set the ripple. What is left of REF at 250 MHz is sampled against
-* REF itself and reads as phase error, so it must stay small with the passives 20% low as well.
+* kilohm here pumps about 0.7% of the sample into VCTRL. Both poles are 1 kohm and 12 pF.
 R1 REF CM1 {1k*rscale}
-C1 CM1 VSS {24p*cscale}  $ a quarter of the ripple that 12 pF left
+C1 CM1 VSS {12p*cscale}
 R2 CM1 VCMR {1k*rscale}
-C2 VCMR VSS {24p*cscale}  $ second pole, same size
+C2 VCMR VSS {12p*cscale}
 
 * wire loads
 Cw1 TRACKB VSS {cwire}

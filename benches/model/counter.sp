@@ -22,8 +22,8 @@ Xcounter vdd 0 prescaled hi hi low low low mc divclk track ph1 ph2 counter
 
 * sampler, integrator and logic loads
 Ctrack track 0 {1f*cscale}
-Ntkp trackb track vdd vdd pmos_slvt l=20n nfin=12
-Ntkn trackb track 0 0 nmos_slvt l=20n nfin=8
+Ntkp trackb track vdd vdd pmos_slvt l=20n nfin=6
+Ntkn trackb track 0 0 nmos_slvt l=20n nfin=4
 Ctrackb trackb 0 {4f*cscale}
 Cph1 ph1 0 {2f*cscale}
 Cph2 ph2 0 {2f*cscale}
