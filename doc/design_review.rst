@@ -430,8 +430,8 @@ the design, so each fix below says what was done in the attempt or what a fifth 
      - The transfer switch's charge on XP, the plate's reset and the wider XP gate reach the
        sample, and the static phase error at TRIM 0 is already 0.5 ps inside its row.
      - serious
-     - Dummies on both sides of the transfer switch in the attempt. Not run through the offset
-       bench with the attempt's prop.
+     - The offset bench with the attempt's prop, with dummies on the plate side alone, read
+       -8.65 ps at ss (row met), of which -6.7 ps is the path's. Dummies on XP made it worse.
      - Offset bench at ss.
    * - P4
      - No break before make between the reset and the transfer; at ss and low supply the reset

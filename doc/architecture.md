@@ -199,7 +199,7 @@ The lvt leg bends. Its local gain in the 6 GHz bands is 1.50, 1.26 and 1.74 time
 between VCTRL = 0.20 and 0.45 V at tt, ss and ff, so D, which counts the chord, misjudges both
 loop gains by a factor that follows the corner. An slvt leg of 83 fins at 60 nm stays in triode
 over the window and gives 1.04, 0.99 and 1.13 (ring runs of the leg alone, schematic). The fourth
-attempt used that leg with the network above, a dummy on each side of the transfer switch and a
+attempt used that leg with the network above, dummies on the transfer switch and a
 break before make between the reset and the transfer. Its ring bench met every range row and read
 prop_over_kvco 0.470, 0.510 and 0.452, 8.5% high at ss, because Cp follows the passives while the
 units' gates follow the transistors. The model bench read 7.43 to 10.57 MHz and 3.70 dB at tt and

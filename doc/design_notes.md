@@ -1501,7 +1501,7 @@ over the whole window. With 52 fins on a gate stepped alone beside a leg of 100,
 with the bias block, reads 0.45, 0.62 and 0.32 of the local gain at tt, ss and ff, and a linear
 leg does not help it (0.48, 0.68 and 0.32). The leg of the attempt was therefore slvt at 60 nm,
 split into 20 fixed fins on VPROP and binary units steered by TRIM, with the switched-capacitor
-network of the third attempt, a dummy on each side of the transfer switch and a break before make
+network of the third attempt, dummies on the transfer switch and a break before make
 of 13 to 26 ps between the reset and the transfer (scratch deck of prop at tt, ss and ff). The
 model gained the island as a state. At each reset it moves toward VCTRL by a lag read from the
 paths run, all of the leg sees it until PH2, and the linearised loop carries it as a pole. A
@@ -1544,6 +1544,20 @@ every reset while VCTRL floats, and the integrator restores VCTRL in PH2, so the
 carry the island's history and the fit of the integral step no longer separates them. Whether the
 transistor loop sees the larger step too was not run. The bandwidth also spread by 1.42 over N at
 tt, with its peaks at N = 16 and 22, where the lock point sits where the slvt curve flattens.
+
+The attempt's other benches were brought onto the new blocks in a copy of the design and run
+once (`signoff sim`, schematic). The offset bench at ss read -8.65 ps for the worst of its 16 seeds
+and -6.07 ps without mismatch, within the 10 ps row. Of that, -6.7 ps is the path's own, since the
+same deck with prop held at rest by PRESET reads +0.64 ps: the transfer switch leaves XP 9.0 mV
+above VCMR when it opens, and the sampler's gate carries that charge back into the hold at the next
+PH1. Dummies on XP made it worse (-8.30 ps with a 2-fin pair, -8.90 ps with a 4-fin PMOS). The same
+runs show the plate taking about a third of the integral step (VCTRL's drift per picosecond of
+phase error fell from 4.15 to 2.73 µV a cycle), which is the opposite of what the model bench's
+paths run read, so that fit was confounded by the island and the attempt's peaking figures are in
+doubt as well. The offset bench took 31 CPU-minutes, against 9 to 15, because its steps must be
+1 ps over prop's edges. The drift bench held 13.9, 18.9 and 15.7% of the ranges at tt, ss and ff,
+against 38.8, 28.0 and 19.2%, since the slvt leg's window is narrower. The divider bench met its
+rows at tt and ff. The jitter bench was not run.
 
 What the attempt leaves for a fifth: Cp as a MOS capacitor of the leg's own device, so VPROP's
 share follows the gates; a dummy gate load steered opposite each unit, so that share and the lag no
