@@ -311,3 +311,50 @@ in them and got only the specification, the first plan and the change page.
        3.1 ps ahead at ss after the PMOS was halved. The offset bench counts the instant in its
        total.
      - Sampler bench (``sample_delay_ps``) at tt, ss and ff, offset bench at ss.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated loop, its benches and the crossing runs were read again for faults. Each finding
+is kept here with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M3
+     - At ss with the passives 20% low the static phase error read 12.24 ps against its 10 ps
+       row (offset bench, seed 12, -6.77 ps with no mismatch against +3.16 ps at ss). Of the
+       9.9 ps shift, the sampler's switch charge and tracking lag gave -5.6 ps, VCMR's filter
+       about -2.8 ps and the integrator's capacitors -1.4 ps. A larger hold does not
+       help, since the tracking lag grows as the charge per farad falls (a 20 fF hold samples
+       10.2 ps ahead of the mark at ss), and no sizing of PMOS and dummy nulls both ends.
+     - serious
+     - None in the design yet. A TRACKB inverter of 24 and 16 fins centres the two ends (10.59 ps
+       here, 8.11 ps at ss). VCMR's capacitors at 24 pF met the case (8.19 ps) with the integral
+       step and XP's share within 0.6%, but VCMR's motion is part of the loop's gain, and the
+       model bench at ff then read 2.20 dB of peaking and 8.02 MHz, so it was not kept. Closing
+       it needs VCMR's motion out of the loop's gain and the trim numerator set again.
+     - Offset bench at ss with rscale and cscale at 0.8 (12.20 ps) and at ss, -40 °C and
+       0.665 V (18.27 ps, a second miss), runs of ``make crossings``. Key ``crossings`` in
+       ``signoff/pending``.
+   * - M7
+     - The next-stage loads of the bench decks (the sampler bench's 16.6 fF integral input and
+       2 fF on XP, the reference buffer bench's 20 fF and 5 fF, and those of the other block,
+       loop and model decks) were plain values, so at ss and ff they stayed nominal while each
+       block's own capacitors moved. signoff sim refused ``--at cscale`` on the bias, refbuf and
+       sampler decks, which named no cscale, and the pending list blamed the tool. The sampler
+       bench at ss read the hold's share to XI as 0.421 where 0.377 is right.
+     - minor
+     - Every on-chip load in the bench decks and the offset bench's stand-ins written
+       ``{value*cscale}``. signoff sim now runs those three decks with the capacitors moved. It
+       still refuses ``--at rscale`` there, since their only resistors are inside the blocks, and
+       ``python3 -m sisal.passives`` moves rscale alone on them.
+     - Crossings page (``make crossings``): the bias, refbuf and sampler runs with the passives
+       moved are made through signoff sim, with rscale left out. Key ``crossings_passives`` in
+       ``signoff/pending`` for rscale.

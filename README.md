@@ -99,8 +99,8 @@ There lock at ff reads 7.96 ps (loop bench, schematic), bandwidth_low at ff 7.11
 model) and the static phase error at ss 12.38 ps (offset bench, schematic), all past their rows,
 and the range at ss holds at 6.22 GHz (ring bench, schematic). At the crossings of the ranges
 (doc/crossings.md, `make crossings`) every row held where it was measured, except the static phase
-error at ss with the passives 20% low, 12.24 ps (offset bench at ss with rscale and cscale at 0.8,
-schematic). Both stand in `signoff/pending`.
+error at the two slow crossings: 12.20 ps with the passives 20% low and 18.27 ps at -40 °C and
+0.665 V (offset bench, schematic). Both stand in `signoff/pending`.
 
 The loop bench searches the band at the middle preset as the control logic does, refines the
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter

@@ -1921,3 +1921,161 @@ at ss with both scales at 0.8 (`signoff sim signoff/sisal.toml offset --corner s
 static phase error row therefore misses at this crossing, and the case stands under the key
 crossings in `signoff/pending`. The stand-in's runs took under a minute of CPU each.
 
+
+## Static phase error with the passives 20% low
+
+### Failure
+At ss with rscale and cscale at 0.8 the offset bench read spe_ps = 12.24 ps (seed 12) against the
+row's 10 ps, with -6.77 ps without mismatch, where the ss corner reads +3.16 ps without mismatch.
+The case is not mended. Every change below that held the loop's gains left it over 10 ps, and the
+one that met it moved the loop at ff.
+
+### Where the shift comes from
+Design runs of the offset bench without mismatch (`python3 -m sisal.offset --seeds 0` with the
+corner's header on scratch copies of `spice/`, 46 to 56 s of CPU each) moved one group of passives
+at a time, the rest at ss's 1.2.
+
+| Passives at 0.8 | Without mismatch, ps |
+|---|---|
+| None (ss corner) | +3.16 |
+| Resistors alone | +2.34 |
+| Capacitors alone | -4.74 |
+| Integrator's capacitors alone | +1.81 |
+| Every capacitor but the integrator's | -2.78 |
+| Every R and C, VCMR's filter held at the ss values | -4.01 |
+| Every R and C | -6.77 |
+
+The sampler bench at ss reads the sampler's own part. Its charge at XI and its sampling instant
+add to +3.13 ps at cscale 1.2 and -2.45 ps at 0.8, so the sampler gives -5.6 ps of the 9.9 ps
+shift, VCMR's filter about -2.8 ps and the integrator's capacitors -1.4 ps.
+
+The sampler's charge does not go as 1/C. A sweep of cscale at ss (`signoff sim signoff/sisal.toml
+sampler --corner ss --at cscale=0.6,0.8,1.0,1.2,1.6,2.0,2.4`, 283 s of CPU for seven runs) gives:
+
+| cscale | 0.6 | 0.8 | 1.0 | 1.2 | 1.6 | 2.0 | 2.4 |
+|---|---|---|---|---|---|---|---|
+| Charge on the hold, mV | 4.94 | 2.28 | 0.90 | 0.13 | -0.60 | -0.87 | -0.97 |
+| Held value ahead of the mark, ps | 1.17 | 1.70 | 2.26 | 3.06 | 6.20 | 8.54 | 10.13 |
+| Sampler's share at XI, ps | -9.41 | -3.87 | -1.11 | +0.40 | +1.77 | +2.24 | +2.37 |
+
+Without the dummy Ndn the hold keeps -5.63 and -5.34 mV at cscale 0.8 and 1.2, nearly the same,
+while the dummy's charge and each added PMOS fin go as 1/C. The NMOS opens while the PMOS still
+conducts, and the share of its charge that leaks back to REF in that gap grows as the hold
+shrinks. Nine sizings of the PMOS (4 to 24 fins) and the dummy (0 to 6 fins) in the sampler bench
+at ss lie on one line: the shift between cscale 0.8 and 1.2 moves by about 0.44 ps for every
+picosecond that the error at 1.2 moves, so no sizing nulls both ends.
+
+### Attempts
+A 20 fF hold, with the bench's XI load raised to keep the hold's share, put the held value 10.15 ps
+ahead of the mark at ss and 6.24 ps at cscale 0.8, and the sampler's share still moved by 4.5 ps
+between them (sampler bench, scratch copy). The tracking lag grows with the hold as fast as the
+charge per farad falls, and switches scaled with the hold leave both as they were.
+
+A wider TRACKB inverter shortens the gap between the two openings and moves the whole error up.
+It centres the two ends but hardly narrows the shift (offset bench, schematic):
+
+| TRACKB inverter | ss, without mismatch | Passives at 0.8, without mismatch | Worst of 16 seeds, ss and at 0.8 |
+|---|---|---|---|
+| 6 and 4 fins (design) | +3.16 ps | -6.77 ps | 6.30 and 12.24 ps |
+| 12 and 8 fins | +4.19 ps | -5.32 ps | |
+| 24 and 16 fins | +5.17 ps | -4.62 ps | 8.11 (seed 10) and 10.59 ps (seed 15) |
+
+VCMR's capacitors at 24 pF each, with the 12 and 8 fin inverter, met the case: 7.66 ps at ss (seed
+10, +4.68 ps without mismatch) and 8.19 ps with the passives at 0.8 (seed 15, -2.92 ps), in `signoff
+sim signoff/sisal.toml offset --corner ss`, with and without `--at rscale=0.8 --at cscale=0.8`. The
+integrator bench's integral step and XP share moved by under 0.6% at tt, ss and ff, and the loop
+bench at tt gave lock_ps 1.86 ps, model_error_pct 7.37%, spur_dbc -53.9 dBc and 0.612 mW. The model
+bench at ff, though, read 8.02 to 10.05 MHz and 2.20 dB, against 8.57 to 11.48 MHz and 1.63 dB for
+the design (model bench, ff, model with schematic parameters), so peaking failed there, and at ss it
+read 10.77 to 12.63 MHz and 0.91 dB against 11.77 to 13.51 MHz and 0.85 dB. The paths run explains
+it. VCMR follows the integrator's reset charge, and the OTA's output follows VCMR, so VCMR's motion
+is part of the loop's gain. At ff the fitted VCMR gain fell from 0.0289 to 0.0093 a cycle and its
+leak from 0.53 to 0.23, and the model's centring numerator rose from 2070 to 2490. With 36 pF on the
+first pole alone it read 7.99 to 9.96 MHz and 2.10 dB. The 12 and 8 fin inverter alone read 8.68 to
+11.61 MHz and 1.59 dB, so the inverter is not the cause. A third pole split from the first resistor
+(500 Ω, 4 pF, 500 Ω) gave +3.45 and -5.31 ps without mismatch, no better than the inverter alone, so
+REF's ripple through the filter is not what moves the error. The capacitance on VCMR's node is.
+
+The design keeps the 12 pF filter and the 6 and 4 fin inverter. Closing the case needs VCMR's
+motion out of the loop's gain, with the trim numerator set again for the loop that is left, or a
+sampler whose charge does not depend on the hold's size.
+
+### The design as it stands
+The offset bench now runs at the two slow crossings of `make crossings` (generated page
+"Crossings"), with the bench loads that follow the corner. With the passives at 0.8 it reads
+12.20 ps (seed 12, -6.72 ps without mismatch, 2.99 ps rms), and at ss itself 6.27 ps (seed 10,
++3.12 ps, 2.03 ps rms; `signoff sim signoff/sisal.toml offset --corner ss`). At ss, -40 °C and
+0.665 V, a crossing at which the bench had not been run before, it reads 18.27 ps (seed 10,
++14.57 ps without mismatch, 2.70 ps rms), so the row misses there as well. The integrator bench's
+own reading of the input offset at that crossing is +12.3 ps, which points at the integral path,
+but the cause has not been traced. Both cases stand under the key crossings in `signoff/pending`.
+
+The crossing runs of the ring, divider, bias, reference buffer, output buffer and OTA benches were
+made on commit 24a299c, which held the 24 pF filter, and the others on 8c0eedd. None of those six
+benches instances the sampler, and their decks and cells are the same in both commits.
+
+## Bench loads that did not follow the corner
+
+### Failure and fix
+The sampler bench's copy of the integral input (16.6 fF, and 2 fF on XP), the reference buffer
+bench's 20 fF and 5 fF, the other next-stage loads of the bias, buffer, divider, OTA, integrator,
+loop and model decks, and the offset bench's ring stand-ins were written as plain values. At ss and
+ff each block's own capacitors moved while its load did not, and signoff sim refused `--at cscale`
+on the bias, refbuf and sampler decks, which named no cscale at all. The sampler bench at ss read a
+share of 0.421 from the hold to XI, where the load that follows the corner gives 0.377 (sampler
+bench, ss, schematic). Every on-chip load in the bench decks is now written `{value*cscale}`, and
+signoff sim takes `--at cscale` on those three decks. The behavioural loop deck keeps its values,
+since it runs at no corner.
+
+signoff sim still refuses `--at rscale` on the bias, refbuf and sampler decks. Their only resistors
+are inside the blocks (the bias resistor, refbuf's feedback resistor and the sampler's VCMR filter),
+and the 50 Ω of REF's source is off the chip and keeps its value. `python3 -m sisal.passives` now
+runs each of them through signoff with cscale moved, and then moves rscale alone in the same deck in
+plain ngspice. It had found signoff's `.spiceinit` by a path relative to the project, which ngspice,
+running inside the run folder, could not follow, so every deck lost its device models when the
+output folder was given as a relative path. The path is now made absolute.
+
+The stand-in's figures, each with the capacitors moved by signoff and then with the resistors too
+(`python3 -m sisal.passives`, schematic, 5.2 CPU-minutes for the twelve runs):
+
+| Figure | ss, C at 0.8 | ss, R and C at 0.8 | ff, C at 1.2 | ff, R and C at 1.2 |
+|---|---|---|---|---|
+| Bias current to the OTA and prop, µA | 10.32 | 14.91 | 10.31 | 6.12 |
+| Preset tap VPM, V | 0.307 | 0.304 | 0.342 | 0.343 |
+| REFCLK against REF's crossing, ps | -88.8 | -179.5 | -161.6 | -86.7 |
+| Sampler's charge on the hold, mV | 2.28 | 2.30 | -1.70 | -1.74 |
+| Sampler's share at XI, ps | -3.87 | -3.99 | +3.47 | +3.53 |
+
+The resistors set the bias current, which moves by +45% and -41%, and the reference buffer's
+edge, while the sampler's figures hardly follow them.
+
+At tt, where cscale is 1, no figure moves. The model bench read 11.78 to 13.53 MHz and 0.85 dB at ss
+and 8.58 to 11.49 MHz and 1.62 dB at ff, against 11.77 to 13.51 MHz and 0.85 dB and 8.57 to 11.48 MHz
+and 1.63 dB before (model with schematic parameters).
+
+### CPU time
+Each time is the user and system time of one command and the processes it waited for, with at most
+two commands of ours at once beside other runs on the machine. Runs marked 24 pF are of the filter
+that was not kept.
+
+| Run | Conditions | CPU time, min |
+|---|---|---|
+| offset bench | ss | 12.3 |
+| offset bench, crossings | ss at -40 °C and 0.665 V, ss with the passives at 0.8 | 12.8, 13.5 |
+| offset bench, 24 pF | ss, ss with the passives at 0.8 | 13.3, 13.3 |
+| offset bench, 24 and 16 fin inverter, scratch copy | ss, ss with the passives at 0.8 | 12.7, 13.5 (the bench's own sum) |
+| offset bench, design runs without mismatch | 20 runs | 0.8 to 0.9 each |
+| offset bench, design runs with mismatch on one block | 12 seeds | 0.7 to 0.8 each |
+| model bench | ss, ff | 4.9, 4.4 |
+| model bench, 24 pF | ss, ff | 4.4, 4.9 |
+| model bench, design runs at ff | before the change, 36 pF, inverter alone | 5.5, 5.1, 4.5 |
+| loop bench, 24 pF | tt | 20.2 |
+| integrator bench | tt, ss, ff in one command | 3.8 |
+| integrator bench, 24 pF | tt, ss, ff in one command | 3.3 |
+| sampler bench, cscale sweep | seven runs in one command | 4.7 |
+| sampler bench, design runs | 33 runs | 0.5 to 0.7 each |
+| crossings, ring and divider benches | four crossings each | 4.2 to 5.3 each |
+| crossings, integrator and integrator swing benches | four and six runs | 1.0 to 1.1 and 2.4 to 2.9 each |
+| crossings, bias and sampler benches | six runs each | 0.5 to 0.7 each |
+| crossings, reference buffer, output buffer and OTA benches | 16 runs | under 0.1 each |
+| passives stand-in | twelve runs | 5.2 in all |
