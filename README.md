@@ -33,9 +33,8 @@ pre-layout transistors with ideal R and C and 0.15 fF on each local net. Figures
 from the Python model with its parameters measured on the schematic at the same corner, and with
 the control logic's RTL choosing the band and the trim in co-simulation. The corners are tt
 (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%).
-The loop bench's rows marked "run of its own" come from `signoff sim signoff/sisal.toml loop` at
-each corner, made after its run length after the step changed (doc/design_notes.md, Run length
-after the step).
+The figures are those of the tenth whole CI run (commit 93cd47a, doc/design_notes.md, Run time of
+the sign-off run).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,20 +45,20 @@ after the step).
 | Divider miscounts, N = 12, 13, 23, 24 at 3, 6 GHz, the ring's top and 1.2 times it (divider_count) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Divider miscounts at ff, 125 °C, 0.665 V (divider_hot_low_supply) | 0 | | | 0 | divider bench, schematic |
 | Cold start to lock, worst of N = 12, 18, 24 (cold_start) | at most 10 µs | 7.70 | 7.73 | 7.67 | model bench, model |
-| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 10.26 | 11.77 | 8.57 | model bench, model |
-| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.04 | 13.51 (unmet) | 11.48 | model bench, model |
-| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.26 | 0.85 | 1.63 | model bench, model |
-| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.51 | 0.15 | 4.60 | loop bench, schematic, run of its own |
-| Largest model error after the phase step (model_agreement) | at most 20% of the step | 7.7 | 13.1 | 9.1 | loop bench, schematic against model, run of its own |
-| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.0 | -41.5 | loop bench, schematic, run of its own |
-| Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.49 mW | 0.81 mW | loop bench, schematic, run of its own |
-| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 6.30 | | offset bench, schematic |
+| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 10.27 | 11.78 | 8.58 | model bench, model |
+| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.04 | 13.52 (unmet) | 11.49 | model bench, model |
+| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.26 | 0.85 | 1.62 | model bench, model |
+| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.51 | 0.15 | 2.35 | loop bench, schematic |
+| Largest model error after the phase step (model_agreement) | at most 20% of the step | 7.7 | 13.1 | 8.0 | loop bench, schematic against model |
+| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.0 | -41.5 | loop bench, schematic |
+| Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.52 mW | 0.78 mW | loop bench, schematic |
+| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 6.27 | | offset bench, schematic |
 | Random jitter at 6 GHz, 100 kHz to 100 MHz (jitter; jitter_stretch at 4 ps) | at most 5 ps | 3.25 | 3.30 | 3.52 | jitter bench, estimate from the schematic |
 | Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
 | Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
-| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007176 | 0.006980 | 0.007353 | integrator bench, schematic |
+| Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007176 | 0.006994 | 0.007359 | integrator bench, schematic |
 | Ring frequency change per volt of XP with PRESET high (preset_holds_prop) | within ±0.05 GHz/V | 0.0018 | 0.0031 | 0.0018 | ring bench, schematic |
-| Proportional gain over the ring's local gain, TRIM 32 (prop_over_kvco) | 0.382 to 0.422 (tt ±5%) | 0.402 | 0.564 (unmet) | 0.275 (unmet) | ring bench, schematic, `signoff sim` of the ring bench |
+| Proportional gain over the ring's local gain, TRIM 32 (prop_over_kvco) | 0.382 to 0.422 (tt ±5%) | 0.402 | 0.564 (unmet) | 0.275 (unmet) | ring bench, schematic |
 | Share of the supply and temperature ranges held from the corner's calibration (drift_held) | 100% | 38.8 (unmet) | 28.0 (unmet) | 19.2 (unmet) | drift bench, schematic with the model's lock point |
 
 Every row that is not met or not built stands in `signoff/pending` with its reason and best

@@ -39,6 +39,7 @@ gave:
 | 6 | c0cd7a2, the passives stand-in and documents | 34 min 19 s | 158.4 | 17.8, 19.2, 19.2 | 12.4 |
 | 7 | 5c12771, with the flow bench and its first fault | 42 min 59 s | 197.2 | 22.2, 23.1, 24.1 | 14.6 |
 | 8 | 2e917cb, with the flow bench and the period fault | 44 min 17 s | 192.6 | 20.0, 20.5, 21.2 | 13.2 |
+| 10 | 93cd47a, the loop settled by the model, the flow's cuts, the bench loads that follow the corner | 47 min 14 s | 200.0 | 25.8, 24.0, 26.5 | 12.3 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
 14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
@@ -62,6 +63,17 @@ The loop bench now runs after its step until the model has settled (Run length a
 In runs of their own its corners took 24.7, 23.6 and 27.5 CPU-minutes, against 20.0, 20.5 and 21.2
 in the eighth run, which would add about 14 CPU-minutes to a whole CI run on a host like that
 run's (estimate).
+
+The ninth run was stopped after 23 minutes, when the sampler it carried was taken back out of the
+design. The tenth, of 93cd47a with the ring bench's fifth pass, the loop settled by the model, the
+flow's pin access and padding, the router-pass fault and every bench load scaled with the corner,
+took 47 min 14 s and 200.0 CPU-minutes, pytest's 366 tests included, and ended in SIGNOFF OPEN
+with only bandwidth_high, prop_over_kvco and drift_held of `signoff/pending` missed and all four
+faults caught. The three loop corners took 77.3 CPU-minutes (1547, 1438 and 1593 s, 78, 74 and 79
+cycles after the step), the flow bench 12.2 and its fault 7.7 (sums of the flow's own step times),
+the offset bench 12.3, and the model bench 4.7, 4.9 and 4.5 at tt, ss and ff. Crossing runs of
+the sampler shared the machine for part of the run. The flow's cuts saved about 12 CPU-minutes
+against the eighth run and the longer loop runs cost about 16, so the budget is still missed.
 
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
