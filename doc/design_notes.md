@@ -462,8 +462,9 @@ The second stepped 32 ns later and its settling took 1.8 CPU-minutes more.
 ### Failures and fixes of the run length
 
 #### A redirection on a shell line
-A scratch deck ran its helper by `shell ... > after_step.log 2>&1`. ngspice took the redirection as
-its own, printed "ambiguous output redirect" and ran nothing. The helper now opens its own log.
+A scratch deck ran the bench's after-step command by `shell ... > after_step.log 2>&1`. ngspice took
+the redirection as its own, printed "ambiguous output redirect" and ran nothing. The command now
+opens its own log.
 
 #### A command file read back by source
 A scratch deck read the count from a file of control lines through `source`. ngspice loaded that
@@ -472,7 +473,7 @@ count by backquote substitution (`` let after = `cat after_step.txt` ``).
 
 #### The state at the step taken one sample early
 The first whole runs at tt and ss started the model from the sample before the last one. The
-helper read a record that ends 2 ns after the last sampling instant, and the phase error leaves
+after-step command read a record that ends 2 ns after the last sampling instant, and the phase error leaves
 out an instant that comes after REF's last crossing, so a last sample with a positive phase error
 (+1.8 ps at tt, +4.5 ps at ss) was dropped. The model then asked for 79 and 73 cycles where the
 right state gives 78 and 74, and the comparison's model, which started from the right state, read
@@ -485,9 +486,9 @@ the same with the fix (its folder run through the bench's comparison again). The
 
 #### The offset deck run from the loop's folder
 The first runs of the new bench at tt, ss and ff stopped at the step, since the offset bench reads
-the circuits by paths from the project's root (`spice/sisal.sp`) while the helper ran in the
-deck's folder. The deck logged "no count of cycles after the step" and the bench failed. The
-helper now changes to the project's root once it has taken its folder. Each of those runs was
+the circuits by paths from the project's root (`spice/sisal.sp`) while the after-step command ran in
+the deck's folder. The deck logged "no count of cycles after the step" and the bench failed. The
+command now changes to the project's root once it has taken its folder. Each of those runs was
 lost after its block runs, about 15 minutes of wall time on a loaded machine.
 
 ## Failures and fixes
