@@ -90,15 +90,21 @@ def read_bands(path):
     return np.array([bands[code] for code in range(BANDS)])
 
 
-def read_cold_start(path):
-    """Columns of a cold-start trace by name, times in s, ring frequency in Hz, VCTRL in V, codes as integers."""
-    path = Path(path)
+def read_table(path):
+    """Header and rows of a CSV file that must exist."""
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
         rows = list(reader)
+    return header, rows
+
+
+def read_cold_start(path):
+    """Columns of a cold-start trace by name, times in s, ring frequency in Hz, VCTRL in V, codes as integers."""
+    path = Path(path)
+    header, rows = read_table(path)
     if header is None or tuple(header) != TRACE_COLUMNS:
         raise PlotError(f"{path} does not have the columns {', '.join(TRACE_COLUMNS)}")
     if len(rows) < 2:
@@ -272,12 +278,7 @@ def tuning_curves(frequencies, corner):
 def read_phase_noise(path):
     """Offsets (Hz) and each column of a phase_noise.csv table in dBc/Hz, by source name."""
     path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        rows = list(reader)
+    header, rows = read_table(path)
     if not header or header[0] != "offset_hz" or len(header) < 3:
         raise PlotError(f"{path} lacks the offset_hz column and at least two sources")
     if any(not name.endswith("_dbc_hz") for name in header[1:]):
