@@ -779,6 +779,9 @@ Two checks were run once by hand on run 1's layout and are not in CI. OpenROAD's
 on 5_2_route.odb and on 6_final.odb, with the router's own rules, gave 28 markers each where the
 router had reported none: five M2 wire ends at y = 3.96 µm and one M3 end at x = 3.96 µm
 (spacing and end-of-line keep-out), and one M3 minimum-width marker. The cause was not traced.
+On the tenth CI run's 6_final.odb, with the cells padded, the same command gave 11 markers:
+seven end-of-line keep-out, two metal spacing, one corner spacing and one minimum width, eight on
+M2 and three on M3 (`drt::check_drc` in `openroad`, run by hand after that run).
 KLayout's deck of the platform (`make drc`, 11 CPU-minutes) gave 79 markers on the GDS, most of them inside the kit's own cells
 (LIG, LISD, GATE, V0 and M1 rules) and 16 of M4 spacing. The route_violations row holds the
 router's count, which is what the specification's row names, and neither of these counts is judged.
