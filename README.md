@@ -124,12 +124,14 @@ The integrating capacitor is 600 fF and the trim numerator 2075, which hold peak
 at every corner and keep tt and ff inside both bandwidth rows. At ss the trim sets the loop gain
 from the ring's Kvco, which the count difference measures, but the transconductor's gain over
 Kvco is about a quarter higher there than at tt, so the bandwidth reaches 13.5 MHz (review case
-S3). A proportional path through a replica of the ring's control leg removed that spread in its
-third attempt but is not in the design yet (doc/design_notes.md).
+S3). A proportional path through the ring's own control leg removed that spread in its third
+attempt, and a fourth made the leg linear, but neither met the rows that the transconductor
+meets, so neither is in the design (doc/design_notes.md).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The lock transient above is the transistor loop's answer to a 10° step of REF from lock. A start
+The lock transient above is the transistor loop's answer to a 10° step of REF from lock (loop bench
+at tt in the tenth CI run, schematic, `make plots`). A start
 from power-up runs in the model bench's co-simulation, where the logic's RTL searches the band,
 trims the gain and closes the loop around the model. At tt LOCK rises 7.62 to 7.69 µs after EN at
 N = 12, 18 and 24, and the trim's two counts take 4.3 µs of that (model bench,
