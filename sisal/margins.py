@@ -123,12 +123,12 @@ def figures(rows, report, before, after_by_run):
                 missing.append(f"{row.name} at {describe(key)} in the sign-off report")
                 complete = False
                 continue
+            seen += old
             if not new:
                 missing.append(f"{row.name} at {describe(key)} with doubled wire loads")
                 continue
             value, name = min(new, key=lambda pair: row.margin(pair[0]))
             lines.append((row, key, worst(row, old), value, name))
-            seen += old
         if complete:
             stated = report_figure(report, row)
             if not math.isclose(worst(row, seen), stated, rel_tol=1e-9, abs_tol=1e-15):

@@ -182,6 +182,13 @@ def test_run_without_a_figure_fails(tmp_path):
         write_margins(case)
 
 
+def test_single_point_row_without_a_figure_fails(tmp_path):
+    case = margin_case(tmp_path)
+    shutil.rmtree(case / "runs" / "divider")
+    with pytest.raises(RunError, match="divider_cold at ss, -40 °C, 0.665 V with doubled wire loads"):
+        write_margins(case)
+
+
 def test_refused_run_fails(tmp_path):
     case = margin_case(tmp_path)
     path = case / "runs" / "ring-tt.json"

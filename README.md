@@ -98,10 +98,14 @@ the same band and trim, moving at most two bands before it stops with CAL_FAIL. 
 write of NDIV recalibrates at the new supply and temperature.
 
 Nothing analog is drawn, so the margins are read with every local wire load doubled to 0.3 fF,
-in runs of their own outside the sign-off (doc/margins.md, `make margins`, which names each run).
-There lock at ff reads 7.96 ps (loop bench, schematic), bandwidth_low at ff 7.11 MHz (model bench,
-model) and the static phase error at ss 12.38 ps (offset bench, schematic), all past their rows,
-and the range at ss holds at 6.22 GHz (ring bench, schematic). At the crossings of the ranges
+in runs of their own outside the sign-off (`make margins`). In the runs made against the tenth CI
+run, bandwidth_low at ff reads 7.11 MHz and bandwidth_high at ss 13.17 MHz (model bench, model),
+the static phase error at ss 12.39 ps (offset bench, schematic) and model_agreement at ss 21.9%
+(loop bench, schematic), all past their rows. At tt and ff the loop bench stopped at its cap of
+cycles after the step, since the model needed 99 and 124, so its rows have no figure there.
+doc/margins.md, which refuses a page with figures missing, still shows the earlier run of
+e239478, where lock at ff read 7.96 ps and the range at ss held at 6.22 GHz (ring bench,
+schematic). At the crossings of the ranges
 (doc/crossings.md, `make crossings`) every row held where it was measured, except the static phase
 error at the two slow crossings: 12.20 ps with the passives 20% low and 18.27 ps at -40 °C and
 0.665 V (offset bench, schematic). Both stand in `signoff/pending`.
