@@ -345,6 +345,18 @@ faults.
        local gain and the bend as figures.
      - Rows ``prop_over_kvco`` (ring bench) and ``bandwidth_high`` (model bench), both in
        ``signoff/pending`` with four recorded attempts.
+   * - M2
+     - With every wire load at 0.3 fF, lock at ff read 7.96 ps, bandwidth_low at ff 7.11 MHz,
+       bandwidth_high at ss 13.15 MHz, static_phase_error at ss 12.38 ps and model_agreement at
+       ss 19.07% (runs against the whole sign-off run of e239478).
+     - serious
+     - None yet. Run again against the tenth CI run: bandwidth_low at ff 7.11 MHz,
+       bandwidth_high at ss 13.17 MHz, static_phase_error at ss 12.39 ps and model_agreement at
+       ss 21.9% miss, and at tt and ff the loop bench stops at its cap, since the model from the
+       loop's state needs 99 and 124 cycles after the step to settle against the 88 left. The
+       bandwidth rows wait for a proportional path that the trim sees (M1).
+     - ``make margins`` (runs in the design notes); ``doc/margins.md`` cannot be drawn while
+       figures are missing, so key ``wire_loads`` in ``signoff/pending`` holds the figures.
    * - M3
      - At ss with the passives 20% low the static phase error read 12.24 ps against its 10 ps
        row (offset bench, seed 12, -6.77 ps with no mismatch against +3.16 ps at ss). Of the

@@ -2224,6 +2224,24 @@ grows from 3.16 to 9.29 ps (offset bench, ss, schematic), so the sampler's and i
 balance depends on the wire loads, and the layout will set it. These rows stand under the key
 wire_loads in the pending list.
 
+### Doubled wire loads against the tenth CI run
+`python3 -m sisal.margins run --jobs 6` was run against the tenth CI run's report (commit 93cd47a,
+schematic and model with schematic parameters). The loop bench at 0.3 fF stopped at its cap at tt
+and ff: the model from the loop's state needed 99 and 124 cycles after the step to move by under
+1 ps over 16, against the 88 that the cap left after eight cycles of settling, so the bench printed
+its figures (lock_ps 0.12 and 4.99 ps, model_error_pct 7.5 and 10.7%) and failed. At ss it ran 86
+cycles and read lock_ps 0.12 ps and model_agreement 21.9%, past its row. The model bench read
+bandwidth_low 7.11 MHz at ff and bandwidth_high 13.17 MHz at ss, and the offset bench 12.39 ps at
+ss. The doubled loads lengthen the model's tail after the step (99 and 124 cycles against 78 and 79
+at 0.15 fF), so the rule asks for more cycles than the cap allows. No fix is made yet.
+
+The page's generator then stopped with a Python error instead of its own report, because a row of
+one point (lock_tt) whose figure at 0.3 fF was missing left its list of old figures empty. It now
+gathers the old figures first and refuses the page with the missing figures named, and a pytest
+case covers a row of one point. The runs took 25.3, 25.5 and 25.8 CPU-minutes for the loop at tt,
+ss and ff, 4.7 to 5.2 for the model bench, 11.9 for the offset bench, 3.9 to 4.8 for the ring
+bench, 19.0 for the divider bench and about 1 for each integrator run.
+
 ### Band search of the loop bench at ss
 The first loop run at ss with doubled loads stopped on its own error check (loop margin run, ss,
 schematic, first run). The band search runs each trial band for 3 ns and counts from the fourth to
