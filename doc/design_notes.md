@@ -40,6 +40,7 @@ gave:
 | 7 | 5c12771, with the flow bench and its first fault | 42 min 59 s | 197.2 | 22.2, 23.1, 24.1 | 14.6 |
 | 8 | 2e917cb, with the flow bench and the period fault | 44 min 17 s | 192.6 | 20.0, 20.5, 21.2 | 13.2 |
 | 10 | 93cd47a, the loop settled by the model, the flow's cuts, the bench loads that follow the corner | 47 min 14 s | 200.0 | 25.8, 24.0, 26.5 | 12.3 |
+| 11 | 272d8e9, the tenth's design with documents, the plots' CSV reader and the margins generator's fix | 42 min 42 s | 206.9 | 26.6, 26.6, 26.9 | 13.3 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
 14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
@@ -74,6 +75,9 @@ cycles after the step), the flow bench 12.2 and its fault 7.7 (sums of the flow'
 the offset bench 12.3, and the model bench 4.7, 4.9 and 4.5 at tt, ss and ff. Crossing runs of
 the sampler shared the machine for part of the run. The flow's cuts saved about 12 CPU-minutes
 against the eighth run and the longer loop runs cost about 16, so the budget is still missed.
+The eleventh run, of the final commit 272d8e9 on a clean clone with an empty HOME, took 42 min
+42 s and 206.9 CPU-minutes with 367 tests, and ended in the same verdict with all four faults
+caught. Its loop corners took 26.6, 26.6 and 26.9 CPU-minutes, each under 30.
 
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
