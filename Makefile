@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/sisal.toml
 CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
-BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler
+BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler prop_trim
 
 .PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots cold-start phase-noise $(BLOCK_BENCHES) clean
 

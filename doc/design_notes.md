@@ -1658,6 +1658,33 @@ parameters, 210 to 216 s of CPU each). Peaking is met at every corner. No numera
 (review case S3). At ff the widest bandwidth is N = 12's, whose band has the highest proportional
 gain over the ring's.
 
+## Trim steps
+
+The proportional gain follows the transconductor's tail, 16 fixed fins and a binary weight of 1 to
+32, and the integral step follows 20 fixed and 63 trimmed units of the input capacitor. The block
+bench `benches/prop_trim.sp` holds XP 5 mV either side of VCMR at each of the 64 codes, with the
+ring's source node held at 50 mV, and reads the transconductance from two operating points a code
+(`signoff sim signoff/sisal.toml prop_trim --corner X`, schematic, 4.7 s of CPU at tt).
+
+| Figure (prop_trim bench, schematic) | tt | ss | ff |
+|---|---|---|---|
+| Transconductance at code 0, µS | 267 | 204 | 340 |
+| Transconductance at code 63, µS | 958 | 649 | 1246 |
+| Range, code 63 over code 0 | 3.59 | 3.18 | 3.67 |
+| Largest step to a code from 1 to 10, % | 5.19 | 5.04 | 5.23 |
+| Largest step from code 10 up, % | 3.18 | 3.04 | 3.20 |
+
+The steps fall smoothly with the code, about as 1/(18.5 + code) at tt, so from code 10 up only
+the steps to codes 11 and 12 exceed 3% (3.18 and 3.05% at tt, 3.20 and 3.08% at ff). The integral step's capacitor law
+gives 3.33, 3.23, 3.13 and 3.03% for the steps to codes 11 to 14. The logic picked codes 15 to 24
+at tt, 23 to 32 at ss and 10 to 18 at ff in the eleventh CI run (model bench, co-simulation), so at
+ff the low end of the used range steps by up to 3.3%, over the plan's 3%. Half a step is the
+bandwidth's quantisation error, about 1.7% there against the budget's 1.5%. A larger fixed part
+shrinks the steps and the range together, and the range is already only 3.18:1 at ss against the
+3:1 that the plan asks for, so a binary 6-bit trim cannot meet both at ff's codes. A finer trim
+(a seventh bit) would, and is not made. The earlier reading, that codes 9 and up meet 3%, came
+from the ring bench's proportional gain before its run-time change and is replaced by this one.
+
 ## Model bench run time
 
 ### What changed
