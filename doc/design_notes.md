@@ -79,6 +79,23 @@ The eleventh run, of the final commit 272d8e9 on a clean clone with an empty HOM
 42 s and 206.9 CPU-minutes with 367 tests, and ended in the same verdict with all four faults
 caught. Its loop corners took 26.6, 26.6 and 26.9 CPU-minutes, each under 30.
 
+The host, not the work, moved most of these figures. The day after the eleventh run the same
+benches of the same commit took far less CPU time (`/usr/bin/time` around `signoff sim`, schematic,
+every figure the same to the printed digit as in the eleventh run):
+
+| Run | Eleventh CI run | Alone | Beside other runs |
+|---|---|---|---|
+| integrator bench at tt, ngspice's analysis time | 67.9 s | 39.9 s | 39.3 to 42.1 s, eight copies at once |
+| divider bench at tt, one of its two decks | 322 s (run folder) | 189 s (377.3 s for both) | 196 to 210 s, four benches at once |
+| loop bench at tt, the deck's own CPU time | 1434 s | | 929 s, with five other runs |
+| loop bench at tt, whole bench | 26.6 min | | 17.2 min |
+
+Eight integrator benches at once took as long each as one alone, and four divider benches at once,
+eight ngspice runs, took 8% longer each than one, so the runs do not slow each other much on this
+machine. The same work therefore takes 1.5 to 1.7 times as much CPU time when the host under the
+machine is busy as when it is quiet, which is the spread between the fifth and the eleventh run.
+On a quiet host the eleventh run's work would take about 207/1.55, some 134 CPU-minutes (estimate).
+
 The earlier whole CI run, before the benches were first shortened, took 48 min 14 s and 223
 CPU-minutes. Since then the loop bench settles for fewer cycles, because its start leaves little
 frequency error, runs 90 ns less after the step and runs at a 4 ps step. The model bench makes
