@@ -2240,6 +2240,173 @@ tt). With the sources at ring A's own currents it does.
 
 The drift bench makes two search runs and nine condition runs, two at a time, so it finishes in
 about 50 s. Earlier runs of the same code took 64 to 74 s, which is the machine's load.
+## Integral gains of the paths run (not in the design)
+
+The corrected paths run below was built and measured on a branch. It is not in the design, for
+the reasons at the end of the section.
+
+### Failure
+With every wire load at 0.3 fF the model bench read bandwidth_low at 7.11 MHz at ff. Its paths run
+read the integral gain at trim 32 lower by 22% at tt and 33% at ff than at 0.15 fF, and at ff code
+63 read below code 48, while the integrator bench moved by under 1% (0.007185 and 0.007192 at tt).
+The gains at ss also rose about fourfold from code 0 to code 63, against 1.6-fold at tt and ff
+(model bench runs of commit 93cd47a at both loads, schematic).
+
+### Cause
+The paths run alternated the sign of REF's phase every cycle and changed the trim every second
+cycle. Samples that alternate give only the difference of the gain and its memory, g - m. The sum g
++ m, the step of a steady sample, rested on two cycles, the first after the release and the first
+after the trim returned from 63 to 32, and every cycle with a positive sample followed a change of
+the trim. A change of the trim kicks the next update by up to 0.4 mV against a step of about 0.7 mV
+at trim 32, and the kick changes size and sign with the wire loads, so the fit read it as gain and
+memory. The difference g - m at trim 32 moved by only 1%, from 0.00913 to 0.00904 at tt, between the
+two loads. The integral path itself does not lose gain.
+
+| Kick of the first update after the trim changes, mV | 0 to 16 | 16 to 32 | 32 to 48 | 48 to 63 | 63 to 32 |
+|---|---|---|---|---|---|
+| tt, 0.15 fF | +0.036 | +0.111 | +0.130 | +0.175 | -0.307 |
+| tt, 0.3 fF | -0.042 | +0.087 | +0.080 | -0.167 | +0.068 |
+| ff, 0.15 fF | -0.024 | +0.119 | +0.151 | +0.074 | -0.197 |
+| ff, 0.3 fF | -0.124 | +0.083 | +0.069 | -0.373 | +0.315 |
+
+The kicks are the residuals of the new fit on the cycles that it leaves out (model bench runs of
+this change, schematic). Replacing the transconductor on XP with 2 fF moved them by at most 0.011 mV
+at tt (paths deck, scratch copy), so they come from the integrator's own trim switches, which we
+have not traced further. The trim changes once a calibration, so the loop never sees them.
+
+Two more faults lay in the same run. At ss the update overshoots, and part of it returns over the
+next cycles, a share 0.18 of the last each cycle, so the memory is not one cycle long. Replacing the
+ring's control leg on VCTRL with 3 fF did not change it (paths deck at ss, scratch copy). And REF's
+phase ramps were centred between PH2 and TRACK's rise, where the old and the new sinusoid do not
+cross with the same slope, so REF's mean stepped at every change of phase. VCMR then moved by 2 to 5
+mV a cycle at tt and ff, against 0.4 to 1 mV from the circuits' own charge, and through the OTA's
+finite gain part of that motion reached the steps. With the new cycles but the old ramps, the steady
+step at trim 32 read 0.00696, 0.00696 and 0.00643 at tt, ss and ff and the trim range 3.82, 3.41 and
+4.93, against 4.11, 4.03 and 4.13 in the integrator bench (paths deck, scratch copy, schematic).
+
+### The corrected run
+Each code ran three cycles of a positive sample and three of a negative one, and four cycles at
+zero phase followed the last code. The fit leaves out the first two cycles at each code and fits a
+gain and a memory for each code with one decay r for all, where the memory returns over the
+following cycles as m, m·r, m·r² and so on. The step of a steady sample is then g + m/(1 - r), the
+same quantity as the integrator bench's gi_per_cycle. The model carries one memory of one cycle, so
+it takes trim 32's m/(1 - r) as that memory, and each code's gain is its steady step less that
+memory. Each phase ramp is centred where the old and the new sinusoid cross with the same slope,
+which keeps REF's mean and lets VCMR move only with the circuits' charge. The drifts for the leak
+and the offset leave out the cycles just after a release or a change of trim. The paths run grew
+from 27 to 48 cycles. Pytest cases fit a made-up run with chosen gains, memories and decay, check
+that runs of one sign alone, a level that is not a number and cycles outside the run fail, and
+check that REF's running integral holds across every phase ramp.
+
+### Results
+All figures are from the model bench (`signoff sim signoff/sisal.toml model --corner C`, with `--at
+cwire=3e-16` for 0.3 fF), model with schematic parameters. The old figures are those of commit
+93cd47a.
+
+| Figure | tt 0.15 | tt 0.3 | ss 0.15 | ss 0.3 | ff 0.15 | ff 0.3 |
+|---|---|---|---|---|---|---|
+| bw_min_mhz, old | 10.27 | 9.17 | 11.78 | 11.27 | 8.58 | 7.11 |
+| bw_min_mhz, new | 7.60 | 7.56 | 10.16 | 10.17 | 5.99 | 5.97 |
+| bw_max_mhz, old | 11.04 | 10.13 | 13.52 | 13.17 | 11.49 | 9.28 |
+| bw_max_mhz, new | 8.29 | 8.30 | 11.50 | 11.53 | 6.90 | 6.82 |
+| peaking_db, old | 1.264 | 0.645 | 0.852 | 0.622 | 1.622 | 0.255 |
+| peaking_db, new | 1.184 | 1.204 | 0.692 | 0.666 | 2.474 | 2.434 |
+| lock_time_us, old | 7.696 | 7.648 | 7.732 | 7.700 | 7.672 | 7.876 |
+| lock_time_us, new | 7.700 | 7.700 | 7.748 | 7.756 | 7.944 | 7.784 |
+| trim_numerator_centred, old | 1898 | 2138 | none | none | 2070 | 2678 |
+| trim_numerator_centred, new | 2684 | 2712 | 1896 | 1896 | 3605 | 3585 |
+
+| Integral step per cycle | tt 0.15 | tt 0.3 | ss 0.15 | ss 0.3 | ff 0.15 | ff 0.3 |
+|---|---|---|---|---|---|---|
+| old fit, gi at trim 32 | 0.00969 | 0.00750 | 0.01653 | 0.01517 | 0.00883 | 0.00588 |
+| old fit, one-cycle memory | 0.00057 | -0.00153 | -0.00501 | -0.00662 | 0.00028 | -0.00234 |
+| new fit, g at trim 32 | 0.00784 | 0.00790 | 0.01651 | 0.01702 | 0.00664 | 0.00661 |
+| new fit, m at trim 32 | -0.00101 | -0.00101 | -0.00829 | -0.00850 | 0.00023 | 0.00028 |
+| new fit, decay r | 0.138 | 0.146 | 0.178 | 0.196 | 0.000 | 0.031 |
+| new fit, steady step at trim 32 | 0.00667 | 0.00671 | 0.00643 | 0.00645 | 0.00687 | 0.00690 |
+| new fit, steady steps at trims 0, 16, 48, 63 | 0.00254, 0.00461, 0.00873, 0.01072 | 0.00256, 0.00464, 0.00878, 0.01078 | 0.00255, 0.00453, 0.00828, 0.01016 | 0.00259, 0.00456, 0.00828, 0.01013 | 0.00266, 0.00476, 0.00897, 0.01087 | 0.00268, 0.00480, 0.00898, 0.01090 |
+| integrator bench, gi_per_cycle | 0.007185 | 0.007192 | 0.006975 | | 0.007357 | |
+
+The steady step now moves by under 0.7% with the doubled loads at every corner, as the integrator
+bench's does, and its trim range is 4.22, 3.98 and 4.09 at tt, ss and ff. It stays 7.2, 7.8 and 6.6%
+under the integrator bench at tt, ss and ff, or 5.9, 8.1 and 3.3% per volt of REF, since the held
+sample's amplitude is 0.304, 0.299 and 0.311 V. The transconductor and the ring's control leg, which
+that bench replaces with 2 and 3 fF, account for none of it (0.00668 at tt with both replaced, paths
+deck, scratch copy), and the rest of the difference is not traced.
+
+### VCMR's path and the loop
+The centred ramps moved VCMR's path more than the integral gains. Its gain per volt of sample fell
+from 0.0150, 0.0082 and 0.0289 a cycle at tt, ss and ff to 0.0024, 0.0015 and 0.0050, with leaks of
+0.27, 0.16 and 0.50. With the old ramps and the new cycles it read 0.0129, 0.0072 and 0.0256, so the
+old figure followed the order of REF's phases and not the circuit. The bandwidth fell mostly through
+this path. Taking into the old parameters the new integral gains alone gives 9.79 to 10.51 MHz and
+0.86 dB at tt and 8.14 to 10.91 MHz and 1.24 dB at ff, and the new VCMR path alone gives 8.35 to
+9.10 MHz and 1.66 dB at tt and 6.69 to 7.84 MHz and 2.97 dB at ff (model, old trims). No trim
+numerator now meets bandwidth_low and peaking at ff while ss stays under 12 MHz. At ff 3200 gives
+8.64 MHz and 1.96 dB, where ss reads 14.69 to 15.99 MHz (model, this change's parameters).
+
+The loop bench measures its band through the same code, so its model moves too. On the tenth CI
+run's recorded transistor loops at 0.15 fF, the model with the new integral gains alone gives
+model_error_pct 6.0, 14.7 and 7.6% at tt, ss and ff against 7.7, 13.1 and 8.0%, and with the new
+VCMR path as well 11.4, 14.0 and 18.3% (estimate). On the recorded loops at 0.3 fF the model's tail
+after the step falls from 124 to 85 cycles at ff and from 99 to 95 at tt, which is still past the
+cap (estimate). The loop bench runs of this change at 0.15 fF gave the following
+(`signoff sim signoff/sisal.toml loop --corner C`, schematic, the ff run from a copy of the loop
+deck that also saved VCMR).
+
+| Figure, loop bench | tt, old | tt, new | ss, old | ss, new | ff, old | ff, new |
+|---|---|---|---|---|---|---|
+| model_error_pct | 7.72 | 10.97 | 13.07 | 14.84 | 8.00 | 18.30 |
+| model_lock_ps | 0.99 | 1.07 | 0.96 | 1.00 | 0.99 | 0.96 |
+| cycles after the step, needed and run | 78, 78 | 90, 88 | 74, 74 | 87, 87 | 79, 79 | 83, 83 |
+| lock_ps | 2.51 | 0.05 | 0.15 | 0.10 | 2.35 | 2.29 |
+| spur_dbc | -48.3 | -47.3 | -55.0 | -54.9 | -41.5 | -40.9 |
+| power_mw | 0.612 | 0.612 | 0.516 | 0.516 | 0.775 | 0.775 |
+
+At tt the model from the loop's state now needs 90 cycles after the step against the cap of 88, so
+the bench printed its figures and failed, and the rows lock_tt, lock, model_agreement, spur and
+power have no figure at tt. The transistor figures move only with the length of the run. After the
+step at ff, VCMR moved by 0.0026 per volt of sample a cycle with a leak of 0.21, about 0.012 V per
+volt once settled, against 0.010 from the new paths run and 0.054 from the old one, so the
+transistor loop bears out the new VCMR path. The loop still falls from 95.7 to 12.7 ps in the first
+five cycles after its step, where the new model reads 31.1 ps and the old one 18.8 ps, so the loop
+has a fast path that neither model holds, and the old VCMR path had stood in for part of it. The
+ring decks hold VCTRL with a source, while in the loop VCTRL is held on its capacitor between
+updates, and its mean there moved by up to 1.4 mV from one cycle to the next after the step,
+against integral steps under 0.3 mV. We have not traced this further.
+
+The jitter bench measures its band through the same code with the lean paths run. With the
+corrected run it reads
+rj_ps 3.54, 3.50 and 4.01 ps at tt, ss and ff against 3.25, 3.30 and 3.52 ps (`signoff sim
+signoff/sisal.toml jitter --corner C`, schematic), so jitter holds its 5 ps at every corner and the
+stretch row jitter_stretch, 4 ps, is missed at ff.
+
+### Why it is not in the design
+With the corrected run the model bench misses bandwidth_low at tt and ff and peaking at ff, the
+loop bench at tt stops at its cap, and the model agrees less with the transistor loop at every
+corner, where the design's run meets all of these. A row once met must not be lost, and the
+transistor loop itself falls faster after its step than either model, so neither run's bandwidth
+can be taken as the loop's until the fast path is found and measured. The design keeps the old
+run, whose integral gains and VCMR path are known to be misread, and whose bandwidth rows at
+0.3 fF (bandwidth_low at ff, 7.11 MHz) follow the trim switches' kicks and not the circuit. The
+corrected run is the first recorded attempt at that margin.
+
+### CPU time
+Each time is the user and system time of one `signoff sim` command by `/usr/bin/time`, with up to
+three runs at once beside other work on the machine.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| model bench, 0.15 fF, s | 239 | 236 | 244 |
+| model bench, 0.3 fF, s | 273 | 276 | 265 |
+| of which the paths run, 0.15 fF and 0.3 fF, s | 80, 93 | 80, 104 | 85, 104 |
+| paths run of commit 93cd47a, 0.15 fF and 0.3 fF, s | 63, 74 | 64, 86 | 70, 90 |
+| loop bench, 0.15 fF, s | 1174 | 1157 | 1167 |
+| jitter bench, 0.15 fF, s | 181 | 164 | 182 |
+
+The paths run's 21 more cycles cost 14 to 19 s a corner, and the bench stays under its 480 s. The
+fifteen paths decks of the scratch copies took 61 to 87 s each, 18.4 CPU-minutes together.
+
 ## Wire loads, crossings and the swallow-order fault
 
 ### Doubled wire loads
@@ -2281,7 +2448,9 @@ its figures (lock_ps 0.12 and 4.99 ps, model_error_pct 7.5 and 10.7%) and failed
 cycles and read lock_ps 0.12 ps and model_agreement 21.9%, past its row. The model bench read
 bandwidth_low 7.11 MHz at ff and bandwidth_high 13.17 MHz at ss, and the offset bench 12.39 ps at
 ss. The doubled loads lengthen the model's tail after the step (99 and 124 cycles against 78 and 79
-at 0.15 fF), so the rule asks for more cycles than the cap allows. No fix is made yet.
+at 0.15 fF), so the rule asks for more cycles than the cap allows. The paths run's integral gains
+move with the wire loads only because its fit reads the trim switches' kicks as gain (Integral
+gains of the paths run), and a corrected fit, not in the design, moves under 3% at 0.3 fF.
 
 The page's generator then stopped with a Python error instead of its own report, because a row of
 one point (lock_tt) whose figure at 0.3 fF was missing left its list of old figures empty. It now
@@ -2484,11 +2653,203 @@ The offset bench now runs at the two slow crossings of `make crossings` (generat
 0.665 V, a crossing at which the bench had not been run before, it reads 18.27 ps (seed 10,
 +14.57 ps without mismatch, 2.70 ps rms), so the row misses there as well. The integrator bench's
 own reading of the input offset at that crossing is +12.3 ps, which points at the integral path,
-but the cause has not been traced. Both cases stand under the key crossings in `signoff/pending`.
+where the next section traces it. Both cases stand under the key crossings in `signoff/pending`.
 
 The crossing runs of the ring, divider, bias, reference buffer, output buffer and OTA benches were
 made on commit 24a299c, which held the 24 pF filter, and the others on 8c0eedd. None of those six
 benches instances the sampler, and their decks and cells are the same in both commits.
+
+### Attempt: local non-overlapping phases in the integrator (not in the design)
+At ss at -40 °C and 0.665 V the offset bench read +14.57 ps without mismatch against +3.12 ps at
+ss itself. The design runs below are `python3 -m sisal.offset --seeds 0` on scratch copies of
+`spice/` with the corner's header, the crossing's temperature and supply, and the stated passives
+and wire loads. They took 28 to 50 s of CPU each and reproduce the sign-off figures (+14.57, +3.12
+and -6.72 ps at ss at -40 °C, ss and ss with the passives at 0.8, and +9.28 ps at 0.3 fF).
+
+#### Where the shift comes from
+The sampler bench gives the sampler's part (`signoff sim signoff/sisal.toml sampler --corner ss`,
+with and without `--at temp=-40 --at vdd=0.665`, schematic, 25 s of CPU each).
+
+| Figure, sampler bench | ss | ss at -40 °C |
+|---|---|---|
+| Charge on the hold after TRACK falls | 0.13 mV | -1.17 mV |
+| Charge at XI after the transfer | -0.07 mV | -0.52 mV |
+| Share of the charge at XI | +0.40 ps | +2.92 ps |
+| Share of the sampling instant | +3.06 ps | +2.74 ps |
+| Share of VCMR against REF's mean | -0.33 ps | -0.33 ps |
+| Sampler in all | +3.13 ps | +5.32 ps |
+
+The sampler therefore gives +2.2 ps of the +11.45 ps shift, all of it from the tracking switches'
+charge, and VCMR's filter gives nothing. The OTA's own offset is not the cause either. Its input
+sits 0.06 and 0.12 mV from VCMR in PH1 at ss and at -40 °C (offset deck's waveforms), under
+0.5 ps, and although its gain at mid-window rises from 46 to 115 at -40 °C (OTA bench, schematic),
+its cross-coupled loads at 3 and 2 fins in place of 4 left the error at +14.70 and +14.40 ps.
+
+The integral path was split by the charge that reaches Cint in one cycle, read from the offset
+deck's waveforms in the first phase of the run, with the summing node's nets saved.
+During PH2, Cin, Coff and Cint hold a fixed charge on TOP and LEFT except for what the switches add.
+
+| Charge, one cycle at the first phase | ss | ss at -40 °C |
+|---|---|---|
+| Sample on Cin before PH2 | 39.3 aC | 43.9 aC |
+| Added by the switches at PH2's rise | 52.1 aC | 71.5 aC |
+| Change of Cint at PH2's fall | -66.5 aC | -59.5 aC |
+| Net change of Cint | 26.9 aC | 61.0 aC |
+
+At 2.4 aC a picosecond, the slope of the drift at -40 °C, PH2's rise gives about +8 ps of the
+shift, PH2's fall about +3 ps and the sample about +2 ps. The three add to 12.8 ps against the
+11.45 ps measured, since the slope differs between the two temperatures.
+
+So the integral path has two large switch charges that cancel at 125 °C, as the first sampler had.
+Every switch on the summing node turns with its source near 0.35 V. An NMOS has 0.315 V of gate
+drive less its threshold and a PMOS 0.35 V less its own, about 0.1 V at ss at -40 °C, so the
+channel charge there is less than half of that at 125 °C. With the local phases described below,
+one fin of Ndup moved the error by -7.1 ps at -40 °C and -10.5 ps at ss, while 0.2 fF from a clock
+onto TOP, whose charge does not depend on the thresholds, moved it by -95 and -62 ps. The dummies were
+sized at 125 °C against the main switches' channel charge and their overlap charge together, so
+at -40 °C the part that does not follow the thresholds is left over.
+
+The timing of the edges adds to it. Ndum, Ndup, Nxd and the output hold are driven from PH2B, an
+inverter after PH2, and which of them switch while Nlt still joins LEFT to TOP depends on the
+thresholds and on that inverter's delay. The PH2B inverter at 3 fins moved the error by -1.0 and
+-3.7 ps at -40 °C and at ss, and at l = 40 nm by -4.3 and -0.6 ps, but by -38.2 ps with the wire
+loads at 0.3 fF, where its edge slows the most. Moving Ntr's turn-on after PH2's fall alone took
+6 ps of the shift away (Ntr on PH2 or PH2D in the table below).
+
+#### Attempts
+Each row is one change to the design, read without mismatch. Dashes mark runs that were not made,
+and "failed" a run that stopped with a time step too small on REF, which the bench would count as
+a failure.
+
+| Change | ss at -40 °C | ss | Passives at 0.8 | 0.3 fF |
+|---|---|---|---|---|
+| Design | +14.57 | +3.12 | -6.72 | +9.28 |
+| Ndup 8 fins | +6.71 | -5.05 | - | - |
+| Ndum 3 fins | +7.36 | -3.63 | - | - |
+| Nlt 4 fins | +7.77 | -3.41 | - | - |
+| Ntr 12 fins | +3.41 | -6.72 | -20.29 | -2.67 |
+| OTA cross-coupled loads at 3 fins | +14.70 | +2.86 | - | - |
+| Output hold at 2 fF, to test its share | +15.47 | +5.46 | - | - |
+| PH2B inverter at 3 fins | +13.54 | -0.56 | - | - |
+| PH2B inverter at l = 40 nm | +10.29 | +2.54 | -4.47 | -28.88 |
+| PH2B inverter at l = 80 nm | +10.29 | -2.69 | - | - |
+| PH2B two inverters later | +13.94 | +9.78 | - | -0.26 |
+| Nxr and Nxd two inverters later | +11.82 | +1.81 | - | - |
+| Ndum and Ndup on the inverse of PH2 or PH2D, PH2D two inverters after PH2 | +13.56 | -1.85 | - | - |
+| Ntr on PH2 or PH2D | +13.00 | +7.70 | - | - |
+| The same with Ndup 8 fins | +6.18 | -0.20 | -10.31 | - |
+| Ntr on PH2 or PH2D, the dummies one inverter after it | +1.44 | -5.58 | -20.13 | - |
+| Local phases, described below, Nxr on PH2, Ndup 7 fins | +12.40 | +9.38 | +0.34 | failed |
+| Local phases with Nxr on PH2NARROW, Ndup 7 fins | +23.54 | +12.96 | +10.28 | - |
+| The same, Ndup 6 fins, Cbalance 60 aF | +8.92 | +1.71 | +2.94 | - |
+| The same, Ndup 4 fins, Cbalance 110 aF | +6.98 | +1.94 | +11.77 | - |
+| The same, Ndup 6 fins, Cbalance 70 aF (the design) | +5.33 | -1.49 | -0.39 | -1.17 |
+
+Every change to the dummies or the main switches alone moved all four cases together, and the
+changes to PH2B's edge traded the case at -40 °C against the one at 0.3 fF. With Ntr on PH2 or
+PH2D and Ndup at 8 fins, -40 °C came to +6.18 ps, but with the passives at 0.8 the error fell to
+-10.31 ps, and with mismatch seed 10 read +12.63 ps at -40 °C (the run was stopped after eleven
+seeds). Across those attempts the case with the passives at 0.8 followed ss as about 1.5 times ss
+less 9.3 ps, since a switch's fixed charge is worth more phase with the capacitors small. It
+needed ss at +1.7 ps or more, and the case at -40 °C would then have had to sit within about
+4.6 ps of ss.
+
+#### The change
+The changed integrator derived its own phases from PH2. PH2LATE was an inverter after PH2B. Ntr and Nlf
+were driven by PH2WIDE, the OR of PH2 and PH2LATE, and Nlt and Nxr by PH2NARROW, their AND, each
+through a gate and an inverter. Ndup and Ndum were driven by an inverter after PH2WIDE and Nxd by
+one after PH2NARROW. At both edges of PH2 each switch on the summing node then opened before the
+next one closes by PH2LATE's delay, whatever the thresholds, and the dummies act after their main
+switches, so at PH2's fall their charge goes to VCMR. The same phases with Nxr still on PH2 lost
+24% of the drift slope at ss, since Nxr then moved XI's charge onto TOP while Ntr still held it.
+
+With the dummies switching after Ntr, one fin of Ndup moves the error by -7.1 ps at -40 °C,
+-10.5 ps at ss and about -15.5 ps at ff, while a capacitor from the dummies' phase onto TOP moves
+it further at -40 °C than at ss and, since it scales with Cin, no further with the passives at 0.8.
+Ndup was cut from 7 to 6 fins and Cbalance, 70 aF from that phase onto TOP, took the rest. It is
+about the coupling of two neighbouring wires under a micrometre long (estimate), so the layout
+will set it together with the summing node's extracted coupling, at about 3 ps for 10 aF.
+
+The offset bench runs in the table are `signoff sim signoff/sisal.toml offset --corner ss` with
+the options shown (schematic), before on the design as it was and after on this one. Design runs
+of the same script, made before the new devices were renamed and so with other draws for them,
+gave 8.74, 4.34 and 4.96 ps at the first three.
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| ss at -40 °C, worst of 16 seeds, without mismatch, spread | 18.27 ps (seed 10), +14.57 ps, 2.70 ps rms | 8.85 ps (seed 10), +5.33 ps, 2.65 ps rms | offset bench, `--at temp=-40 --at vdd=0.665` |
+| ss, the same | 6.27 ps (seed 10), +3.12 ps, 2.03 ps rms | 4.37 ps (seed 9), -1.49 ps, 1.71 ps rms | offset bench |
+| Passives at 0.8, the same | 12.20 ps (seed 12), -6.72 ps, 2.99 ps rms | 5.00 ps (seed 9), -0.39 ps, 2.46 ps rms | offset bench, `--at rscale=0.8 --at cscale=0.8` |
+| Wire loads at 0.3 fF, the same | 12.39 ps, +9.29 ps | 3.52 ps (seed 12), -1.17 ps, 2.05 ps rms | offset bench, `--at cwire=3e-16` |
+| Without mismatch, ss at -40 °C and 0.3 fF | - | +7.87 ps | design run |
+| Without mismatch, tt | +6.06 ps | +7.03 ps | design run |
+| Without mismatch, ff | +3.44 ps | +13.49 ps | design run |
+| Integral step at tt, ss and ff | 0.0071764, 0.0069939, 0.0073587 | 0.0070997, 0.0069754, 0.0073240 | integrator bench |
+| XP share at tt, ss and ff | 0.40715, 0.41828, 0.41442 | 0.40721, 0.41923, 0.41453 | integrator bench |
+| Integral step at ss at -40 °C | 0.0070313 | 0.0069832 | integrator bench |
+| Integrator bench's input offset at tt, ss and ff | +5.02, -1.48, +1.61 ps | +0.91, -3.45, +25.79 ps | integrator bench |
+| Integrator bench's input offset at ss at -40 °C | +12.31 ps | +8.21 ps | integrator bench |
+
+The integrator bench runs are `signoff sim signoff/sisal.toml integrator --corner X` (schematic).
+The integral step stays inside the integral_gain row at every corner and the XP share within 0.3%.
+
+With the passives at 0.8 the error sat 1.1 ps above ss, where it sits 9.8 ps below in the design. The fin of
+Ndup that Cbalance replaced leaves a switch charge that is worth more phase with the capacitors
+small, and that offsets the sampler's shift at this crossing.
+
+The static phase error at ff rose from +3.44 to +13.49 ps without mismatch, and six seeds read
++7.9 to +15.4 ps (design run, stopped after six seeds). The integrator bench reads +25.8 ps there.
+The row holds the slow corner alone, so nothing would fail, but the fast corner would have the largest
+error. Its switches have the most gate
+drive, so the channel charge that Ndup at 6 fins leaves is largest there. One fin more brings ff
+down by about 15 ps and ss by 10 ps, and the case at -40 °C back over its row unless Cbalance
+shrinks, so ff was left. With Ndum at 3 fins and Ndup at 5 it read +12.33 ps at ff and -0.38 ps at
+ss, and a 2-fin PH2LATE inverter +13.14 ps at ff.
+
+The sampler bench keeps its copy of the integral input's reset switch on PH2 and its inverter,
+since the sampler's figures are read before PH2. The loop and jitter benches were not run with
+the changed integrator, and the model bench's runs follow.
+
+#### Wire loads at 0.3 fF
+With every wire load at 0.3 fF the design read +9.28 ps without mismatch against +3.12 ps at ss.
+The sampler's shares hardly move (+2.93 against +3.13 ps in all, with the hold at 0.21 mV, from the
+sampler deck of `signoff sim signoff/sisal.toml sampler --corner ss` run again in plain ngspice with
+cwire at 0.3 fF, since signoff refuses `--at cwire` on a deck that does not name it). The waveforms
+put the rest on the integral path, with 7.0 aC more added at PH2's rise, but that accounts for only
+about 3 ps and the remainder was not traced. With the local phases, whose switch order no longer
+follows the edges' slopes, the case reads -1.17 ps without mismatch and 3.52 ps over the seeds.
+
+#### Why it is not in the design
+The model bench could not measure the changed integrator. Its paths run, whose fit of the integral
+gains reads the kicks of the trim switches as gain (Integral gains of the paths run, above), read
+the integral step at trim 32 as 0.00739, 0.0132 and 0.00642 at tt, ss and ff against 0.00969,
+0.0165 and 0.00883 before, and an offset of 45.3 mV at ss, while the integrator bench moved by
+under 1%. At ss the bench then stopped with "N = 12 (3 GHz) has no lock point in band 11 inside
+the clamp", and it stopped the same way with the offset taken from the offset deck at the middle
+preset (0.70 mV, -1.49 ps), so the cause is the fit's gains and leak, not the offset. At tt and ff
+it read 9.37 to 10.17 MHz and 0.65 dB, and 8.13 to 10.95 MHz and 1.27 dB (model bench, model with
+schematic parameters, `signoff sim signoff/sisal.toml model --corner X`, 244 to 291 s of CPU). A
+bench that fails at a corner fails the sign-off, so the integrator stays as it was until the paths
+run measures the loop correctly. The change is kept on its own branch as the fourth recorded
+attempt at the passives crossing and the first at the cold one.
+
+#### CPU time
+Each time is the user and system time of one command and the processes it waited for, with at
+most three of ours at once beside other runs on the machine.
+
+| Run | Conditions | CPU time, min |
+|---|---|---|
+| offset bench, design runs without mismatch | 109 runs, four of them stopped by the time step on REF | 0.5 to 0.8 each, 63 in all |
+| offset bench, sign-off runs of the fix | ss, ss at -40 °C, passives at 0.8, 0.3 fF | 9.8, 9.9, 9.8, 10.0 |
+| offset bench, design runs of the fix with mismatch | ss, ss at -40 °C, passives at 0.8 | 10.6, 10.7, 10.5 |
+| offset bench, design runs with mismatch that were stopped | the fix at 0.3 fF and at ff, six seeds each | 3.8, 3.7 |
+| offset bench, design runs with mismatch that were stopped | Ntr on PH2 or PH2D with Ndup 8 fins, at -40 °C and with the passives at 0.8 | 6.9, 2.3 |
+| offset deck with the summing node's nets saved | four runs | 0.5 each |
+| sampler deck at 0.3 fF in plain ngspice | ss | 0.4 |
+| sampler bench | ss, ss at -40 °C | 0.4 each |
+| integrator bench, design | tt, ss, ff, ss at -40 °C | 0.7 each |
+| integrator bench, the fix | tt, ss, ff, ss at -40 °C, on a scratch copy and again here | 0.9 to 1.1 each |
+| OTA bench | ss, ss at -40 °C | under 0.1 each |
 
 ## Bench loads that did not follow the corner
 
