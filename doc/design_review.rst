@@ -354,7 +354,13 @@ faults.
        bandwidth_high at ss 13.17 MHz, static_phase_error at ss 12.39 ps and model_agreement at
        ss 21.9% miss, and at tt and ff the loop bench stops at its cap, since the model from the
        loop's state needs 99 and 124 cycles after the step to settle against the 88 left. The
-       bandwidth rows wait for a proportional path that the trim sees (M1).
+       bandwidth rows wait for a proportional path that the trim sees (M1). A corrected fit of
+       the model bench's paths run showed that its integral gains move with the wire loads only
+       because it read the trim switches' kicks as gain (under 3% at 0.3 fF once corrected), but
+       it missed bandwidth_low and peaking at 0.15 fF and agreed less with the transistor loop,
+       which has a fast path that neither fit holds, so it is not in the design (first recorded
+       attempt). The integrator's local phases gave the static phase error 3.52 ps at 0.3 fF
+       and are not in the design either (M3).
      - ``make margins`` (runs in the design notes); ``doc/margins.md`` cannot be drawn while
        figures are missing, so key ``wire_loads`` in ``signoff/pending`` holds the figures.
    * - M3
@@ -368,8 +374,12 @@ faults.
      - None in the design yet. A TRACKB inverter of 24 and 16 fins centres the two ends (10.59 ps
        here, 8.11 ps at ss). VCMR's capacitors at 24 pF met the case (8.19 ps) with the integral
        step and XP's share within 0.6%, but VCMR's motion is part of the loop's gain, and the
-       model bench at ff then read 2.20 dB of peaking and 8.02 MHz, so it was not kept. Closing
-       it needs VCMR's motion out of the loop's gain and the trim numerator set again.
+       model bench at ff then read 2.20 dB of peaking and 8.02 MHz, so it was not kept. The cause
+       was then traced to the summing node's switches, whose order at PH2's edges follows the
+       thresholds. Local non-overlapping phases in the integrator met both crossings (5.00 and
+       8.85 ps) and ss (4.37 ps), while the static error at ff rose to +13.5 ps with no
+       mismatch, but the model bench's paths run then stopped at ss, so they are not in the
+       design (fourth recorded attempt at the passives case, first at the cold one).
      - Offset bench at ss with rscale and cscale at 0.8 (12.20 ps) and at ss, -40 °C and
        0.665 V (18.27 ps, a second miss), runs of ``make crossings``. Key ``crossings`` in
        ``signoff/pending``.
@@ -438,6 +448,19 @@ faults.
      - Crossings page (``make crossings``): the bias, refbuf and sampler runs with the passives
        moved are made through signoff sim, with rscale left out. Key ``crossings_passives`` in
        ``signoff/pending`` for rscale.
+   * - M8
+     - The model bench's block runs misread the loop. The paths run took the trim switches'
+       kicks for integral gain and REF's stepped mean for VCMR's path, and the proportional gain
+       came from 50 mV steps of XP, 18 to 24% under the gain at the loop's 20 mV. Corrected, the
+       model bench reads 6.24 to 7.84 MHz at ff and 10.01 to 12.37 MHz at ss at the RTL's
+       numerator, and no numerator meets both bandwidth rows.
+     - serious
+     - Not in the design yet. The corrected runs (each code's gain and memory from runs of one
+       sign, REF's phase moved where its mean holds, 20 mV steps with the gain's share by VCTRL)
+       moved model_error_pct at tt from 7.72 to 5.72%. The numerator, the loop bench's cap at ff
+       and its CPU time must be settled before they land.
+     - Model bench at tt, ss and ff and loop bench at tt on the corrected runs (design notes,
+       Integral gains of the paths run). Key ``model_measurements`` in ``signoff/pending``.
 
 Review of the fourth attempt's plan
 -----------------------------------
@@ -540,4 +563,83 @@ the design, so each fix below says what was done in the attempt or what a fifth 
      - The loop's CPU time grows with the path's devices and its short reset.
      - minor
      - Not run on the attempt.
+     - Loop bench's CPU time.
+
+Review of the integrator's local phases
+---------------------------------------
+
+The change page for the integrator's local non-overlapping phases (the static phase error at the
+slow crossings, review M3) was reviewed by a reviewer who had no part in it and got only the
+specification and the plan with the change. The review came after the change was built on its own
+branch and measured, not before. The change is not in the design, since the model bench stopped at
+ss with it (design notes), so the entries on the change say what it needs when it is taken up.
+The others concern the plan as a whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The plan's bandwidth budget after trim called a worst sum of 23.8% "within ±17%". Only
+       the root-sum-square, 10.4%, fits.
+     - serious
+     - The budget now states both sums and that it holds only for independent errors. The
+       model bench judges the bandwidth at every corner, so the budget decides nothing alone.
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` (model bench).
+   * - Q2
+     - The design keeps the transconductor, so the trim still cannot see the proportional gain,
+       and the ring's bend makes the count D misjudge both gains.
+     - serious
+     - Review M1 and S3, four recorded attempts.
+     - Rows ``prop_over_kvco`` and ``bandwidth_high``, pending.
+   * - Q3
+     - The change's tables still held the 7-fin PMOS dummy, and no figure after the change was
+       given at -40 °C and 125 °C.
+     - serious
+     - The change's figures at ss, ss at -40 °C, the passives at 0.8 and 0.3 fF are in the
+       design notes, with the integrator bench at every corner.
+     - Offset and integrator benches on the branch.
+   * - Q4
+     - A 70 aF balancing capacitor is below one wire load, follows the passives while the charge
+       it balances follows the transistors, and will be set by the layout's coupling.
+     - serious
+     - Not taken up. A replica half with the same switches and phases would make the
+       cancellation structural, and the layout must then be extracted.
+     - Offset bench at the passives crossing and at 0.3 fF.
+   * - Q5
+     - The XI dummy Nxd stays on PH2B while its switch Nxr moved to the local AND, so Nxd may
+       close before Nxr opens and leave Nxr's charge on XI.
+     - serious
+     - The change drove Nxd from an inverter after the AND. Its offset runs include it.
+     - Offset bench on the branch.
+   * - Q6
+     - The static phase error is read at TRIM 32, while the loop at ss uses codes from 23 up at
+       N = 12 (eleventh CI run), and the worst seed at TRIM 0 was 9.50 ps.
+     - minor
+     - The row is read at TRIM 32 as the plan fixed it. Codes 23 to 32 lie between the two
+       readings, so the worst seed there lies under 9.50 ps by the plan's interpolation
+       (estimate); it is not measured.
+     - Offset bench with ``--trim``.
+   * - Q7
+     - The gaps of the local phases and the hold's sample against the OTA's loop could not be
+       checked from the plan, which gives no phase widths.
+     - minor
+     - The divider bench prints the phases' widths and gaps. The change was checked by the
+       offset and integrator benches, not by a timing bench of its own.
+     - Divider, offset and integrator benches.
+   * - Q8
+     - The port tables of the replica-leg path read as if they were the design.
+     - minor
+     - The section's heading now says that it holds attempts that are not in the design.
+     - Reading.
+   * - Q9
+     - The plan gives no device count or CPU time for the loop bench.
+     - minor
+     - The design notes give both (Run time of the closed loop). The change would add 18
+       devices to the loop's 326.
      - Loop bench's CPU time.

@@ -64,6 +64,14 @@ the sign-off run).
 Every row that is not met or not built stands in `signoff/pending` with its reason and best
 figure.
 
+The bandwidth and peaking figures above rest on block runs of the model bench that are known to
+misread the loop. Its paths run takes the trim switches' kicks for integral gain and REF's stepped
+mean for VCMR's path, and its proportional gain comes from steps of XP too large for the
+transconductor. With those runs corrected the bandwidth after trim reads 6.24 to 12.37 MHz over the
+corners at the RTL's numerator, and no numerator meets both bandwidth rows (model bench, model,
+design notes). The corrected runs are not in the design yet, and the key model_measurements in
+`signoff/pending` says so.
+
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
 routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner
 loaded at a time. These rows come from the routed layout of one flow bench run

@@ -81,7 +81,7 @@ The sampling instant at ss is 3.1 ps ahead of the mark, where it was 0.8 ps befo
 halved, because the smaller PMOS loads TRACKB less and opens sooner. It is part of the total above,
 and a weaker TRACKB inverter brought it back by under 1 ps.
 
-## Proportional path through a replica of the ring's control leg
+## Proportional path through a replica of the ring's control leg (attempts, not in the design)
 
 This path is not in the design, which keeps the transconductor in `prop`. Two attempts beside the
 design reached 24.6 and 9.61 ps of lock_ps at tt, and the third, built into a copy of the design
@@ -223,8 +223,10 @@ every corner.
 
 Once both gains are a ratio of the same Kvco, the trim's residual error is D's count error (2.3%), the
 presets' ±5% with VDD, the trim step (1.5%), the ring's curvature between the presets (5%), and
-what remains of the corner spread of the two ratios (±5% each). The worst sum is within the ±17%
-that keeps the bandwidth between 8.4 and 11.7 MHz.
+what remains of the corner spread of the two ratios (±5% each). Their worst sum is 23.8% and
+their root-sum-square 10.4%, against the ±17% that keeps the bandwidth between 8.4 and 11.7 MHz,
+so the budget holds only if the terms add as independent errors. The trim's half step is also
+1.7% rather than 1.5% at the low end of the codes in use at ff (design notes, Trim steps).
 
 With the transconductor the model bench read 14.6 MHz at ss, past the row (model bench, model).
 With the replica-leg path it reads 15.26 MHz at ss and 15.86 MHz at tt, at the trim numerator that

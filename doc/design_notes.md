@@ -2381,15 +2381,74 @@ rj_ps 3.54, 3.50 and 4.01 ps at tt, ss and ff against 3.25, 3.30 and 3.52 ps (`s
 signoff/sisal.toml jitter --corner C`, schematic), so jitter holds its 5 ps at every corner and the
 stretch row jitter_stretch, 4 ps, is missed at ff.
 
+### The proportional gain read from 50 mV steps
+The loop's fast path was looked for first in VCTRL's float between updates, since VCTRL sits on the
+20 fF hold and the gate of the ring's control leg, whose drain is the virtual ground where the
+transconductor's current lands. Scratch decks of the ring, transconductor, bias, buffer and
+prescaler in band 24 at trim 32 stepped XP at the proportional update and read the ring between
+updates (tt, schematic).
+
+| Scratch deck, tt, band 24 | XP step | Gain per volt of XP |
+|---|---|---|
+| VCTRL from a source at 0.326 V, the middle preset | ±50 mV | 1.436 GHz/V |
+| VCTRL from a source at 0.326 V | ±20 mV | 1.626 GHz/V |
+| VCTRL from a source at 0.302 V, the loop's level | ±50 mV | 1.559 GHz/V |
+| VCTRL from a source at 0.302 V | ±20 mV | 1.783 GHz/V |
+| VCTRL held at 0.302 V, refreshed in PH2 | ±20 mV | 1.791 GHz/V |
+
+The held deck agrees with the source within 0.5%, and a 20 mV step of XP moved the held VCTRL by
+under 0.2 mV, so the float is ruled out (1.433 and 1.431 GHz/V at ff). The cause is the model
+bench's own step. It read the gain from XP 50 mV either side of VCMR at the middle preset, while the
+weak-inversion pair bends within 50 mV and the ring's virtual ground moves further at a lower VCTRL.
+The loop works near the fourth line, 24% above the bench's reading at tt (1.424 GHz/V in the tenth
+CI run). Stepping XP by 20 mV and reading the step at the low and high presets as well, with the
+model taking the gain's share by VCTRL, gave 1.679, 1.822 and 1.374 GHz/V at the middle preset at
+tt, ss and ff against 1.424, 1.677 and 1.105, with shares of 1.19 to 1.27 at the low preset and 0.61
+to 0.73 at the high one (model bench, schematic).
+
+With the corrected paths run and these steps the model bench read 8.07 to 9.90 MHz and 1.09 dB at
+tt, 9.93 to 12.32 MHz and 0.66 dB at ss and 6.37 to 8.02 MHz and 1.66 dB at ff (RTL numerator
+2075, model with schematic parameters, 222 to 233 s of CPU). The loop bench at tt read
+model_error_pct 5.72% against 7.72% with the design's run, in 86 cycles after the step, and met
+every row it judges there (`signoff sim signoff/sisal.toml loop --corner tt`, schematic, 1684 s of
+CPU on a busy machine). On the tenth CI run's recorded loops the model would read 14.2 and 9.7% at
+ss and ff, and its tail would need 88 and 90 cycles after the step against the 88 left (estimate).
+At ff the transistor loop is still at 12.7 ps five cycles after the step where the model reads
+22.0 ps, so a path that lags the sample by a few cycles is still missing. A deck of the sampler,
+integrator and transconductor driving the ring, which would show it, stopped on a vanishing time
+step in its first 2.3 ns in seven tries (ff, scratch).
+
+### The corrected measurements together
+With the corrected paths run, the 20 mV steps and the integrator's local phases together, the model
+bench reads as below (`signoff sim signoff/sisal.toml model --corner C`, model with schematic
+parameters, 296 to 308 s of CPU, beside a whole CI run). The other numerators are the same runs'
+parameters with the trims that each numerator gives (model, estimate of what the logic would pick).
+
+| TRIM_NUMERATOR | tt, MHz and dB | ss | ff |
+|---|---|---|---|
+| 2075 (RTL), bench | 8.06 to 9.91, 1.07 | 10.01 to 12.37, 0.62 | 6.24 to 7.84, 1.68 |
+| 2400 | 9.22 to 11.41, 0.98 | 11.24 to 13.98, 0.59 | 7.00 to 8.90, 1.52 |
+| 2700 | 10.17 to 12.58, 0.95 | 12.23 to 15.31, 0.58 | 7.79 to 9.78, 1.41 |
+| 2900 | 10.86 to 13.32, 0.92 | 12.93 to 16.25, 0.57 | 8.28 to 10.47, 1.34 |
+
+The centring numerators are 2328, 1827 and 3119 at tt, ss and ff. Over the corners the bandwidth
+after trim spans about 2:1 against the row's 1.5:1, so no numerator meets both bandwidth rows. ff
+reaches 8 MHz from about 2850, where tt reads up to 13.1 MHz and ss up to 16.1 MHz. The design's
+own figures (8.58 to 13.52 MHz over the corners) rest on two errors of its block runs that partly
+cancel, VCMR's path inflated by REF's stepped mean and the proportional gain read 18 to 24% low,
+so bandwidth_low and peaking are met there only through them.
+
 ### Why it is not in the design
-With the corrected run the model bench misses bandwidth_low at tt and ff and peaking at ff, the
-loop bench at tt stops at its cap, and the model agrees less with the transistor loop at every
-corner, where the design's run meets all of these. A row once met must not be lost, and the
-transistor loop itself falls faster after its step than either model, so neither run's bandwidth
-can be taken as the loop's until the fast path is found and measured. The design keeps the old
-run, whose integral gains and VCMR path are known to be misread, and whose bandwidth rows at
-0.3 fF (bandwidth_low at ff, 7.11 MHz) follow the trim switches' kicks and not the circuit. The
-corrected run is the first recorded attempt at that margin.
+With the corrected runs bandwidth_low misses at ff at any numerator that keeps the other corners
+near the row, and the loop bench at ff would need about 90 cycles after its step against its cap
+of 88 (estimate), which at the eleventh CI run's host speed brings that corner near its 30
+CPU-minutes. Landing the corrected runs needs the numerator chosen against both bandwidth rows,
+the loop bench's cap and CPU time weighed, and the loop, jitter and offset benches run at every
+corner, which has not been done. Until then the design keeps its block runs, whose integral gains,
+VCMR path and proportional gain are known to be misread, and whose bandwidth at 0.3 fF
+(bandwidth_low at ff, 7.11 MHz) follows the trim switches' kicks and not the circuit. The
+corrected runs are the first recorded attempt at that margin, and the finding stands under the key
+model_measurements in `signoff/pending`.
 
 ### CPU time
 Each time is the user and system time of one `signoff sim` command by `/usr/bin/time`, with up to
