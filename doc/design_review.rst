@@ -414,10 +414,12 @@ faults.
        at one corner cannot be shared, since each bench runs in its own folder beside the
        others. A trim divider that shifts its remainder would save a third of that module's
        cells and is proposed, not made. The whole run is estimated at 180.9 CPU-minutes and
-       about 37 minutes.
-     - Flow bench and the layout fault on a patched copy (``signoff sim``), with the CPU times in
-       the design notes. Only a whole CI run can show the budget met, so key ``ci_cpu`` stays in
-       ``signoff/pending`` with the estimate.
+       about 37 minutes. The loop bench's run until the model has settled (M4) added about 16.
+       The eleventh CI run took 206.9 CPU-minutes and the twelfth, of the same design a day
+       later, 169.0 and 35 min 56 s. The same benches alone took 1.5 to 1.7 times less than in
+       the eleventh run, so the host moves the figure as much as the work does.
+     - Whole CI runs, with the CPU times in the design notes. Key ``ci_cpu`` stays in
+       ``signoff/pending``.
    * - M6
      - The only lock transient in the documents (``doc/lock_transient.png``) is the transistor
        loop's answer to a 10° step of REF from lock. A reader of the datasheet expects

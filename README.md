@@ -34,7 +34,7 @@ from the Python model with its parameters measured on the schematic at the same 
 the control logic's RTL choosing the band and the trim in co-simulation. The corners are tt
 (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%).
 The figures are those of the tenth whole CI run (commit 93cd47a, doc/design_notes.md, Run time of
-the sign-off run).
+the sign-off run), and the twelfth, of commit a1c69ca, gave every one of them again.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|

@@ -41,6 +41,7 @@ gave:
 | 8 | 2e917cb, with the flow bench and the period fault | 44 min 17 s | 192.6 | 20.0, 20.5, 21.2 | 13.2 |
 | 10 | 93cd47a, the loop settled by the model, the flow's cuts, the bench loads that follow the corner | 47 min 14 s | 200.0 | 25.8, 24.0, 26.5 | 12.3 |
 | 11 | 272d8e9, the tenth's design with documents, the plots' CSV reader and the margins generator's fix | 42 min 42 s | 206.9 | 26.6, 26.6, 26.9 | 13.3 |
+| 12 | a1c69ca, the eleventh's design with the trim-steps bench and documents | 35 min 56 s | 169.0 | 19.7, 18.8, 20.2 | 10.6 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
 14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
@@ -78,6 +79,14 @@ against the eighth run and the longer loop runs cost about 16, so the budget is 
 The eleventh run, of the final commit 272d8e9 on a clean clone with an empty HOME, took 42 min
 42 s and 206.9 CPU-minutes with 367 tests, and ended in the same verdict with all four faults
 caught. Its loop corners took 26.6, 26.6 and 26.9 CPU-minutes, each under 30.
+The twelfth, of a1c69ca on a clean clone with an empty HOME, took 35 min 56 s and 169.0
+CPU-minutes with 367 tests, ended in the same verdict with all four faults caught, and gave every
+row's figure of the eleventh to the last digit. Up to six design runs shared the machine in its
+first twenty minutes. Its loop corners took 19.7, 18.8 and 20.2 CPU-minutes, the model bench 4.8,
+4.9 and 4.4 and its runs for the circuit fault 3.3 to 3.6, the jitter bench 2.9 to 3.1, the offset
+bench 10.6, and the flow bench 10.1 and its layout fault 5.6 (user time of the flow's step logs).
+The fault stage took 408 s against 556 s in the eleventh. The budget is still missed, by 19
+CPU-minutes on this host that day.
 
 The host, not the work, moved most of these figures. The day after the eleventh run the same
 benches of the same commit took far less CPU time (`/usr/bin/time` around `signoff sim`, schematic,
