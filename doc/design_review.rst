@@ -623,10 +623,11 @@ The others concern the plan as a whole.
      - The static phase error is read at TRIM 32, while the loop at ss uses codes from 23 up at
        N = 12 (eleventh CI run), and the worst seed at TRIM 0 was 9.50 ps.
      - minor
-     - The row is read at TRIM 32 as the plan fixed it. Codes 23 to 32 lie between the two
-       readings, so the worst seed there lies under 9.50 ps by the plan's interpolation
-       (estimate); it is not measured.
-     - Offset bench with ``--trim``.
+     - The row is read at TRIM 32 as the plan fixed it. At TRIM 23, the lowest code that the
+       logic picked at ss in the eleventh CI run, the worst of the 16 seeds reads 7.37 ps (seed
+       10, +3.59 ps with no mismatch, 2.40 ps rms) against 6.27 ps at TRIM 32, under the row.
+     - ``python3 -m sisal.offset --trim 23`` with the twelfth CI run's ss header and netlist
+       (schematic, 531 s of CPU).
    * - Q7
      - The gaps of the local phases and the hold's sample against the OTA's loop could not be
        checked from the plan, which gives no phase widths.

@@ -1330,6 +1330,11 @@ CPU. At TRIM 0 it gives spe_ps = 9.50 ps (seed 10 at +9.50 ps), with +4.10 ps wi
 and a spread of 3.71 ps rms (offset bench, ss, `--trim 0`, design run, 726 s of CPU), so the row
 now holds over the whole trim range, with little margin at the bottom.
 
+The row is read at TRIM 32, while the logic picked codes 23 to 32 at ss in the eleventh CI run. At
+TRIM 23 the sixteen seeds give 7.37 ps (seed 10, +3.59 ps without mismatch, 2.40 ps rms), against
+6.27 ps at TRIM 32, so the row holds over the codes in use at ss (`python3 -m sisal.offset --trim
+23` with the twelfth CI run's ss header and netlist, schematic, 531 s of CPU).
+
 ### Closed loop at tt with the fix
 The loop bench at tt (`signoff sim signoff/sisal.toml loop --corner tt`, schematic) gives lock_ps
 = 0.11 ps, 0.64 mW and a spur of -48.9 dBc, and a mean phase error of -5.69 ps over the last 16
