@@ -2452,11 +2452,27 @@ own figures (8.58 to 13.52 MHz over the corners) rest on two errors of its block
 cancel, VCMR's path inflated by REF's stepped mean and the proportional gain read 18 to 24% low,
 so bandwidth_low and peaking are met there only through them.
 
+The loop bench on the same combination (`signoff sim signoff/sisal.toml loop --corner C`,
+schematic; its trim is 32 at every corner, so the numerator does not enter) agrees with its model
+far better than the design's does, and stops at its cap at ff.
+
+| Figure, loop bench | tt | ss | ff |
+|---|---|---|---|
+| model_error_pct, design (twelfth CI run) | 7.72 | 13.07 | 8.00 |
+| model_error_pct, corrected runs | 2.29 | 9.13 | 12.64, at the cap |
+| cycles after the step, the model's count | 88 | 78 | 95, run 88 |
+| lock_ps | 0.02 | 0.57 | 0.63, at the cap |
+| spur_dbc | -52.5 | -57.2 | |
+| power_mw | 0.612 | 0.516 | |
+| CPU of the bench, s | 1201 | 1086 | 1253 |
+
+The offset bench on the same combination read 4.37 ps at ss (seed 9, -1.49 ps without mismatch,
+1.71 ps rms). These runs shared the machine with up to four others.
+
 ### Why it is not in the design
 With the corrected runs bandwidth_low misses at ff at any numerator that keeps the other corners
-near the row, and the loop bench at ff would need about 90 cycles after its step against its cap
-of 88 (estimate), which at the eleventh CI run's host speed brings that corner near its 30
-CPU-minutes. Landing the corrected runs needs the numerator chosen against both bandwidth rows,
+near the row, and the loop bench at ff needs 95 cycles after its step against its cap of 88, which
+at the eleventh CI run's host speed would bring that corner past its 30 CPU-minutes (estimate). Landing the corrected runs needs the numerator chosen against both bandwidth rows,
 the loop bench's cap and CPU time weighed, and the loop, jitter and offset benches run at every
 corner, which has not been done. Until then the design keeps its block runs, whose integral gains,
 VCMR path and proportional gain are known to be misread, and whose bandwidth at 0.3 fF
