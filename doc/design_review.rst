@@ -461,8 +461,9 @@ faults.
        sign, REF's phase moved where its mean holds, 20 mV steps with the gain's share by VCTRL)
        moved model_error_pct at tt from 7.72 to 5.72%. The numerator, the loop bench's cap at ff
        and its CPU time must be settled before they land.
-     - Model bench at tt, ss and ff and loop bench at tt on the corrected runs (design notes,
-       Integral gains of the paths run). Key ``model_measurements`` in ``signoff/pending``.
+     - Model and loop benches at tt, ss and ff on the corrected runs, where model_error_pct reads
+       2.29, 9.13 and 12.64% and ff stops at the loop bench's cap (design notes, Integral gains of
+       the paths run). Key ``model_measurements`` in ``signoff/pending``.
 
 Review of the fourth attempt's plan
 -----------------------------------
