@@ -452,18 +452,20 @@ faults.
        ``signoff/pending`` for rscale.
    * - M8
      - The model bench's block runs misread the loop. The paths run took the trim switches'
-       kicks for integral gain and REF's stepped mean for VCMR's path, and the proportional gain
-       came from 50 mV steps of XP, 18 to 24% under the gain at the loop's 20 mV. Corrected, the
-       model bench reads 6.24 to 7.84 MHz at ff and 10.01 to 12.37 MHz at ss at the RTL's
-       numerator, and no numerator meets both bandwidth rows.
+       kicks for integral gain and REF's stepped mean for VCMR's path, the proportional gain
+       came from 50 mV steps of XP, 18 to 24% under the gain at the loop's 20 mV, and the ring's
+       curve, read at the three presets, was 28 to 33% under the ring's gain at the loop's VCTRL
+       at ff. Corrected, the model bench reads 7.08 to 8.53 MHz and 2.22 dB at ff and 10.44 to
+       12.73 MHz at ss at the RTL's numerator, and no numerator meets both bandwidth rows.
      - serious
      - Not in the design yet. The corrected runs (each code's gain and memory from runs of one
        sign, REF's phase moved where its mean holds, 20 mV steps with the gain's share by VCTRL)
        moved model_error_pct at tt from 7.72 to 5.72%. The numerator, the loop bench's cap at ff
        and its CPU time must be settled before they land.
      - Model and loop benches at tt, ss and ff on the corrected runs, where model_error_pct reads
-       2.29, 9.13 and 12.64% and ff stops at the loop bench's cap (design notes, Integral gains of
-       the paths run). Key ``model_measurements`` in ``signoff/pending``.
+       2.29, 9.13 and 12.64% with ff at the loop bench's cap, and 3.05 and 13.6% at ss and ff
+       within it once the ring's gain is read at seven levels (design notes, Integral gains of the
+       paths run). Key ``model_measurements`` in ``signoff/pending``.
 
 Review of the fourth attempt's plan
 -----------------------------------

@@ -66,10 +66,11 @@ figure.
 
 The bandwidth and peaking figures above rest on block runs of the model bench that are known to
 misread the loop. Its paths run takes the trim switches' kicks for integral gain and REF's stepped
-mean for VCMR's path, and its proportional gain comes from steps of XP too large for the
-transconductor. With those runs corrected the bandwidth after trim reads 6.24 to 12.37 MHz over the
-corners at the RTL's numerator, and no numerator meets both bandwidth rows (model bench, model,
-design notes). The corrected runs are not in the design yet, and the key model_measurements in
+mean for VCMR's path, its proportional gain comes from steps of XP too large for the
+transconductor, and its ring curves, read at the three presets, miss the ring's gain at the loop's
+VCTRL. With those runs corrected the bandwidth after trim reads 7.08 to 12.73 MHz over the corners
+at the RTL's numerator with 2.22 dB of peaking at ff, and no numerator meets both bandwidth rows
+(model bench, model, design notes). The corrected runs are not in the design yet, and the key model_measurements in
 `signoff/pending` says so.
 
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,

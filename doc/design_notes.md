@@ -2469,15 +2469,44 @@ far better than the design's does, and stops at its cap at ff.
 The offset bench on the same combination read 4.37 ps at ss (seed 9, -1.49 ps without mismatch,
 1.71 ps rms). These runs shared the machine with up to four others.
 
+### The ring's gain at the loop's VCTRL
+The path that the loop still had at ff, beyond the corrected model, is the ring's own gain at the
+loop's VCTRL. A scratch copy of the tenth CI run's ff loop deck, stepped and not stepped and saving
+XP, the hold, VCMR, XI, VCTRL, OUT and the virtual ground, followed the recorded phase errors within
+0.02 ps before the step and 1.7 ps in the six cycles after. Cycle by cycle XP's held value fits
+0.340 of the hold plus 0.103 of its last value, close to the paths run's 0.355 and 0.084, so the
+proportional hold is not the cause. The ring's frequency fits 1.448 GHz/V of XP, as the model has,
+but 4.81 GHz/V of VCTRL against the model's 3.07. The model bench reads each band's curve at the
+three presets only, and a scratch ring deck in band 17 at ff reads 0.43 GHz/V at the low preset,
+4.69 near the middle one and 1.50 at the high one, so the curve through the presets is 28 to 33%
+low between 0.31 and 0.36 V. The integral and VCMR paths act through that gain and lag the sample,
+which is why the loop settled faster than the model.
+
+Reading each curve at seven levels of VCTRL, the presets and two between each pair, put at the end
+of each band's run since levels among the other points moved the XP gain by 8% through the ring's
+settling, brought the model's own step response within 2.1 ps of the loop's over ten cycles, against
+5.6 ps before (ff, scratch). On top of the corrected runs and the integrator's local phases the
+model bench then read 8.23 to 9.93 MHz and 1.37 dB at tt, 10.44 to 12.73 MHz and 0.68 dB at ss and
+7.08 to 8.53 MHz and 2.22 dB at ff (RTL numerator 2075, model with schematic parameters, 310 to 334 s
+of CPU), so peaking misses at ff as well, since the integral path that Cint damps is about 1.5
+times stronger than the damping was sized for. The centring numerators are 2278, 1701 and 2764. The
+loop bench read lock_ps 0.45 and 1.68 ps and model_error_pct 3.05 and 13.6% at ss and ff, 75 cycles
+after the step at both, within the cap (1053 and 1302 s of CPU). At ff most of the 13.6% is the
+model's lock point, where the offset deck reads +13.5 ps with the integrator's local phases while
+the loop ends near -2 ps, and at tt the same kind of gap (+6.0 against -2.4 ps) sets the largest
+difference. VCTRL's mean also moves by 0.40 mV rms from cycle to cycle at ff through OUT in PH2,
+with or without the step, which the model's start from one period's frequency takes in and whose
+source is not traced.
+
 ### Why it is not in the design
 With the corrected runs bandwidth_low misses at ff at any numerator that keeps the other corners
-near the row, and the loop bench at ff needs 95 cycles after its step against its cap of 88, which
-at the eleventh CI run's host speed would bring that corner past its 30 CPU-minutes (estimate). Landing the corrected runs needs the numerator chosen against both bandwidth rows,
-the loop bench's cap and CPU time weighed, and the loop, jitter and offset benches run at every
+near the row, and peaking misses at ff once the ring's gain is read at the loop's VCTRL. Landing
+them needs Cint and the numerator set again against the bandwidth and peaking rows, the offset
+deck's lock point brought to the loop's, and the loop, jitter and offset benches run again at every
 corner, which has not been done. Until then the design keeps its block runs, whose integral gains,
-VCMR path and proportional gain are known to be misread, and whose bandwidth at 0.3 fF
-(bandwidth_low at ff, 7.11 MHz) follows the trim switches' kicks and not the circuit. The
-corrected runs are the first recorded attempt at that margin, and the finding stands under the key
+VCMR path, proportional gain and ring gain are known to be misread, and whose bandwidth at 0.3 fF
+(bandwidth_low at ff, 7.11 MHz) follows the trim switches' kicks and not the circuit. The corrected
+runs are the first recorded attempt at that margin, and the finding stands under the key
 model_measurements in `signoff/pending`.
 
 ### CPU time
