@@ -42,6 +42,7 @@ gave:
 | 10 | 93cd47a, the loop settled by the model, the flow's cuts, the bench loads that follow the corner | 47 min 14 s | 200.0 | 25.8, 24.0, 26.5 | 12.3 |
 | 11 | 272d8e9, the tenth's design with documents, the plots' CSV reader and the margins generator's fix | 42 min 42 s | 206.9 | 26.6, 26.6, 26.9 | 13.3 |
 | 12 | a1c69ca, the eleventh's design with the trim-steps bench and documents | 35 min 56 s | 169.0 | 19.7, 18.8, 20.2 | 10.6 |
+| 13 | ea860f7, the twelfth's design with documents | 34 min 24 s | 152.6 | 19.0, 18.3, 19.4 | 9.8 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
 14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
@@ -87,6 +88,12 @@ first twenty minutes. Its loop corners took 19.7, 18.8 and 20.2 CPU-minutes, the
 bench 10.6, and the flow bench 10.1 and its layout fault 5.6 (user time of the flow's step logs).
 The fault stage took 408 s against 556 s in the eleventh. The budget is still missed, by 19
 CPU-minutes on this host that day.
+The thirteenth, of ea860f7 an hour later with up to two design runs beside it, took 34 min 24 s
+and 152.6 CPU-minutes, with the same verdict, all four faults caught and every figure of the
+twelfth. Its loop corners took 19.0, 18.3 and 19.4 CPU-minutes, the model bench 3.3 to 3.8 and its
+fault runs 3.7 to 4.0, the jitter bench 2.4 to 2.7 and the offset bench 9.8. The same work took
+206.9, 169.0 and 152.6 CPU-minutes in three runs over a day, so the budget is missed by 3 to 57
+CPU-minutes with the host's load.
 
 The host, not the work, moved most of these figures. The day after the eleventh run the same
 benches of the same commit took far less CPU time (`/usr/bin/time` around `signoff sim`, schematic,
