@@ -1702,7 +1702,8 @@ The proportional gain follows the transconductor's tail, 16 fixed fins and a bin
 32, and the integral step follows 20 fixed and 63 trimmed units of the input capacitor. The block
 bench `benches/prop_trim.sp` holds XP 5 mV either side of VCMR at each of the 64 codes, with the
 ring's source node held at 50 mV, and reads the transconductance from two operating points a code
-(`signoff sim signoff/sisal.toml prop_trim --corner X`, schematic, 4.7 s of CPU at tt).
+(`signoff sim signoff/sisal.toml prop_trim --corner X`, schematic, 4.7 s of CPU at tt). With that
+node at 20, 100 or 200 mV the largest steps move by under 0.03% (design runs of the same deck, tt).
 
 | Figure (prop_trim bench, schematic) | tt | ss | ff |
 |---|---|---|---|
