@@ -357,9 +357,9 @@ faults.
        bandwidth rows wait for a proportional path that the trim sees (M1). A corrected fit of
        the model bench's paths run showed that its integral gains move with the wire loads only
        because it read the trim switches' kicks as gain (under 3% at 0.3 fF once corrected), but
-       it missed bandwidth_low and peaking at 0.15 fF and agreed less with the transistor loop,
-       which has a fast path that neither fit holds, so it is not in the design (first recorded
-       attempt). The integrator's local phases gave the static phase error 3.52 ps at 0.3 fF
+       it missed bandwidth_low and peaking at 0.15 fF and agreed less with the transistor loop
+       until the proportional and ring gains were also read at the loop's own levels (M8), so it
+       is not in the design (first recorded attempt). The integrator's local phases gave the static phase error 3.52 ps at 0.3 fF
        and are not in the design either (M3).
      - ``make margins`` (runs in the design notes); ``doc/margins.md`` cannot be drawn while
        figures are missing, so key ``wire_loads`` in ``signoff/pending`` holds the figures.
@@ -416,8 +416,9 @@ faults.
        cells and is proposed, not made. The whole run is estimated at 180.9 CPU-minutes and
        about 37 minutes. The loop bench's run until the model has settled (M4) added about 16.
        The eleventh CI run took 206.9 CPU-minutes, and the twelfth and thirteenth, of the same
-       design a day later, 169.0 and 152.6 in 35 min 56 s and 34 min 24 s. The same benches alone took 1.5 to 1.7 times less than in
-       the eleventh run, so the host moves the figure as much as the work does.
+       design a day later, 169.0 and 152.6 in 35 min 56 s and 34 min 24 s. The same benches
+       alone took 1.5 to 1.7 times less than in the eleventh run, so the host moves the figure
+       as much as the work does.
      - Whole CI runs, with the CPU times in the design notes. Key ``ci_cpu`` stays in
        ``signoff/pending``.
    * - M6
@@ -459,9 +460,10 @@ faults.
        12.73 MHz at ss at the RTL's numerator, and no numerator meets both bandwidth rows.
      - serious
      - Not in the design yet. The corrected runs (each code's gain and memory from runs of one
-       sign, REF's phase moved where its mean holds, 20 mV steps with the gain's share by VCTRL)
-       moved model_error_pct at tt from 7.72 to 5.72%. The numerator, the loop bench's cap at ff
-       and its CPU time must be settled before they land.
+       sign, REF's phase moved where its mean holds, 20 mV steps with the gain's share by VCTRL,
+       ring curves at seven levels) bring the model close to the transistor loop. Cint and the
+       numerator must be set again against the bandwidth and peaking rows, and the offset deck's
+       lock point brought to the loop's, before they land.
      - Model and loop benches at tt, ss and ff on the corrected runs, where model_error_pct reads
        2.29, 9.13 and 12.64% with ff at the loop bench's cap, and 3.05 and 13.6% at ss and ff
        within it once the ring's gain is read at seven levels (design notes, Integral gains of the

@@ -70,8 +70,9 @@ mean for VCMR's path, its proportional gain comes from steps of XP too large for
 transconductor, and its ring curves, read at the three presets, miss the ring's gain at the loop's
 VCTRL. With those runs corrected the bandwidth after trim reads 7.08 to 12.73 MHz over the corners
 at the RTL's numerator with 2.22 dB of peaking at ff, and no numerator meets both bandwidth rows
-(model bench, model, design notes). The corrected runs are not in the design yet, and the key model_measurements in
-`signoff/pending` says so.
+(`signoff sim signoff/sisal.toml model` at tt, ss and ff on the corrected runs, model with
+schematic parameters; design notes, Integral gains of the paths run). The corrected runs are not
+in the design yet, and the key model_measurements in `signoff/pending` says so.
 
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
 routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner

@@ -2385,9 +2385,9 @@ deck that also saved VCMR).
 | spur_dbc | -48.3 | -47.3 | -55.0 | -54.9 | -41.5 | -40.9 |
 | power_mw | 0.612 | 0.612 | 0.516 | 0.516 | 0.775 | 0.775 |
 
-At tt the model from the loop's state now needs 90 cycles after the step against the cap of 88, so
-the bench printed its figures and failed, and the rows lock_tt, lock, model_agreement, spur and
-power have no figure at tt. The transistor figures move only with the length of the run. After the
+At tt the model from the loop's state needed 90 cycles after the step against the cap of 88, so
+that run printed its figures and failed, and gave the rows lock_tt, lock, model_agreement, spur and
+power no figure at tt. The transistor figures move only with the length of the run. After the
 step at ff, VCMR moved by 0.0026 per volt of sample a cycle with a leak of 0.21, about 0.012 V per
 volt once settled, against 0.010 from the new paths run and 0.054 from the old one, so the
 transistor loop bears out the new VCMR path. The loop still falls from 95.7 to 12.7 ps in the first
@@ -2395,7 +2395,7 @@ five cycles after its step, where the new model reads 31.1 ps and the old one 18
 has a fast path that neither model holds, and the old VCMR path had stood in for part of it. The
 ring decks hold VCTRL with a source, while in the loop VCTRL is held on its capacitor between
 updates, and its mean there moved by up to 1.4 mV from one cycle to the next after the step,
-against integral steps under 0.3 mV. We have not traced this further.
+against integral steps under 0.3 mV. The next two subsections trace the path.
 
 The jitter bench measures its band through the same code with the lean paths run. With the
 corrected run it reads
@@ -2869,7 +2869,7 @@ a failure.
 | Local phases with Nxr on PH2NARROW, Ndup 7 fins | +23.54 | +12.96 | +10.28 | - |
 | The same, Ndup 6 fins, Cbalance 60 aF | +8.92 | +1.71 | +2.94 | - |
 | The same, Ndup 4 fins, Cbalance 110 aF | +6.98 | +1.94 | +11.77 | - |
-| The same, Ndup 6 fins, Cbalance 70 aF (the design) | +5.33 | -1.49 | -0.39 | -1.17 |
+| The same, Ndup 6 fins, Cbalance 70 aF (the change) | +5.33 | -1.49 | -0.39 | -1.17 |
 
 Every change to the dummies or the main switches alone moved all four cases together, and the
 changes to PH2B's edge traded the case at -40 °C against the one at 0.3 fF. With Ntr on PH2 or
@@ -2885,7 +2885,7 @@ The changed integrator derived its own phases from PH2. PH2LATE was an inverter 
 were driven by PH2WIDE, the OR of PH2 and PH2LATE, and Nlt and Nxr by PH2NARROW, their AND, each
 through a gate and an inverter. Ndup and Ndum were driven by an inverter after PH2WIDE and Nxd by
 one after PH2NARROW. At both edges of PH2 each switch on the summing node then opened before the
-next one closes by PH2LATE's delay, whatever the thresholds, and the dummies act after their main
+next one closed by PH2LATE's delay, whatever the thresholds, and the dummies acted after their main
 switches, so at PH2's fall their charge goes to VCMR. The same phases with Nxr still on PH2 lost
 24% of the drift slope at ss, since Nxr then moved XI's charge onto TOP while Ntr still held it.
 
