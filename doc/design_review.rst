@@ -415,8 +415,8 @@ faults.
        others. A trim divider that shifts its remainder would save a third of that module's
        cells and is proposed, not made. The whole run is estimated at 180.9 CPU-minutes and
        about 37 minutes. The loop bench's run until the model has settled (M4) added about 16.
-       The eleventh CI run took 206.9 CPU-minutes, and the twelfth and thirteenth, of the same
-       design a day later, 169.0 and 152.6 in 35 min 56 s and 34 min 24 s. The same benches
+       The eleventh CI run took 206.9 CPU-minutes, and the twelfth to fourteenth, of the same
+       design a day later, 169.0, 152.6 and 153.3, the last in 31 min 26 s alone on the machine. The same benches
        alone took 1.5 to 1.7 times less than in the eleventh run, so the host moves the figure
        as much as the work does.
      - Whole CI runs, with the CPU times in the design notes. Key ``ci_cpu`` stays in

@@ -43,6 +43,7 @@ gave:
 | 11 | 272d8e9, the tenth's design with documents, the plots' CSV reader and the margins generator's fix | 42 min 42 s | 206.9 | 26.6, 26.6, 26.9 | 13.3 |
 | 12 | a1c69ca, the eleventh's design with the trim-steps bench and documents | 35 min 56 s | 169.0 | 19.7, 18.8, 20.2 | 10.6 |
 | 13 | ea860f7, the twelfth's design with documents | 34 min 24 s | 152.6 | 19.0, 18.3, 19.4 | 9.8 |
+| 14 | 0e91540, the twelfth's design with documents | 31 min 26 s | 153.3 | 17.9, 17.0, 18.5 | 9.4 |
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
 14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
@@ -94,6 +95,12 @@ twelfth. Its loop corners took 19.0, 18.3 and 19.4 CPU-minutes, the model bench 
 fault runs 3.7 to 4.0, the jitter bench 2.4 to 2.7 and the offset bench 9.8. The same work took
 206.9, 169.0 and 152.6 CPU-minutes in three runs over a day, so the budget is missed by 3 to 57
 CPU-minutes with the host's load.
+The fourteenth, of 0e91540, the last commit that touches anything a run reads, ran alone on the
+machine and took 31 min 25.9 s and 153.3 CPU-minutes (user time of `time bash .ci/run` on a clean
+clone with an empty HOME), with 367 tests, the same verdict, all four faults caught and every
+figure of the twelfth. Its loop corners took 17.9, 17.0 and 18.5 CPU-minutes, each under 30, the
+model bench 3.9 to 4.2, the jitter bench 2.7 to 2.9 and the offset bench 9.4. The budget of 150
+is missed by 3.3 CPU-minutes on a quiet machine.
 
 The host, not the work, moved most of these figures. The day after the eleventh run the same
 benches of the same commit took far less CPU time (`/usr/bin/time` around `signoff sim`, schematic,
