@@ -22,7 +22,23 @@ REF_CM = 0.35
 EDGE = 20e-12
 GAIN_CODES = (0, 16, 32, 48, 63)
 STEP_PHASE = math.radians(20)
-XP_STEP = 0.05
+# Cycles of one sign at each code, and the cycles that the fit leaves out after each change of trim,
+# whose first updates carry the trim switches' kicks
+SIGN_CYCLES = 3
+FIT_SKIP = 2
+ZERO_CYCLES = 4
+PHASE_RAMP = 200e-12
+DECAYS = np.linspace(0.0, 0.9, 91)
+# XP is stepped by 20 mV, the size of the loop's own samples at the proportional hold, since the
+# weak-inversion pair bends within 50 mV
+XP_STEP = 0.02
+# An XP step moves the ring by about 1%, so its points count twice as long and read the mean over
+# their last six periods, where one pair of periods would carry a few percent of the step
+XP_COUNT = 2
+XP_PERIODS = 6
+# Each band's curve at the presets and two levels between each pair
+CURVE_THIRDS = 3
+CURVE_EVERY = 3
 RING_STEP = 4e-12
 RING_SETTLE = 0.15e-9
 SETTLED = 2e-4
@@ -225,16 +241,30 @@ def ota_window(data, start=3e-9, stop=23e-9):
 
 def paths_plan(leak=True):
     """Settings of each cycle: preset select (None when released), REF phase, trim and role.
-    Without leak, the drifts at the high and low presets, which give only the leak, are left out."""
+
+    Each code runs SIGN_CYCLES cycles of a positive sample and as many of a negative one, since
+    samples that alternate every cycle give only the difference of a gain and its memory. Zero
+    phase follows the last code. Without leak, the drifts at the high and low presets, which give
+    only the leak, are left out."""
     hold = lambda psel, role: dict(psel=psel, phase=0.0, trim=32, role=role)
     plan = [hold(0, "preset")] * 3 + [hold(None, "release")]
     for code in GAIN_CODES:
-        plan.append(dict(psel=None, phase=STEP_PHASE, trim=code, role=f"gain_plus_{code}"))
-        plan.append(dict(psel=None, phase=-STEP_PHASE, trim=code, role=f"gain_minus_{code}"))
-    plan += [hold(None, "drift_mid")] * 3
+        plan += [dict(psel=None, phase=STEP_PHASE, trim=code, role=f"gain_plus_{code}")] * SIGN_CYCLES
+        plan += [dict(psel=None, phase=-STEP_PHASE, trim=code, role=f"gain_minus_{code}")] * SIGN_CYCLES
+    plan += [hold(None, "drift_mid")] * ZERO_CYCLES
     for name, psel in (("high", 2), ("low", 1)) if leak else ():
         plan += [hold(psel, "preset")] * 2 + [hold(None, "release")] + [hold(None, f"drift_{name}")] * 2
     return plan
+
+
+def ramp_centre(old, new, f_ref=F_REF):
+    """Time after a sampling instant at which REF's phase moves from old to new (radians).
+
+    The old and the new sinusoid have the same slope where their mean angle is pi, on REF's
+    falling side, and there their running integrals are equal, so REF's mean holds across the
+    change and VCMR, which filters REF, moves only with the circuits' own charge.
+    """
+    return (math.pi - 0.5 * (old + new)) / (2 * math.pi * f_ref)
 
 
 def paths_stimulus(vdd, timing, plan, mark=1e-9):
@@ -251,11 +281,20 @@ def paths_stimulus(vdd, timing, plan, mark=1e-9):
         f"{width(timing['ph2_rise'], timing['ph2_fall']):.6g} {T:.6g})",
     ]
 
-    # each cycle's settings apply from the change point after the previous PH2
+    # each cycle's codes apply from the change point after the previous PH2
     change = 0.5 * (timing["ph2_fall"] + timing["track_rise"])
     starts = [0.0] + [mark + (k - 1) * T + change for k in range(1, len(plan))]
-    # A slow phase ramp while the sampler holds, since a sharp jump of REF stalls the time step.
-    lines.append(f"Vphase phase 0 {steps([(t, c['phase']) for t, c in zip(starts, plan)], 200e-12)}")
+    # REF's phase moves in a slow ramp while the sampler holds, since a sharp jump stalls the time
+    # step, centred where the old and the new sinusoid have the same slope.
+    ramps = [(0.0, plan[0]["phase"])]
+    for k in range(1, len(plan)):
+        old, new = plan[k - 1]["phase"], plan[k]["phase"]
+        centre = ramp_centre(old, new)
+        if new != old and not timing["ph1_fall"] < centre - PHASE_RAMP / 2 < centre + PHASE_RAMP / 2 < timing["track_rise"]:
+            raise BenchError(f"REF's phase ramp at {centre * 1e12:.0f} ps after the sample leaves the hold "
+                             f"between PH1's fall and TRACK's rise")
+        ramps.append((mark + (k - 1) * T + centre, new))
+    lines.append(f"Vphase phase 0 {steps(ramps, PHASE_RAMP)}")
     lines.append(f"Vpreset npreset 0 {steps([(t, 0 if c['psel'] is not None else vdd) for t, c in zip(starts, plan)])}")
     psel = [(t, c["psel"] if c["psel"] is not None else 0) for t, c in zip(starts, plan)]
     lines.append(f"Vpsel1 npsel1 0 {steps([(t, vdd * (1 - (p >> 1 & 1))) for t, p in psel])}")
@@ -267,21 +306,80 @@ def paths_stimulus(vdd, timing, plan, mark=1e-9):
     return "\n".join(lines) + "\n"
 
 
-def fit_integral(sample, level, codes, rows):
-    """Integral gain at each code and the memory of its input, from VCTRL's level against VCMR
-    after each update: level(k) - level(k-1) = gi(code)·x(k) + m·x(k-1) + drift, by least squares
-    over the given cycles, since part of each sample's charge comes back in the next cycle."""
+def memory_columns(sample, codes, used, k, decay):
+    """Regressors of each code's memory at cycle k: the samples taken at that code before k, the
+    last one whole and each earlier one by a further factor of decay."""
+    row = np.zeros(len(used))
+    for j in range(1, k + 1):
+        if sample[k - j] == 0:
+            continue
+        if codes[k - j] not in used:
+            raise BenchError(f"cycle {k - j} carries a sample at trim {codes[k - j]}, which no fitted cycle uses")
+        row[used.index(codes[k - j])] += decay ** (j - 1) * sample[k - j]
+    return row
+
+
+def fit_integral(sample, level, codes, rows, decays=DECAYS):
+    """Integral gain and memory at each code, with one decay for all, from VCTRL's level against
+    VCMR after each update:
+
+        level(k) - level(k-1) = g(c_k)·x(k) + sum over j >= 1 of m(c_{k-j})·r^(j-1)·x(k-j) + drift
+
+    where c is the trim of each cycle and x its sample (zero in a cycle held at a preset), by least
+    squares over the given cycles, with r the best of the decays and then refined about it. The
+    step of a steady sample at code c is g(c) + m(c)/(1 - r)."""
+    sample = np.asarray(sample, dtype=float)
+    level = np.asarray(level, dtype=float)
+    rows = sorted(rows)
+    if not rows or rows[0] < 1 or rows[-1] >= level.size or sample.size != level.size or len(codes) != level.size:
+        raise BenchError("the paths run's fit names cycles outside the run")
+    if not np.all(np.isfinite(sample)) or not all(np.isfinite(level[[k - 1, k]]).all() for k in rows):
+        raise BenchError("the paths run gave a sample or a level that is not a number")
     used = sorted({codes[k] for k in rows})
-    matrix = np.zeros((len(rows), len(used) + 2))
-    for row, k in enumerate(rows):
-        matrix[row, used.index(codes[k])] = sample[k]
-        matrix[row, -2] = sample[k - 1]
-        matrix[row, -1] = 1.0
-    if len(rows) < matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise BenchError("the paths run's cycles cannot separate the integral gains from the memory")
+    for code in used:
+        signs = [sample[k] for k in rows if codes[k] == code]
+        if not (max(signs) > 0 > min(signs)):
+            raise BenchError(f"trim {code} has fitted cycles of one sign alone, which cannot separate its gain from "
+                             f"its memory")
     steps_v = np.array([level[k] - level[k - 1] for k in rows])
-    solution, *_ = np.linalg.lstsq(matrix, steps_v, rcond=None)
-    return {code: float(solution[index]) for index, code in enumerate(used)}, float(solution[-2])
+
+    def solve(decay):
+        matrix = np.zeros((len(rows), 2 * len(used) + 1))
+        for row, k in enumerate(rows):
+            matrix[row, used.index(codes[k])] = sample[k]
+            matrix[row, len(used):-1] = memory_columns(sample, codes, used, k, decay)
+            matrix[row, -1] = 1.0
+        if len(rows) <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise BenchError("the paths run's cycles cannot separate the integral gains from their memories")
+        solution, *_ = np.linalg.lstsq(matrix, steps_v, rcond=None)
+        return float(np.sum((matrix @ solution - steps_v) ** 2)), solution
+
+    scores = [solve(decay)[0] for decay in decays]
+    best = int(np.argmin(scores))
+    spacing = decays[1] - decays[0] if len(decays) > 1 else 0.0
+    fine = np.linspace(max(decays[0], decays[best] - spacing), min(decays[-1], decays[best] + spacing), 41)
+    decay = float(fine[int(np.argmin([solve(value)[0] for value in fine]))])
+    residual, solution = solve(decay)
+    return {"gain": {code: float(solution[i]) for i, code in enumerate(used)},
+            "memory": {code: float(solution[len(used) + i]) for i, code in enumerate(used)},
+            "decay": decay, "drift": float(solution[-1]), "rms": math.sqrt(residual / len(rows))}
+
+
+def integral_steps(fit, sample, codes, cycles):
+    """Steps of VCTRL that the fitted gains and memories give at the cycles, without the drift."""
+    used = sorted(fit["gain"])
+    memories = np.array([fit["memory"][code] for code in used])
+    return np.array([fit["gain"][codes[k]] * sample[k]
+                     + memory_columns(sample, codes, used, k, fit["decay"]) @ memories for k in cycles])
+
+
+def fit_cycles(roles, codes, needed, skip=FIT_SKIP):
+    """Cycles whose own update and the `skip` before it were released at the same trim, so that
+    neither a release nor a change of trim kicks the step that the fit reads."""
+    needed = set(needed)
+    return [k for k in range(skip, len(roles))
+            if all(k - j in needed and codes[k - j] == codes[k] and not roles[k - j].startswith(("release", "preset"))
+                   for j in range(1, skip + 1)) and k in needed]
 
 
 def fit_common(sample, common, rows):
@@ -360,28 +458,41 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     matrix = np.column_stack([hold[rows], xp[[k - 1 for k in rows]], np.ones(len(rows))])
     (share, memory, _), *_ = np.linalg.lstsq(matrix, xp[rows], rcond=None)
 
-    rows = [k for k in needed if k - 1 in needed and roles[k].startswith(("gain_", "drift_mid"))]
-    gi, gi_memory = fit_integral(hold, after, [plan[k]["trim"] for k in range(len(plan))], rows)
+    # Integral path: each code's gain and memory with one decay, from the cycles that no release or
+    # change of trim kicks. The model carries one memory of one cycle, so it takes trim 32's whole
+    # memory m/(1 - r) as that, and each code's gain is its steady step less that memory.
+    trims = [plan[k]["trim"] for k in range(len(plan))]
+    charge = np.where(np.isin(np.arange(len(plan)), needed), hold, 0.0)
+    clean = fit_cycles(roles, trims, needed)
+    rows = [k for k in clean if roles[k].startswith(("gain_", "drift_mid"))]
+    fit = fit_integral(charge, after, trims, rows)
+    steady = {code: fit["gain"][code] + fit["memory"][code] / (1 - fit["decay"]) for code in fit["gain"]}
+    gi_memory = steady[32] - fit["gain"][32] if 32 in steady else None
+    if gi_memory is None:
+        raise BenchError("the paths run's fit has no trim 32")
+    gi = {code: value - gi_memory for code, value in steady.items()}
     rows = [k for k in needed if k - 1 in needed and not roles[k - 1].startswith("release")]
     cm_gain, cm_leak = fit_common(hold, common, rows)
 
-    # drift with the reference at zero phase, at three VCTRL levels, or at the middle one alone
+    # Drift with the reference at zero phase, at three VCTRL levels or at the middle one alone,
+    # from the cycles that no release or change of trim kicks: what remains of each step once the
+    # fitted path has taken its share of the ideal sample A·sin, so that the offset holds the hold's
+    # own offset as well.
+    ideal = np.where(np.isin(np.arange(len(plan)), needed), amplitude * np.nan_to_num(sines), 0.0)
     drifts, levels = [], []
     names = [name for name in ("mid", "high", "low") if f"drift_{name}" in roles]
+    unkicked = set(fit_cycles(roles, trims, needed, 1))
     for name in names:
-        cycles = [k for k, role in enumerate(roles) if role == f"drift_{name}"]
-        # The integrator is still settling from its release in the first cycle after a preset.
-        if roles[cycles[0] - 1] == "release":
-            cycles = cycles[1:]
+        cycles = [k for k, role in enumerate(roles) if role == f"drift_{name}" and k in unkicked]
+        if not cycles:
+            raise BenchError(f"the paths run has no drift cycle at the {name} preset clear of a release")
         steps_v = np.array([after[k] - after[k - 1] for k in cycles])
-        # what remains once the sample's own share is taken out
-        drifts.append(float(np.mean(steps_v - gi[32] * amplitude * sines[cycles]
-                                    - gi_memory * hold[[k - 1 for k in cycles]])))
+        drifts.append(float(np.mean(steps_v - integral_steps(fit, ideal, trims, cycles))))
         levels.append(float(np.mean(after[cycles] + common[cycles])))
     slope = np.polyfit(levels, drifts, 1)[0] if len(levels) > 1 else 0.0
     leak = max(0.0, float(-slope))
     rest = levels[0]
-    offset = drifts[0] / (gi[32] + gi_memory)
+    offset = drifts[0] / steady[32]
 
     # preset levels, the ladder's taps that VCTRL settles to
     settled = time > mark + 2 * T
@@ -403,7 +514,8 @@ def paths_figures(data, vdd, timing, plan, mark=1e-9):
     return {
         "amplitude": amplitude, "hold_offset_v": hold_offset, "offset": float(offset),
         "xp_share": float(share), "prop_memory": float(memory), "gi_codes": gi,
-        "cm_gain": float(cm_gain), "cm_leak": cm_leak, "gi_memory": gi_memory,
+        "cm_gain": float(cm_gain), "cm_leak": cm_leak, "gi_memory": float(gi_memory),
+        "gi_fit": fit, "gi_steady": steady,
         "leak": leak, "leak_rest": rest, "drift_v": dict(zip(names, drifts)),
         "drift_levels": dict(zip(names, levels)),
         "presets": presets, "update_p": update_p, "update_i": update_i,
@@ -429,6 +541,8 @@ def ring_stimulus(vdd, points, start=3e-9, estimates=None, step=RING_STEP):
     for band, vctrl, xp, trim in points:
         estimate = estimates[band] if estimates else None
         settle, count = band_window(band, 1.2 if vctrl < 0.3 else 1.0, estimate)
+        if xp != REF_CM:
+            count *= XP_COUNT
         if changes:
             # A carry through several code bits kicks the ring by up to 7% (band 15 to 16, tt), so
             # each bit that changes adds its own settling time.
@@ -472,15 +586,30 @@ def settled_frequency(edges):
     return last - second * second / (second - first)
 
 
-def ring_frequencies(data, vdd, windows):
+def mean_frequency(edges, periods=XP_PERIODS):
+    """Mean frequency over the last whole periods of a window, an even number of them, leaving at
+    least two for the ring to settle."""
+    edges = np.asarray(edges, dtype=float)
+    count = min(periods, 2 * ((edges.size - 3) // 2))
+    if count < 2:
+        return settled_frequency(edges)
+    span = edges[-1] - edges[-1 - count]
+    if not span > 0:
+        raise BenchError("the ring's edges are not in time order")
+    return float(count / span)
+
+
+def ring_frequencies(data, vdd, windows, averaged=()):
+    """Each window's frequency; the windows numbered in averaged take the mean over their last
+    periods instead of the last pair carried on to where the ring settles."""
     time, clock = data["time"], data["v(clk)"]
     edges = rising(time, clock, vdd / 2)
     result = []
-    for low, high in windows:
+    for index, (low, high) in enumerate(windows):
         inside = edges[(edges >= low) & (edges <= high)]
         if inside.size < 3:
             raise BenchError(f"the ring gave {inside.size} edges between {low * 1e9:.4g} and {high * 1e9:.4g} ns")
-        result.append(settled_frequency(inside))
+        result.append(mean_frequency(inside) if index in averaged else settled_frequency(inside))
     return result
 
 
@@ -517,11 +646,31 @@ def search_candidates(mid, target, window=64):
 
 # Whole measurement
 
-def every_other(bands, keep):
-    """Every other band of a sorted list, with both ends and the band to keep."""
+def every_nth(bands, keep, step=2):
+    """Every step-th band of a sorted list, with both ends and the band to keep."""
     if not bands:
         raise BenchError("no ring bands to measure")
-    return sorted(set(bands[::2]) | {bands[0], bands[-1], keep})
+    return sorted(set(bands[::step]) | {bands[0], bands[-1], keep})
+
+
+def xp_gain(table, band, level, code=32, step=XP_STEP):
+    """Ring frequency change per volt of XP from the points at XP = VCMR ± step, in Hz/V."""
+    try:
+        high, low = table[(band, level, REF_CM + step, code)], table[(band, level, REF_CM - step, code)]
+    except KeyError as missing:
+        raise BenchError(f"the ring run has no point {missing}") from None
+    gain = (high - low) / (2 * step)
+    if not (math.isfinite(gain) and gain > 0):
+        raise BenchError(f"band {band} at {level:.4f} V reads an XP gain of {gain:.4g} Hz/V")
+    return gain
+
+
+def curve_levels(presets, thirds=CURVE_THIRDS):
+    """VCTRL levels of a band's curve: the three presets and thirds - 1 levels between each pair."""
+    low, middle, high = presets["low"], presets["mid"], presets["high"]
+    below = [low + (middle - low) * i / thirds for i in range(thirds)]
+    above = [middle + (high - middle) * i / thirds for i in range(thirds)]
+    return below + above + [high]
 
 
 def interpolate_codes(measured):
@@ -579,58 +728,72 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
         chosen = {n: bands[0] for n in ndivs}
         reference = bands[0]
 
-    # Curves at every other band in use and the XP gain at every other of those, both ends and
+    # Curves at every third band in use and the XP gain at every other of those, both ends and
     # the reference band always, the rest by interpolation over the band code; the shape and the
-    # gain change by under 1% from one band to the next. Each band's points run from one preset
-    # to the other and the next band starts where the last one ended, to keep every step small.
-    measured = every_other(bands, reference)
-    with_gain = every_other(measured, reference)
+    # gain change by under 1% from one band to the next. Each band's run takes its XP steps first
+    # and then its curve, since curve levels among the XP steps moved the XP gain by 8% through
+    # the ring's settling. The XP gain is read at the middle preset, and in the reference band at
+    # all three, for the gain's share by VCTRL. Every run starts where the last one ended, to keep
+    # each step small.
+    measured = every_nth(bands, reference, CURVE_EVERY)
+    with_gain = every_nth(measured, reference)
     low, high = presets["low"], presets["high"]
+    levels = curve_levels(presets)
     points = []
-    for index, band in enumerate(measured):
-        run = [(band, low, REF_CM, 32)]
-        if mid is None:
-            run.append((band, presets["mid"], REF_CM, 32))
-        if band in with_gain:
-            run += [(band, presets["mid"], REF_CM - XP_STEP, 32), (band, presets["mid"], REF_CM + XP_STEP, 32)]
-        run.append((band, high, REF_CM, 32))
-        points += run[::-1] if index % 2 else run
+    last = levels[0]
+    for band in measured:
+        ended = last
+        gain_levels = list(presets.values()) if band == reference else [presets["mid"]] if band in with_gain else []
+        for level in sorted(gain_levels, key=lambda level: abs(level - last)):
+            points += [(band, level, REF_CM - XP_STEP, 32), (band, level, REF_CM + XP_STEP, 32)]
+            last = level
+        # the curve starts at its end nearer the last point, or on a tie nearer the last curve's end
+        start = min((levels[0], levels[-1]), key=lambda level: (abs(level - last), abs(level - ended)))
+        points += [(band, level, REF_CM, 32) for level in (levels if start == levels[0] else levels[::-1])]
+        last = points[-1][1]
     for code in GAIN_CODES[::-1]:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
                        (reference, presets["mid"], REF_CM - XP_STEP, code)]
     stimulus, windows = ring_stimulus(vdd, points, estimates=mid)
     work = runner.run("ring_curves", stimulus, template="ring")
-    frequencies = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows)
+    stepped = {index for index, point in enumerate(points) if point[2] != REF_CM}
+    frequencies = ring_frequencies(read_columns(work / "ring.dat", ["v(clk)"]), vdd, windows, stepped)
     table = dict(zip(points, frequencies))
-    if mid is not None:
-        for band in range(BAND_CODES):
-            table[(band, presets["mid"], REF_CM, 32)] = mid[band]
 
-    def at_mid(band, xp=REF_CM, code=32):
-        return table[(band, presets["mid"], xp, code)]
+    def at(band, level, xp=REF_CM, code=32):
+        return table[(band, level, xp, code)]
 
-    def gain(band, code=32):
-        return (at_mid(band, REF_CM + XP_STEP, code) - at_mid(band, REF_CM - XP_STEP, code)) / (2 * XP_STEP)
+    def gain(band, code=32, level=presets["mid"]):
+        return xp_gain(table, band, level, code)
 
-    shape = {band: (table[(band, low, REF_CM, 32)] / at_mid(band), table[(band, high, REF_CM, 32)] / at_mid(band))
-             for band in measured}
+    # Each measured band's curve as its shape against its own middle level; a band of the sweep is
+    # scaled to the sweep's own reading there, which the logic's search counts.
+    shape = {band: [at(band, level) / at(band, presets["mid"]) for level in levels] for band in measured}
     measured_gain = {band: gain(band) for band in with_gain}
     curves = {band: ([presets["mid"]], [mid[band]]) for band in range(BAND_CODES)} if mid else {}
     per_volt = {}
     for band in bands:
-        below = np.interp(band, measured, [shape[b][0] for b in measured])
-        above = np.interp(band, measured, [shape[b][1] for b in measured])
-        curves[band] = ([low, presets["mid"], high], [below * at_mid(band), at_mid(band), above * at_mid(band)])
+        centre = mid[band] if mid is not None else at(band, presets["mid"])
+        ratios = [float(np.interp(band, measured, [shape[b][i] for b in measured])) for i in range(len(levels))]
+        curves[band] = (list(levels), [ratio * centre for ratio in ratios])
         per_volt[band] = float(np.interp(band, with_gain, [measured_gain[b] for b in with_gain]))
+    kp_share = {"vctrl": [low, presets["mid"], high],
+                "share": [gain(reference, level=level) / gain(reference) for level in (low, presets["mid"], high)]}
     kp_codes = {code: gain(reference, code) * paths["xp_share"] for code in GAIN_CODES if code != 32}
     kp_codes[32] = per_volt[reference] * paths["xp_share"]
-    log(f"ring curves: bands {bands}, measured {measured}, XP gain in {with_gain}, "
-        f"XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}")
+    log(f"ring curves: bands {bands}, measured {measured} at {len(levels)} levels, XP gain in {with_gain}, "
+        f"XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}, its share by VCTRL "
+        + ", ".join(f"{share:.3f} at {level:.4f} V" for level, share in zip(kp_share["vctrl"], kp_share["share"])))
+    for band in measured:
+        grid, freq = curves[band]
+        slopes = np.diff(freq) / np.diff(grid)
+        chord = (freq[-1] - freq[0]) / (grid[-1] - grid[0])
+        log(f"ring curve, band {band}: local gain over the chord " + " ".join(f"{value / chord:.3f}" for value in slopes))
 
     # The transconductor's rest current follows the trim, so the ring at rest moves with TRIM.
-    at_rest = {code: 0.5 * (at_mid(reference, REF_CM + XP_STEP, code) + at_mid(reference, REF_CM - XP_STEP, code))
-               for code in GAIN_CODES}
+    at_rest = {code: 0.5 * (at(reference, presets["mid"], REF_CM + XP_STEP, code)
+                            + at(reference, presets["mid"], REF_CM - XP_STEP, code)) for code in GAIN_CODES}
     shift = {code: f / at_rest[32] - 1 for code, f in sorted(at_rest.items())}
     log("ring at rest against trim 32, band " + str(reference) + ": "
         + ", ".join(f"trim {code} {100 * value:+.2f}%" for code, value in shift.items()))
@@ -641,7 +804,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
         presets=presets, clamp=list(clamp),
         gi=interpolate_codes(paths["gi_codes"]), kp=interpolate_codes(kp_codes),
         kp_bands={str(b): per_volt[b] / per_volt[reference] for b in bands},
-        kp_reference=None, update_p=paths["update_p"], update_i=paths["update_i"], reset_p=None,
+        kp_share=kp_share, kp_reference=None, update_p=paths["update_p"], update_i=paths["update_i"], reset_p=None,
         prop_memory=min(max(paths["prop_memory"], 0.0), 0.9),
         cm_gain=paths["cm_gain"], cm_leak=min(max(paths["cm_leak"], 0.0), 1.0), gi_memory=paths["gi_memory"],
         leak=paths["leak"], leak_rest=paths["leak_rest"],
@@ -650,6 +813,11 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
         measured={"counter": timing, "xp_share": paths["xp_share"], "hold_offset_v": paths["hold_offset_v"],
                   "drift_v": paths["drift_v"], "drift_levels": paths["drift_levels"],
                   "gi_codes": {str(k): v for k, v in paths["gi_codes"].items()},
+                  "gi_steady": {str(k): v for k, v in paths["gi_steady"].items()},
+                  "gi_fit": {"gain": {str(k): v for k, v in paths["gi_fit"]["gain"].items()},
+                             "memory": {str(k): v for k, v in paths["gi_fit"]["memory"].items()},
+                             "decay": paths["gi_fit"]["decay"], "drift_v": paths["gi_fit"]["drift"],
+                             "rms_v": paths["gi_fit"]["rms"]},
                   "kp_codes": {str(k): v for k, v in kp_codes.items()},
                   "xp_gain_hz_per_v": {str(b): v for b, v in per_volt.items()},
                   "search": {str(n): b for n, b in chosen.items()}, "kp_reference_band": reference,

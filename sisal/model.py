@@ -119,6 +119,18 @@ class LoopParams:
             if band not in self.bands:
                 raise ModelError(f"kp_bands names band {band}, which has no ring table")
             self.kp_bands[band] = _finite(value, f"kp_bands.{band}", positive=True, allow_zero=False)
+        share = fields.get("kp_share")
+        self.kp_share = None
+        if share is not None:
+            if not isinstance(share, dict) or set(share) != {"vctrl", "share"}:
+                raise ModelError("kp_share must hold vctrl and share")
+            grid = _finite_list(share["vctrl"], "kp_share.vctrl")
+            values = _finite_list(share["share"], "kp_share.share", len(grid))
+            if not grid or any(b <= a for a, b in zip(grid, grid[1:])):
+                raise ModelError("kp_share.vctrl must rise strictly")
+            if any(value <= 0 for value in values):
+                raise ModelError("every kp_share must be positive")
+            self.kp_share = (grid, values)
 
         # Update instants, in seconds after the sampling instant, each one value or a table by N
         self.instants = {name: self._instant(fields.get(name), name) for name in ("update_p", "update_i", "reset_p")}
@@ -219,6 +231,8 @@ class LoopParams:
             "presets": dict(self.presets), "clamp": list(self.clamp),
             "gi": list(self.gi), "kp": list(self.kp), "kp_reference": self.kp_reference,
             "kp_bands": {str(band): scale for band, scale in sorted(self.kp_bands.items())},
+            "kp_share": None if self.kp_share is None else {"vctrl": list(self.kp_share[0]),
+                                                            "share": list(self.kp_share[1])},
             **{name: (None if table is None else table[None] if None in table
                       else {str(n): v for n, v in sorted(table.items())})
                for name, table in self.instants.items()},
@@ -268,11 +282,16 @@ class LoopParams:
     def gain_p(self, trim, band, vctrl):
         """Proportional ring frequency change in Hz per volt of sample, at a band and VCTRL.
 
-        kp holds the gain in the reference band; a band measured on its own (kp_bands) scales it by
-        its own ratio, the nearest measured band stands in for one that was not, and without such a
-        table the gain follows the ring's Kvco from the reference point.
+        kp holds the gain in the reference band at the middle preset; a band measured on its own
+        (kp_bands) scales it by its own ratio, the nearest measured band stands in for one that was
+        not, and without such a table the gain follows the ring's Kvco from the reference point.
+        kp_share scales it by VCTRL, linearly between the levels at which it was read and held
+        beyond them, since the ring's virtual ground, into which the transconductor works, moves
+        with VCTRL.
         """
         kp = self.kp[_trim_code(trim)]
+        if self.kp_share is not None:
+            kp *= float(np.interp(vctrl, *self.kp_share))
         if self.kp_bands:
             nearest = min(self.kp_bands, key=lambda other: (abs(other - band), other))
             return kp * self.kp_bands[nearest]

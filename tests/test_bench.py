@@ -128,6 +128,18 @@ def settling_edges(final, step, ratio, wobble=0.004, count=7, start=1e-9):
     return start + np.concatenate(([0.0], np.cumsum(periods)))
 
 
+def test_mean_frequency_of_alternating_periods():
+    periods = np.array([160e-12, 170e-12] * 8)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert blocks.mean_frequency(edges) == pytest.approx(1 / 165e-12, rel=1e-12)
+    # a slow start is left out, and a short window reads what it has
+    settled = np.concatenate([[0.0], np.cumsum(np.concatenate([[250e-12, 200e-12], periods]))])
+    assert blocks.mean_frequency(settled) == pytest.approx(1 / 165e-12, rel=1e-12)
+    assert blocks.mean_frequency(edges[:7]) == pytest.approx(1 / 165e-12, rel=1e-12)
+    with pytest.raises(blocks.BenchError):
+        blocks.mean_frequency(edges[::-1])
+
+
 def test_settled_frequency_reads_whole_prescaler_cycles():
     edges = settling_edges(5e9, 0.0, 0.0, count=4)
     assert blocks.settled_frequency(edges) == pytest.approx(5e9, rel=1e-9)
@@ -168,11 +180,12 @@ def test_ring_windows_settle_longer_for_each_code_bit_that_changes():
     assert ".tran 4e-12" in text
 
 
-def test_every_other_band_keeps_the_ends_and_the_reference():
-    assert blocks.every_other([4, 6, 8, 10, 12, 13, 14], 13) == [4, 8, 12, 13, 14]
-    assert blocks.every_other([7], 7) == [7]
+def test_every_nth_band_keeps_the_ends_and_the_reference():
+    assert blocks.every_nth([4, 6, 8, 10, 12, 13, 14], 13) == [4, 8, 12, 13, 14]
+    assert blocks.every_nth([4, 6, 8, 10, 12, 13, 14, 15], 13, 3) == [4, 10, 13, 14, 15]
+    assert blocks.every_nth([7], 7, 3) == [7]
     with pytest.raises(blocks.BenchError, match="no ring bands"):
-        blocks.every_other([], 3)
+        blocks.every_nth([], 3)
 
 
 def test_band_search_keeps_the_nearer_band_and_the_lower_on_a_tie():
@@ -473,24 +486,156 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
     assert "needs 120 cycles" in output.err and "cap of 40" in output.err
 
 
-def test_integral_fit_recovers_gains_and_memory():
-    rng = np.random.default_rng(3)
-    codes = [0, 0, 32, 32, 63, 63, 32, 32, 0, 63, 32, 0]
-    sample = rng.uniform(-0.1, 0.1, len(codes))
-    gains = {0: 0.003, 32: 0.010, 63: 0.016}
-    level = np.zeros(len(codes))
-    for k in range(1, len(codes)):
-        level[k] = level[k - 1] + gains[codes[k]] * sample[k] + 0.002 * sample[k - 1] + 1e-5
-    gi, memory = blocks.fit_integral(sample, level, codes, list(range(1, len(codes))))
-    assert gi == pytest.approx(gains, rel=1e-9)
-    assert memory == pytest.approx(0.002, rel=1e-9)
+def made_up_paths_run(gains, memories, decay, drift=2e-5, kicks=None, amplitude=0.1):
+    """VCTRL levels of the paths plan under a chosen integral path: each code's gain, a memory of
+    each sample that returns over the following cycles as m, m·r, m·r², and a kick on the first
+    update after each change of trim."""
+    plan = blocks.paths_plan()
+    roles = [cycle["role"] for cycle in plan]
+    codes = [cycle["trim"] for cycle in plan]
+    needed = [k for k, role in enumerate(roles) if not role.startswith("preset")]
+    rng = np.random.default_rng(7)
+    sample = np.zeros(len(plan))
+    for k in needed:
+        sample[k] = amplitude * math.sin(plan[k]["phase"]) + rng.normal(0, 1e-3)
+    level = np.zeros(len(plan))
+    for k in range(1, len(plan)):
+        step = gains[codes[k]] * sample[k] + drift
+        step += sum(memories[codes[k - j]] * decay ** (j - 1) * sample[k - j] for j in range(1, k + 1))
+        if kicks and codes[k] != codes[k - 1]:
+            step += kicks
+        level[k] = level[k - 1] + step if k in needed else level[k - 1]
+    return plan, roles, codes, needed, sample, level
 
-    # the sign of the memory is kept, and too few cycles fail
-    for k in range(1, len(codes)):
-        level[k] = level[k - 1] + gains[codes[k]] * sample[k] - 0.002 * sample[k - 1]
-    assert blocks.fit_integral(sample, level, codes, list(range(1, len(codes))))[1] == pytest.approx(-0.002)
+
+def test_integral_fit_recovers_gains_memories_and_decay():
+    gains = {0: 0.0030, 16: 0.0055, 32: 0.0080, 48: 0.0105, 63: 0.0125}
+    memories = {0: -0.0004, 16: -0.0007, 32: -0.0010, 48: -0.0013, 63: -0.0015}
+    plan, roles, codes, needed, sample, level = made_up_paths_run(gains, memories, 0.15, kicks=4e-4)
+    rows = [k for k in blocks.fit_cycles(roles, codes, needed) if roles[k].startswith(("gain_", "drift_mid"))]
+    fit = blocks.fit_integral(sample, level, codes, rows)
+    assert fit["decay"] == pytest.approx(0.15, abs=1e-3)
+    assert fit["gain"] == pytest.approx(gains, rel=2e-3)
+    assert fit["memory"] == pytest.approx(memories, rel=1e-2)
+    assert fit["drift"] == pytest.approx(2e-5, rel=1e-2)
+    steady = fit["gain"][32] + fit["memory"][32] / (1 - fit["decay"])
+    assert steady == pytest.approx(0.008 - 0.001 / 0.85, rel=2e-3)
+
+    # the kicked first updates after each change of trim are left out of the rows
+    for k in rows:
+        assert codes[k - 1] == codes[k - 2] == codes[k] and not roles[k - 1].startswith(("release", "preset"))
+    # the model's steps at the fitted cycles follow the run
+    predicted = blocks.integral_steps(fit, sample, codes, rows) + fit["drift"]
+    assert predicted == pytest.approx(np.diff(level)[np.array(rows) - 1], abs=1e-7)
+
+    # with no memory the decay is not needed, and the gains come out alone
+    plan, roles, codes, needed, sample, level = made_up_paths_run(gains, dict.fromkeys(gains, 0.0), 0.0)
+    fit = blocks.fit_integral(sample, level, codes, rows)
+    assert fit["gain"] == pytest.approx(gains, rel=1e-6)
+    assert max(abs(value) for value in fit["memory"].values()) < 1e-8
+
+
+def test_integral_fit_needs_both_signs_numbers_and_cycles_of_the_run():
+    gains = dict.fromkeys(blocks.GAIN_CODES, 0.008)
+    memories = dict.fromkeys(blocks.GAIN_CODES, -0.001)
+    plan, roles, codes, needed, sample, level = made_up_paths_run(gains, memories, 0.2)
+    rows = [k for k in blocks.fit_cycles(roles, codes, needed) if roles[k].startswith(("gain_", "drift_mid"))]
+    blocks.fit_integral(sample, level, codes, rows)
+
+    # runs of one sign alone cannot tell a gain from its memory
+    positive = [k for k in rows if not roles[k].startswith("gain_minus")]
+    with pytest.raises(blocks.BenchError, match="one sign"):
+        blocks.fit_integral(sample, level, codes, positive)
+    # a level that is not a number
+    garbled = level.copy()
+    garbled[rows[3]] = np.nan
+    with pytest.raises(blocks.BenchError, match="not a number"):
+        blocks.fit_integral(sample, garbled, codes, rows)
+    # cycles outside the run
+    with pytest.raises(blocks.BenchError, match="outside"):
+        blocks.fit_integral(sample, level, codes, rows + [len(level)])
+    with pytest.raises(blocks.BenchError, match="outside"):
+        blocks.fit_integral(sample, level, codes, [0] + rows)
+
+
+def test_paths_plan_runs_each_code_in_runs_of_one_sign():
+    plan = blocks.paths_plan()
+    for code in blocks.GAIN_CODES:
+        phases = [cycle["phase"] for cycle in plan if cycle["trim"] == code and cycle["role"].startswith("gain_")]
+        assert phases == [blocks.STEP_PHASE] * 3 + [-blocks.STEP_PHASE] * 3
+    roles = [cycle["role"] for cycle in plan]
+    assert roles.count("drift_mid") == 4 and len(plan) == 48
+
+
+def test_reference_mean_holds_across_every_phase_ramp():
+    """REF's running integral, less its own ripple, keeps its level across each ramp of the paths
+    run, where a ramp at the old change point shifts it."""
+    f = blocks.F_REF
+    period = 1 / f
+    plan = blocks.paths_plan()
+    timing = {"ph1_fall": 0.37e-9, "track_rise": 3.71e-9}
+    mark = 1e-9
+    time = np.arange(0, mark + len(plan) * period, 1e-12)
+
+    def running_mean_levels(centres):
+        phase = np.full(time.size, plan[0]["phase"])
+        for k in range(1, len(plan)):
+            old, new = plan[k - 1]["phase"], plan[k]["phase"]
+            start = mark + (k - 1) * period + centres(old, new) - blocks.PHASE_RAMP / 2
+            ramp = np.clip((time - start) / blocks.PHASE_RAMP, 0, 1)
+            phase = np.where(time >= start, old + (new - old) * ramp, phase) if new != old else phase
+        angle = 2 * math.pi * f * (time - mark) + phase
+        integral = np.cumsum(np.sin(angle)) * 1e-12
+        # the running integral less its own ripple, -cos/omega, at each sampling instant
+        level = integral + np.cos(angle) / (2 * math.pi * f)
+        instants = np.searchsorted(time, mark + np.arange(len(plan)) * period)
+        return level[instants]
+
+    for centre in (blocks.ramp_centre(0.0, 0.3), blocks.ramp_centre(-0.35, 0.35)):
+        assert timing["ph1_fall"] < centre - blocks.PHASE_RAMP / 2 and centre + blocks.PHASE_RAMP / 2 < timing["track_rise"]
+    centred = running_mean_levels(blocks.ramp_centre)
+    amplitude = period / (2 * math.pi)
+    assert np.ptp(centred) < 0.01 * amplitude
+    old_point = running_mean_levels(lambda old, new: 0.5 * (2.36e-9 + 3.71e-9))
+    assert np.ptp(old_point) > 0.1 * amplitude
+
+
+def test_curve_levels_hold_the_presets_and_thirds_between():
+    presets = {"low": 0.22, "mid": 0.325, "high": 0.43}
+    levels = blocks.curve_levels(presets)
+    assert len(levels) == 7 and levels[0] == 0.22 and levels[3] == 0.325 and levels[6] == 0.43
+    assert np.diff(levels) == pytest.approx([0.035] * 6)
+
+
+def test_seven_levels_carry_a_curve_whose_local_slope_is_known():
+    """A ring curve that bends like the control leg: the model's curve through the seven levels
+    gives its local gain within a few percent across the window, where one through the presets
+    alone misses it by tens of percent."""
+    from sisal.model import _Curve
+    presets = {"low": 0.22, "mid": 0.325, "high": 0.43}
+    ring = lambda v: 4e9 + 3e9 * math.tanh((v - 0.33) / 0.08)
+    slope = lambda v: 3e9 / 0.08 / math.cosh((v - 0.33) / 0.08) ** 2
+    levels = blocks.curve_levels(presets)
+    seven = _Curve(levels, [ring(v) for v in levels])
+    three = _Curve([0.22, 0.325, 0.43], [ring(v) for v in (0.22, 0.325, 0.43)])
+    for v in (0.30, 0.32, 0.34, 0.36):
+        assert seven.slope(v) == pytest.approx(slope(v), rel=0.07)
+    assert max(abs(three.slope(v) / slope(v) - 1) for v in (0.30, 0.32, 0.34, 0.36)) > 0.25
+
+
+def test_xp_gain_of_a_step_on_a_known_line():
+    line = lambda xp, level: 5.8e9 + 1.7e9 * (xp - blocks.REF_CM) + 2e9 * (level - 0.3)
+    table = {}
+    for level in (0.22, 0.325):
+        for xp in (blocks.REF_CM - blocks.XP_STEP, blocks.REF_CM + blocks.XP_STEP):
+            table[(24, level, xp, 32)] = line(xp, level)
+    assert blocks.xp_gain(table, 24, 0.22) == pytest.approx(1.7e9, rel=1e-9)
+    assert blocks.xp_gain(table, 24, 0.325) == pytest.approx(1.7e9, rel=1e-9)
     with pytest.raises(blocks.BenchError):
-        blocks.fit_integral(sample, level, codes, [1, 2, 3])
+        blocks.xp_gain(table, 24, 0.43)
+    table[(24, 0.22, blocks.REF_CM + blocks.XP_STEP, 32)] = float("nan")
+    with pytest.raises(blocks.BenchError):
+        blocks.xp_gain(table, 24, 0.22)
 
 
 def test_common_mode_fit_recovers_gain_and_leak():

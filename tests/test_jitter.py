@@ -264,4 +264,4 @@ def test_paths_run_without_leak_leaves_out_only_the_side_presets():
     assert roles == [cycle["role"] for cycle in full][:len(lean)]
     assert len(full) - len(lean) == 10
     assert not any(role in ("drift_high", "drift_low") for role in roles)
-    assert roles.count("drift_mid") == 3
+    assert roles.count("drift_mid") == 4

@@ -217,10 +217,33 @@ def test_parameters_survive_a_round_trip(tmp_path):
     ({"bands": {"10": [[0.2, 0.45, 0.3], [5.7e9, 6.0e9, 6.3e9]]}}, "rise strictly"),
     ({"bands": {"40": [[0.2, 0.45], [5.7e9, 6.3e9]]}}, "outside 0 to 31"),
     ({"offset": 0.4}, "not smaller than the amplitude"),
+    ({"kp_share": {"vctrl": [0.22, 0.325, 0.43], "share": [1.2, 1.0]}}, "2 entries"),
+    ({"kp_share": {"vctrl": [0.325, 0.22, 0.43], "share": [1.2, 1.0, 0.7]}}, "rise strictly"),
+    ({"kp_share": {"vctrl": [0.22, 0.325, 0.43], "share": [1.2, 0.0, 0.7]}}, "positive"),
+    ({"kp_share": {"vctrl": [0.22, 0.325, 0.43]}}, "vctrl and share"),
 ])
 def test_garbled_parameters_are_rejected(change, message):
     with pytest.raises(ModelError, match=message):
         linear_params(**change)
+
+
+def test_proportional_gain_follows_its_share_by_vctrl(tmp_path):
+    """The gain read at the three presets scales kp linearly between them and holds beyond."""
+    share = {"vctrl": [0.22, 0.325, 0.43], "share": [1.25, 1.0, 0.65]}
+    plain = linear_params()
+    params = linear_params(kp_share=share)
+    kp = plain.gain_p(32, 10, 0.325)
+    assert params.gain_p(32, 10, 0.325) == pytest.approx(kp, rel=1e-12)
+    assert params.gain_p(32, 10, 0.22) == pytest.approx(1.25 * kp, rel=1e-12)
+    assert params.gain_p(32, 10, 0.2725) == pytest.approx(1.125 * kp, rel=1e-12)
+    assert params.gain_p(32, 10, 0.3775) == pytest.approx(0.825 * kp, rel=1e-12)
+    assert params.gain_p(32, 10, 0.50) == pytest.approx(0.65 * kp, rel=1e-12)
+    assert params.gain_p(32, 10, 0.10) == pytest.approx(1.25 * kp, rel=1e-12)
+    # the lock point's proportional gain is the one at its VCTRL
+    point = lock_point(params, 24, 10, 32)
+    assert point["kp"] == pytest.approx(params.gain_p(32, 10, point["vctrl"]), rel=1e-12)
+    params.save(tmp_path / "params.json")
+    assert LoopParams.load(tmp_path / "params.json").to_dict()["kp_share"] == share
 
 
 def test_missing_or_broken_file_is_rejected(tmp_path):
