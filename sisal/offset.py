@@ -47,26 +47,48 @@ MEASURE_CYCLES = 2
 SHIFTS = (25e-12, -5e-12)
 MAX_STEP = 20e-12
 FINE_STEP = 1e-12
-FINE_WINDOW = (-10e-12, 40e-12)
-THALF = 333e-12
-TGAP = 20e-12
-FINE_EDGES = (-THALF, 0.0, TGAP, THALF - TGAP, PERIOD / 2, PERIOD / 2 + THALF)
+FINE_WINDOW = (-10e-12, 80e-12)
+
+# Inputs of the counter's last gates, as (rise, fall) against the mark, and their ramp. The gates
+# then cross mid-supply where the transistor loop's own phases do at tt: TRACK falls on the mark
+# and rises at 3709 ps, PH1 runs from 13 to 347 ps and PH2 from 2028 to 2349 ps.
+PHASE_RAMP = 20e-12
+TRACK_INPUT = (-315e-12, -18e-12)
+PH1_INPUT = (332e-12, 3830e-12)
+PH2_INPUT = (1996e-12, 2323e-12)
+FINE_EDGES = (TRACK_INPUT[0], TRACK_INPUT[1], PH1_INPUT[0], PH2_INPUT[0], PH2_INPUT[1])
 OPTIONS = "method=trap rshunt=1e12"
 HOLD_WINDOW = (2.8e-9, 3.5e-9)
 
+def input_pulse(name, node, edges, ramp=PHASE_RAMP):
+    """A source line for one input of the counter's gates, high from edges[0] to edges[1] after
+    each mark."""
+    try:
+        rise, fall = (float(edge) for edge in edges)
+    except (TypeError, ValueError):
+        raise BenchError(f"{name}: the edges {edges!r} are not a pair of times") from None
+    width = fall - rise - ramp
+    if not (math.isfinite(rise) and math.isfinite(fall) and 0 < width and fall - rise + ramp < PERIOD
+            and -MARK < rise):
+        raise BenchError(f"{name}: no pulse high from {rise:.4g} s to {fall:.4g} s with {ramp:.4g} s ramps")
+    return f"{name} {node} 0 pulse(0 {{vdd}} {{tmark{rise * 1e12:+.6g}p}} {ramp:.6g} {ramp:.6g} {width:.6g} {{tref}})"
+
+
 # Stand-ins for every net that blocks outside the phase path drive or load.
-# The counter's phases at N = 24 and 6 GHz, as the bench's inverters shape them
+# The counter's phases come from copies of its own last gates with the real loads on them. Ideal
+# pulses through inverters gave edges two to four times faster than the loop's, and the
+# integrator's switch charge at PH2 made the lock point about 5 ps later at tt and 9 ps at ss.
 STAND_INS = {
     "vdd": "Vdd vdd 0 {vdd}",
     "vss": "Vss vss 0 0",
     "ref": "Bref refsrc 0 V = refcm + refpk*sin(2*pi*fref*(time - tmark) - v(phase))\n"
            "Rref refsrc ref 50",
-    "track": "Vtrack ntrack 0 pulse({vdd} 0 {tmark-thalf} {tedge} {tedge} {thalf-tedge} {tref})\n"
+    "track": input_pulse("Vtrack", "ntrack", TRACK_INPUT) + "\n"
              "xdtrack vdd 0 ntrack track offset_track",
-    "ph1": "Vph1 nph1 0 pulse({vdd} 0 {tmark+tgap} {tedge} {tedge} {thalf-2*tgap-tedge} {tref})\n"
-           "xdph1 vdd 0 nph1 ph1 offset_inv n=2",
-    "ph2": "Vph2 nph2 0 pulse({vdd} 0 {tmark+2n} {tedge} {tedge} {thalf-tedge} {tref})\n"
-           "xdph2 vdd 0 nph2 ph2 offset_inv n=2",
+    "ph1": input_pulse("Vph1", "nph1", PH1_INPUT) + "\n"
+           "xdph1 vdd 0 track ntrack nph1 ph1 offset_ph1",
+    "ph2": input_pulse("Vph2", "nph2", PH2_INPUT) + "\n"
+           "xdph2 vdd 0 nph2 ph2 offset_ph2",
     "preset": "xdpreset vdd 0 vdd preset offset_inv",
     "psel1": "xdpsel1 vdd 0 vdd psel1 offset_inv",
     "psel0": "xdpsel0 vdd 0 vdd psel0 offset_inv",
@@ -363,7 +385,7 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "* SISAL offset bench",
         f".include {header}",
         f".include {cells_file}",
-        f".param tref={PERIOD:g} tmark={MARK:g} thalf={THALF:g} tgap={TGAP:g} tedge=15p",
+        f".param tref={PERIOD:g} tmark={MARK:g}",
         f".param fref={F_REF:g} refcm={REF_CM:g} refpk={REF_PEAK:g} vctrl0={{vdd*{vctrl0_share:.6g}}}",
         "",
         "* bench inverter",
@@ -372,18 +394,51 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "Nbn Y A VSS VSS nmos_rvt l=20n nfin={n}",
         ".ends offset_inv",
         "",
-        "* the counter's TRACK output stage",
+        "* The counter's last gates on TRACK, PH1 and PH2, from spice/counter.sp. A stands for j0b,",
+        "* whose fall drops TRACK and then lets PH1 rise, B for j1, which ends PH1, and C for the",
+        "* pair of inputs that frames PH2. Inputs held off by the rest of the count are tied to a rail.",
         ".subckt offset_track VDD VSS A Y",
-        "Nbp Y A VDD VDD pmos_lvt l=20n nfin=3",
-        "Nbn Y A VSS VSS nmos_lvt l=20n nfin=4",
+        "Np24a trackb A VDD VDD pmos_lvt l=20n nfin=2",
+        "Np24b trackb VDD VDD VDD pmos_lvt l=20n nfin=1",
+        "Np24c trackb VDD VDD VDD pmos_lvt l=20n nfin=1",
+        "Nn24a trackb A t1 VSS nmos_lvt l=20n nfin=2",
+        "Nn24b t1 VDD t2 VSS nmos_lvt l=20n nfin=2",
+        "Nn24c t2 VDD VSS VSS nmos_lvt l=20n nfin=2",
+        "Np25 Y trackb VDD VDD pmos_lvt l=20n nfin=3",
+        "Nn25 Y trackb VSS VSS nmos_lvt l=20n nfin=4",
+        "Cw1 trackb VSS {cwire}",
         ".ends offset_track",
+        "",
+        ".subckt offset_ph1 VDD VSS TRACK A B Y",
+        "Np26a p1 TRACK VDD VDD pmos_rvt l=20n nfin=3",
+        "Np26b p2 A p1 VDD pmos_rvt l=20n nfin=3",
+        "Np26c Y B p2 VDD pmos_rvt l=20n nfin=3",
+        "Nn26a Y TRACK VSS VSS nmos_rvt l=20n nfin=1",
+        "Nn26b Y A VSS VSS nmos_rvt l=20n nfin=1",
+        "Nn26c Y B VSS VSS nmos_rvt l=20n nfin=1",
+        ".ends offset_ph1",
+        "",
+        "* the swallow gate's inputs load ph2b as in the counter",
+        ".subckt offset_ph2 VDD VSS C Y",
+        "Np27a ph2b C VDD VDD pmos_rvt l=20n nfin=1",
+        "Np27b ph2b VDD VDD VDD pmos_rvt l=20n nfin=1",
+        "Nn27a ph2b C h1 VSS nmos_rvt l=20n nfin=1",
+        "Nn27b h1 VDD VSS VSS nmos_rvt l=20n nfin=1",
+        "Np28 Y ph2b VDD VDD pmos_rvt l=20n nfin=2",
+        "Nn28 Y ph2b VSS VSS nmos_rvt l=20n nfin=2",
+        "Np30a m1 ph2b VDD VDD pmos_rvt l=20n nfin=2",
+        "Nn30a mc ph2b VSS VSS nmos_rvt l=20n nfin=1",
+        "Cmc mc VSS {1f*cscale}",
+        "Cw1 ph2b VSS {cwire}",
+        ".ends offset_ph2",
         "",
         "* Reference delay, stepped at the first sample of the second phase, where the two waves",
         "* differ most and the step leaves the mean filter's state nearly untouched.",
         f"Vphase phase 0 pwl(0 {phase_a:.9g} {jump:.9g} {phase_a:.9g} {jump + 10e-12:.9g} {phase_b:.9g})",
         "",
         "* The charge that the switches move at each phase edge needs steps of 1 ps there, which",
-        "* these breakpoints force. Between the edges the step may grow to the maximum.",
+        "* these breakpoints force from each gate input's ramp to 80 ps after it, past the slowest",
+        "* corner's output edge. Between the edges the step may grow to the maximum.",
         f"Vfine fine 0 pwl(0 0 {fine_points(schedule)})",
         "Rfine fine 0 1k",
         "",

@@ -311,7 +311,38 @@ def test_fine_points_cover_every_edge_and_stay_in_the_run():
     for cycle in range(schedule.cycles):
         mark = offset.MARK + cycle * offset.PERIOD
         assert np.min(np.abs(times - mark)) < 0.6e-12
-        assert np.min(np.abs(times - (mark + offset.PERIOD / 2))) < 0.6e-12
+        for edge in offset.FINE_EDGES:
+            # each gate input's ramp and the output edge that follows within 60 ps
+            for lag in (0.0, 20 * PS, 60 * PS):
+                if 0 < mark + edge + lag < schedule.stop:
+                    assert np.min(np.abs(times - (mark + edge + lag))) < 0.6e-12
+
+
+# Phase stand-ins
+
+def test_an_input_pulse_is_high_between_its_edges():
+    line = offset.input_pulse("Vph2", "nph2", (2000 * PS, 2300 * PS))
+    assert line == "Vph2 nph2 0 pulse(0 {vdd} {tmark+2000p} 2e-11 2e-11 2.8e-10 {tref})"
+    assert offset.input_pulse("Vt", "nt", (-315 * PS, -18 * PS)).startswith("Vt nt 0 pulse(0 {vdd} {tmark-315p}")
+
+
+@pytest.mark.parametrize("edges", [(300 * PS, 310 * PS), (400 * PS, 300 * PS), (0.0, 4000 * PS),
+                                   (-1.2e-9, 0.0), (math.nan, 300 * PS), ("early", "late"),
+                                   (300 * PS,)])
+def test_an_input_pulse_that_cannot_be_drawn_fails(edges):
+    with pytest.raises(BenchError):
+        offset.input_pulse("Vx", "nx", edges)
+
+
+def test_the_phases_come_from_the_counters_gates():
+    cells = project_cells()
+    chosen = offset.phase_path(open(offset.TOP_FILE).read())
+    text = offset.deck("header.spice", "cells.spice", chosen, offset.Schedule(), cells)
+    assert "xdtrack vdd 0 ntrack track offset_track" in text
+    assert "xdph1 vdd 0 track ntrack nph1 ph1 offset_ph1" in text
+    assert "xdph2 vdd 0 nph2 ph2 offset_ph2" in text
+    for cell in ("offset_track", "offset_ph1", "offset_ph2"):
+        assert f".subckt {cell} " in text and f".ends {cell}" in text
 
 
 def test_the_reference_is_the_net_on_the_integrators_reference_port():
