@@ -60,6 +60,11 @@ FINE_EDGES = (TRACK_INPUT[0], TRACK_INPUT[1], PH1_INPUT[0], PH2_INPUT[0], PH2_IN
 OPTIONS = "method=trap rshunt=1e12"
 HOLD_WINDOW = (2.8e-9, 3.5e-9)
 
+
+class BenchError(RuntimeError):
+    """A netlist, a simulation or a result file that cannot give the offset figures."""
+
+
 def input_pulse(name, node, edges, ramp=PHASE_RAMP):
     """A source line for one input of the counter's gates, high from edges[0] to edges[1] after
     each mark."""
@@ -75,9 +80,10 @@ def input_pulse(name, node, edges, ramp=PHASE_RAMP):
 
 
 # Stand-ins for every net that blocks outside the phase path drive or load.
-# The counter's phases come from copies of its own last gates with the real loads on them. Ideal
-# pulses through inverters gave edges two to four times faster than the loop's, and the
-# integrator's switch charge at PH2 made the lock point about 5 ps later at tt and 9 ps at ss.
+# The counter's phases come from copies of its last gates with the real loads on them. Ideal
+# pulses through inverters made the edges up to three times faster than the loop's, and through
+# the integrator's switch charge at PH2 the deck put the lock point 5 and 9 ps later than the
+# loop at tt and ss.
 STAND_INS = {
     "vdd": "Vdd vdd 0 {vdd}",
     "vss": "Vss vss 0 0",
@@ -117,10 +123,6 @@ INITIAL = {
 }
 INITIAL_NETS = {"vcmr": "refcm", "xi": "refcm", "xp": "refcm", "vctrl": "vctrl0",
                 "vph": "vdd*0.43/0.7", "vpm": "vdd*0.325/0.7", "vpl": "vdd*0.22/0.7"}
-
-
-class BenchError(RuntimeError):
-    """A netlist, a simulation or a result file that cannot give the offset figures."""
 
 
 # Mismatch
