@@ -124,6 +124,14 @@ INITIAL = {
 INITIAL_NETS = {"vcmr": "refcm", "xi": "refcm", "xp": "refcm", "vctrl": "vctrl0",
                 "vph": "vdd*0.43/0.7", "vpm": "vdd*0.325/0.7", "vpl": "vdd*0.22/0.7"}
 
+# The counter's gates at their state before their inputs' first edges. Started at 0 V, their
+# outputs glitched in the first picoseconds, and one seed stopped there with too small a step on REF.
+GATE_STARTS = {
+    "track": {"track": "0", "xdtrack.trackb": "vdd"},
+    "ph1": {"ph1": "vdd", "xdph1.p1": "vdd", "xdph1.p2": "vdd"},
+    "ph2": {"ph2": "0", "xdph2.ph2b": "vdd"},
+}
+
 
 # Mismatch
 
@@ -420,7 +428,7 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "Nn26c Y B VSS VSS nmos_rvt l=20n nfin=1",
         ".ends offset_ph1",
         "",
-        "* the swallow gate's inputs load ph2b as in the counter",
+        "* the swallow gate loads ph2b as in the counter, with NDIV0 low at N = 24",
         ".subckt offset_ph2 VDD VSS C Y",
         "Np27a ph2b C VDD VDD pmos_rvt l=20n nfin=1",
         "Np27b ph2b VDD VDD VDD pmos_rvt l=20n nfin=1",
@@ -429,8 +437,9 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
         "Np28 Y ph2b VDD VDD pmos_rvt l=20n nfin=2",
         "Nn28 Y ph2b VSS VSS nmos_rvt l=20n nfin=2",
         "Np30a m1 ph2b VDD VDD pmos_rvt l=20n nfin=2",
+        "Np30b mc VDD m1 VDD pmos_rvt l=20n nfin=2",
         "Nn30a mc ph2b VSS VSS nmos_rvt l=20n nfin=1",
-        "Cmc mc VSS {1f*cscale}",
+        "Nn30b mc VDD VSS VSS nmos_rvt l=20n nfin=1",
         "Cw1 ph2b VSS {cwire}",
         ".ends offset_ph2",
         "",
@@ -455,6 +464,8 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
 
     nets = {net for _, used, _ in chosen for net in used}
     starts = [f"v({net})={{{value}}}" for net, value in INITIAL_NETS.items() if net in nets]
+    starts += [f"v({node})={{{value}}}" for net, nodes in GATE_STARTS.items() if net in nets
+               for node, value in nodes.items()]
     for name, _, cell in chosen:
         # ngspice rejects the whole .ic line for one node that does not exist
         words = {word.lower() for line in cells[cell][1] for word in line.split()}
