@@ -465,7 +465,8 @@ def deck(header, cells_file, chosen, schedule, cells, vctrl0_share=0.325 / 0.7):
     nets = {net for _, used, _ in chosen for net in used}
     starts = [f"v({net})={{{value}}}" for net, value in INITIAL_NETS.items() if net in nets]
     starts += [f"v({node})={{{value}}}" for net, nodes in GATE_STARTS.items() if net in nets
-               for node, value in nodes.items()]
+               for node, value in nodes.items()
+               if "." not in node or f"{node.split('.')[0]} " in STAND_INS.get(net, "")]
     for name, _, cell in chosen:
         # ngspice rejects the whole .ic line for one node that does not exist
         words = {word.lower() for line in cells[cell][1] for word in line.split()}

@@ -343,6 +343,15 @@ def test_the_phases_come_from_the_counters_gates():
     assert "xdph2 vdd 0 nph2 ph2 offset_ph2" in text
     for cell in ("offset_track", "offset_ph1", "offset_ph2"):
         assert f".subckt {cell} " in text and f".ends {cell}" in text
+    assert "v(xdtrack.trackb)={vdd}" in text and "v(ph1)={vdd}" in text
+
+
+def test_a_phase_from_a_plain_source_gets_no_start_inside_the_gate(monkeypatch):
+    monkeypatch.setitem(offset.STAND_INS, "ph2", "Vph2 ph2 0 0")
+    cells = project_cells()
+    chosen = offset.phase_path(open(offset.TOP_FILE).read())
+    text = offset.deck("header.spice", "cells.spice", chosen, offset.Schedule(), cells)
+    assert "xdph2." not in text and "v(ph2)={0}" in text
 
 
 def test_the_reference_is_the_net_on_the_integrators_reference_port():
