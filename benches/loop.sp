@@ -119,6 +119,7 @@ let highest = 0
 let fall = 0
 let error = 0
 let settle = 0
+let least = 0
 let t_check = 0
 let t_end = 0
 let step_at = 0

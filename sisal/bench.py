@@ -218,7 +218,7 @@ def model_at(env, folder, n, band, trim, vctrl):
     """The model's parameters at the corner, with the phase path's static error read at the loop's
     own VCTRL."""
     runner = blocks.Runner(folder / "blocks", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_VDD"])
-    params = blocks.measure_blocks(runner, [n], log=say, bands=[band])
+    params = blocks.measure_blocks(runner, [n], log=say, bands=[band], codes=blocks.MIDDLE_CODES)
 
     # The paths run reads the drift at zero phase over a few cycles after a preset, which is too
     # coarse for the lock point, so the phase path's static error is measured at the loop's own

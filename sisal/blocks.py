@@ -21,6 +21,8 @@ REF_PEAK = 0.3
 REF_CM = 0.35
 EDGE = 20e-12
 GAIN_CODES = (0, 16, 32, 48, 63)
+# The loop and jitter benches run the middle codes alone, which hold the trims they use
+MIDDLE_CODES = (16, 32, 48)
 STEP_PHASE = math.radians(20)
 # Cycles of one sign at each code, and the cycles that the fit leaves out after each change of trim,
 # whose first updates carry the trim switches' kicks
@@ -239,7 +241,7 @@ def ota_window(data, start=3e-9, stop=23e-9):
 
 # Sampler, integral path and proportional hold
 
-def paths_plan(leak=True):
+def paths_plan(leak=True, codes=GAIN_CODES):
     """Settings of each cycle: preset select (None when released), REF phase, trim and role.
 
     Each code runs SIGN_CYCLES cycles of a positive sample and as many of a negative one, since
@@ -248,7 +250,7 @@ def paths_plan(leak=True):
     only the leak, are left out."""
     hold = lambda psel, role: dict(psel=psel, phase=0.0, trim=32, role=role)
     plan = [hold(0, "preset")] * 3 + [hold(None, "release")]
-    for code in GAIN_CODES:
+    for code in codes:
         plan += [dict(psel=None, phase=STEP_PHASE, trim=code, role=f"gain_plus_{code}")] * SIGN_CYCLES
         plan += [dict(psel=None, phase=-STEP_PHASE, trim=code, role=f"gain_minus_{code}")] * SIGN_CYCLES
     plan += [hold(None, "drift_mid")] * ZERO_CYCLES
@@ -678,10 +680,13 @@ def interpolate_codes(measured):
     return [float(np.interp(code, codes, [measured[c] for c in codes])) for code in range(TRIM_CODES)]
 
 
-def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True):
+def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True, codes=GAIN_CODES):
     """Every parameter of the model at the runner's corner. With bands given, the sweep of every
     band at the middle preset is left out and only those bands are measured. Without leak, the
-    paths run leaves out the drifts at the high and low presets and the leak is taken as zero."""
+    paths run leaves out the drifts at the high and low presets and the leak is taken as zero.
+    The trim's gains are measured at the codes given, and held beyond the outer ones."""
+    if 32 not in codes or list(codes) != sorted(set(codes)):
+        raise BenchError(f"the trim codes {codes} must rise and hold 32")
     vdd = runner.vdd
 
     # counter phases at N = 24
@@ -695,7 +700,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
     log(f"ota: half-gain window {clamp[0]:.4f} to {clamp[1]:.4f} V, peak gain {ota_gain:.1f}")
 
     # sampler and both paths
-    plan = paths_plan(leak=leak)
+    plan = paths_plan(leak=leak, codes=codes)
     work = runner.run("paths", paths_stimulus(vdd, timing, plan))
     names = ["v(ref)", "v(vcmr)", "v(track)", "v(ph1)", "v(ph2)", "v(xsampler.hold)", "v(xp)", "v(vctrl)",
              "v(refclk)", "v(vpl)", "v(vpm)", "v(vph)"]
@@ -751,7 +756,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
         start = min((levels[0], levels[-1]), key=lambda level: (abs(level - last), abs(level - ended)))
         points += [(band, level, REF_CM, 32) for level in (levels if start == levels[0] else levels[::-1])]
         last = points[-1][1]
-    for code in GAIN_CODES[::-1]:
+    for code in codes[::-1]:
         if code != 32:
             points += [(reference, presets["mid"], REF_CM + XP_STEP, code),
                        (reference, presets["mid"], REF_CM - XP_STEP, code)]
@@ -780,7 +785,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
         per_volt[band] = float(np.interp(band, with_gain, [measured_gain[b] for b in with_gain]))
     kp_share = {"vctrl": [low, presets["mid"], high],
                 "share": [gain(reference, level=level) / gain(reference) for level in (low, presets["mid"], high)]}
-    kp_codes = {code: gain(reference, code) * paths["xp_share"] for code in GAIN_CODES if code != 32}
+    kp_codes = {code: gain(reference, code) * paths["xp_share"] for code in codes if code != 32}
     kp_codes[32] = per_volt[reference] * paths["xp_share"]
     log(f"ring curves: bands {bands}, measured {measured} at {len(levels)} levels, XP gain in {with_gain}, "
         f"XP gain at trim 32 {per_volt[reference] / 1e9:.4f} GHz/V in band {reference}, its share by VCTRL "
@@ -793,7 +798,7 @@ def measure_blocks(runner, ndivs=range(12, 25), log=print, bands=None, leak=True
 
     # The transconductor's rest current follows the trim, so the ring at rest moves with TRIM.
     at_rest = {code: 0.5 * (at(reference, presets["mid"], REF_CM + XP_STEP, code)
-                            + at(reference, presets["mid"], REF_CM - XP_STEP, code)) for code in GAIN_CODES}
+                            + at(reference, presets["mid"], REF_CM - XP_STEP, code)) for code in codes}
     shift = {code: f / at_rest[32] - 1 for code, f in sorted(at_rest.items())}
     log("ring at rest against trim 32, band " + str(reference) + ": "
         + ", ".join(f"trim {code} {100 * value:+.2f}%" for code, value in shift.items()))

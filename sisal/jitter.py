@@ -592,10 +592,12 @@ def run_bench():
 
     # loop parameters at the corner
     # The leak is left out, since its pole lies near 10 kHz, below the band that is integrated.
-    params = blocks.measure_blocks(runner, [N], log=say, bands=[band], leak=False)
+    params = blocks.measure_blocks(runner, [N], log=say, bands=[band], leak=False, codes=blocks.MIDDLE_CODES)
     params.generated_by = "python3 -m sisal.jitter at corner " + os.environ.get("SIGNOFF_CORNER", "unnamed")
     params.save(folder / "params.json")
     trim, difference = logic_trim(params, band, rtl_parameter("TRIM_NUMERATOR"))
+    if not blocks.MIDDLE_CODES[0] <= trim <= blocks.MIDDLE_CODES[-1]:
+        raise JitterError(f"the logic's trim {trim} lies outside the measured codes {blocks.MIDDLE_CODES}")
     point = lock_point(params, N, band, trim)
     vctrl = point["vctrl"]
     say("block runs: " + ", ".join(f"{deck} {cpu:.1f} s" for deck, cpu in runner.cpu.items()))

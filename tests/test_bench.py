@@ -486,11 +486,11 @@ def test_loop_bench_compares_a_transistor_run_with_the_model(tmp_path, monkeypat
     assert "needs 120 cycles" in output.err and "cap of 40" in output.err
 
 
-def made_up_paths_run(gains, memories, decay, drift=2e-5, kicks=None, amplitude=0.1):
+def made_up_paths_run(gains, memories, decay, drift=2e-5, kicks=None, amplitude=0.1, codes=blocks.GAIN_CODES):
     """VCTRL levels of the paths plan under a chosen integral path: each code's gain, a memory of
     each sample that returns over the following cycles as m, m·r, m·r², and a kick on the first
     update after each change of trim."""
-    plan = blocks.paths_plan()
+    plan = blocks.paths_plan(codes=codes)
     roles = [cycle["role"] for cycle in plan]
     codes = [cycle["trim"] for cycle in plan]
     needed = [k for k, role in enumerate(roles) if not role.startswith("preset")]
@@ -533,6 +533,20 @@ def test_integral_fit_recovers_gains_memories_and_decay():
     fit = blocks.fit_integral(sample, level, codes, rows)
     assert fit["gain"] == pytest.approx(gains, rel=1e-6)
     assert max(abs(value) for value in fit["memory"].values()) < 1e-8
+
+
+def test_integral_fit_of_the_middle_codes_alone():
+    gains = {16: 0.0055, 32: 0.0080, 48: 0.0105}
+    memories = {16: -0.0007, 32: -0.0010, 48: -0.0013}
+    plan, roles, codes, needed, sample, level = made_up_paths_run(gains, memories, 0.15, kicks=4e-4,
+                                                                  codes=blocks.MIDDLE_CODES)
+    assert len(plan) == 48 - 2 * 6
+    rows = [k for k in blocks.fit_cycles(roles, codes, needed) if roles[k].startswith(("gain_", "drift_mid"))]
+    fit = blocks.fit_integral(sample, level, codes, rows)
+    assert fit["decay"] == pytest.approx(0.15, abs=1e-3)
+    assert fit["gain"] == pytest.approx(gains, rel=2e-3)
+    with pytest.raises(blocks.BenchError, match="hold 32"):
+        blocks.measure_blocks(None, codes=(0, 16, 48))
 
 
 def test_integral_fit_needs_both_signs_numbers_and_cycles_of_the_run():
