@@ -505,6 +505,18 @@ The second stepped 32 ns later and its settling took 1.8 CPU-minutes more.
 
 ### Failures and fixes of the run length
 
+#### The settling check that never ran
+The deck made the vector holding the least settling count after the band search's runs, so it
+belonged to their plot and vanished with the closed run, and ngspice warned "vector least is not
+available" and skipped the whole settling loop. Every loop bench run before this fix, the whole CI
+runs and both runs of the loop started twice among them, stepped after exactly 8 cycles (16 in the
+second run of the loop started twice) with no check of the spread, and at ss and ff the loop was
+still moving there: the last four phase errors before the step read +4.3 ps and still falling at ss,
+and -15.7 ps and still rising at ff. The vector is now made with the others at the top of the
+control block. With the fix the check runs at every corner. At tt the last eight phase errors
+spanned 2.5 ps at the first check and the step came after 8 cycles, at ss 5.5 and then 0.8 ps, and
+at ff 12.8 and then 2.9 ps, so both stepped after 12 (loop bench, schematic).
+
 #### A redirection on a shell line
 A scratch deck ran the bench's after-step command by `shell ... > after_step.log 2>&1`. ngspice took
 the redirection as its own, printed "ambiguous output redirect" and ran nothing. The command now
@@ -1059,6 +1071,39 @@ depend on the lock point. The offset deck read +6.02 ps at tt at 0.301 V and +3.
 `signoff sim signoff/sisal.toml loop`, tt and ff, schematic, REF's phase still stepped 1 ns after
 a sampling instant). The transistor loop still settles 5 to 8 ps earlier than the offset deck puts it, as
 it did before (Closed loop at tt with the fix).
+
+The gap came from the phases' edges. The offset deck drove TRACK, PH1 and PH2 from ideal pulses
+through small inverters, whose edges were up to three times faster than the counter's, and the
+integrator's switches move a charge at PH2's edges that follows their slope. The deck now makes the
+three phases with copies of the counter's last gates (spice/counter.sp), with the loads that the
+counter's own gates see, driven by 20 ps ramps timed so that the outputs cross mid-supply at the
+loop's instants at tt. The gate copies start in the state they hold before their first edges,
+since from 0 V their outputs glitched and one seed stopped at ss with too small a time step. Scratch
+runs of the deck at the loop's VCTRL and trim (tt unless named, schematic) showed what moves the
+lock point.
+
+| Offset deck at the loop's VCTRL | Static phase error, ps | CPU, s |
+|---|---|---|
+| The deck with inverter-driven phases | +6.03 | 38 |
+| Its phases at the counter deck's instants | +4.91 | 31 |
+| The transistor loop's own phase waveforms as sources, from its 4 ps record | -4.41 | 35 |
+| The same from a rerun of the loop at 2 ps | -2.24 | 52 |
+| The reference buffer on REF | +6.06 | 64 |
+| The bias block in place of ideal 10 µA sources | +6.03 | 33 |
+| 20 settling cycles in place of 5 | +6.18 | 53 |
+| The counter's gate copies (the design) | +1.25 | 36 |
+| The same at ss and ff | -6.04, +2.33 | 53, 52 |
+
+At ss the transistor loop approaches about -6 ps from both sides, and the deck agrees within
+0.4 ps. At tt the loop's lock point is defined only to about ±2 ps, because the loop runs on a 4 ps
+time grid that locks to REF and holds it on flat stretches about 4 ps apart (-2.4 ps after the
+step, +1.8 ps in a run with no step). At ff the deck still reads about 7 ps above the loop, which
+was still acquiring at its step before the settling check was mended (Failures and fixes of the run
+length). The loop's own 2 ps phases read -2.8 ps at ff, so most of that rest comes from edge detail
+that the gate copies miss, chiefly PH2's fall. The model bench's counter deck also gives edges of
+17 to 40 ps, against 9 to 14 ps in the loop, and its paths run drives the phases at its instants
+through inverters, so its paths figures carry the same kind of error (key paths_phases in
+`signoff/pending`).
 ## Integral gain over the corners
 
 The integral step per cycle is the share of the held sample that reaches XI times Cin/Cint, less
@@ -2269,10 +2314,14 @@ tt). With the sources at ring A's own currents it does.
 
 The drift bench makes two search runs and nine condition runs, two at a time, so it finishes in
 about 50 s. Earlier runs of the same code took 64 to 74 s, which is the machine's load.
-## Integral gains of the paths run (not in the design)
+## Integral gains of the paths run
 
-The corrected paths run below was built and measured on a branch. It is not in the design, for
-the reasons at the end of the section.
+The model bench's block runs misread the loop until the runs of this section replaced them (review
+M8). The paths run took the trim switches' kicks for integral gain and REF's stepped mean for
+VCMR's path, the proportional gain came from XP steps too large for the transconductor, and the
+ring's curves through the three presets missed its gain at the loop's VCTRL. The subsections
+follow the order in which we found the faults, and each says which runs it rests on. The last
+three give the design as it now is.
 
 ### Failure
 With every wire load at 0.3 fF the model bench read bandwidth_low at 7.11 MHz at ff. Its paths run
@@ -2313,24 +2362,34 @@ finite gain part of that motion reached the steps. With the new cycles but the o
 step at trim 32 read 0.00696, 0.00696 and 0.00643 at tt, ss and ff and the trim range 3.82, 3.41 and
 4.93, against 4.11, 4.03 and 4.13 in the integrator bench (paths deck, scratch copy, schematic).
 
-### The corrected run
-Each code ran three cycles of a positive sample and three of a negative one, and four cycles at
-zero phase followed the last code. The fit leaves out the first two cycles at each code and fits a
-gain and a memory for each code with one decay r for all, where the memory returns over the
+### The paths run
+Each code runs three cycles of a positive sample and three of a negative one, and four cycles at
+zero phase follow the last code, 48 cycles in all (38 in the jitter bench, which leaves out the
+drifts at the high and low presets). The fit leaves out the first two cycles at each code and fits
+a gain and a memory for each code with one decay r for all, where the memory returns over the
 following cycles as m, m·r, m·r² and so on. The step of a steady sample is then g + m/(1 - r), the
 same quantity as the integrator bench's gi_per_cycle. The model carries one memory of one cycle, so
 it takes trim 32's m/(1 - r) as that memory, and each code's gain is its steady step less that
-memory. Each phase ramp is centred where the old and the new sinusoid cross with the same slope,
-which keeps REF's mean and lets VCMR move only with the circuits' charge. The drifts for the leak
-and the offset leave out the cycles just after a release or a change of trim. The paths run grew
-from 27 to 48 cycles. Pytest cases fit a made-up run with chosen gains, memories and decay, check
-that runs of one sign alone, a level that is not a number and cycles outside the run fail, and
-check that REF's running integral holds across every phase ramp.
+memory.
 
-### Results
-All figures are from the model bench (`signoff sim signoff/sisal.toml model --corner C`, with `--at
-cwire=3e-16` for 0.3 fF), model with schematic parameters. The old figures are those of commit
-93cd47a.
+REF's phase moves in a 200 ps ramp centred where the old and the new sinusoid have the same slope.
+That is on REF's falling side, 1.78 to 2.22 ns after the sample for the run's phases of 0 and ±20°,
+and there the running integrals of the two waves are equal, so REF's mean holds and VCMR moves only
+with the circuits' own charge. The codes still change halfway between PH2's fall and TRACK's rise.
+The drifts for the leak and the offset leave out the cycles just after a release or a change of
+trim, and the offset is read against the ideal sample A·sin of each cycle, so it holds the hold's
+own offset too.
+
+Pytest cases fit a made-up run of the whole plan with chosen gains, memories, decay and kicks and
+recover them, check that runs of one sign alone, a level that is not a number and cycles outside
+the run fail, and check that REF's running integral holds across every ramp of the plan and moves
+when the ramps sit at the codes' change point.
+
+### First runs of the fit
+The first runs of the new fit kept the 50 mV steps of XP and the ring curves through the three
+presets, as the design then had them. All figures are from the model bench (`signoff sim
+signoff/sisal.toml model --corner C`, with `--at cwire=3e-16` for 0.3 fF), model with schematic
+parameters. The old figures are those of commit 93cd47a.
 
 | Figure | tt 0.15 | tt 0.3 | ss 0.15 | ss 0.3 | ff 0.15 | ff 0.3 |
 |---|---|---|---|---|---|---|
@@ -2447,7 +2506,16 @@ At ff the transistor loop is still at 12.7 ps five cycles after the step where t
 integrator and transconductor driving the ring, which would show it, stopped on a vanishing time
 step in its first 2.3 ns in seven tries (ff, scratch).
 
+A 20 mV step moves the ring by only about 1%, 64 MHz at 6 GHz, while one pair of periods reads a
+settled point within about ±1 MHz. Two runs of the same band 24 at tt, read from the last pair of
+each window, gave 1.591 and 1.671 GHz/V (model and loop bench, schematic). Each XP point now counts
+twice as long as a curve point and reads the mean frequency over its last six periods, and the
+same two runs read 1.645 and 1.649 GHz/V. The curve points keep their last pair, carried on by
+Aitken's extrapolation where the ring is still settling.
+
 ### The corrected measurements together
+These runs were made with the integrator's local phases, a circuit change that is not in the
+design (review M3), and they are kept as the record of that combination.
 With the corrected paths run, the 20 mV steps and the integrator's local phases together, the model
 bench reads as below (`signoff sim signoff/sisal.toml model --corner C`, model with schematic
 parameters, 296 to 308 s of CPU, beside a whole CI run). The other numerators are the same runs'
@@ -2513,32 +2581,70 @@ difference. VCTRL's mean also moves by 0.40 mV rms from cycle to cycle at ff thr
 with or without the step, which the model's start from one period's frequency takes in and whose
 source is not traced.
 
-### Why it is not in the design
-With the corrected runs bandwidth_low misses at ff at any numerator that keeps the other corners
-near the row, and peaking misses at ff once the ring's gain is read at the loop's VCTRL. Landing
-them needs Cint and the numerator set again against the bandwidth and peaking rows, the offset
-deck's lock point brought to the loop's, and the loop, jitter and offset benches run again at every
-corner, which has not been done. Until then the design keeps its block runs, whose integral gains,
-VCMR path, proportional gain and ring gain are known to be misread, and whose bandwidth at 0.3 fF
-(bandwidth_low at ff, 7.11 MHz) follows the trim switches' kicks and not the circuit. The corrected
-runs are the first recorded attempt at that margin, and the finding stands under the key
-model_measurements in `signoff/pending`.
+In the design the model bench reads the seven levels in every third band that the search may keep,
+with both ends and the band nearest the target of N = 24 always, and the XP gain in every other of
+those. The shape and the gain of the bands between are interpolated over the band code, since
+both change by under 1% from one band to the next. The loop and jitter benches read their own band
+alone. The XP steps come first in each band's run and the curve after them, and the reference
+band's XP is stepped at all three presets for the gain's share by VCTRL. The model takes that
+share linearly between the presets and holds it beyond them.
 
-### CPU time
-Each time is the user and system time of one `signoff sim` command by `/usr/bin/time`, with up to
-three runs at once beside other work on the machine.
-
-| Run | tt | ss | ff |
+| Figure, model bench | tt | ss | ff |
 |---|---|---|---|
-| model bench, 0.15 fF, s | 239 | 236 | 244 |
-| model bench, 0.3 fF, s | 273 | 276 | 265 |
-| of which the paths run, 0.15 fF and 0.3 fF, s | 80, 93 | 80, 104 | 85, 104 |
-| paths run of commit 93cd47a, 0.15 fF and 0.3 fF, s | 63, 74 | 64, 86 | 70, 90 |
-| loop bench, 0.15 fF, s | 1174 | 1157 | 1167 |
-| jitter bench, 0.15 fF, s | 181 | 164 | 182 |
+| Reference band | 24 | 31 | 17 |
+| XP gain at the middle preset, GHz/V | 1.645 | 1.813 | 1.359 |
+| Its share at the low and the high preset | 1.23, 0.67 | 1.21, 0.74 | 1.30, 0.61 |
+| Local gain over the chord between the presets, the six steps from low to high | 0.59, 1.08, 1.35, 1.27, 0.97, 0.75 | 0.76, 1.08, 1.21, 1.16, 0.99, 0.81 | 0.49, 1.14, 1.51, 1.31, 0.92, 0.64 |
 
-The paths run's 21 more cycles cost 14 to 19 s a corner, and the bench stays under its 480 s. The
-fifteen paths decks of the scratch copies took 61 to 87 s each, 18.4 CPU-minutes together.
+The local gain reads the same shape in every band and at every corner, low in subthreshold at the
+low preset, highest a third of the way up and falling as the stages limit at the high preset. The
+figures are from `signoff sim signoff/sisal.toml model --corner C` (schematic).
+
+### The design on these runs
+The model, loop and jitter benches run on the paths run, the 20 mV steps and the seven-level curves
+above, and the loop bench's lock point comes from the offset deck with the counter's gate copies
+(The model's lock point in the loop bench). The loop and jitter benches measure the trim's middle
+codes, 16, 32 and 48, since the loop runs at TRIM 32 and the jitter bench's trims lie between them.
+No circuit, Cint or trim numerator changed. Every figure below is from `signoff sim
+signoff/sisal.toml BENCH --corner C` on the schematic, model with schematic parameters. The old
+figures are those of the same benches at commit c67992e, run beside the new ones, and they equal
+the README's figures of the tenth whole CI run to the last digit.
+
+| Row | Limit | tt, old and new | ss, old and new | ff, old and new | Bench |
+|---|---|---|---|---|---|
+| bandwidth_low, MHz | at least 8 | 10.27, 8.75 | 11.78, 10.34 | 8.58, 7.52 (unmet) | model |
+| bandwidth_high, MHz | at most 12 | 11.04, 10.23 | 13.52, 12.76 (unmet) | 11.49, 9.00 | model |
+| peaking, dB | at most 2 | 1.26, 1.29 | 0.85, 0.71 | 1.62, 1.96 | model |
+| cold_start, µs | at most 10 | 7.70, 7.70 | 7.73, 7.65 | 7.67, 7.69 | model |
+| lock_tt and lock, ps | at most 5 | 2.51, 2.51 | 0.15, 0.72 | 2.35, 2.59 | loop |
+| model_agreement, % of the step | at most 20 | 7.72, 3.65 | 13.07, 1.20 | 8.00, 8.06 | loop |
+| model_error_vctrl_pct, % of the step | none | 58.4, 4.85 | 23.5, 1.69 | 37.1, 8.78 | loop |
+| spur, dBc | at most -35 at ss | -48.3, -48.3 | -55.0, -55.4 | -41.5, -42.1 | loop |
+| power, mW | at most 12 at tt | 0.612, 0.612 | 0.516, 0.516 | 0.775, 0.775 | loop |
+| jitter, ps | at most 5 | 3.25, 4.02 | 3.30, 3.62 | 3.52, 5.08 (unmet) | jitter |
+| static_phase_error, ps | at most 10 at ss | | 6.27, 8.39 | | offset |
+
+bandwidth_low at ff and jitter at ff met only on the old runs, so they were never met, and they
+now stand in `signoff/pending` with both figures and review M8. bandwidth_high at ss comes closer
+but stays unmet. Over the corners the bandwidth after trim spans 7.52 to 12.76 MHz, 1.70:1
+against the rows' 1.5:1, which is the spread that the trim cannot see (review S3). The centring
+numerators are 2219, 1743 and 2695 at tt, ss and ff (model bench). Peaking at ff reads 1.96 dB and
+rose by a third of a dB, since the integral path acts through the ring's local gain, which at the
+loop's VCTRL is about 1.5 times the chord at ff. The jitter at ff rose for the same reason: the
+VCTRL hold's kT/C reaches the output through that gain and is 4.3 ps of the total there.
+
+The model now follows the transistor loop. model_error_vctrl_pct, the model started from the
+loop's measured VCTRL rather than from the frequency of its last period, fell from 58, 24 and 37%
+to 4.9, 1.7 and 8.8%, so the ring's curve in the model is the ring's. In the first ten cycles after
+the step the model stays within 2.2, 0.5 and 2.7 ps of the loop. The largest difference at tt and
+ff comes at the end of the run, where the model settles at its lock point, -0.4 and +1.7 ps over
+the last 16 cycles, against the loop's -2.7 and -6.2 ps. At ss the two agree within 1.2 ps. At tt
+that gap is within the 4 ps grid on which the loop holds its lock point, and at ff it is the part
+of PH2's edge that the offset deck's gate copies miss (The model's lock point in the loop bench).
+
+The static phase error at ss reads 8.39 ps at seed 9, with -6.12 ps and 1.47 ps rms of it without
+mismatch, against 6.27 ps at seed 10 with +3.12 ps before. The offset deck's slower phases moved
+its part without mismatch, and the row is still met with 1.6 ps to spare.
 
 ## Wire loads, crossings and the swallow-order fault
 
