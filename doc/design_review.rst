@@ -57,7 +57,8 @@ the part stands in ``signoff/pending``.
      - Loop bench, ``model_error_pct`` (7.7, 13.1 and 9.1% at tt, ss and ff). ``make loop-twice``
        runs the bench at tt with the step after at least 8 and at least 16 settled cycles:
        lock_ps 2.51 and 2.85 ps and ``model_error_pct`` 7.72 and 7.90%, within the margins of
-       1 ps and 5 points (design notes, Loop started twice).
+       1 ps and 5 points (design notes, Loop started twice). Both runs came before the settling
+       check was mended (M9), so they stepped after exactly 8 and 16 cycles.
    * - R5
      - Each 512-cycle trim count is off by up to one and the presets follow VDD, so the trim
        is off by ±11.5% before curvature.
@@ -355,12 +356,12 @@ faults.
        ss 21.9% miss, and at tt and ff the loop bench stops at its cap, since the model from the
        loop's state needs 99 and 124 cycles after the step to settle against the 88 left. The
        bandwidth rows wait for a proportional path that the trim sees (M1). A corrected fit of
-       the model bench's paths run showed that its integral gains move with the wire loads only
-       because it read the trim switches' kicks as gain (under 3% at 0.3 fF once corrected), but
-       it missed bandwidth_low and peaking at 0.15 fF and agreed less with the transistor loop
-       until the proportional and ring gains were also read at the loop's own levels (M8), so it
-       is not in the design (first recorded attempt). The integrator's local phases gave the static phase error 3.52 ps at 0.3 fF
-       and are not in the design either (M3).
+       the model bench's paths run showed that its integral gains moved with the wire loads only
+       because it read the trim switches' kicks as gain (under 0.7% at 0.3 fF once corrected).
+       That fit, with the proportional and ring gains read at the loop's own levels, is now the
+       design's (M8), and the runs at 0.3 fF have not been made again on it. The integrator's
+       local phases gave the static phase error 3.52 ps at 0.3 fF and are not in the design
+       (M3).
      - ``make margins`` (runs in the design notes); ``doc/margins.md`` cannot be drawn while
        figures are missing, so key ``wire_loads`` in ``signoff/pending`` holds the figures.
    * - M3
@@ -456,18 +457,29 @@ faults.
        kicks for integral gain and REF's stepped mean for VCMR's path, the proportional gain
        came from 50 mV steps of XP, 18 to 24% under the gain at the loop's 20 mV, and the ring's
        curve, read at the three presets, was 28 to 33% under the ring's gain at the loop's VCTRL
-       at ff. Corrected, the model bench reads 7.08 to 8.53 MHz and 2.22 dB at ff and 10.44 to
-       12.73 MHz at ss at the RTL's numerator, and no numerator meets both bandwidth rows.
+       at ff. The rows that the sign-off showed as met rested on errors that partly cancelled.
      - serious
-     - Not in the design yet. The corrected runs (each code's gain and memory from runs of one
-       sign, REF's phase moved where its mean holds, 20 mV steps with the gain's share by VCTRL,
-       ring curves at seven levels) bring the model close to the transistor loop. Cint and the
-       numerator must be set again against the bandwidth and peaking rows, and the offset deck's
-       lock point brought to the loop's, before they land.
-     - Model and loop benches at tt, ss and ff on the corrected runs, where model_error_pct reads
-       2.29, 9.13 and 12.64% with ff at the loop bench's cap, and 3.05 and 13.6% at ss and ff
-       within it once the ring's gain is read at seven levels (design notes, Integral gains of the
-       paths run). Key ``model_measurements`` in ``signoff/pending``.
+     - The corrected runs are the design's: each code's gain and memory from runs of one sign
+       with one decay, REF's phase moved where its mean holds, 20 mV steps of XP at the three
+       presets with the gain's share by VCTRL, and ring curves at seven levels. The offset
+       deck's phases come from copies of the counter's last gates, which bring its lock point to
+       the loop's at ss and within 4 ps at tt. No circuit, Cint or numerator changed.
+       bandwidth_low at ff (7.52 against 8.58 MHz) and jitter at ff (5.08 against 3.52 ps) were
+       met only on the old runs and stand in ``signoff/pending``.
+     - Model, loop, jitter and offset benches at tt, ss and ff in the fifteenth whole CI run:
+       ``model_error_pct`` 3.65, 1.20 and 8.06% against 7.72, 13.07 and 8.00%, and the model
+       started from the loop's VCTRL 4.9, 1.7 and 8.8% against 58, 24 and 37% (design notes,
+       Integral gains of the paths run, The design on these runs). Pytest cases with known
+       answers for the fit, the ramps, the curves, the XP steps and the share.
+   * - M9
+     - The loop bench's settling check never ran. Its count was made after the band search's
+       runs and vanished with the closed run, so every run stepped after exactly 8 cycles, and
+       at ss and ff the loop was still moving there (+4.3 ps and falling, -15.7 ps and rising).
+     - serious
+     - The count is made with the other carried values at the top of the control block. The
+       check now steps after 8 cycles at tt and 12 at ss and ff.
+     - Loop bench at tt, ss and ff (design notes, Failures and fixes of the run length). The
+       loop started twice (R4) was run before the fix and has not been run again.
 
 Review of the fourth attempt's plan
 -----------------------------------

@@ -33,8 +33,8 @@ pre-layout transistors with ideal R and C and 0.15 fF on each local net. Figures
 from the Python model with its parameters measured on the schematic at the same corner, and with
 the control logic's RTL choosing the band and the trim in co-simulation. The corners are tt
 (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +20%) and ff (0.735 V, -40 °C, passives -20%).
-The figures are those of the tenth whole CI run (commit 93cd47a, doc/design_notes.md, Run time of
-the sign-off run), and the twelfth, of commit a1c69ca, gave every one of them again.
+The figures are those of the fifteenth whole CI run (commit aa2ba84, doc/design_notes.md, Run time
+of the sign-off run).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -44,16 +44,17 @@ the sign-off run), and the twelfth, of commit a1c69ca, gave every one of them ag
 | Worst step between adjacent bands | at most 5% of f (plan) | 4.42 | 4.21 | 4.70 | ring bench, schematic |
 | Divider miscounts, N = 12, 13, 23, 24 at 3, 6 GHz, the ring's top and 1.2 times it (divider_count) | 0 | 0 | 0 | 0 | divider bench, schematic |
 | Divider miscounts at ff, 125 °C, 0.665 V (divider_hot_low_supply) | 0 | | | 0 | divider bench, schematic |
-| Cold start to lock, worst of N = 12, 18, 24 (cold_start) | at most 10 µs | 7.70 | 7.73 | 7.67 | model bench, model |
-| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 10.27 | 11.78 | 8.58 | model bench, model |
-| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 11.04 | 13.52 (unmet) | 11.49 | model bench, model |
-| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.26 | 0.85 | 1.62 | model bench, model |
-| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.51 | 0.15 | 2.35 | loop bench, schematic |
-| Largest model error after the phase step (model_agreement) | at most 20% of the step | 7.7 | 13.1 | 8.0 | loop bench, schematic against model |
-| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.0 | -41.5 | loop bench, schematic |
+| Cold start to lock, worst of N = 12, 18, 24 (cold_start) | at most 10 µs | 7.70 | 7.65 | 7.69 | model bench, model |
+| Least bandwidth over N = 12 to 24 (bandwidth_low) | at least 8 MHz | 8.75 | 10.34 | 7.52 (unmet) | model bench, model |
+| Greatest bandwidth over N = 12 to 24 (bandwidth_high) | at most 12 MHz | 10.23 | 12.76 (unmet) | 9.00 | model bench, model |
+| Greatest peaking over N = 12 to 24 (peaking) | at most 2 dB | 1.29 | 0.71 | 1.96 | model bench, model |
+| Phase error peak-to-peak, last 16 cycles, N = 24 (lock_tt, lock) | at most 5 ps | 2.51 | 0.72 | 2.59 | loop bench, schematic |
+| Largest model error after the phase step (model_agreement) | at most 20% of the step | 3.6 | 1.2 | 8.1 | loop bench, schematic against model |
+| The same with the model started from the loop's VCTRL (model_error_vctrl_pct) | none; it shows whether the model's ring curve is the ring's | 4.9 | 1.7 | 8.8 | loop bench, schematic against model |
+| Reference spur at 6 GHz (spur) | at most -35 dBc at ss | -48.3 | -55.4 | -42.1 | loop bench, schematic |
 | Supply power at 6 GHz (power) | at most 12 mW at tt | 0.61 mW | 0.52 mW | 0.78 mW | loop bench, schematic |
-| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 6.27 | | offset bench, schematic |
-| Random jitter at 6 GHz, 100 kHz to 100 MHz (jitter; jitter_stretch at 4 ps) | at most 5 ps | 3.25 | 3.30 | 3.52 | jitter bench, estimate from the schematic |
+| Static phase error, worst of 16 mismatch seeds (static_phase_error) | at most 10 ps at ss | | 8.39 | | offset bench, schematic |
+| Random jitter at 6 GHz, 100 kHz to 100 MHz (jitter; jitter_stretch at 4 ps) | at most 5 ps | 4.02 | 3.62 | 5.08 (unmet) | jitter bench, estimate from the schematic |
 | Failed cases of the logic bench (logic_failures), cases run (logic_cases) | 0, at least 8 | 0 of 16 | | | logic bench, RTL against the model at tt |
 | Output bits unknown after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 | Integral step per volt of sample at TRIM 32 (integral_gain) | 0.006826 to 0.007544 (tt ±5%) | 0.007176 | 0.006994 | 0.007359 | integrator bench, schematic |
@@ -64,15 +65,13 @@ the sign-off run), and the twelfth, of commit a1c69ca, gave every one of them ag
 Every row that is not met or not built stands in `signoff/pending` with its reason and best
 figure.
 
-The bandwidth and peaking figures above rest on block runs of the model bench that are known to
-misread the loop. Its paths run takes the trim switches' kicks for integral gain and REF's stepped
-mean for VCMR's path, its proportional gain comes from steps of XP too large for the
-transconductor, and its ring curves, read at the three presets, miss the ring's gain at the loop's
-VCTRL. With those runs corrected the bandwidth after trim reads 7.08 to 12.73 MHz over the corners
-at the RTL's numerator with 2.22 dB of peaking at ff, and no numerator meets both bandwidth rows
-(`signoff sim signoff/sisal.toml model` at tt, ss and ff on the corrected runs, model with
-schematic parameters; design notes, Integral gains of the paths run). The corrected runs are not
-in the design yet, and the key model_measurements in `signoff/pending` says so.
+The model's parameters come from short block runs at each corner. The paths run fits each trim
+code's integral gain and memory from runs of samples of one sign, with REF's phase moved where its
+mean holds. The proportional gain comes from 20 mV steps of XP, the size of the loop's own samples,
+at all three presets, and the ring's curve is read at seven levels of VCTRL. On these runs the
+model follows the transistor loop within 3.6, 1.2 and 8.1% of the step at tt, ss and ff. The
+earlier runs misread the loop, and on them bandwidth_low and jitter seemed met at ff (8.58 MHz and
+3.52 ps, review case M8; design notes, Integral gains of the paths run).
 
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
 routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner
@@ -109,7 +108,7 @@ write of NDIV recalibrates at the new supply and temperature.
 
 Nothing analog is drawn, so the margins are read with every local wire load doubled to 0.3 fF,
 in runs of their own outside the sign-off (`make margins`). In the runs made against the tenth CI
-run, bandwidth_low at ff reads 7.11 MHz and bandwidth_high at ss 13.17 MHz (model bench, model),
+run, on the block runs that misread the loop, bandwidth_low at ff reads 7.11 MHz and bandwidth_high at ss 13.17 MHz (model bench, model),
 the static phase error at ss 12.39 ps (offset bench, schematic) and model_agreement at ss 21.9%
 (loop bench, schematic), all past their rows. At tt and ff the loop bench stopped at its cap of
 cycles after the step, since the model needed 99 and 124, so its rows have no figure there.
@@ -124,30 +123,33 @@ The loop bench searches the band at the middle preset as the control logic does,
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter
 period before a rising zero crossing at the fourth sampling instant. It settles until the last
 eight phase errors span less than 4 ps, all at a 4 ps maximum step. At the step the transistor
-run waits while the bench measures the ring around the chosen band, the update instants and the
-gains at TRIM 32, runs the offset bench's deck at the loop's VCTRL for the model's lock point, and
-runs the model from the loop's state. The transistor loop then steps REF's phase by 10° behind
+run waits while the bench measures the ring's curve in the chosen band, the update instants and the
+gains at the trim's middle codes, runs the offset bench's deck at the loop's VCTRL for the model's
+lock point, and runs the model from the loop's state. The transistor loop then steps REF's phase by 10° behind
 its 50 Ω, 2 ns after a sampling instant, and runs on until every later 16 cycles of the model move
 by less than a fifth of the lock row (1 ps), with the settling and the run after the step at most
-96 cycles together. That took 78, 74 and 78 cycles at tt, ss and ff, and the mean phase error over
-the last 16 cycles was -2.7, -6.5 and -4.9 ps (loop bench, schematic). The static phase error row
-is judged by the offset bench, which finds for each mismatch seed the reference phase at
-which VCTRL stops moving; its part with no mismatch is +3.16 ps at ss (offset bench, schematic).
+96 cycles together. The settling took 8, 12 and 12 cycles and the run after the step 78, 53 and
+73 at tt, ss and ff, and the mean phase error over the last 16 cycles was -2.7, -7.2 and -6.2 ps
+(loop bench, schematic). The static phase error row is judged by the offset bench, which finds for
+each mismatch seed the reference phase at which VCTRL stops moving. Its TRACK, PH1 and PH2 come
+from copies of the counter's last gates, since the switches' charge follows the phases' edges.
+Its part with no mismatch is -6.12 ps at ss, against the loop's -7.2 ps (offset bench, schematic).
 
-The integrating capacitor is 600 fF and the trim numerator 2075, which hold peaking under 1.7 dB
-at every corner and keep tt and ff inside both bandwidth rows. At ss the trim sets the loop gain
-from the ring's Kvco, which the count difference measures, but the transconductor's gain over
-Kvco is about a quarter higher there than at tt, so the bandwidth reaches 13.5 MHz (review case
-S3). A proportional path through the ring's own control leg removed that spread in its third
+The integrating capacitor is 600 fF and the trim numerator 2075, which hold peaking under 2 dB at
+every corner. The trim sets the loop gain from the chord of the ring's curve between two presets,
+which the count difference measures. The transconductor's gain over the ring's local gain is about
+two fifths higher at ss than at tt and a third lower at ff, and the local gain at the loop's VCTRL is
+up to 1.5 times the chord, so the bandwidth after trim spans 7.52 to 12.76 MHz over the corners and
+misses at ss and ff (review case S3). A proportional path through the ring's own control leg removed that spread in its third
 attempt, and a fourth made the leg linear, but neither met the rows that the transconductor
 meets, so neither is in the design (doc/design_notes.md).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 The lock transient above is the transistor loop's answer to a 10° step of REF from lock (loop bench
-at tt in the tenth CI run, schematic, `make plots`). A start
+at tt in the fifteenth CI run, schematic, `make plots`). A start
 from power-up runs in the model bench's co-simulation, where the logic's RTL searches the band,
-trims the gain and closes the loop around the model. At tt LOCK rises 7.62 to 7.69 µs after EN at
+trims the gain and closes the loop around the model. At tt LOCK rises 7.65 to 7.70 µs after EN at
 N = 12, 18 and 24, and the trim's two counts take 4.3 µs of that (model bench,
 `signoff sim signoff/sisal.toml model --corner tt`, model with parameters from the schematic).
 

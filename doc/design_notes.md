@@ -44,6 +44,16 @@ gave:
 | 12 | a1c69ca, the eleventh's design with the trim-steps bench and documents | 35 min 56 s | 169.0 | 19.7, 18.8, 20.2 | 10.6 |
 | 13 | ea860f7, the twelfth's design with documents | 34 min 24 s | 152.6 | 19.0, 18.3, 19.4 | 9.8 |
 | 14 | 0e91540, the twelfth's design with documents | 31 min 26 s | 153.3 | 17.9, 17.0, 18.5 | 9.4 |
+| 15 | aa2ba84, the block runs that read the loop as it is, the offset deck's gate copies and the settling check mended | 22 min 24 s | 104.7 | 12.4, 10.4, 12.8 | 11.5 |
+
+The fifteenth run (`time bash .ci/run` on a clean clone of aa2ba84 beside the shared folder, with
+an empty HOME and CI=true) ran 390 pytest cases and the sign-off, which ended in SIGNOFF OPEN with
+only the rows of `signoff/pending` missed and 4 of 4 faults caught. Its benches reported cpu_s of
+180, 195 and 220 s for the model bench, 743, 622 and 769 s for the loop bench, 104, 97 and 128 s for
+the jitter bench and 35, 34 and 41 s for the drift bench at tt, ss and ff, and 691 s for the offset
+bench's 17 runs. The same benches run side by side here the same day came within about 10% of these
+figures either way (Integral gains of the paths run, CPU time). The loop corners took two thirds of
+their time in the fourteenth run, so the host was quieter, and the figure says little of a busy one.
 
 The offset bench did the same work in every run, and it took 11.0, 14.1, 14.3, 14.6, 9.1, 12.4,
 14.6 and 13.2 minutes. The machine's stolen time stays under 0.2% of its user time (/proc/stat),
@@ -501,7 +511,10 @@ must be deleted to run it again.
 | CPU of the bench, min | 24.7 | 26.5 | | |
 
 The two runs agree within both margins (`make loop-twice CORNER=tt`, schematic, commit 9f7034a).
-The second stepped 32 ns later and its settling took 1.8 CPU-minutes more.
+The second stepped 32 ns later and its settling took 1.8 CPU-minutes more. Both runs were made
+before the settling check was mended (Failures and fixes of the run length), so they stepped after
+exactly 8 and 16 cycles with no check of the spread. At tt the mended check ends at its first look
+after 8 cycles, as the first run did, and the pair has not been run again.
 
 ### Failures and fixes of the run length
 
@@ -940,13 +953,13 @@ step response.
 
 The block runs showed three paths that the plan's two-path loop leaves out, and the model carries
 all three. The proportional hold keeps part of the last sample, since XP shares charge with the
-hold at each PH1 (memory 0.095). Part of each integral input returns in the next cycle (0.0018 per
-volt of sample, against 0.0104 at TRIM 32). VCMR moves with the reset charge of every cycle and
-the OTA's output follows it one for one, which makes a lagging proportional path of 0.014 per volt
-of sample a cycle with a leak of 32% a cycle. All three figures are from the model bench at tt
-(schematic).
+hold at each PH1 (memory 0.072). Part of each integral input returns over the next cycles
+(-0.00101 per volt of sample, decaying by 0.14 a cycle, against a first step of 0.00784 at TRIM
+32). VCMR moves with the reset charge of every cycle and the OTA's output follows it one for one,
+which makes a lagging path of 0.0024 per volt of sample a cycle with a leak of 27% a cycle. All
+three figures are from the model bench at tt (schematic, Integral gains of the paths run).
 
-At N = 24 and the trim that the logic chose there (28), the measured loop has K·Gp = 0.151 and
+In the bench's first runs, at N = 24 and the trim that the logic chose there (28), the measured loop has K·Gp = 0.151 and
 K·Gi = 0.0098 with the memory, where the plan sized 0.185 and 0.0072, and VCMR's path adds 0.039
 once settled. At N = 12 the proportional path is weaker still (K·Gp = 0.106), since its gain per
 band grows more slowly than Kvco. The loop is therefore less damped than planned. The peaking
@@ -965,14 +978,15 @@ bandwidth and peaking at each N from the band and trim that the logic chose.
 |---|---|---|
 | counter | prescaler, counter, from an ideal 6 GHz clock | PH1, PH2, TRACK and DIVCLK against the sampling instant at N = 24 |
 | ota | OTA, bias | the output window where the OTA keeps half its peak gain, the model's clamp |
-| paths | bias, refbuf, sampler, integrator, prop, with phases timed as the counter's | the held sample's amplitude and offset, XP's share and memory, the integral gain at TRIM 0, 16, 32, 48 and 63 with its memory, VCMR's motion, the leak, the update instants, the presets and REFCLK's delay |
+| paths | bias, refbuf, sampler, integrator, prop, with phases timed as the counter's | the held sample's amplitude and offset, XP's share and memory, the integral gain and memory at TRIM 0, 16, 32, 48 and 63 with one decay, VCMR's motion, the leak, the update instants, the presets and REFCLK's delay |
 | ring_bands | bias, ring, prop, buffer, prescaler | every band at the middle preset, in one transient |
-| ring_curves | the same | the presets in each band that the search may keep, a 50 mV step of XP in each, and the trim's effect on the proportional gain |
+| ring_curves | the same | seven levels of VCTRL in every third band that the search may keep, 20 mV steps of XP at the middle preset in every other of those and at all three presets in the band of N = 24, and the trim's effect on the proportional gain there |
 
-The figures below come from one run of the bench at each corner
-(`signoff sim signoff/sisal.toml model --corner tt`, and ss and ff), made on a copy of this
-design with the control logic's RTL and co-simulation in place, at the logic's trim numerator of
-2236. Each row is the worst over N = 12 to 24 (model with parameters from the schematic).
+The figures below come from the bench's first run at each corner
+(`signoff sim signoff/sisal.toml model --corner tt`, and ss and ff), made on a copy of the design
+of that time with the control logic's RTL and co-simulation in place, at the logic's trim numerator
+of 2236, before Cint and the numerator were set and before its block runs were corrected. The
+design's own figures are in Integral gains of the paths run (The design on these runs). Each row is the worst over N = 12 to 24 (model with parameters from the schematic).
 
 | Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
@@ -2017,47 +2031,52 @@ rows both take the OTA's noise at the end of PH2, and are added as if they were 
 
 ### Results
 
-Each column is one run of `signoff sim signoff/sisal.toml jitter --corner X` on the final bench
-(schematic, BSIM-CMG default noise parameters, estimate). The figures are rms jitter of CLKOUT
-in ps over 100 kHz to 100 MHz, each source alone, and rj_ps is their root sum of squares.
+Each column is one run of `signoff sim signoff/sisal.toml jitter --corner X` (schematic, BSIM-CMG
+default noise parameters, estimate), on the block runs that read the loop as it is (Integral gains
+of the paths run). The figures are rms jitter of CLKOUT in ps over 100 kHz to 100 MHz, each source
+alone, and rj_ps is their root sum of squares. The last row gives the bench's figure on the old
+block runs, with the ring's curve through the three presets.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, trim (from D), VCTRL at 6 GHz | 24, 23, 0.292 V | 31, 31, 0.335 V | 17, 17, 0.327 V |
-| Kvco, GHz/V | 2.70 | 2.36 | 3.06 |
-| Free-running ring at 1 MHz, its own devices, dBc/Hz | -84.2 | -81.6 | -86.6 |
-| rj_ring_ps | 1.08 | 1.31 | 0.87 |
-| rj_prop_ps | 0.47 | 0.51 | 0.36 |
-| rj_bias_ps | 0.52 | 0.52 | 0.39 |
-| rj_vctrl_ps | 2.00 | 1.47 | 2.82 |
-| rj_hold_ps | 0.45 | 0.55 | 0.41 |
-| rj_integral_ps | 0.56 | 0.29 | 0.71 |
-| rj_ota_ps | 0.79 | 0.39 | 0.99 |
-| rj_xp_ps | 1.95 | 2.43 | 1.32 |
-| rj_edge_ps | 0.04 | 0.07 | 0.03 |
-| rj_ps (row jitter at most 5, jitter_stretch at most 4) | 3.25 | 3.30 | 3.52 |
-| CPU of the bench, s | 238 | 217 | 213 |
+| Band, trim (from D), VCTRL at 6 GHz | 24, 23, 0.301 V | 31, 31, 0.331 V | 17, 17, 0.331 V |
+| Kvco at the lock point, GHz/V | 3.74 | 2.73 | 4.79 |
+| Free-running ring at 1 MHz, its own devices, dBc/Hz | -84.3 | -81.6 | -86.5 |
+| rj_ring_ps | 1.02 | 1.33 | 0.85 |
+| rj_prop_ps | 0.43 | 0.52 | 0.34 |
+| rj_bias_ps | 0.48 | 0.53 | 0.37 |
+| rj_vctrl_ps | 2.64 | 1.71 | 4.28 |
+| rj_hold_ps | 0.46 | 0.52 | 0.42 |
+| rj_integral_ps | 0.58 | 0.23 | 0.95 |
+| rj_ota_ps | 0.82 | 0.31 | 1.33 |
+| rj_xp_ps | 2.55 | 2.73 | 1.91 |
+| rj_edge_ps | 0.04 | 0.07 | 0.02 |
+| rj_ps (row jitter at most 5, jitter_stretch at most 4) | 4.02 | 3.62 | 5.08 (unmet) |
+| CPU of the bench, s | 106 | 103 | 111 |
+| rj_ps on the old block runs | 3.25 | 3.30 | 3.52 |
 
-The worst corner is ff, at 3.52 ps, so both rows are met at every corner, with 1.5 ps to spare
-on the row and 0.5 ps on the stretch row. The noise of the VCTRL hold dominates at tt and ff and
-the kT/C of XP at ss. Both are small holds. VCTRL floats on 20 fF between updates, so the
-switch's kT/C and the OTA's noise (0.62 to 0.70 mV rms) move the ring by Kvco times that for a
-whole period, and the loop only partly takes it back. XP holds the proportional sample on about
-3 fF, 1.1 to 1.3 mV rms. The ring itself gives 0.9 to 1.3 ps, above the plan's estimate of
-0.7 ps at every corner. The plan's budget put the in-band sources at 0.9 ps in all, and left out
-these two holds. A larger VCTRL hold or a larger XP capacitor would pay first: VCTRL's share
-falls as the square root of its capacitance, and four times the hold would bring rj_ps at ff to
-about 2.5 ps (estimate, the VCTRL share halved and the rest as above). More ring power, which
-the plan allows up to 4 mW, would buy at most the ring's share.
+The worst corner is ff, at 5.08 ps, so the jitter row misses there, and the stretch row misses at
+tt and ff. The old block runs met both rows, but they read Kvco from the curve through the three
+presets, 2.70, 2.36 and 3.06 GHz/V at the lock point, where the seven-level curve reads 3.74, 2.73
+and 4.79. The noise of the VCTRL hold dominates at tt and ff and the kT/C of XP at ss. Both are
+small holds. VCTRL floats on 20 fF between updates, so the switch's kT/C and the OTA's noise (0.62
+to 0.70 mV rms) move the ring by Kvco times that for a whole period, and the loop only partly
+takes it back. So the VCTRL share follows the local Kvco, and at ff it is 1.5 times the chord
+between the presets that the trim counts. XP holds the proportional sample on about 3 fF, 1.1 to
+1.3 mV rms. The ring itself gives 0.9 to 1.3 ps, above the plan's estimate of 0.7 ps at every
+corner. The plan's budget put the in-band sources at 0.9 ps in all, and left out these two holds.
+A tuning leg whose local gain stays near its chord, or a larger VCTRL hold, would pay first:
+VCTRL's share falls as the square root of its capacitance, and four times the hold would bring
+rj_ps at ff to about 3.5 ps (estimate, the VCTRL share halved and the rest as above). More ring
+power, which the plan allows up to 4 mW, would buy at most the ring's share.
 
 ![Phase noise of CLKOUT by source at ff](phase_noise.png)
 
 The plot is drawn by `make phase-noise JITTER_RUN=...` (`sisal/plots.py`) from the phase_noise.csv
-of the ff run above. The CPU times are the user and system time of each `signoff sim` command
-(`/usr/bin/time`), with two corners side by side on the shared machine. The bench prints its own
-figure as cpu_s (235, 215 and 210 s). tt ran with the machine's load average near 6, and the same
-bench had taken 199 s there in a run shortly before, with less load, so a corner takes 3.3 to 4.0
-CPU-minutes as the load goes.
+of the ff corner of the fifteenth whole CI run, which gave the figures above again. The CPU times
+are the user and system time of each `signoff sim` command (`/usr/bin/time`), with the three
+corners side by side beside the same bench of commit c67992e (Integral gains of the paths run, CPU
+time).
 
 ### Checks of the method
 
@@ -2638,13 +2657,37 @@ loop's measured VCTRL rather than from the frequency of its last period, fell fr
 to 4.9, 1.7 and 8.8%, so the ring's curve in the model is the ring's. In the first ten cycles after
 the step the model stays within 2.2, 0.5 and 2.7 ps of the loop. The largest difference at tt and
 ff comes at the end of the run, where the model settles at its lock point, -0.4 and +1.7 ps over
-the last 16 cycles, against the loop's -2.7 and -6.2 ps. At ss the two agree within 1.2 ps. At tt
+the last 16 cycles, against the loop's -2.7 and -6.2 ps. At ss the two agree within 1.4 ps. At tt
 that gap is within the 4 ps grid on which the loop holds its lock point, and at ff it is the part
 of PH2's edge that the offset deck's gate copies miss (The model's lock point in the loop bench).
 
 The static phase error at ss reads 8.39 ps at seed 9, with -6.12 ps and 1.47 ps rms of it without
 mismatch, against 6.27 ps at seed 10 with +3.12 ps before. The offset deck's slower phases moved
 its part without mismatch, and the row is still met with 1.6 ps to spare.
+
+### CPU time
+Each figure is the user and system time of one `signoff sim` command by `/usr/bin/time`, with the
+same bench of commit c67992e and of this design run side by side on the machine: the three model
+benches of each, then the three loop benches of each followed by the three jitter benches of each,
+and the two offset benches beside an earlier pair of loop runs.
+
+| Bench | c67992e, s (tt, ss, ff) | This design, s (tt, ss, ff) | Difference, s |
+|---|---|---|---|
+| model | 136, 147, 147 | 200, 218, 216 | +204 |
+| loop | 685, 660, 714 | 690, 600, 734 | -35 |
+| jitter | 83, 80, 85 | 106, 103, 111 | +72 |
+| offset, ss alone | 373 | 646 | +272 |
+| All together | | | +513, 8.6 min |
+
+In the model bench the paths run grew from 34 to 35 s to 59 to 65 s with its 21 more cycles, and
+the ring curves from 34 to 42 s to 77 to 89 s with seven levels a band and the longer XP points,
+although the curves now come from every third band (the benches' own block logs of the same
+runs). The loop bench gives back more than its own block runs
+cost, because at ss the settled loop needs 53 cycles after the step where the old one needed 74.
+The offset deck's gate copies and their longer fine time steps nearly double each seed's run; with
+the fine window cut from 80 to 60 ps after each gate input the deck read -17.2 ps at ss where 80,
+100 and 130 ps read -6.04, -5.92 and -5.95 ps, so the window stays at 80 ps (scratch runs of the
+deck without mismatch, 29 to 48 s each).
 
 ## Wire loads, crossings and the swallow-order fault
 
