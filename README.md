@@ -108,7 +108,8 @@ write of NDIV recalibrates at the new supply and temperature.
 
 Nothing analog is drawn, so the margins are read with every local wire load doubled to 0.3 fF,
 in runs of their own outside the sign-off (`make margins`). In the runs made against the tenth CI
-run, on the block runs that misread the loop, bandwidth_low at ff reads 7.11 MHz and bandwidth_high at ss 13.17 MHz (model bench, model),
+run, on the block runs that misread the loop, bandwidth_low at ff reads 7.11 MHz and
+bandwidth_high at ss 13.17 MHz (model bench, model),
 the static phase error at ss 12.39 ps (offset bench, schematic) and model_agreement at ss 21.9%
 (loop bench, schematic), all past their rows. At tt and ff the loop bench stopped at its cap of
 cycles after the step, since the model needed 99 and 124, so its rows have no figure there.
@@ -125,7 +126,8 @@ period before a rising zero crossing at the fourth sampling instant. It settles 
 eight phase errors span less than 4 ps, all at a 4 ps maximum step. At the step the transistor
 run waits while the bench measures the ring's curve in the chosen band, the update instants and the
 gains at the trim's middle codes, runs the offset bench's deck at the loop's VCTRL for the model's
-lock point, and runs the model from the loop's state. The transistor loop then steps REF's phase by 10° behind
+lock point, and runs the model from the loop's state. The transistor loop then steps REF's phase
+by 10° behind
 its 50 Ω, 2 ns after a sampling instant, and runs on until every later 16 cycles of the model move
 by less than a fifth of the lock row (1 ps), with the settling and the run after the step at most
 96 cycles together. The settling took 8, 12 and 12 cycles and the run after the step 78, 53 and
@@ -140,7 +142,8 @@ every corner. The trim sets the loop gain from the chord of the ring's curve bet
 which the count difference measures. The transconductor's gain over the ring's local gain is about
 two fifths higher at ss than at tt and a third lower at ff, and the local gain at the loop's VCTRL is
 up to 1.5 times the chord, so the bandwidth after trim spans 7.52 to 12.76 MHz over the corners and
-misses at ss and ff (review case S3). A proportional path through the ring's own control leg removed that spread in its third
+misses at ss and ff (review case S3). A proportional path through the ring's own control leg
+removed that spread in its third
 attempt, and a fourth made the leg linear, but neither met the rows that the transconductor
 meets, so neither is in the design (doc/design_notes.md).
 
