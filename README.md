@@ -70,8 +70,9 @@ code's integral gain and memory from runs of samples of one sign, with REF's pha
 mean holds. The proportional gain comes from 20 mV steps of XP, the size of the loop's own samples,
 at all three presets, and the ring's curve is read at seven levels of VCTRL. On these runs the
 model follows the transistor loop within 3.6, 1.2 and 8.1% of the step at tt, ss and ff. The
-earlier runs misread the loop, and on them bandwidth_low and jitter seemed met at ff (8.58 MHz and
-3.52 ps, review case M8; design notes, Integral gains of the paths run).
+earlier runs misread the loop, and on them bandwidth_low and jitter seemed met at ff (8.58 MHz,
+model, and 3.52 ps, estimate, in the tenth CI run; review case M8, design notes, Integral gains of
+the paths run).
 
 The control logic goes through the kit's stock OpenROAD flow (flow bench, `flow/run.sh`), placed,
 routed and then timed on its extracted parasitics with the kit's slow and fast Liberty, one corner
@@ -108,9 +109,9 @@ write of NDIV recalibrates at the new supply and temperature.
 
 Nothing analog is drawn, so the margins are read with every local wire load doubled to 0.3 fF,
 in runs of their own outside the sign-off (`make margins`). In the runs made against the tenth CI
-run, on the block runs that misread the loop, bandwidth_low at ff reads 7.11 MHz and
-bandwidth_high at ss 13.17 MHz (model bench, model),
-the static phase error at ss 12.39 ps (offset bench, schematic) and model_agreement at ss 21.9%
+run, on the block runs that misread the loop and with the offset deck's earlier phases,
+bandwidth_low at ff reads 7.11 MHz and bandwidth_high at ss 13.17 MHz (model bench, model), the
+static phase error at ss 12.39 ps (offset bench, schematic) and model_agreement at ss 21.9%
 (loop bench, schematic), all past their rows. At tt and ff the loop bench stopped at its cap of
 cycles after the step, since the model needed 99 and 124, so its rows have no figure there.
 doc/margins.md, which refuses a page with figures missing, still shows the earlier run of
@@ -118,7 +119,8 @@ e239478, where lock at ff read 7.96 ps and the range at ss held at 6.22 GHz (rin
 schematic). At the crossings of the ranges
 (doc/crossings.md, `make crossings`) every row held where it was measured, except the static phase
 error at the two slow crossings: 12.20 ps with the passives 20% low and 18.27 ps at -40 °C and
-0.665 V (offset bench, schematic). Both stand in `signoff/pending`.
+0.665 V (offset bench, schematic, with the offset deck's earlier inverter-driven phases). Both
+stand in `signoff/pending`.
 
 The loop bench searches the band at the middle preset as the control logic does, refines the
 starting VCTRL with two short probes of the whole loop, and starts REF at its trough a quarter

@@ -481,7 +481,7 @@ Other cuts were weighed and not taken.
 
 | Cut | Saving, estimate | Why not |
 |---|---|---|
-| Block runs at TRIM 32 alone | about 45 s of the 191 | the other trims enter the fit of the integral gain and its memory, so the model would change |
+| Block runs at TRIM 32 alone | about 45 s of the 191 | the other trims enter the fit of the integral gain and its memory, so the model would change; the middle codes 16, 32 and 48 were later taken instead (Integral gains of the paths run, Runs on the way) |
 | Shorter band runs | about 20 s | band 16 at ss with doubled wire loads needs the 4 ns (L8) |
 | One probe | about 50 s | the first probe leaves the ring 11 MHz off at tt, which the settling would then take up |
 | A coarser time step | | at 5 ps TRACK's 6 ps fall is left to one or two points (A 4 ps step and shorter block runs) |
@@ -2664,6 +2664,27 @@ of PH2's edge that the offset deck's gate copies miss (The model's lock point in
 The static phase error at ss reads 8.39 ps at seed 9, with -6.12 ps and 1.47 ps rms of it without
 mismatch, against 6.27 ps at seed 10 with +3.12 ps before. The offset deck's slower phases moved
 its part without mismatch, and the row is still met with 1.6 ps to spare.
+
+### Runs on the way
+These runs came before the design's settings and are not in it. Each is `signoff sim
+signoff/sisal.toml BENCH --corner C` on the schematic (model with schematic parameters, jitter an
+estimate), with the offset deck's inverter-driven phases unless named.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Model bench, curves in every other band, XP read from the last pair: bandwidth, MHz, and peaking, dB | 9.03 to 10.33, 1.21 | 10.40 to 12.61, 0.71 | 7.39 to 8.89, 2.04 |
+| The same, XP counted three times as long and read over its last eight periods, curves in every third band | 8.72 to 9.99, 1.30 | 10.42 to 12.78, 0.71 | 7.37 to 8.87, 2.04 |
+| Loop bench with XP from the last pair and the settling check not running: model_error_pct, model_error_vctrl_pct | 7.55, 7.53 | 9.18, 10.21 | 9.80, 9.79 |
+| Loop bench with the gate copies and the settling check, all five codes: model_error_pct, model_error_vctrl_pct | 3.67, 4.32 | 1.20, 1.99 | 8.06, 8.28 |
+| Jitter bench with all five codes, rj_ps | 4.02 | 3.61 | 5.11 |
+
+Peaking at ff reads 2.04 dB in both model rows and 1.96 dB in the design, whose XP points count
+twice as long and read six periods. So the figure lies within the XP reading's scatter of its row,
+and the design's passes by 0.04 dB. Three times as long cost about 25 s a corner more than twice,
+which the CPU limit of these changes did not leave.
+The loop bench's second row against the design's (3.65, 1.20 and 8.06%, 4.85, 1.69 and 8.78%) and
+the jitter's last row against the design's (4.02, 3.62 and 5.08 ps) show what measuring the middle
+codes alone changed in those benches, which run at TRIM 32 and at the logic's trims 17 to 31.
 
 ### CPU time
 Each figure is the user and system time of one `signoff sim` command by `/usr/bin/time`, with the
