@@ -6,7 +6,7 @@ CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler prop_trim
 
-.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots cold-start phase-noise $(BLOCK_BENCHES) clean
+.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots leg-fin cold-start phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -61,6 +61,12 @@ benches/divider_start.sp: benches/divider.sp spice/prescaler.sp spice/counter.sp
 blocks:
 	@set -e; for corner in tt ss ff; do for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $$corner; \
+	done; done
+
+# one fin of the planned slvt tuning leg at each corner and both ends of the temperature range
+leg-fin:
+	@set -e; for corner in tt ss ff; do for temp in -40 125; do \
+		signoff sim $(CONFIG) leg_fin --corner $$corner --at temp=$$temp --out build/leg_fin-$$corner; \
 	done; done
 
 # every row's bench again with the wire loads doubled, set against the last whole sign-off run

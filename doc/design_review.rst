@@ -663,3 +663,89 @@ The others concern the plan as a whole.
      - The design notes give both (Run time of the closed loop). The change would add 18
        devices to the loop's 326.
      - Loop bench's CPU time.
+
+Review of the linear leg and the difference buffer
+--------------------------------------------------
+
+The plan for a linear slvt leg with a proportional path through a difference buffer (architecture
+page, A linear tuning leg and a proportional path through it) was reviewed before it was built by
+a reviewer who had no part in it and got only the specification, the first plan and the change
+page. The reviewer sized a single-stage buffer of its own in scratch decks (slvt PMOS pairs of 88
+fins at 60 nm, two 8.8 µA tails, a mirror load) and ran it with the kit's cards. It read no
+netlist of the project and ran none of its benches. The plan was changed for R20-1, R20-4 and
+R20-5 before any circuit was built. None of these fixes is in the design yet, so each stays with
+the part that is listed in ``signoff/pending`` under ``linear_leg``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20-1
+     - g = (gm1/gm2)·A/(1 + A), and a single stage with a mirror load gives A of about 8 at
+       125 °C and 22 at tt. At VCTRL = 0.325 V, g reads 0.956 at tt and 0.891 at ss, 7.8% low
+       against the plan's 3%. VPROP also follows VCTRL by only 0.90 between the presets at ss,
+       and by 0.68 near a lock point at 0.40 to 0.425 V.
+     - serious
+     - The buffer's loop gain must stay above 60 at every corner, by a cross-coupled load or a
+       second stage (plan changed).
+     - The buffer's bench sweeping g and VPROP − VCTRL over VCTRL at tt, ss, ff and both
+       crossings, and the row on the buffer's gain. Not built.
+   * - R20-2
+     - The band search can leave the lock point anywhere from about 0.225 to 0.425 V, while the
+       PMOS pairs keep their gain to about 0.40 V at ss, -40 °C and 0.665 V. There, g moves from
+       0.926 at 0.225 V to 1.064 at 0.425 V.
+     - serious
+     - Keep the buffer's gain over the whole lock window, or move the bands and the middle
+       preset down by about 25 mV. The plan states the lock window.
+     - The buffer's bench at ss, -40 °C and 0.665 V up to the window's top. Not built.
+   * - R20-3
+     - The pairs are linear over about ±20 to 37 mV, and a 10° step puts about 50 mV on XP.
+       The large-signal g at ss is 0.818 and 0.926 for the two signs of a 52 mV step against
+       0.891 small-signal, which would take 8 to 25% of model_agreement's 20%.
+     - moderate
+     - The model takes the buffer's measured large-signal curve at the lock point (plan
+       changed).
+     - Model bench against the loop bench at every corner. Not built.
+   * - R20-4
+     - Presets symmetric about the middle give the same chord whatever their spacing where the
+       bend is quadratic, so narrowing them does not bring the chord to the local gain, and a
+       lock point ±0.10 V from the middle spreads the ratio further.
+     - moderate
+     - The narrower presets are dropped (plan changed). The local gain at the lock point over
+       D's gain gets its own row over N = 12 to 24; a correction of D by the search's last
+       count stays open if that row misses.
+     - Model bench, from the seven-level curves. Not built.
+   * - R20-5
+     - With presets at about 0.255 and 0.395 V, D is about 24 at 0.665 V, so one count is 4.2%
+       against the budget's 2.3% and coarser than the trim's step. The budget's worst sum
+       becomes 26.3% against ±17%.
+     - moderate
+     - While PRESET is high a switch shorts VPROP to VCTRL and the buffer's output is off, so
+       the presets stay at 0.22 and 0.43 V and D near 43 (plan changed).
+     - Logic bench with the model, and the model bench's bandwidth spread. Not built.
+   * - R20-6
+     - The buffer's input gate (about 5 fF) joins the hold's passive share, which moves by
+       -4.0% and +2.9% as the passives spread and is not seen by D.
+     - minor
+     - The budget carries 4% for it, or both pairs are halved.
+     - Integrator and model benches with the passives at 0.8 and 1.2. Not built.
+   * - R20-7
+     - The plan did not say which TRIM runs while D is counted; a count at 32 for a result of 10
+       weighs the follow loss 2.7% wrong at ss.
+     - minor
+     - D is counted at TRIM 32, which the sequencer holds, and the PRESET short of R20-5 takes
+       the buffer out of the count.
+     - Reading of the sequencer; logic bench.
+
+The reviewer worked five more cases and found no fault. A trim code written in lock moves up to
+31 fins between VPROP and VCTRL at up to 50 mV apart, about 5 mV on a hold of 35 fF for one period
+and under 10 ps of phase. At PRESET's falling edge the first sample can put VPROP 0.25 V above
+VCTRL for one period, which is ordinary acquisition. With every wire at 0.3 fF the buffer settles
+a 20 mV step to 2% in 215 to 280 ps with 83 fins of load. The buffer's noise at VPROP, 16 to
+24 nV/√Hz, gives 0.3 to 0.75 ps rms through the loop against the 5 ps row, and the buffer draws
+about 0.02 mW. These figures come from the reviewer's own sizing, not from the design.

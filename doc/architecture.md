@@ -237,3 +237,68 @@ readings may be high. The ring's bend between the presets is also larger
 than the 5% above, 22 to 55% over the corners in the ring bench, so that line must be rewritten, or
 D taken over a narrower interval about the lock point. The ring bench now prints the bend as
 kvco_mid_over_band with the transconductor too, and an slvt leg would bring it to within 13%.
+
+## A linear tuning leg and a proportional path through it
+
+The trim sets one code from one count, D, the divided edges gained between two VCTRL presets. D
+holds the bandwidth only if both loop gains are the chord's gain times a ratio of fins or
+capacitors. Today neither is. The lvt control leg bends from subthreshold to the stages' limit
+across the window (local gain 0.59 to 1.48 times the chord in band 23 at tt), and the
+transconductor's gain over the ring's local gain is 0.402, 0.564 and 0.275 at tt, ss and ff (ring
+bench, schematic). This change makes the leg linear and drives the proportional path through it.
+
+The control leg becomes 83 slvt fins at l = 60 nm, whose gain bends less than the lvt leg's. It is
+split into a fixed part of 20 fins whose gate is always on VPROP, and six binary units of 1 to 32
+fins whose gates TRIM steers to VPROP when its bit is set and to VCTRL when it is clear. A
+continuous-time difference buffer in `prop` drives VPROP = VCTRL + g·(XP − VCMR). It is a
+differential difference amplifier in unity gain with two matched PMOS pairs in weak inversion, one
+on XP and VCMR and one on VCTRL and VPROP, so g is set by matched pairs and the buffer's own loop
+gain. Both sets of fins sit at the same bias, so the proportional gain over the ring's local gain
+is (20 + TRIM)/83 times g, the integrator's law of 20 fixed and 63 trimmed units. D counts the
+whole leg, so the chord that D counts is the local gain within the leg's residual bend.
+
+There is no Cp, no island, no reset and no transfer switch on XP. The ring's rest current does not
+change with TRIM, because VPROP rests on VCTRL. The buffer's offset moves VPROP against VCTRL by a
+few millivolts, which the integrator removes in lock.
+
+While PRESET is high, a switch shorts VPROP to VCTRL and the buffer's output stage is turned off.
+The presets, the band search and the count of D then see one leg of 83 fins on VCTRL whatever
+the code, the buffer's input range and gain leave D alone, and the presets stay at 0.22 and
+0.43 V with D near 43. D is counted at TRIM 32, the code that the sequencer holds until the trim
+is written. An earlier form of this plan narrowed the presets to about 0.255 and 0.395 V so that
+the buffer could follow VCTRL through them. The review showed that this halves D's resolution
+(one count is 4.2% at 0.665 V), and that presets symmetric about the middle do not bring the
+chord nearer the local gain where the bend is quadratic, so the short replaced it.
+
+The PMOS pairs need their tail above the highest input by a weak-inversion VSG. At 0.665 V and ss,
+-40 °C, the inputs reach about 0.40 V, while the band search can leave the lock point anywhere
+from about 0.225 to 0.425 V. The buffer must therefore keep its gain over the whole lock window,
+or the bands and the middle preset move down by about 25 mV. Its own loop gain must stay above
+about 60 at every corner, since g = (gm1/gm2)·A/(1 + A), and a single stage with a mirror load
+gives A of about 8 at 125 °C. A cross-coupled load, as in the OTA, or a second stage brings it
+there. The pairs are linear over about ±20 to 37 mV only, while a 10° step puts about 50 mV on XP,
+so the model takes the buffer's measured large-signal curve at the lock point and not one
+small-signal gain.
+
+| Block | Ports | Change |
+|---|---|---|
+| ring | VDD VSS EN VCTRL VPROP TRIM[5:0] BAND[4:0] OUT | 83-fin slvt leg, 20 fixed fins on VPROP and binary units steered by TRIM; the always-on leg is narrowed so that band 0 stays under 3 GHz at the middle preset at ff |
+| prop | VDD VSS XP VCMR VCTRL PRESET IBPROP VPROP | difference buffer in place of the transconductor, with the PRESET short from VPROP to VCTRL; TRIM leaves the block |
+| bias | unchanged | IBPROP biases the buffer |
+
+| Budget | Plan |
+|---|---|
+| Buffer gain g over the corners and the lock window | within 3% of tt's |
+| Buffer loop gain A | above 60 at every corner |
+| Buffer settling of a 20 mV XP step, 20 to 83 fins of load | within 0.5 ns to 2% |
+| Local gain at the lock point over the gain that D counts | 0.9 to 1.1 over N = 12 to 24 |
+| Proportional gain over the local gain (prop_over_kvco) | within 5% of tt's |
+| Share of the held sample lost to the buffer's input gate over the passives' spread | 4% |
+| Buffer current | under 20 µA |
+
+The weighed alternatives were a proportional leg gated by a PMOS follower of XP (its fins sit at
+0.55 to 0.6 V against VCTRL's 0.3 V, so their mobility follows temperature differently, and the
+follower has no headroom at ss, -40 °C and 0.665 V), Asta and Green's filter on the one OTA (its
+proportional step needs 6 to 12 times the charge that the 10 fF hold carries, so it needs a
+buffered sample whose offset is phase error) and the switched-capacitor network of the third and
+fourth attempts above (the island, the reset and the transfer switch's charge).

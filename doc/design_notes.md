@@ -1700,6 +1700,51 @@ the third nor the fourth attempt met the rows that the transconductor meets. ban
 the ratio row prop_over_kvco stand in `signoff/pending` with the transconductor's figures and four
 recorded attempts.
 
+### A linear leg and a difference buffer (being built)
+The next form of the path keeps the fourth attempt's split slvt leg and drives VPROP from a
+continuous-time difference buffer, VPROP = VCTRL + g·(XP − VCMR), so that there is no Cp, island,
+reset or transfer switch (architecture page, A linear tuning leg and a proportional path through
+it). Its plan was reviewed before any circuit was built, and three of the review's findings
+changed it (design review, Review of the linear leg and the difference buffer). A short switch
+from VPROP to VCTRL under PRESET keeps the presets at 0.22 and 0.43 V, the buffer's loop gain must
+stay above 60, and the model takes the buffer's large-signal curve. None of it is in the design
+yet, and the key `linear_leg` in `signoff/pending` lists what is left.
+
+The first of the three block runs is one slvt fin at l = 60 nm with its drain at 60 mV, the
+ring's virtual ground in the 6 GHz bands, and its gate swept from 0.15 to 0.50 V (`make leg-fin`,
+`benches/leg_fin.sp`, schematic, about 1 s of CPU a run). The fin's gm peaks inside the window,
+since at 60 mV of drain the fin leaves saturation for triode as its gate rises. Its gm at the
+middle preset over the chord of the two pairs of presets is below.
+
+| Corner, temperature | gm at 0.325 V, µS | over the 0.20/0.45 V chord | over the 0.255/0.395 V chord | gm at 0.20 V over the wide chord |
+|---|---|---|---|---|
+| tt, -40 °C | 27.3 | 1.22 | 1.06 | 0.31 |
+| tt, 125 °C | 16.1 | 1.09 | 1.03 | 0.75 |
+| ss, -40 °C | 21.9 | 1.23 | 1.07 | 0.25 |
+| ss, 125 °C | 13.2 | 1.10 | 1.03 | 0.69 |
+| ff, -40 °C | 34.6 | 1.22 | 1.06 | 0.36 |
+| ff, 125 °C | 19.9 | 1.09 | 1.02 | 0.80 |
+
+One fin therefore bends by 9 to 23% against the wide chord at the middle, most at -40 °C, where
+it is nearly off at 0.20 V. The ring's own figure differs, since its virtual ground moves with
+the leg's current and the frequency is not linear in the current; the fourth attempt's ring runs
+read 1.04, 0.99 and 1.13 for the leg in the 6 GHz bands. The review showed that presets
+symmetric about the middle give the chord of the local gain only where the bend is quadratic.
+The fin's gm is concave rather than linear in the gate voltage, so the narrow pair does come 6 to
+16% nearer here, but it halves D's resolution, and the plan keeps 0.22 and 0.43 V. A scratch DC
+run of the whole leg against the lvt leg of 64 fins at 40 nm, both drains at 0.12 V, gave 324 µA
+against 143 µA at 0.325 V at tt, and 1.9 to 2.7 times the current over the corners, so the ring's
+always-on and band legs must give up about the difference. A longer slvt leg (100 to 200 nm)
+carries less but bends as much or more, 0.75 to 1.15 of the narrow chord at tt against 0.82 to
+1.09 at 60 nm (scratch runs, schematic).
+
+The ring with the split leg and VPROP from a source, and the buffer alone, were started beside the
+design on the same plan and have not given their runs yet. The ports change to `ring VDD VSS EN
+VCTRL VPROP TRIM[5:0] BAND[4:0] OUT` and `prop VDD VSS XP VCMR VCTRL PRESET IBPROP VPROP`; the
+ring's virtual ground becomes an internal node, the jitter bench's kicks and held nodes move onto
+it, the offset deck's stand-ins load VPROP and VCTRL with the leg's gates, and the paths run reads
+the proportional update at VPROP's half step, which takes the buffer's settling.
+
 ## Model bench on the merged design
 
 ### Bench stopped on its own advice
