@@ -6,7 +6,7 @@ CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler prop_trim
 
-.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots leg-fin cold-start phase-noise $(BLOCK_BENCHES) clean
+.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots leg-fin prop-buffer ring-split cold-start phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -68,6 +68,18 @@ leg-fin:
 	@set -e; for corner in tt ss ff; do for temp in -40 125; do \
 		signoff sim $(CONFIG) leg_fin --corner $$corner --at temp=$$temp --out build/leg_fin-$$corner; \
 	done; done
+
+# the planned difference buffer at each corner
+prop-buffer:
+	@set -e; for corner in tt ss ff; do \
+		signoff sim $(CONFIG) prop_buffer --corner $$corner --out build/prop_buffer-$$corner; \
+	done
+
+# the ring with the planned split leg at each corner
+ring-split:
+	@set -e; for corner in tt ss ff; do \
+		signoff sim $(CONFIG) ring_split --corner $$corner --out build/ring_split-$$corner; \
+	done
 
 # every row's bench again with the wire loads doubled, set against the last whole sign-off run
 margins:
