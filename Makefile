@@ -6,7 +6,7 @@ CORNER ?= tt
 REPORT ?= build/signoff/sisal/report.json
 BLOCK_BENCHES := ring divider drift bias refbuf buffer ota integrator integrator_trim integrator_swing sampler prop_trim
 
-.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots leg-fin prop-buffer ring-split cold-start phase-noise $(BLOCK_BENCHES) clean
+.PHONY: all loop loop-twice logic flow model offset jitter test pytest signoff blocks margins crossings behavioural plots leg-fin prop-buffer ring-split ring-regulated cold-start phase-noise $(BLOCK_BENCHES) clean
 
 all: loop
 
@@ -79,6 +79,12 @@ prop-buffer:
 ring-split:
 	@set -e; for corner in tt ss ff; do \
 		signoff sim $(CONFIG) ring_split --corner $$corner --out build/ring_split-$$corner; \
+	done
+
+# the ring with the split leg on a regulated drain at each corner
+ring-regulated:
+	@set -e; for corner in tt ss ff; do \
+		signoff sim $(CONFIG) ring_regulated --corner $$corner --out build/ring_regulated-$$corner; \
 	done
 
 # every row's bench again with the wire loads doubled, set against the last whole sign-off run

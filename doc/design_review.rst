@@ -749,3 +749,128 @@ VCTRL for one period, which is ordinary acquisition. With every wire at 0.3 fF t
 a 20 mV step to 2% in 215 to 280 ps with 83 fins of load. The buffer's noise at VPROP, 16 to
 24 nV/√Hz, gives 0.3 to 0.75 ps rms through the loop against the 5 ps row, and the buffer draws
 about 0.02 mW. These figures come from the reviewer's own sizing, not from the design.
+
+Review of the regulated drain under the leg
+-------------------------------------------
+
+The ring run with the split leg bent by 0.38 to 1.32 at the lock points, so the plan gained a
+drain node held at VREG by a cascode and an amplifier (architecture page, The leg's drain held at a
+fixed voltage). A reviewer who got only the specification and that plan reviewed it, with the
+block-run decks of the ring and the buffer for reference, in about 105 scratch runs of its own
+(29 CPU-minutes, schematic). The reviewer ran the first form of the ring deck, with an rvt pair,
+an slvt cascode and a tail of a few µA; the amplifier was changed while the review ran (design
+notes, Why the split leg bent, and the regulated drain). Its figures below are the reviewer's,
+and none of the fixes is built. R21-1 and R21-3 stop the plan as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21-1
+     - The ring's frequency goes as about rd^0.68, so the amplifier's noise at rd reaches the
+       output. A noise run at the operating point gave 17.4, 25.8 and 11.1 nV/√Hz at rd at tt,
+       ss and ff, flat to 300 MHz, with the four amplifier devices in equal shares. Through a
+       type-II loop of 8 to 12 MHz that is 19 to 31 ps of jitter against the 5 ps row (estimate
+       from the runs). A filter on VREG does not help, since the noise adds after it.
+     - serious
+     - A noise budget at rd, about 1.7 nV/√Hz at ss for a 2 ps share. Far more amplifier
+       current, a higher VREG (the relative noise goes as 1/VREG), or a regulation loop far
+       slower than the loop's bandwidth with a cascode that carries the fast steps.
+     - A noise bench of the regulation and of ``prop`` at each corner, feeding the jitter
+       estimate with the ring's sensitivities. Not built.
+   * - R21-2
+     - A filtered VREG must settle to about 0.2% before D is counted, since D is a difference
+       across a 1.25:1 span. A 100 kHz filter of 80 kΩ and 20 pF takes about 10 µs, the whole
+       cold start (estimate).
+     - serious
+     - Bypass the filter's resistor from power-up until just before the band search, or sample
+       VREG. The plan states the corner, the capacitor and the settling.
+     - A bias and ring start-up run to the count of D at ss and ff. Not built.
+   * - R21-3
+     - The ring's gain between the presets is 7.01, 5.20 and 9.06 GHz/V at tt, ss and ff in the
+       bands near 6 GHz, about three times the earlier ring's. With the other gains unchanged the
+       trim asks for 20 + TRIM of about 15, below the 20 fixed fins, so TRIM sits at 0 and the
+       bandwidth is no longer trimmed. D rises to 120 to 170 counts, and every noise on VCTRL,
+       VPROP and XP reaches the output three times stronger.
+     - serious
+     - Cut the leg's share of the ring current until the top band's span is about 1.1:1, or
+       scale g and the integrator's ratio to about a third and re-centre the numerator. Check
+       the counter's and the divider's widths at the largest D.
+     - The ring bench's gains against a stated target, the model bench's bandwidth after trim,
+       and a logic case at the largest D. Not built.
+   * - R21-4
+     - A 20 mV step of VPROP from a source delivers 0.916, 0.835 and 0.953 of its phase within
+       one reference period at tt, ss and ff; through the buffer, 0.861, 0.776 and 0.897. That
+       is -9.9% at ss against tt, from timing alone, which neither D nor the settled ring
+       readings see.
+     - serious
+     - An amplifier bandwidth of about 1 GHz at ss. The proportional row reads the phase share
+       within one period, within 3% of tt's.
+     - An XP-step bench through ``prop`` into the ring at every corner, its figure passed to the
+       model. Not built.
+   * - R21-5
+     - With 83 slvt fins at l = 200 nm (26.4 fF at tt against 9.3 fF at 60 nm) the buffer
+       settles a 20 mV step to 2% in 0.99, 1.03 and 0.71 ns at tt, ss and ss at -40 °C, against
+       0.5 ns. The ring's kick puts 7 to 9 mV peak to peak on VPROP, and VCTRL gains up to 20 fF
+       at TRIM 0.
+     - moderate
+     - About twice the output stage's current, and the integrator's settling checked at TRIM 0.
+     - The buffer's bench with the 200 nm leg at 40 mV, and the integrator bench at TRIM 0. Not
+       built.
+   * - R21-6
+     - The local gain over the chord is 0.68 to 0.91 at 0.22 to 0.24 V, 1.06 to 1.13 at 0.30
+       to 0.35 V and 0.88 to 0.94 at 0.41 to 0.43 V. A lock point near a window's edge puts the
+       loop gains 32% below what D implies at ff. At ss, -40 °C the buffer's g rises from 1.008
+       at 0.42 V to 1.43 at 0.46 V.
+     - moderate
+     - The band search keeps the lock point within about ±30 mV of the middle preset, which a
+       nearer band always allows.
+     - The ring bench's local gain at the lock points and a logic case with the target at a
+       band's edge. The ring's block run reads 0.99 to 1.13 at the lock points the search
+       chooses.
+   * - R21-7
+     - The first amplifier's loop gain is about 3 at ss and 8 at tt. rd reads 45.9 mV in band 0
+       at ss against 40 mV. At ss, -40 °C the cascode's drain sits only 16 to 70 mV above rd at
+       the top band. The tail's current follows the corner, 6.8 to 22.1 µA.
+     - moderate
+     - Bias the tail from the bias block, a gain of at least 30, and headroom for the cascode's
+       drain at the top band.
+     - The ring bench printing rd against VREG in every band at both presets, at every corner
+       and crossing, with the amplifier's current. The second amplifier, now in the ring's
+       deck, held 37.2 to 43.1 mV in scratch runs. The deck does not print rd yet.
+   * - R21-8
+     - VREG is free of R only while the beta multiplier runs in weak inversion. In strong
+       inversion it goes as 1/R, and at ff, 125 °C, 0.665 V with VREG at 66.8 mV the top band
+       loses its regulation. With R 20% high at ss, -40 °C the top band falls below 6 GHz
+       (estimate).
+     - moderate
+     - Show the multiplier's inversion level, or take VREG from a weak-inversion ΔVGS.
+     - The bias bench at rscale 0.8 and 1.2 and the ring bench at the resulting VREG. Not
+       built.
+   * - R21-9
+     - With a PTAT VREG the frequency moves by +3.0 to +5.7 MHz/°C at 0.325 V, with a fixed
+       VREG by -2.4 to -10.6 MHz/°C, so PTAT overcorrects about twice. The lock point then moves
+       about 100 mV over the temperature range (estimate).
+     - minor
+     - VREG with about half the PTAT slope, and a stated drift that lock must hold.
+     - The ring bench at both ends of the temperature range with the band held. Not built.
+   * - R21-10
+     - The plan shorts VPROP to VCTRL under PRESET, while the buffer's deck only switches the
+       first pair's input to VCMR. That leaves VPROP − VCTRL at +2.3 and -0.4 mV at the presets
+       at tt and up to +4.9 mV at ff, 125 °C, which makes D 0.65 to 1.1% low.
+     - minor
+     - Build the short of the plan and bench VPROP − VCTRL at both presets and PRESET's fall.
+     - The buffer's block run with the short. Being built.
+
+The reviewer found no fault in these cases. At ss, -40 °C and 0.665 V the amplifier's tail keeps
+0.26 V across it and rd stays within 0.7 mV of VREG. When EN rises the first cycles run 25 to 40%
+fast and settle within 1% in 1.4 to 3 ns, so counts in the first 10 ns must be ignored, which
+the bias wait does. A trim code written in lock moves the frequency by at most 0.5%. With every
+wire at 0.3 fF the top band at ss drops 0.7% and the prescaler divides. The stages' low level is
+0.03 to 0.22 V, and the output inverter still gives the prescaler a full swing with a 42 to 48%
+duty from 2.15 to 10.3 GHz at every corner and crossing. The regulation shows no peaking.

@@ -302,3 +302,51 @@ follower has no headroom at ss, -40 °C and 0.665 V), Asta and Green's filter on
 proportional step needs 6 to 12 times the charge that the 10 fF hold carries, so it needs a
 buffered sample whose offset is phase error) and the switched-capacitor network of the third and
 fourth attempts above (the island, the reset and the transfer switch's charge).
+
+### The leg's drain held at a fixed voltage
+The ring run with the split leg showed that a linear fin is not enough. The leg drains into the
+ring's virtual ground, and as VCTRL rises the leg's conductance grows until that node falls from
+about 150 to 35 mV (band 6, tt). The leg's gain is its conductance's slope times that drain
+voltage, so it falls with it, and the frequency flattens out above the middle preset. At the lock
+points the local gain was 0.38 to 1.32 times the chord that D counts. Stronger supply legs, a
+wider always-on leg or a longer leg only moved the bend (design notes).
+
+Every ground leg therefore drains into its own node, which a cascode and a small amplifier hold at
+VREG = 40 mV. The ring's virtual ground is the cascode's drain. Each leg then works as a
+conductance at a fixed drain voltage, the ring's current is VREG times the sum of the
+conductances, and the ground side sets the rate because the supply legs are three times as
+strong. At 40 mV the slvt fin is in triode over the window, and at l = 200 nm its gain bends
+least. The split, the steering and the buffer stay as above, so the proportional gain over the
+local gain is still (20 + TRIM)/83 times g.
+
+The amplifier's inputs sit at 40 mV and its output, the cascode's gate, moves by about 0.2 V
+over the bands and corners. It has a high-threshold PMOS pair, which lifts the tail far enough
+for the pair to stay saturated at the top of that range, into wide slvt loads, and the cascode
+is lvt so that its gate stays high enough at band 0 for the loads to stay saturated too. It must be fast, because a cascode with a fixed gate passes only about half of
+a step of the leg's current at first. With the amplifier the ring follows a 20 mV step of VCTRL
+to 98% within about 1 ns at tt, and 2 ns at ss, where its tail runs at its least current
+(scratch runs, schematic). VREG comes from the bias block, as a copy of its
+reference current in a resistor matched to the beta multiplier's, so it is a PTAT voltage that
+offsets part of the legs' fall in conductance with temperature. Every part of VREG's noise moves
+the ring's current by the same share, so VREG is filtered inside the ring.
+
+| Block | Ports | Change |
+|---|---|---|
+| ring | VDD VSS EN VCTRL VPROP VREG TRIM[5:0] BAND[4:0] OUT | the ground legs drain into a node held at VREG by a cascode and an amplifier; the control leg is 83 slvt fins at l = 200 nm; supply legs three times the ground weights |
+| bias | adds VREG | 40 mV from a copy of the reference current in a matched resistor |
+
+| Budget | Plan |
+|---|---|
+| Regulated node against VREG over the bands, the window and the corners | within ±3 mV |
+| Ring's response to a 20 mV step of VPROP | within one cycle to 90% |
+| Span of the top band between the presets | about 1.1:1, today's ring's, so the gains and the jitter stay near today's |
+| Noise at rd | about 1.7 nV/√Hz at ss, a 2 ps share of the jitter |
+| Amplifier current | under 10 µA |
+
+The block run of the ring with its drain held this way gave the fins' ratio within 1% at every
+corner and a local gain of 0.99 to 1.13 of the chord at the lock points. Its review then found
+that the amplifier's noise at rd reaches the output as 19 to 31 ps of jitter, that the ring's gain
+between the presets came out about three times today's (a span of 1.27:1 at the top), and that a
+proportional step reaches the frequency late by a different amount at each corner (design review,
+Review of the regulated drain under the leg). So this form is an attempt, and the plan must
+change on those three points before the ring is built.

@@ -1802,6 +1802,77 @@ jitter bench's kicks and held nodes move onto it, the offset deck's stand-ins lo
 with the leg's gates, and the paths run reads the proportional update at VPROP's half step, which
 takes the buffer's settling. These changes were made beside the design and are not in it.
 
+#### Why the split leg bent, and the regulated drain
+The ring with the split leg bent because the leg drains into the ring's virtual ground. As VCTRL
+rises the leg's conductance grows and pulls that node down, from 149 to 34 mV across the window
+in band 6 at tt. A fin in triode has a gain of its conductance's slope times its drain voltage,
+so the gain falls with the node, and the frequency flattens above the middle preset. The
+attempts below were scratch runs of the ring cell at tt (schematic, 9 points of VCTRL, gain of
+each step over the chord between 0.22 and 0.43 V). None of them is in the design.
+
+| Attempt | Gain over the chord, from 0.20 to 0.45 V | Result |
+|---|---|---|
+| Split leg as run above, band 6 | 1.68, 2.15, 1.64, 0.90, 0.56, 0.35, 0.21, 0.15 | bends by 14:1 |
+| Supply legs three times as strong | 1.62 to 0.23 | faster, same bend |
+| Leg at l = 120 nm | 1.62 to 0.24 | same bend |
+| Always-on leg of 10, 18 or 30 fins, with or without supply legs twice as strong | 2.35 to 0.15 at worst | same bend |
+| Leg's drain held at 60 mV by an ideal amplifier through a cascode | 1.1 to 1.5 until the cascode leaves saturation, then under 0.2 | flat until vg meets the cascode |
+| Held at 40 mV, supply legs three times as strong, leg at 120 nm | 0.71 to 1.10 in band 16 | the fin's own bend |
+| The same with a leg at 200 nm | 0.87 to 1.09 in band 16 from 0.22 V | kept |
+| An lvt part beside each slvt fin | up to 1.46 and down to 0.14 | worse at the top |
+
+So the ground legs now drain into a node held at VREG = 40 mV by a cascode and a small amplifier
+(architecture page, The leg's drain held at a fixed voltage). The amplifier took several tries,
+all scratch runs of the ring cell in bands 0 and 31 at tt, ss and ff, with a step run in band 31
+at ss. Its inputs sit at 40 mV while its output, the cascode's gate, moves by about 0.2 V over
+the bands and corners, so the pair and the loads run out of headroom at one end or the other.
+
+| Amplifier | rd over bands 0 and 31, tt/ss/ff, mV | 98% of a 20 mV step at ss, ns | Result |
+|---|---|---|---|
+| slvt PMOS pair into rvt loads, slvt cascode | 54 to 90 (band 16, tt) | | pair without headroom |
+| rvt pair into slvt loads, weak tail, slvt cascode of 512 fins | 40.0 to 46.2 | 1.9 (band 16) | ring deck's first run |
+| The same with about four times the tail current | 45 to 65 | 0.7 to 0.8 | loads and pair leave saturation |
+| rvt pair and loads at 160 and 320 nm | 47 to 82 | 2.0 to 2.1 | worse |
+| sram pair, slvt cascode | 43.7 to 61.4 | 1.1 to 2.2 | cascode's gate too low at band 0 |
+| sram pair, rvt cascode | 29.8 to 38.8 | 1.7 | pair without headroom at the top |
+| sram pair, lvt cascode, loads of 8 to 48 fins at 40 to 160 nm | 31.6 to 47.0 | 0.9 to 1.5 | the loads' size sets the offset's sign |
+| sram pair at 80 nm, slvt loads of 24 fins at 160 nm, lvt cascode | 37.2 to 43.1 | 1.0 | in the deck |
+
+The block run is `benches/ring_regulated.sp` (`make ring-regulated`, schematic, VREG and VPROP
+from sources, TRIM 32 unless stated). It takes the same steps as the split-leg run, adds a sixth
+point at 0.24 V for a raised pair of presets, and waits 1 ns before each count at the lock
+points, since the regulation settles more slowly than the leg alone. It has 16 always-on fins,
+supply legs three times the ground weights, a 512-fin lvt cascode and 48 fins of fixed load.
+
+| Ring with the regulated drain | tt | ss | ff |
+|---|---|---|---|
+| Band 0 at 0.20 V, band 31 at 0.45 V, GHz | 1.72, 8.17 | 1.47, 6.28 | 1.96, 10.19 |
+| Band 0 at the middle preset, GHz | 2.23 | 1.84 | 2.64 |
+| Least overlap over the window and between the presets | 81.2%, 78.4% | 78.2%, 73.1% | 82.7%, 80.9% |
+| Proportional gain over the local gain, TRIM 32, over N | 0.626 to 0.627 | 0.621 to 0.627 | 0.626 to 0.627 |
+| The same at TRIM 0 and TRIM 63 | 0.241, 1.000 | 0.239 to 0.241, 0.999 to 1.001 | 0.241, 1.000 |
+| Local gain at the lock point over the chord between 0.22 and 0.43 V, over N | 1.066 to 1.110 | 0.989 to 1.128 | 1.091 to 1.131 |
+| The same over the chord between 0.24 and 0.43 V | 1.035 to 1.101 | 1.045 to 1.246 | 1.061 to 1.096 |
+| CPU time of the run, s | 980 | 961 | 986 |
+
+The fins now hold the proportional gain at 52/83 = 0.6265 within 1% at every corner and N, and at
+20/83 and 83/83 at the trim's ends. The local gain at the lock points is 0.99 to 1.13 of the
+chord between the presets, against 0.38 to 1.32 on the split leg alone and 0.9 to 1.1 in the
+plan. The range rows hold, but band 31 at ss reaches only 6.28 GHz at 0.45 V, and at N = 24 the
+lock point at ss sits at 0.40 V in band 31. The raised pair helps at tt and ff and hurts at ss,
+where the fin's gain between 0.22 and 0.24 V is above its mean, so the presets stay.
+
+The review of this change (design review, Review of the regulated drain under the leg) then found
+three faults that stop it as it stands. The amplifier's noise at rd reaches the ring's current
+share for share, 19 to 31 ps of jitter against 5 ps by the reviewer's estimate. The ring's gain
+between the presets is about three times the earlier ring's, so the trim would sit at code 0.
+And a proportional step reaches the frequency late by a different amount at each corner. The
+regulated drain is therefore a recorded attempt with the split leg, and none of it is in the
+design. The ways out that the review names are a quieter regulation (far more current in the
+amplifier, a higher VREG, or a regulation much slower than the loop with a cascode that carries
+the steps), a leg with a smaller share of the ring's current, and a proportional row read as the
+phase a step delivers within one period.
+
 ## Model bench on the merged design
 
 ### Bench stopped on its own advice
