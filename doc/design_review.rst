@@ -820,8 +820,8 @@ and none of the fixes is built. R21-1 and R21-3 stop the plan as it stands.
        at TRIM 0.
      - moderate
      - About twice the output stage's current, and the integrator's settling checked at TRIM 0.
-     - The buffer's bench with the 200 nm leg at 40 mV, and the integrator bench at TRIM 0. Not
-       built.
+     - The buffer's block run with the 200 nm leg at 40 mV: its second form settles within 221
+       to 426 ps. The integrator bench at TRIM 0 is not built.
    * - R21-6
      - The local gain over the chord is 0.68 to 0.91 at 0.22 to 0.24 V, 1.06 to 1.13 at 0.30
        to 0.35 V and 0.88 to 0.94 at 0.41 to 0.43 V. A lock point near a window's edge puts the
@@ -865,7 +865,9 @@ and none of the fixes is built. R21-1 and R21-3 stop the plan as it stands.
        at tt and up to +4.9 mV at ff, 125 °C, which makes D 0.65 to 1.1% low.
      - minor
      - Build the short of the plan and bench VPROP − VCTRL at both presets and PRESET's fall.
-     - The buffer's block run with the short. Being built.
+     - The buffer's block run with the short: VPROP − VCTRL under 1.6 µV at both presets at
+       every corner and crossing, and 339 to 465 ps to settle after PRESET falls (design
+       notes). Not in the design.
 
 The reviewer found no fault in these cases. At ss, -40 °C and 0.665 V the amplifier's tail keeps
 0.26 V across it and rd stays within 0.7 mV of VREG. When EN rises the first cycles run 25 to 40%

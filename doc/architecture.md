@@ -261,7 +261,8 @@ There is no Cp, no island, no reset and no transfer switch on XP. The ring's res
 change with TRIM, because VPROP rests on VCTRL. The buffer's offset moves VPROP against VCTRL by a
 few millivolts, which the integrator removes in lock.
 
-While PRESET is high, a switch shorts VPROP to VCTRL and the buffer's output stage is turned off.
+While PRESET is high, a switch shorts VPROP to VCTRL, and a gate parts the buffer's output stage
+from VPROP while its loop stays closed on a small capacitor, so that it is ready when PRESET falls.
 The presets, the band search and the count of D then see one leg of 83 fins on VCTRL whatever
 the code, the buffer's input range and gain leave D alone, and the presets stay at 0.22 and
 0.43 V with D near 43. D is counted at TRIM 32, the code that the sequencer holds until the trim
@@ -284,7 +285,7 @@ small-signal gain.
 |---|---|---|
 | ring | VDD VSS EN VCTRL VPROP TRIM[5:0] BAND[4:0] OUT | 83-fin slvt leg, 20 fixed fins on VPROP and binary units steered by TRIM; the always-on leg is narrowed so that band 0 stays under 3 GHz at the middle preset at ff |
 | prop | VDD VSS XP VCMR VCTRL PRESET IBPROP VPROP | difference buffer in place of the transconductor, with the PRESET short from VPROP to VCTRL; TRIM leaves the block |
-| bias | unchanged | IBPROP biases the buffer |
+| bias | IBPROP at an eighth | IBPROP biases the buffer with 1.25 µA |
 
 | Budget | Plan |
 |---|---|

@@ -1796,6 +1796,39 @@ run without mismatch and without the ring's ripple on the leg's drains; one tt s
 15 mV, 5 GHz sine there put 9 mV peak to peak on VPROP with no shift of its mean. Each run took
 3 to 4 s of CPU. The ring run took 8 min 33 s of CPU at tt on one thread (`make ring-split` at tt on this commit, which gave the tt column again).
 
+The deck now holds the buffer's second form, and the table above describes the first. Three
+things changed it. The leg's fins moved to l = 200 nm with their drains at 40 mV, which loads
+VPROP with 20 to 35 fF, and the first form then took about 1 ns to settle (review R21-5). Its
+current was over the plan's 20 µA. And it had no PRESET short, so VPROP sat up to 4.9 mV off
+VCTRL during the count of D (review R21-10). The second form has 11-fin slvt pairs at 30 nm on
+lvt tails of 3.4 µA, slvt loads with a cross-coupled pair at two thirds of their width, and an
+output stage at three times the loads' current. A transmission gate passes the output stage's
+node to VPROP and is opened while PRESET is high, when a second gate shorts VPROP to VCTRL and
+the buffer's loop stays closed on an 8 fF capacitor. Turning the output stage off instead let its
+nodes fall to the rails and kicked VPROP by about 6 mV when PRESET fell. The feedback is taken
+inside the gate, whose resistance isolates the leg's gates, and a 6 fF capacitor on VPROP damps
+the 20-fin case. The loop gain is read from a 1 kHz ac run through a 0 V source in the loop.
+
+| Buffer, second form | tt | ss | ff | ss, -40 °C | ff, 125 °C |
+|---|---|---|---|---|---|
+| g at VCTRL 0.22, 0.325 and 0.43 V | 0.9888, 0.9918, 0.9899 | 0.9926, 0.9882, 0.9819 | 0.9872, 0.9925, 0.9938 | 0.9917, 0.9930, 1.0144 | 0.9756, 0.9865, 0.9858 |
+| VPROP − VCTRL at 0.325 V, mV | 0.19 | 0.20 | 0.25 | -0.26 | 0.40 |
+| VCTRL range holding g within 2%, V | 0.152 to 0.499 | 0.155 to 0.497 | 0.152 to 0.499 | 0.151 to 0.424 | 0.154 to 0.498 |
+| Loop gain at 0.22, 0.325 and 0.43 V | 106, 131, 121 | 63, 81, 64 | 138, 165, 167 | 135, 159, 139 | 70, 86, 72 |
+| Settling of a 20 mV step to 2%, 83 and 20 fins, ps | 365, 356 | 304, 417 | 224, 308 | 221, 304 | 370, 426 |
+| Settling after PRESET falls, 83 and 20 fins, ps | 401, 382 | 449, 465 | 360, 410 | 346, 339 | 369, 451 |
+| VPROP − VCTRL with PRESET high at 0.22, 0.325 and 0.43 V, µV | -0.02, -0.13, -0.48 | 0.00, -0.41, -1.55 | -0.01, -0.06, -0.20 | -0.01, -0.09, -0.36 | 0.07, -0.28, -1.02 |
+| Current from VDD and from IBPROP, µA | 16.2 and 1.2 | 17.5 in all | 17.7 in all | 16.4 in all | 18.5 in all |
+
+g stays within -1.6% and +2.3% of tt's over the lock window at every corner and crossing, the loop
+gain stays above 60, and every step settles within 0.5 ns, so the buffer meets its budgets in
+this run. The margins are thin in two places, the loop gain of 63 at ss and 465 ps after PRESET
+falls at ss with 20 fins, where the 20-fin response overshoots by 15 to 20%. The deck takes 1.25
+µA of IBPROP through an 8:1 mirror, so the bias block's IBPROP output must shrink to one fin
+before the buffer enters the design. It was run without mismatch, and its 30 nm pairs match worse
+than the first form's 40 nm ones. Each run took about 8 s of CPU (`make prop-buffer`, one thread;
+the crossings as plain ngspice copies of the generated deck).
+
 The ports change to `ring VDD VSS EN VCTRL VPROP TRIM[5:0] BAND[4:0] OUT` and `prop VDD VSS XP
 VCMR VCTRL PRESET IBPROP VPROP`. With them the ring's virtual ground becomes an internal node, the
 jitter bench's kicks and held nodes move onto it, the offset deck's stand-ins load VPROP and VCTRL
