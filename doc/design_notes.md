@@ -1906,6 +1906,28 @@ amplifier, a higher VREG, or a regulation much slower than the loop with a casco
 the steps), a leg with a smaller share of the ring's current, and a proportional row read as the
 phase a step delivers within one period.
 
+A noise run of the regulation alone at its operating point in band 31 (VCTRL 0.34 V, vg held at
+0.15 V by a source, `.noise` at rd from 100 kHz to 1 GHz, scratch deck, schematic) puts numbers on
+the first of these ways for the amplifier now in the deck. None of them comes near the 1.7 nV/√Hz
+at ss, about 4.4e-8 of VREG, that the review asks for.
+
+| Regulation at rd | tt, nV/√Hz at 1 MHz, share of rd | ss, nV/√Hz at 1 MHz, share of rd |
+|---|---|---|
+| The deck's amplifier, VREG 40 mV | 12.3, 3.2e-7 | 18.5, 4.8e-7 |
+| Four times its tail | 9.2, 2.1e-7 | 13.9, 2.9e-7 |
+| VREG 80 mV | 12.7, 1.7e-7 | 18.9, 2.7e-7 |
+
+A regulation much slower than the loop would leave only the cascode's and the legs' own noise in the
+loop's band, but a fast step of the legs' current then passes the cascode only in the share 1/(1 +
+n·kT/q/VREG), about 0.45 at 125 °C and 0.59 at -40 °C at 40 mV (estimate, n = 1.4), which the trim
+would have to follow. A VREG in proportion to absolute temperature would hold that share, while it
+overcorrects the drift (review R21-9). Another way leaves the ring's bend alone and counts the
+proportional path's own gain at the lock point, with VCTRL held and the buffer's reference input
+stepped by a known amount, since that gain is (20 + TRIM)/83 times g times the local gain. Its count
+is short, though. A step of ±37 mV, the pairs' linear range, moves the divided clock by only about
+18 edges in 512 reference cycles at N = 12, with all 83 fins on VPROP and the split leg's local gain
+of 1.4 GHz/V there (estimate from the split-leg run), against the 43 of today's count.
+
 ## Model bench on the merged design
 
 ### Bench stopped on its own advice
