@@ -1918,15 +1918,20 @@ at ss, about 4.4e-8 of VREG, that the review asks for.
 | VREG 80 mV | 12.7, 1.7e-7 | 18.9, 2.7e-7 |
 
 A regulation much slower than the loop would leave only the cascode's and the legs' own noise in the
-loop's band, but a fast step of the legs' current then passes the cascode only in the share 1/(1 +
-n·kT/q/VREG), about 0.45 at 125 °C and 0.59 at -40 °C at 40 mV (estimate, n = 1.4), which the trim
-would have to follow. A VREG in proportion to absolute temperature would hold that share, while it
-overcorrects the drift (review R21-9). Another way leaves the ring's bend alone and counts the
-proportional path's own gain at the lock point, with VCTRL held and the buffer's reference input
-stepped by a known amount, since that gain is (20 + TRIM)/83 times g times the local gain. Its count
-is short, though. A step of ±37 mV, the pairs' linear range, moves the divided clock by only about
-18 edges in 512 reference cycles at N = 12, with all 83 fins on VPROP and the split leg's local gain
-of 1.4 GHz/V there (estimate from the split-leg run), against the 43 of today's count.
+loop's band, but a fast step of the legs' current then passes the cascode only in part, about 1/(1 +
+n·kT/q/VREG). With the cascode's gate held at the regulated run's level in band 16 (scratch runs,
+schematic, a 20 mV step of VCTRL and VPROP from 0.315 V) the share was 0.563, 0.537 and 0.594 at tt,
+ss and ff with VREG at 40 mV. With VREG in proportion to absolute temperature, 40 mV at 25 °C (53.4
+mV at ss, 125 °C and 31.3 mV at ff, -40 °C), it was 0.563, 0.561 and 0.548, within 2.7%, so the trim
+could follow it, while such a VREG overcorrects the drift (review R21-9). The count of D would then
+have to see the same share, that is, the regulation would have to stay slower than the count's
+window too, and its settling after each band and preset change would bound the start. Another way
+leaves the ring's bend alone and counts the proportional path's own gain at the lock point, with
+VCTRL held and the buffer's reference input stepped by a known amount, since that gain is (20 +
+TRIM)/83 times g times the local gain. Its count is short, though. A step of ±37 mV, the pairs'
+linear range, moves the divided clock by only about 18 edges in 512 reference cycles at N = 12, with
+all 83 fins on VPROP and the split leg's local gain of 1.4 GHz/V there (estimate from the split-leg
+run), against the 43 of today's count.
 
 ## Model bench on the merged design
 
