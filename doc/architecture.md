@@ -320,16 +320,16 @@ strong. At 40 mV the slvt fin is in triode over the window, and at l = 200 nm it
 least. The split, the steering and the buffer stay as above, so the proportional gain over the
 local gain is still (20 + TRIM)/83 times g.
 
-The amplifier's inputs sit at 40 mV and its output, the cascode's gate, moves by about 0.2 V
-over the bands and corners. It has a high-threshold PMOS pair, which lifts the tail far enough
-for the pair to stay saturated at the top of that range, into wide slvt loads, and the cascode
-is lvt so that its gate stays high enough at band 0 for the loads to stay saturated too. It must be fast, because a cascode with a fixed gate passes only about half of
-a step of the leg's current at first. With the amplifier the ring follows a 20 mV step of VCTRL
-to 98% within about 1 ns at tt, and 2 ns at ss, where its tail runs at its least current
-(scratch runs, schematic). VREG comes from the bias block, as a copy of its
-reference current in a resistor matched to the beta multiplier's, so it is a PTAT voltage that
-offsets part of the legs' fall in conductance with temperature. Every part of VREG's noise moves
-the ring's current by the same share, so VREG is filtered inside the ring.
+The amplifier's inputs sit at 40 mV and its output, the cascode's gate, moves by about 0.2 V over
+the bands and corners. It has a high-threshold PMOS pair, which lifts the tail far enough for the
+pair to stay saturated at the top of that range, into wide slvt loads, and the cascode is lvt so
+that its gate stays high enough at band 0 for the loads to stay saturated too. It must be fast,
+because a cascode with a fixed gate passes only about half of a step of the leg's current at first.
+With the amplifier the ring follows a 20 mV step of VCTRL to 98% within about 1 ns at tt, and 2 ns
+at ss, where its tail runs at its least current (scratch runs, schematic). VREG comes from the bias
+block, as a copy of its reference current in a resistor matched to the beta multiplier's, so it is a
+PTAT voltage that offsets part of the legs' fall in conductance with temperature. Every part of
+VREG's noise moves the ring's current by the same share, so VREG is filtered inside the ring.
 
 | Block | Ports | Change |
 |---|---|---|
