@@ -1852,6 +1852,8 @@ each step over the chord between 0.22 and 0.43 V). None of them is in the design
 | Leg's drain held at 60 mV by an ideal amplifier through a cascode | 1.1 to 1.5 until the cascode leaves saturation, then under 0.2 | flat until vg meets the cascode |
 | Held at 40 mV, supply legs three times as strong, leg at 120 nm | 0.71 to 1.10 in band 16 | the fin's own bend |
 | The same with a leg at 200 nm | 0.87 to 1.09 in band 16 from 0.22 V | kept |
+| The same at 400 nm with each unit twice as wide | 0.85 to 1.09 in band 16 from 0.22 V, flatter at the top | 3.3 times the gate load on VPROP |
+| The same at 300 nm | 0.83 to 1.09 in band 16 from 0.22 V | a smaller span |
 | An lvt part beside each slvt fin | up to 1.46 and down to 0.14 | worse at the top |
 
 So the ground legs now drain into a node held at VREG = 40 mV by a cascode and a small amplifier
