@@ -45,6 +45,8 @@ gave:
 | 13 | ea860f7, the twelfth's design with documents | 34 min 24 s | 152.6 | 19.0, 18.3, 19.4 | 9.8 |
 | 14 | 0e91540, the twelfth's design with documents | 31 min 26 s | 153.3 | 17.9, 17.0, 18.5 | 9.4 |
 | 15 | aa2ba84, the block runs that read the loop as it is, the offset deck's gate copies and the settling check mended | 22 min 24 s | 104.7 | 12.4, 10.4, 12.8 | 11.5 |
+| 16 | 8daa9bb, the fifteenth's design with the linear leg's plan, review and fin run | 23 min 40 s | 98.9 | not read | not read |
+| 17 | 1bc5a12, the same design with the block runs of the regulated ring and the buffer's second form, which CI does not run | 21 min 13 s | 96.3 | 11.0, 8.9, 11.2 | 10.0 |
 
 The fifteenth run (`time bash .ci/run` on a clean clone of aa2ba84 beside the shared folder, with
 an empty HOME and CI=true) ran 390 pytest cases and the sign-off, which ended in SIGNOFF OPEN with
@@ -1852,7 +1854,7 @@ each step over the chord between 0.22 and 0.43 V). None of them is in the design
 | Leg's drain held at 60 mV by an ideal amplifier through a cascode | 1.1 to 1.5 until the cascode leaves saturation, then under 0.2 | flat until vg meets the cascode |
 | Held at 40 mV, supply legs three times as strong, leg at 120 nm | 0.71 to 1.10 in band 16 | the fin's own bend |
 | The same with a leg at 200 nm | 0.87 to 1.09 in band 16 from 0.22 V | kept |
-| The same at 400 nm with each unit twice as wide | 0.85 to 1.09 in band 16 from 0.22 V, flatter at the top | 3.3 times the gate load on VPROP |
+| The same at 400 nm with each unit twice as wide | 0.85 to 1.09 in band 16 from 0.22 V, flatter at the top | four times the gate area on VPROP |
 | The same at 300 nm | 0.83 to 1.09 in band 16 from 0.22 V | a smaller span |
 | An lvt part beside each slvt fin | up to 1.46 and down to 0.14 | worse at the top |
 
