@@ -112,10 +112,13 @@ D is the high count less the low count, about 43 at the nominal design. Both loo
 
 TRIM = round(TRIM_NUMERATOR / D) - 20
 
-with halves rounded up. TRIM_NUMERATOR is a parameter of `sisal_logic`, 2236 (52 × 43) at the
-nominal design, to be set to the value measured at tt. The divider finds q = floor((2·TRIM_NUMERATOR
-+ D) / 2D) one bit a cycle. A q outside 20 to 83, or a D below 16, is outside what the trim can
-hold and ends the sequence in CAL_FAIL. With 2236 the trim holds D from 27 to 114.
+with halves rounded up. TRIM_NUMERATOR is a parameter of `sisal_logic`, which ships with 2075, the
+value that gives the model bench's bandwidth the most margin to both of its rows at ff (design
+notes, Damping: Cint and the trim numerator). `sisal_logic` passes it to `trim_divider`, so the
+divider's own default of 2236 is not used. The divider finds q = floor((2·TRIM_NUMERATOR + D) / 2D)
+one bit a cycle. A q outside 20 to 83, or a D below 16, is outside what the trim can hold and ends
+the sequence in CAL_FAIL. With 2075 the trim holds D from 25 (TRIM 63) to 106 (TRIM 0), and D = 43
+gives TRIM 28.
 
 Acquisition presets VCTRL to the middle level for 8 cycles and then drops PRESET, which closes the
 loop. From that moment the lock detector keeps the running difference between divided and
@@ -185,7 +188,8 @@ band down.
 
 | Parameter | Module | Value | Meaning |
 |---|---|---|---|
-| TRIM_NUMERATOR | `sisal_logic`, `trim_divider` | 2236 | 52 × D at the nominal design; must stay below 8176 |
+| TRIM_NUMERATOR | `sisal_logic` | 2075 | Numerator of the trim, which then holds D from 25 to 106. It must stay below 8176 |
+| NUMERATOR | `trim_divider` | 2236 | Default only, not used, since `sisal_logic` sets it to TRIM_NUMERATOR |
 | BIAS_CYCLES | `sequencer` | 75 | Bias wait |
 | SETTLE_CYCLES | `sequencer` | 8 | Wait after each preset |
 | SEARCH_CYCLES | `sequencer` | 64 | Search window and its target count |
