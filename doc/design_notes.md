@@ -47,6 +47,7 @@ gave:
 | 15 | aa2ba84, the block runs that read the loop as it is, the offset deck's gate copies and the settling check mended | 22 min 24 s | 104.7 | 12.4, 10.4, 12.8 | 11.5 |
 | 16 | 8daa9bb, the fifteenth's design with the linear leg's plan, review and fin run | 23 min 40 s | 98.9 | not read | not read |
 | 17 | 1bc5a12, the same design with the block runs of the regulated ring and the buffer's second form, which CI does not run | 21 min 13 s | 96.3 | 11.0, 8.9, 11.2 | 10.0 |
+| 18 | cb10e12, the seventeenth's design with documents | 25 min 36 s | 121.0 | 14.5, 12.5, 14.5 | 13.2 |
 
 The fifteenth run (`time bash .ci/run` on a clean clone of aa2ba84 beside the shared folder, with
 an empty HOME and CI=true) ran 390 pytest cases and the sign-off, which ended in SIGNOFF OPEN with
