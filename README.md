@@ -138,10 +138,11 @@ by less than a fifth of the lock row (1 ps), with the settling and the run after
 each mismatch seed the reference phase at which VCTRL stops moving. Each of its 16 seeds draws a
 threshold offset for every device of the sampler, the integrator, the integrator's OTA and the
 proportional path, with a sigma of 1.0 mV·µm over the square root of the gate area, taken as the
-fin count times 70.5 nm times L. That gives 3.3 to 26.6 mV over their 90 devices (26.6 mV for
-one fin at 20 nm). Its TRACK, PH1 and PH2 come from copies of the counter's last gates, since the
-switches' charge follows the phases' edges. Its part with no mismatch is -6.12 ps at ss, against
-the loop's -7.2 ps (offset bench, schematic).
+fin count times 70.5 nm times L. On the netlists under spice/ that gives 3.3 to 26.6 mV over
+their 90 devices, 26.6 mV for one fin at 20 nm (the bench's draw code, no simulation). Its TRACK,
+PH1 and PH2 come from copies of the counter's last gates, since the switches' charge follows the
+phases' edges. Its part with no mismatch is -6.12 ps at ss, against the loop's -7.2 ps (offset
+bench, schematic).
 
 The integrating capacitor is 600 fF and the trim numerator 2075, which hold peaking under 2 dB at
 every corner. The trim sets the loop gain from the chord of the ring's curve between two presets,

@@ -113,12 +113,12 @@ D is the high count less the low count, about 43 at the nominal design. Both loo
 TRIM = round(TRIM_NUMERATOR / D) - 20
 
 with halves rounded up. TRIM_NUMERATOR is a parameter of `sisal_logic`, which ships with 2075, the
-value that gives the model bench's bandwidth the most margin to both of its rows at ff (design
-notes, Damping: Cint and the trim numerator). `sisal_logic` passes it to `trim_divider`, so the
-divider's own default of 2236 is not used. The divider finds q = floor((2·TRIM_NUMERATOR + D) / 2D)
-one bit a cycle. A q outside 20 to 83, or a D below 16, is outside what the trim can hold and ends
-the sequence in CAL_FAIL. With 2075 the trim holds D from 25 (TRIM 63) to 106 (TRIM 0), and D = 43
-gives TRIM 28.
+value that gives the model bench's bandwidth the most margin to both of its rows at ff (model with
+schematic parameters, design notes, Damping: Cint and the trim numerator). `sisal_logic` passes it
+to `trim_divider`, so the divider's own default of 2236 is not used. The divider finds
+q = floor((2·TRIM_NUMERATOR + D) / 2D) one bit a cycle. A q outside 20 to 83, or a D below 16, is
+outside what the trim can hold and ends the sequence in CAL_FAIL. By that arithmetic, 2075 lets
+the trim hold D from 25 (TRIM 63) to 106 (TRIM 0), and D = 43 gives TRIM 28.
 
 Acquisition presets VCTRL to the middle level for 8 cycles and then drops PRESET, which closes the
 loop. From that moment the lock detector keeps the running difference between divided and
